@@ -1,0 +1,4 @@
+* racmp__tap_2: written by racmp.views from sizing/devices.csv (topology and sizes);
+* fingers are listed one by one, each w = W/nf.
+.subckt racmp__tap_2 VGND VPWR
+.ends

@@ -1,0 +1,33 @@
+"""The cell registry: every racmp cell, its pins and its function. Sizes live in sizing/devices.csv.
+
+A CellSpec names the pins (inputs, outputs), the Verilog expression of each output (written into
+verilog/<cell>.v; for cells with no logic it is a constant or empty) and the kind:
+  logic - drawn by cellgen from the sizing table;   tie - as logic, DC-tested instead of a table;
+  tap, fill - physical-only cells drawn by cells.physical.
+"""
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    kind: str
+    inputs: tuple = ()
+    outputs: tuple = ()
+    function: dict = field(default_factory=dict)   # output -> Verilog expression of the inputs
+    sites: int = 0                                  # physical cells only
+    power: tuple = ("VGND", "VNB", "VPB", "VPWR")   # a tap ties the bodies: it has VGND, VPWR only
+
+    @property
+    def pins(self):
+        """Port order used by schematics, extracted netlists and Verilog: inputs, power, outputs."""
+        return tuple(self.inputs) + self.power + tuple(self.outputs)
+
+
+def _registry():
+    from . import basic, physical
+    specs = basic.SPECS + physical.SPECS
+    return {s.name: s for s in specs}
+
+
+CELLS = _registry()

@@ -1,0 +1,68 @@
+"""The racmp row-cell frame: 2.72 um tall, a whole number of 0.46 um sites, met1 VPWR/VGND rails
+0.48 um wide on the top and bottom edges (with li1 rails and mcons under them), nwell over the
+upper half, areaid.standardc and prBoundary on the outline, power pins and body labels.
+
+Implant bands follow the kit's convention so our cells abut sky130_fd_sc_hd in both directions:
+nsdm owns the band around y=0, psdm the band around y=2.72.
+"""
+import math
+
+import gdstk
+
+from . import tech as T
+from .devices import cut, rect, snap
+
+# Vertical plan of a logic cell (um). n diffusion sits on N_DIFF_Y0, p diffusion hangs from
+# P_DIFF_Y1; the band between holds the poly contacts.
+N_DIFF_Y0 = 0.29                      # li1 of a non-rail strip then clears the li1 rail by li.3
+N_DIFF_TOP_MAX = 0.89                 # poly licon row must stay licon.14 (0.19) above it
+P_DIFF_Y1 = 2.44                      # li1 over the top cut clears the VPWR li1 rail by li.3
+P_DIFF_BOT_MIN = T.NWELL_Y0 + T.NWELL_PDIFF_ENC   # 1.485
+POLY_CONTACT_Y = 1.165                # licon 1.08..1.25: licon.14 0.19 to ndiff, licon.9 0.235 to pdiff
+MET1_TRACKS = (0.495, 0.865, 1.235, 1.605, 1.975)   # clear of the met1 rails by m1.2
+NSDM_TOP = N_DIFF_TOP_MAX + T.IMPLANT_DIFF_ENC     # 1.055
+PSDM_BOT = P_DIFF_BOT_MIN - T.IMPLANT_DIFF_ENC     # 1.36
+
+
+def sites_for(width):
+    """Round a needed width up to whole sites."""
+    return max(1, math.ceil(width / T.SITE_WIDTH - 1e-6))
+
+
+def frame(name, sites, implants=True, vt=T.LVTN, body_labels=True):
+    """A new gdstk.Cell with the frame drawn; returns (cell, width)."""
+    w = round(sites * T.SITE_WIDTH, 4)
+    h = T.CELL_HEIGHT
+    c = gdstk.Cell(name)
+    c.add(rect(T.PR_BOUNDARY, 0, 0, w, h), rect(T.AREAID_SC, 0, 0, w, h))
+    c.add(rect(T.NWELL, -T.NWELL_OVER, T.NWELL_Y0, w + T.NWELL_OVER, h + T.NWELL_OVER))
+    if implants:
+        c.add(rect(T.NSDM, 0, -T.NWELL_OVER, w, NSDM_TOP), rect(T.PSDM, 0, PSDM_BOT, w, h + T.NWELL_OVER))
+    if vt is not None:
+        c.add(rect(vt, 0, 0, w, h))
+    for y, net in ((0.0, "VGND"), (h, "VPWR")):
+        c.add(rect(T.LI1, 0, y - T.RAIL_LI1_WIDTH / 2, w, y + T.RAIL_LI1_WIDTH / 2))
+        c.add(rect(T.MET1, 0, y - T.RAIL_MET1_WIDTH / 2, w, y + T.RAIL_MET1_WIDTH / 2))
+        c.add(rect(T.MET1_PIN, 0, y - T.RAIL_MET1_WIDTH / 2, w, y + T.RAIL_MET1_WIDTH / 2))
+        for k in range(sites):
+            c.add(cut(T.MCON, snap(T.SITE_WIDTH / 2 + k * T.SITE_WIDTH), y, T.MCON_SIZE))
+        c.add(gdstk.Label(net, (snap(w / 2), y), layer=T.MET1_LABEL[0], texttype=T.MET1_LABEL[1]))
+    if not body_labels:
+        return c, w
+    # body terminals: the nwell (VPB) and the substrate under the cell (VNB), as the kit labels them
+    x = snap(T.SITE_WIDTH / 2)
+    c.add(gdstk.Label("VPB", (x, h), layer=T.NWELL_LABEL[0], texttype=T.NWELL_LABEL[1]))
+    c.add(cut(T.NWELL_PIN, x, h, T.MCON_SIZE))
+    c.add(gdstk.Label("VNB", (x, 0.0), layer=T.PWELL_LABEL[0], texttype=T.PWELL_LABEL[1]))
+    c.add(cut(T.PWELL_PIN, x, 0.0, T.MCON_SIZE))
+    return c, w
+
+
+def add_pin(cell, net, li_rects):
+    """Mark the li1 shapes of a signal net as its pin (67/16) and label it (67/5) on the first."""
+    for r in li_rects:
+        (x0, y0), (x1, y1) = r.bounding_box()
+        cell.add(rect(T.LI1_PIN, x0, y0, x1, y1))
+    (x0, y0), (x1, y1) = li_rects[0].bounding_box()
+    cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
+                         layer=T.LI1_LABEL[0], texttype=T.LI1_LABEL[1]))

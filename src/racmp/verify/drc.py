@@ -1,0 +1,106 @@
+"""DRC wrappers: Magic full DRC and the kit's KLayout deck (feol, beol, offgrid).
+
+Both raise ToolError when the tool did not produce its report: never a silent 0.
+"""
+import os
+import subprocess
+from collections import Counter
+from pathlib import Path
+
+
+class ToolError(RuntimeError):
+    pass
+
+
+def tech():
+    return Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech"
+
+
+def run_magic(script, workdir, name, timeout=600):
+    """Run a Tcl script in Magic (sky130A rc) inside `workdir`; returns stdout."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    tcl = workdir / f"{name}.tcl"
+    tcl.write_text(script + "\nquit -noprompt\n")
+    p = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(tech() / "magic/sky130A.magicrc"), tcl.name],
+        cwd=workdir, capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+    (workdir / f"{name}.log").write_text(p.stdout + p.stderr)
+    return p.stdout
+
+
+def magic_drc(gds, top, workdir):
+    """Magic drc(full), euclidean. Returns (count, ["rule text (n boxes)", ...])."""
+    gds = Path(gds).resolve()
+    script = f"""
+gds read {gds}
+load {top}
+select top cell
+expand
+drc style drc(full)
+drc euclidean on
+drc check
+drc catchup
+puts "RACMP_COUNT [drc list count total]"
+foreach {{why boxes}} [drc listall why] {{ puts "RACMP_RULE $why ([llength $boxes] boxes)" }}
+puts "RACMP_END"
+"""
+    out = run_magic(script, workdir, f"drc_{top}")
+    count, rules = None, []
+    for line in out.splitlines():
+        if line.startswith("RACMP_COUNT "):
+            count = int(line.split()[1])
+        elif line.startswith("RACMP_RULE "):
+            rules.append(line[len("RACMP_RULE "):])
+    if count is None or "RACMP_END" not in out:
+        raise ToolError(f"magic DRC of {top} in {gds} gave no count; see {workdir}/drc_{top}.log")
+    if f'Reading "{top}"' not in out:
+        raise ToolError(f"magic did not read top {top} from {gds}")
+    if rules and count == 0:
+        count = len(rules)
+    return count, rules
+
+
+def klayout_drc(gds_list, workdir, threads=1, timeout=600):
+    """Run the kit deck sky130A_mr.drc on each file, all in parallel.
+
+    `gds_list` holds paths or (path, top) pairs; returns
+    {str(path): (count, ["rule xN", ...])}.
+    """
+    deck = tech() / "klayout/drc/sky130A_mr.drc"
+    workdir = Path(workdir).resolve()   # the deck resolves a relative report path against the GDS
+    workdir.mkdir(parents=True, exist_ok=True)
+    jobs = []
+    for i, entry in enumerate(gds_list):
+        gds, top = (entry, None) if isinstance(entry, (str, os.PathLike)) else entry
+        key, gds = str(gds), Path(gds).resolve()
+        stem = f"{i}_{top or gds.stem}"  # unique even when two files share a name
+        report = workdir / f"{stem}.lyrdb"
+        report.unlink(missing_ok=True)
+        cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"report={report}",
+               "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={threads}"]
+        if top:
+            cmd += ["-rd", f"top_cell={top}"]
+        log = open(workdir / f"{stem}.klayout.log", "w")
+        jobs.append((key, report, log,
+                     subprocess.Popen(cmd, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)))
+    results = {}
+    for key, report, log, proc in jobs:
+        rc = proc.wait(timeout=timeout)
+        log.close()
+        if rc != 0 or not report.exists():
+            raise ToolError(f"klayout DRC of {key} failed (rc={rc}); see {log.name}")
+        results[key] = read_lyrdb(report)
+    return results
+
+
+def read_lyrdb(path):
+    """(item count, ["rule xN", ...]) from a KLayout report database."""
+    import klayout.rdb as rdb
+
+    db = rdb.ReportDatabase("")
+    db.load(str(path))
+    names = Counter()
+    for item in db.each_item():
+        names[db.category_by_id(item.category_id()).name().strip("'")] += 1
+    return sum(names.values()), [f"{k} x{n}" for k, n in sorted(names.items())]

@@ -1,0 +1,143 @@
+"""Sign-off of every cell: DRC (Magic + KLayout) on placements, extraction, LVS.
+
+python -m racmp.verify.signoff --gds-dir build/gds --schem-dir schematics \
+    [--cells a,b] [--work build/signoff] [--ext build/ext] [-j 8]
+
+Writes <work>/<cell>.json, prints one line per failing check, exits 1 on any failure.
+"""
+import argparse
+import json
+import sys
+import time
+import traceback
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from pathlib import Path
+
+from . import drc, extract, fixtures, lvs
+
+
+def _check(results, name, fn):
+    """Run one check; a tool failure is recorded as a failed check, not raised."""
+    try:
+        results[name] = fn()
+    except Exception as exc:  # noqa: BLE001 - reported per check
+        results[name] = {"ok": False, "error": f"{type(exc).__name__}: {exc}",
+                         "trace": traceback.format_exc(limit=3)}
+
+
+def _drc_result(count, rules, path):
+    return {"ok": count == 0, "count": count, "rules": rules, "file": str(path)}
+
+
+def signoff_cell(cell, gds_dir, schem_dir, work, ext_dir, tap=fixtures.TAP, kit_cell=fixtures.KIT_CELL):
+    """All checks of one cell; returns the result dict (also written as <work>/<cell>.json)."""
+    t0 = time.time()
+    gds = Path(gds_dir) / f"{cell}.gds"
+    schematic = Path(schem_dir) / f"{cell}.spice"
+    wd = Path(work) / cell
+    res = {"cell": cell, "gds": str(gds), "schematic": str(schematic), "checks": {}}
+    checks = res["checks"]
+    missing = [str(p) for p in (gds, schematic) if not p.exists()]
+    if missing:
+        checks["inputs"] = {"ok": False, "error": "missing " + ", ".join(missing)}
+    else:
+        placements = {}
+
+        def build():
+            placements["row"] = fixtures.build_row(gds_dir, cell, wd, tap=tap)
+            placements["array"] = fixtures.build_array(gds_dir, cell, wd, tap=tap, kit_cell=kit_cell)
+            return {"ok": True, **{k: str(v[0]) for k, v in placements.items()}}
+
+        _check(checks, "fixtures", build)
+
+        def klayout():
+            files = [(gds, cell)] + [placements[k] for k in ("row", "array") if k in placements]
+            found = drc.klayout_drc(files, wd / "klayout")
+            names = ["cell", "row", "array"]
+            return {n: _drc_result(*found[str(f)], f) for n, (f, _) in zip(names, files)}
+
+        with ThreadPoolExecutor(1) as side:  # KLayout runs while Magic works
+            kl = side.submit(_check, checks, "klayout_drc", klayout)
+            for kind, (path, top) in placements.items():
+                _check(checks, f"magic_drc_{kind}",
+                       lambda p=path, t=top: _drc_result(*drc.magic_drc(p, t, wd / "magic"), p))
+            kl.result()
+        if "klayout_drc" in checks and "error" not in checks["klayout_drc"]:
+            for name, r in checks.pop("klayout_drc").items():
+                checks[f"klayout_drc_{name}"] = r
+        netlists = {}
+
+        def ext():
+            netlists.update(extract.extract(gds, cell, schematic, ext_dir, wd / "extract"))
+            return {"ok": True, **{k: str(v) for k, v in netlists.items()}}
+
+        _check(checks, "extract", ext)
+        if "lvs" in netlists:
+            want = extract.device_count(schematic)
+            got = extract.device_count(netlists["lvs"])
+            checks["devices"] = {"ok": got == want, "extracted": got, "schematic": want,
+                                 "file": str(netlists["lvs"])}
+            if want == 0:  # tap/fill: netgen does not check an empty cell
+                checks["lvs"] = {"ok": got == 0, "reason": f"no-device cell, extraction shows {got} devices"}
+            else:
+                _check(checks, "lvs", lambda: dict(zip(("ok", "reason"), lvs.netgen_lvs(
+                    netlists["lvs"], schematic, cell, wd / "lvs"))))
+    res["ok"] = all(c["ok"] for c in checks.values())
+    res["seconds"] = round(time.time() - t0, 2)
+    Path(work).mkdir(parents=True, exist_ok=True)
+    (Path(work) / f"{cell}.json").write_text(json.dumps(res, indent=1))
+    return res
+
+
+def failure_lines(res):
+    """One human-readable line per failing check."""
+    lines = []
+    for name, c in res["checks"].items():
+        if c["ok"]:
+            continue
+        if "error" in c:
+            msg = c["error"]
+        elif "count" in c:
+            msg = f"{c['count']} errors: {'; '.join(c['rules'][:6])}"
+        elif "extracted" in c:
+            msg = f"extracted {c['extracted']} devices, schematic has {c['schematic']}"
+        else:
+            msg = c.get("reason", "failed")
+        where = f" [{c['file']}]" if "file" in c else ""
+        lines.append(f"FAIL {res['cell']} {name}: {msg}{where}")
+    return lines
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m racmp.verify.signoff", description=__doc__.split("\n")[0])
+    ap.add_argument("--gds-dir", default="build/gds")
+    ap.add_argument("--schem-dir", default="schematics")
+    ap.add_argument("--cells", help="comma-separated; default: every <cell>.gds in --gds-dir")
+    ap.add_argument("--work", default="build/signoff")
+    ap.add_argument("--ext", default="build/ext", help="where <cell>.{lvs,c,rc}.spice go")
+    ap.add_argument("--tap", default=fixtures.TAP, help="tap cell name (kit tap if its GDS is absent)")
+    ap.add_argument("--kit-cell", default=fixtures.KIT_CELL)
+    ap.add_argument("-j", "--jobs", type=int, default=8)
+    a = ap.parse_args(argv)
+    cells = a.cells.split(",") if a.cells else sorted(p.stem for p in Path(a.gds_dir).glob("*.gds"))
+    if not cells:
+        print(f"ERROR no cells: no GDS in {a.gds_dir}")
+        return 2
+    bad = 0
+    with ProcessPoolExecutor(max_workers=a.jobs) as pool:
+        futures = [pool.submit(signoff_cell, c, a.gds_dir, a.schem_dir, a.work, a.ext, a.tap, a.kit_cell)
+                   for c in cells]
+        for fut in futures:
+            res = fut.result()
+            lines = failure_lines(res)
+            bad += bool(lines)
+            for line in lines:
+                print(line, flush=True)
+            if not lines:
+                print(f"PASS {res['cell']} ({res['seconds']} s)", flush=True)
+    print(f"{len(cells) - bad}/{len(cells)} cells pass; reports in {a.work}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,17 @@
+// racmp__fill_2: behavioural model written by racmp.views from the cell registry.
+`timescale 1ns / 1ps
+`default_nettype none
+
+module racmp__fill_2 (
+`ifdef USE_POWER_PINS
+    VGND, VNB, VPB, VPWR
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+endmodule
+`default_nettype wire

@@ -1,0 +1,15 @@
+// racmp__tap_1: behavioural model written by racmp.views from the cell registry.
+`timescale 1ns / 1ps
+`default_nettype none
+
+module racmp__tap_1 (
+`ifdef USE_POWER_PINS
+    VGND, VPWR
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VPWR;
+`endif
+endmodule
+`default_nettype wire
