@@ -1,0 +1,42 @@
+# racmp
+
+Set-up and use on a fresh machine (the EDA tools and the sky130A kit are already there; `make`
+creates its own Python venv under build/ with the pinned packages of pyproject.toml):
+
+    make all     # main job: build every cell, sign it off, simulate the extracted netlists, write reports/
+    make test    # the tests (what CI runs: .ci/run)
+
+racmp is a SKY130 standard-cell library generated from Python (gdstk, our own device primitives and
+in-cell channel router), and the study it exists for: which duplication/comparison checker
+topology still flags an error, a short glitch included, at a 0.5 V supply.
+
+## Flow (one direction; each stage reads only files)
+
+    sizing/devices.csv + src/racmp/cells (pins, function)
+      -> make views      schematics/<cell>.spice (LVS reference, from the table), verilog/<cell>.v
+      -> make gds        build/gds/<cell>.gds
+      -> make signoff    Magic drc(full) + kit KLayout deck (tap row, mirrored 3x3 array abutting
+                         sky130_fd_sc_hd__inv_1), netgen LVS, Magic extraction -> build/signoff, build/ext
+      -> make func       ngspice on the extracted netlists (C parasitics), tt and ss, 1.8 V and 0.5 V,
+                         every input vector against the Verilog model (one session per corner)
+      -> make report     reports/cells.md
+    make check GDS_DIR=<dir> CELLS=<a,b>   the per-cell sign-off on any folder of GDS files
+
+## Layout
+- `src/racmp/tech.py` layers and rule values; `devices.py` contacts, taps, mcon; `template.py` the
+  2.72 um frame (0.46 um sites, 0.48 um met1 rails, nwell, implant bands shared with the kit, lvtn,
+  areaid.standardc, prBoundary, li1 pins); `place.py` fingers into shared-diffusion rows and poly
+  columns; `route.py` the li1/met1 channel router; `cellgen.py` draws a cell; `cells/` the registry.
+- `src/racmp/verify/` DRC, LVS, extraction, fixtures; `src/racmp/char/functional.py` the extracted
+  truth-table bench; `src/racmp/report.py` the cells report.
+- Tests in `tests/cases/` (the project's own), files from elsewhere in `tests/fixtures/`.
+
+## Known limits (measured, see reports/cells.md)
+- Tie cells meet "within 1% of the rail with a 1 uA load" at 1.8 V (tt, ss) but not at 0.5 V: an lvt
+  device at |Vgs| = 0.5 V carries ~0.29 uA/um (nfet, tt, L = 0.35) in saturation. The test runs and
+  fails visibly (strict xfail in the tests, FAIL in the report).
+- R+C extraction runs but Magic 8.3.629 double-counts coupling capacitance in it; the simulations use
+  the C-extracted netlists.
+- The independent referee (shared/hooks/referee) runs netgen on tap and fill cells, whose schematics
+  have no devices; netgen answers "not checked" there. Our sign-off checks instead that their
+  extraction holds no device.
