@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)/src
 # cells the extracted-netlist truth table applies to (logic and tie cells of the registry)
 FUNC_CELLS = $(shell $(PY) -c "from racmp.cells import CELLS; print(','.join(n for n, s in CELLS.items() if s.kind in ('logic', 'tie')))")
 
-.PHONY: all venv gds views schematics verilog signoff check func report test clean
+.PHONY: all venv gds views schematics verilog signoff check func lef report test clean
 
 all: report
 
@@ -42,10 +42,14 @@ check: venv
 func: venv
 	$(PY) -m racmp.char.functional --cells $(FUNC_CELLS) --netlist-dir build/ext --kind c --corners tt,ss --vdd 1.8,0.5 --out-dir build/func
 
+lef: gds
+	$(PY) -m racmp.lef write --gds-dir $(GDS_DIR) --out lef/racmp.lef
+
 # the report states every result, failing ones included, so its steps run even if a check failed
 report: venv
 	-$(MAKE) signoff
 	-$(MAKE) func
+	$(MAKE) lef
 	$(PY) -m racmp.report
 
 test: venv
