@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)/src
 # cells the extracted-netlist truth table applies to (logic and tie cells of the registry)
 FUNC_CELLS = $(shell $(PY) -c "from racmp.cells import CELLS; print(','.join(n for n, s in CELLS.items() if s.kind in ('logic', 'tie')))")
 
-.PHONY: all venv gds views schematics verilog signoff check func lef report test clean
+.PHONY: all venv gds views schematics verilog signoff check func lef kitlike report test clean
 
 all: report
 
@@ -45,11 +45,15 @@ func: venv
 lef: gds
 	$(PY) -m racmp.lef write --gds-dir $(GDS_DIR) --out lef/racmp.lef
 
+kitlike: gds
+	$(PY) -m racmp.verify.kitlike --gds-dir $(GDS_DIR) --out reports/kitlike.md
+
 # the report states every result, failing ones included, so its steps run even if a check failed
 report: venv
 	-$(MAKE) signoff
 	-$(MAKE) func
 	$(MAKE) lef
+	$(MAKE) kitlike
 	$(PY) -m racmp.report
 
 test: venv

@@ -63,7 +63,7 @@ def main(argv=None):
             failed += 1
             continue
         devs = table.get(name, [])
-        if spec.kind in ("logic", "tie") and not devs:
+        if spec.kind in ("logic", "tie", "dynamic") and not devs:
             print(f"racmp.build: {name}: no devices in {a.table}", file=sys.stderr)
             failed += 1
             continue

@@ -4,7 +4,7 @@ usage: python -m racmp.lef write [--gds-dir build/gds] [--out lef/racmp.lef]
        python -m racmp.lef check [--gds-dir build/gds] [--lef lef/racmp.lef]
 
 Signal pins are exactly the li1 pin shapes (67/16) drawn in the GDS for that net (the label on
-67/5 names the net), power pins the met1 rails, VPB the nwell, VNB the pwell pin mark; every other
+67/5 names the net) plus the met1 wires an mcon joins to them, power pins the met1 rails, VPB the nwell, VNB the pwell pin mark; every other
 li1/met1 shape is an obstruction. The check fails when a LEF pin rectangle is not a drawn pin
 shape of its net in the GDS, when a drawn pin is missing from the LEF, or when SIZE differs.
 """
@@ -18,7 +18,7 @@ import gdstk
 from . import tech as T
 from .cells import CELLS
 
-CLASS = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+CLASS = {"logic": "CORE", "dynamic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 TIE_CLASS = {"HI": "CORE TIEHIGH", "LO": "CORE TIELOW"}
 
 
@@ -73,9 +73,20 @@ def cell_view(cell):
         power["VPB"] = ("nwell", _rects(cell, T.NWELL))
     if "VNB" in labels:
         power["VNB"] = ("pwell", _rects(cell, T.PWELL_PIN))
+    # met1 wires of a pin's net (an mcon joins them to the net's li1 pin shape) are part of the pin:
+    # as obstructions they would hide the pin from the router
+    mcons = [((r[0] + r[2]) / 2, (r[1] + r[3]) / 2) for r in _rects(cell, T.MCON)]
+    pin_met1 = {}
+    for r in met1:
+        if r in rails:
+            continue
+        for net, rs in pins.items():
+            if any(_contains(r, m) and any(_contains(p, m) for p in rs) for m in mcons):
+                pin_met1.setdefault(net, []).append(r)
+    owned = {r for rs in pin_met1.values() for r in rs}
     obs = {"li1": [r for r in _rects(cell, T.LI1) if r not in pin_rects],
-           "met1": [r for r in met1 if r not in rails]}
-    return {"size": (w, h), "pins": pins, "power": power, "obs": obs}
+           "met1": [r for r in met1 if r not in rails and r not in owned]}
+    return {"size": (w, h), "pins": pins, "pin_met1": pin_met1, "power": power, "obs": obs}
 
 
 def _rect_line(r):
@@ -92,6 +103,9 @@ def macro_text(name, view):
         out += [f"  PIN {pin}", f"    DIRECTION {'INPUT' if pin in spec.inputs else 'OUTPUT'} ;",
                 "    USE SIGNAL ;", "    PORT", "      LAYER li1 ;"]
         out += [_rect_line(r) for r in view["pins"][pin]]
+        if view["pin_met1"].get(pin):
+            out.append("      LAYER met1 ;")
+            out += [_rect_line(r) for r in view["pin_met1"][pin]]
         out += ["    END", f"  END {pin}"]
     for pin in ("VGND", "VNB", "VPB", "VPWR"):
         if pin not in view["power"]:
@@ -164,6 +178,9 @@ def check_lef(lef_path, gds_dir, names):
             problems.append(f"{name}: LEF SIZE {m['size']} but GDS boundary {view['size']}")
         for pin, drawn in view["pins"].items():
             lef = sorted(r for layer, r in m["pins"].get(pin, []) if layer == "li1")
+            lef_m1 = sorted(r for layer, r in m["pins"].get(pin, []) if layer == "met1")
+            if lef_m1 != sorted(view["pin_met1"].get(pin, [])):
+                problems.append(f"{name}: LEF pin {pin} met1 {lef_m1} differs from the drawn met1 of {pin}")
             for r in lef:
                 if r not in drawn:
                     problems.append(f"{name}: LEF pin {pin} rect {r} is not a drawn li1 pin shape of {pin}")

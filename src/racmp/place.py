@@ -12,6 +12,9 @@ row at each diffusion column.
 from dataclasses import dataclass, field
 
 
+GAP = ("gap",)      # align_rows' key of a gap: matches a gap of the other row, never a net
+
+
 class PlacementError(ValueError):
     pass
 
@@ -35,6 +38,10 @@ class Finger:
     def l(self):
         return self.dev.l
 
+    @property
+    def vt(self):
+        return self.dev.vt
+
 
 @dataclass
 class Placement:
@@ -44,22 +51,28 @@ class Placement:
 
 def chain_row(devs):
     """Order fingers of one polarity into islands of shared diffusion.
-    Returns (D, S): D[t] diffusion nets, S[t] finger or 'gap' between D[t] and D[t+1]."""
+    Returns (D, S): D[t] diffusion nets, S[t] finger or 'gap' between D[t] and D[t+1].
+
+    Fingers with different threshold implants (lvt, hvt, ...) never share an island: the diffusion
+    break between them is a gap column, which keeps their gates apart by more than lvtn.9
+    (0.74 um; cellgen checks the distance)."""
     pending = [(d, k) for d in devs for k in range(d.nf)]
     D, S = [], []
     right = None
+    vt = None
     while pending:
         # next: the first pending finger that continues the current island, else start a new one
-        pick = next((i for i, (d, _) in enumerate(pending) if right in (d.d, d.s)), None)
+        pick = next((i for i, (d, _) in enumerate(pending) if right in (d.d, d.s) and d.vt == vt), None)
         if pick is None:
             dev, k = pending.pop(0)
             # orient the island's first finger so its right net continues to the next finger
-            nxt = pending[0][0] if pending else None
+            nxt = next((d for d, _ in pending if d.vt == dev.vt), None)
             nets = {nxt.d, nxt.s} if nxt else set()
             left, r = (dev.d, dev.s) if dev.s in nets and dev.d not in nets else (dev.s, dev.d)
             if D:
                 S.append("gap")
             D.append(left)
+            vt = dev.vt
         else:
             dev, k = pending.pop(pick)
             left = right
@@ -75,12 +88,13 @@ def _filler(k, t):
 
 
 def align_rows(n_row, p_row):
-    """Merge two rows into gate columns by the longest common subsequence of gate nets."""
+    """Merge two rows into gate columns by the longest common subsequence of gate nets; a
+    diffusion gap in one row may share its column with a gap in the other."""
     (Dn, Sn), (Dp, Sp) = n_row, p_row
     kn, kp = len(Sn), len(Sp)
 
     def gate(s):
-        return s.gate if isinstance(s, Finger) else None
+        return s.gate if isinstance(s, Finger) else (GAP if s == "gap" else None)
 
     L = [[0] * (kp + 1) for _ in range(kn + 1)]
     for i in range(kn - 1, -1, -1):

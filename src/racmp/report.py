@@ -44,6 +44,8 @@ def drc_text(checks):
 def func_text(spec, func, cell):
     if spec.kind in ("tap", "fill"):
         return ["n/a (no logic)"] * len(CORNERS) * len(VDDS), True
+    if spec.kind == "dynamic":   # no truth table: checked by the dynamic/comparator benches
+        return ["not run (dynamic)"] * len(CORNERS) * len(VDDS), False
     out, ok = [], True
     for corner in CORNERS:
         res = (func.get(corner) or {}).get("cells", {}).get(cell)

@@ -108,6 +108,28 @@ class ChannelRouter:
                             ta.y1 = tb.y1 = hi
                             self.union(a, b)
 
+    def join_within_lanes(self, nets):
+        """Before any bridge: terminals of one net in one lane (an n and a p diffusion contact of
+        the same column) are joined by a straight li1 run along the lane when it is free. Done
+        first so a bridge of another net, shorter in x, cannot cut the lane."""
+        for net, ids in nets.items():
+            if net in ("VGND", "VPWR"):
+                continue
+            by_lane = {}
+            for i in ids:
+                by_lane.setdefault(self.terms[i].lane, []).append(i)
+            for lane, lids in by_lane.items():
+                lids.sort(key=lambda i: self.terms[i].y0)
+                for a, b in zip(lids, lids[1:]):
+                    ta, tb = self.terms[a], self.terms[b]
+                    if self.find(a) == self.find(b):
+                        continue
+                    lo, hi = min(ta.y0, tb.y0), max(ta.y1, tb.y1)
+                    if self.free(lane, net, lo, hi):
+                        ta.y0 = tb.y0 = lo
+                        ta.y1 = tb.y1 = hi
+                        self.union(a, b)
+
     # ---- li1 bridges ----------------------------------------------------------------------------
     def best_bridge(self, A, B):
         best = None
@@ -152,7 +174,19 @@ class ChannelRouter:
         return sum(c for c, _ in pick) + (x1 - x0), pick, x0, x1
 
     # ---- main -----------------------------------------------------------------------------------
-    def route(self):
+    def stretch_pins(self, pins):
+        """Grow each li1 piece of a pin net along its lane as far as li.3 allows, so a block router
+        finds mcon landings on the pin between the cell's own met1 tracks (pin access)."""
+        step = 0.005
+        for i, t in enumerate(self.terms):
+            if t.net not in pins:
+                continue
+            while self.free(t.lane, t.net, snap(t.y0 - step), t.y1):
+                t.y0 = snap(t.y0 - step)
+            while self.free(t.lane, t.net, t.y0, snap(t.y1 + step)):
+                t.y1 = snap(t.y1 + step)
+
+    def route(self, pins=()):
         nets = {}
         for i, t in enumerate(self.terms):
             nets.setdefault(t.net, []).append(i)
@@ -169,6 +203,7 @@ class ChannelRouter:
                 else:
                     raise RouteError(f"net {t.net}: no room for a li1 landing of minimum area in lane {t.lane}")
         self.merge_lane_neighbours()
+        self.join_within_lanes(nets)
         order = sorted((n for n in nets if n not in ("VGND", "VPWR")),
                        key=lambda n: max(self.x[self.terms[i].lane] for i in nets[n]) -
                        min(self.x[self.terms[i].lane] for i in nets[n]))
@@ -206,6 +241,8 @@ class ChannelRouter:
                     self.union(i, pick[0][1])
                 self.out.met1.append((net, x0, x1, y))
                 self.merge_lane_neighbours()
+        self.stretch_pins(set(pins))
+        self.merge_lane_neighbours()
         for t in self.terms:
             self.out.li1.append((t.net, self.x[t.lane] - HALF, t.y0, self.x[t.lane] + HALF, t.y1))
         for net, a, b, y in self.bridges:

@@ -41,6 +41,11 @@ class Device:
         return round(self.w / self.nf, 3)
 
     @property
+    def vt(self):
+        """Threshold-implant layer of the device (tech.DEVICES), e.g. tech.LVTN."""
+        return tech.vt_layer(self.model)
+
+    @property
     def body(self):
         return "VNB" if self.polarity == "n" else "VPB"
 

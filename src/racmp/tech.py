@@ -82,3 +82,8 @@ DEVICES = {
 }
 LOGIC_L_MIN = 0.35           # racmp: every lvt logic device has L >= 0.35 (users' requirement)
 W_MIN = 0.42                 # smallest finger we draw (fits one diff licon with enclosure)
+
+
+def vt_layer(model):
+    """The threshold-implant layer a device's gate must sit in (None: no implant)."""
+    return DEVICES[model][1]

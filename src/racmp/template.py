@@ -12,12 +12,17 @@ import gdstk
 from . import tech as T
 from .devices import cut, rect, snap
 
+LIB_VT = T.LVTN                       # the library's logic devices are lvt
+
 # Vertical plan of a logic cell (um). n diffusion sits on N_DIFF_Y0, p diffusion hangs from
 # P_DIFF_Y1; the band between holds the poly contacts.
 N_DIFF_Y0 = 0.29                      # li1 of a non-rail strip then clears the li1 rail by li.3
 N_DIFF_TOP_MAX = 0.89                 # poly licon row must stay licon.14 (0.19) above it
 P_DIFF_Y1 = 2.44                      # li1 over the top cut clears the VPWR li1 rail by li.3
 P_DIFF_BOT_MIN = T.NWELL_Y0 + T.NWELL_PDIFF_ENC   # 1.485
+# A p device whose threshold implant is not the library's (lvtn) hangs lower, so its gate stays
+# lvtn.9 (0.74) from the lvt p gates of a mirrored row above (their tops are at 2*2.72 - 2.44).
+P_DIFF_Y1_OTHER_VT = round(2 * T.CELL_HEIGHT - P_DIFF_Y1 - T.LVT_HVT_FET_SPACE, 4)   # 2.26
 POLY_CONTACT_Y = 1.165                # licon 1.08..1.25: licon.14 0.19 to ndiff, licon.9 0.235 to pdiff
 MET1_TRACKS = (0.495, 0.865, 1.235, 1.605, 1.975)   # clear of the met1 rails by m1.2
 NSDM_TOP = N_DIFF_TOP_MAX + T.IMPLANT_DIFF_ENC     # 1.055
@@ -29,7 +34,7 @@ def sites_for(width):
     return max(1, math.ceil(width / T.SITE_WIDTH - 1e-6))
 
 
-def frame(name, sites, implants=True, vt=T.LVTN, body_labels=True):
+def frame(name, sites, implants=True, vt=T.LVTN, body_labels=True, li1_rails=True):
     """A new gdstk.Cell with the frame drawn; returns (cell, width)."""
     w = round(sites * T.SITE_WIDTH, 4)
     h = T.CELL_HEIGHT
@@ -41,10 +46,11 @@ def frame(name, sites, implants=True, vt=T.LVTN, body_labels=True):
     if vt is not None:
         c.add(rect(vt, 0, 0, w, h))
     for y, net in ((0.0, "VGND"), (h, "VPWR")):
-        c.add(rect(T.LI1, 0, y - T.RAIL_LI1_WIDTH / 2, w, y + T.RAIL_LI1_WIDTH / 2))
+        if li1_rails:
+            c.add(rect(T.LI1, 0, y - T.RAIL_LI1_WIDTH / 2, w, y + T.RAIL_LI1_WIDTH / 2))
         c.add(rect(T.MET1, 0, y - T.RAIL_MET1_WIDTH / 2, w, y + T.RAIL_MET1_WIDTH / 2))
         c.add(rect(T.MET1_PIN, 0, y - T.RAIL_MET1_WIDTH / 2, w, y + T.RAIL_MET1_WIDTH / 2))
-        for k in range(sites):
+        for k in range(sites if li1_rails else 0):
             c.add(cut(T.MCON, snap(T.SITE_WIDTH / 2 + k * T.SITE_WIDTH), y, T.MCON_SIZE))
         c.add(gdstk.Label(net, (snap(w / 2), y), layer=T.MET1_LABEL[0], texttype=T.MET1_LABEL[1]))
     if not body_labels:

@@ -29,6 +29,9 @@ def verilog_text(spec: CellSpec):
     lines += [f"    output {p};" for p in spec.outputs]
     lines += [f"    input  {p};" for p in spec.inputs]
     lines += ["`ifdef USE_POWER_PINS"] + [f"    inout  {p};" for p in spec.power] + ["`endif"]
-    lines += [f"    assign {o} = {spec.function[o]};" for o in spec.outputs]
+    if spec.body:
+        lines += [f"    {ln}" if ln else "" for ln in spec.body]
+    else:
+        lines += [f"    assign {o} = {spec.function[o]};" for o in spec.outputs]
     lines += ["endmodule", "`default_nettype wire", ""]
     return "\n".join(lines)

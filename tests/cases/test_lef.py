@@ -27,7 +27,7 @@ def test_pin_moved_off_its_shape_is_caught(flow, tmp_path):
     text = LEF.read_text()
     start = text.index("MACRO racmp__inv_1")
     pin = text.index("  PIN A", start)
-    line_start = text.index("RECT", pin)
+    line_start = text.index(" RECT ", pin) + 1
     line_end = text.index(";", line_start)
     vals = [float(v) for v in text[line_start + 4:line_end].split()]
     moved = f"RECT {vals[0] + 0.3:.3f} {vals[1]:.3f} {vals[2] + 0.3:.3f} {vals[3]:.3f} "

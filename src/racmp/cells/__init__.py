@@ -3,6 +3,8 @@
 A CellSpec names the pins (inputs, outputs), the Verilog expression of each output (written into
 verilog/<cell>.v; for cells with no logic it is a constant or empty) and the kind:
   logic - drawn by cellgen from the sizing table;   tie - as logic, DC-tested instead of a table;
+  dynamic - drawn by cellgen from the sizing table, but sequential/clocked (the DOR4s, the pulse
+            generator): no combinational truth table; `body` holds its behavioural Verilog;
   tap, fill - physical-only cells drawn by cells.physical.
 """
 from dataclasses import dataclass, field
@@ -17,6 +19,7 @@ class CellSpec:
     function: dict = field(default_factory=dict)   # output -> Verilog expression of the inputs
     sites: int = 0                                  # physical cells only
     power: tuple = ("VGND", "VNB", "VPB", "VPWR")   # a tap ties the bodies: it has VGND, VPWR only
+    body: tuple = ()                                # Verilog lines replacing the assigns (dynamic cells)
 
     @property
     def pins(self):
@@ -25,8 +28,8 @@ class CellSpec:
 
 
 def _registry():
-    from . import basic, physical
-    specs = basic.SPECS + physical.SPECS
+    from . import basic, compare, physical
+    specs = basic.SPECS + physical.SPECS + compare.SPECS
     return {s.name: s for s in specs}
 
 

@@ -1,7 +1,7 @@
 """Cells without logic: well taps and fillers (issue 2).
 
 racmp__tap_*: separate well taps, an n+ tap in the nwell tied to VPWR and a p+ tap in the
-substrate tied to VGND, one tap column per site. racmp__fill_*: rails and nwell only.
+substrate tied to VGND, one tap column per site. racmp__fill_*: met1 rails and nwell only.
 Implant bands keep the kit's convention (nsdm on the y=0 edge, psdm on the y=2.72 edge) so a tap
 abuts any row cell above, below or beside it.
 """
@@ -26,8 +26,10 @@ IMPLANT_BANDS = ((T.NSDM, -T.NWELL_OVER, 0.19), (T.PSDM, 0.19, 0.975),
 
 
 def build_physical_cell(spec):
-    # a tap's bodies are its rails, so it carries no VPB/VNB labels
-    cell, w = TP.frame(spec.name, spec.sites, implants=False, vt=None, body_labels=spec.kind != "tap")
+    # a tap's bodies are its rails, so it carries no VPB/VNB labels; a filler needs no li1 under
+    # its met1 rails (nothing in it connects to li1), so it has none
+    cell, w = TP.frame(spec.name, spec.sites, implants=False, vt=None, body_labels=spec.kind != "tap",
+                       li1_rails=spec.kind != "fill")
     if spec.kind == "tap":
         for layer, y0, y1 in IMPLANT_BANDS:
             cell.add(rect(layer, 0, y0, w, y1))
