@@ -31,12 +31,19 @@ topology still flags an error, a short glitch included, at a 0.5 V supply.
   truth-table bench; `src/racmp/report.py` the cells report.
 - Tests in `tests/cases/` (the project's own), files from elsewhere in `tests/fixtures/`.
 
+## CI time
+`.ci/run` on a clean clone of this machine (8 cores): 2 min 44 s (venv install, 22 cells built and
+signed off, extracted truth tables at tt/ss x 1.8/0.5 V, damage tests), measured 2026-12-16.
+
 ## Known limits (measured, see reports/cells.md)
 - Tie cells meet "within 1% of the rail with a 1 uA load" at 1.8 V (tt, ss) but not at 0.5 V: an lvt
   device at |Vgs| = 0.5 V carries ~0.29 uA/um (nfet, tt, L = 0.35) in saturation. The test runs and
   fails visibly (strict xfail in the tests, FAIL in the report).
 - R+C extraction runs but Magic 8.3.629 double-counts coupling capacitance in it; the simulations use
   the C-extracted netlists.
+- Block pin access (OpenROAD, issue 7): dor4fb A..D and pgen_1 RESET_B are still unreachable
+  because in-cell met1 tracks cross their li1 pins; the other pins were made reachable by
+  stretching pin li1 along its lane and declaring the pin's own met1 in the LEF.
 - The independent referee (shared/hooks/referee) runs netgen on tap and fill cells, whose schematics
   have no devices; netgen answers "not checked" there. Our sign-off checks instead that their
   extraction holds no device.
