@@ -1164,9 +1164,9 @@ MACRO racmp__dor4wk_1
         RECT 0.595 0.780 0.765 1.345 ;
         RECT 0.595 0.985 1.445 1.155 ;
         RECT 0.935 -0.085 1.105 0.665 ;
-        RECT 0.935 2.065 1.105 2.805 ;
+        RECT 0.935 1.635 1.105 2.805 ;
         RECT 1.275 0.985 1.445 1.345 ;
-        RECT 1.615 0.320 1.785 2.410 ;
+        RECT 1.615 0.320 1.785 2.305 ;
         RECT 2.295 0.410 2.465 0.775 ;
         RECT 2.295 0.605 3.265 0.775 ;
         RECT 2.295 1.635 2.465 2.805 ;
@@ -1791,9 +1791,9 @@ MACRO racmp__dor4wk_2
         RECT 1.395 0.780 1.565 1.345 ;
         RECT 1.395 0.985 2.245 1.155 ;
         RECT 1.735 -0.085 1.905 0.665 ;
-        RECT 1.735 2.065 1.905 2.805 ;
+        RECT 1.735 1.635 1.905 2.805 ;
         RECT 2.075 0.985 2.245 1.345 ;
-        RECT 2.415 0.320 2.585 2.410 ;
+        RECT 2.415 0.320 2.585 2.305 ;
         RECT 3.095 0.410 3.265 0.775 ;
         RECT 3.095 0.605 4.065 0.775 ;
         RECT 3.095 1.635 3.265 2.805 ;
