@@ -37,7 +37,7 @@ def drc_text(checks):
     parts = []
     for k in DRC_KEYS:
         r = checks.get(k)
-        parts.append("not run" if r is None else str(r.get("count", "err")) if r.get("ok") or "count" in r else "err")
+        parts.append("not run" if r is None else str(r.get("count", "err")))
     return " / ".join(parts), all(checks.get(k, {}).get("ok") for k in DRC_KEYS)
 
 
