@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)/src
 # cells the extracted-netlist truth table applies to (logic and tie cells of the registry)
 FUNC_CELLS = $(shell $(PY) -c "from racmp.cells import CELLS; print(','.join(n for n, s in CELLS.items() if s.kind in ('logic', 'tie')))")
 
-.PHONY: all venv gds views schematics verilog signoff check func lef kitlike report test clean
+.PHONY: all venv gds views schematics verilog signoff check func cmp lib accuracy vskit blocks lef kitlike report test clean
 
 all: report
 
@@ -42,6 +42,27 @@ check: venv
 func: venv
 	$(PY) -m racmp.char.functional --cells $(FUNC_CELLS) --netlist-dir build/ext --kind c --corners tt,ss --vdd 1.8,0.5 --out-dir build/func
 
+# the 4-bit comparators (a, b, c) on the extracted cell netlists vs their Verilog, tt/ss x 1.8/0.5 V
+cmp: venv
+	$(PY) -m racmp.char.comparator check --out-dir build/cmp
+	$(PY) -m racmp.char.comparator report --results-dir build/cmp --out reports/comparators.md
+
+# Liberty from our own ngspice runs on the extracted netlists (one session per corner)
+lib: venv
+	$(PY) -m racmp.char.liberty --out-dir lib --work build/char -j $(JOBS)
+
+# one arc per cell re-simulated off the grid against the committed Liberty (10 %)
+accuracy: venv
+	$(PY) -m racmp.char.accuracy --lib-dir lib
+
+# our inv/buf/xor2/or4 beside the kit's, same bench
+vskit: venv
+	$(PY) -m racmp.char.vs_kit --out reports/vs_kit.md
+
+# the routed 16-bit blocks (OpenROAD), merged GDS signed off
+blocks: venv
+	$(PY) -m racmp.blocks run --report reports/blocks.md
+
 lef: gds
 	$(PY) -m racmp.lef write --gds-dir $(GDS_DIR) --out lef/racmp.lef
 
@@ -52,7 +73,12 @@ kitlike: gds
 report: venv
 	-$(MAKE) signoff
 	-$(MAKE) func
+	-$(MAKE) cmp
 	$(MAKE) lef
+	$(MAKE) lib
+	-$(MAKE) accuracy
+	-$(MAKE) vskit
+	-$(MAKE) blocks
 	$(MAKE) kitlike
 	$(PY) -m racmp.report
 
@@ -60,4 +86,4 @@ test: venv
 	$(PY) -m pytest -q tests/cases
 
 clean:
-	rm -rf build/gds build/signoff build/check build/ext build/func
+	rm -rf build/gds build/signoff build/check build/ext build/func build/cmp build/char build/blocks

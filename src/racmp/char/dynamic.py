@@ -1,0 +1,353 @@
+"""Characterization of the dynamic cells (registry kind "dynamic") inside the corner's one session.
+
+Recognised by their pins, not their names.  Their DUTs share the deck and the transients of the
+static cells, and their measured edges fall on the same instants t0 and t1 of each grid point;
+set-up edges (slew 0.2 S) happen in a prefix of PREFIX x S before t0 (racmp.char.liberty).
+
+DOR4 (inputs A B C D DC RESET_B, output Z; dor4fb and dor4wk), one DUT per arc:
+  * A..D -> Z (`combinational`, positive_unate, rise only, `when` DC & RESET_B & other inputs low):
+    reset released and DC raised in the prefix; the input rises at t0 -> Z rises (measured);
+    the input falls at t1 and Z must stay high (the keeper / the latch of the detection).
+  * DC -> Z (`rising_edge`, rise only, `when` RESET_B & A & !B & !C & !D): A high, reset released
+    in the prefix; DC rises at t0 -> Z rises (measured); DC falls at t1.
+  * RESET_B -> Z (`clear`, positive_unate, fall only, `when` !DC): A high, reset released in the
+    prefix, a DC pulse in the first window raises Z; RESET_B falls at t1 -> Z falls (measured).
+  Leakage in two states from the transients at the grid centre: precharge (!RESET_B & !DC, inputs
+  low, Z low: the transient's initial op point) and evaluation with Z held low by the keeper
+  (sampled at t0).  The state after a detection (Z high, N left floating low) has no DC operating
+  point; it is not listed.  DC is `clock : true`; the cell has no `function` and is
+  `dont_use : true`, so synthesis never maps logic onto it (it is instantiated by hand).
+  No setup/hold constraint of A..D against DC is written.
+
+Pulse generator (input CLK, outputs DC and RESET_B), one DUT, run only on every other grid point
+(PGEN_GRID: a 4 x 4 table; its long pulse sequence would otherwise dominate the corner's run
+time, as every time point of the deck solves every DUT): CLK rises (measured slew) at the
+start of the prefix -> RESET_B falls then rises, DC rises then falls, all four measured from the
+CLK edge; CLK falls pgen_span x S later (per corner, racmp.char.liberty.CORNERS) and the outputs
+must stay at rest; a pulse not over by then makes the point run again with longer windows.  Arcs CLK -> RESET_B
+and CLK -> DC are `combinational`, `non_unate` (so a clock propagates through the cell to the
+DOR4's DC pin in STA), cell_rise and cell_fall both measured from the rising CLK edge: the falling
+CLK edge causes no output edge, so the tables are pessimistic for it.  Where a pulse does not swing
+10-90 % (slow CLK, heavy load) the grid point is invalid; the tables cover the largest valid
+sub-grid from the origin, and max_transition / max_capacitance say so.  internal_power: the supply
+energy after the rising CLK edge minus C_load VDD^2 for each output, split equally over the two
+outputs' rise_power; the energy after the falling CLK edge (internal chains only) split over
+their fall_power.  Leakage: the ordinary op states.
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from .bench import crossing
+from .liberty import (C_UNIT, SETTLE_TOL, Arc, drive, dut_nodes, input_cap, mean_current,
+                      measure_edge, node, supply_energy)
+
+DOR4_PINS = {"A", "B", "C", "D", "DC", "RESET_B"}
+DOR4_DATA = ("A", "B", "C", "D")
+PGEN_GRID = (0, 2, 4, 6)   # grid indices (slew and load) where the pulse generator runs
+SETUP_SLEW = 0.2   # S: slew of the set-up edges (reset release, DC pulse of the RESET_B arc)
+
+
+def family(spec) -> str:
+    if set(spec.inputs) == DOR4_PINS and tuple(spec.outputs) == ("Z",):
+        return "dor4"
+    if tuple(spec.inputs) == ("CLK",) and set(spec.outputs) == {"DC", "RESET_B"}:
+        return "pgen"
+    raise NotImplementedError(
+        f"{spec.name}: dynamic cell with pins {spec.inputs} -> {spec.outputs} is neither a DOR4 "
+        "nor the pulse generator; TODO: add its timeline to racmp.char.dynamic")
+
+
+def op_leakage(spec) -> bool:
+    """Whether the ordinary op leakage states are well defined (not for a DOR4: its N is kept)."""
+    return spec.kind != "dynamic" or family(spec) == "pgen"
+
+
+def _wave(vdd, start_level, events, tstop):
+    """PWL from a start level (0/1) and events [(t, ramp, to_level)]."""
+    lv = start_level
+    pts = [(0.0, lv * vdd)]
+    for t, ramp, to in events:
+        pts += [(t, lv * vdd), (t + ramp, to * vdd)]
+        lv = to
+    pts.append((max(tstop, pts[-1][0] * (1 + 1e-9) + 1e-15), lv * vdd))
+    return pts
+
+
+class Timeline:
+    """Times (s) of the dynamic DUTs for one grid point p, aligned with the static DUTs: the
+    measured edges fall on the point's t0 and t1 (so every DUT of the deck switches at the same
+    instants and the transient needs no extra time points); set-up edges (slew S) happen in the
+    prefix [0, t0) that racmp.char.liberty reserves when dynamic cells are present."""
+
+    def __init__(self, p: dict):
+        s = p["s"]
+        self.s, self.trs, self.tr = s, SETUP_SLEW * s / 0.8, p["tr"]
+        t0, t1, end = p["t0"], p["t1"], p["tstop"]
+        rb_up = 0.05 * s
+        dc_up = rb_up + self.trs + s
+        # data input DUT: reset released and DC high in the prefix (Z held low by the keeper,
+        # leakage sampled at t0), input rises at t0 -> Z rises; input falls at t1 (Z holds)
+        self.inp = {"rb_up": rb_up, "dc_up": dc_up, "in_up": t0, "in_dn": t1, "end": end}
+        # DC DUT (A high): reset released in the prefix; DC rises at t0 -> Z rises; falls at t1
+        self.dc = {"rb_up": rb_up, "dc_up": t0, "dc_dn": t1, "end": end}
+        # RESET_B DUT (A high): reset released in the prefix, DC pulses in the first window
+        # (Z rises), RESET_B falls at t1 -> Z falls (measured)
+        w = t1 - t0
+        self.rst = {"rb_up": rb_up, "dc_up": t0, "dc_dn": t0 + 0.7 * w, "rb_dn": t1, "end": end}
+        # pulse generator: CLK rises at the start, both pulses are over PGEN_SPAN x S later when
+        # CLK falls (the outputs must then stay at rest); racmp.char.liberty makes tstop long enough
+        clk_dn = rb_up + self.tr + p["pgen_span"] * s * p.get("settle_mult", 1.0)
+        self.pg = {"clk_up": rb_up, "clk_dn": clk_dn, "end": end}
+
+
+class DynamicSet:
+    def __init__(self, corner):
+        self.corner = corner
+        self.duts = []            # (name, cell, kind, pin)
+        self.meas = {}            # (dut, si, li) -> dict
+        self.fam = {}
+        self.override = {}        # dut -> its own point (accuracy check: one point per DUT)
+        self.has_pgen = False
+
+    # -------------------------------------------------------------- bench
+    def add(self, bench, cell, spec, ports, kinds=None, point=None):
+        """The cell's DUTs (all its arcs, or only `kinds`); `point`: this DUT's own grid point."""
+        vdd = self.corner.vdd
+        fam = family(spec)
+        self.fam[cell] = fam
+        self.has_pgen |= fam == "pgen"
+        all_kinds = [(k, k) for k in DOR4_DATA] + [("DC", "DC"), ("RESET_B", "RESET_B")] \
+            if fam == "dor4" else [("CLK", "CLK")]
+        for kind, pin in [(k, p) for k, p in all_kinds if kinds is None or k in kinds]:
+            d = f"y{len(self.duts)}"
+            if point is not None:
+                self.override[d] = point
+            consts = {}
+            if fam == "dor4":
+                for q in DOR4_DATA:
+                    if q != kind:
+                        consts[q] = 1 if (kind in ("DC", "RESET_B") and q == "A") else 0
+            bench.inst(d, cell, dut_nodes(d, ports, consts))
+            bench.ammeter(f"p{d}", "vdd", node(d, "vp"))
+            for q in spec.inputs:
+                if q in consts:
+                    continue
+                bench.source(f"s{d}_{q}", node(d, q),
+                             lambda p, k=kind, q=q, f=fam, d=d: self.wave(f, k, q, self.pt(d, p), vdd))
+                bench.save(f"i(vs{d}_{q})")
+            for o in spec.outputs:
+                bench.cap(f"l{d}_{o}", node(d, o),
+                          lambda p, c=cell, d=d: C_UNIT * drive(c) * self.pt(d, p)["loadmult"])
+                bench.save(f"v({node(d, o)})")
+            self.duts.append((d, cell, kind, pin))
+
+    def pt(self, d, p):
+        if d not in self.override:
+            return p
+        return {**self.override[d], "tstop": p["tstop"]}
+
+    def wave(self, fam, kind, pin, p, vdd):
+        tl = Timeline(p)
+        end = p["tstop"]
+        if fam == "pgen":
+            if not p.get("pgen"):            # not one of its points: CLK stays low
+                return _wave(vdd, 0, [], end)
+            t = tl.pg
+            return _wave(vdd, 0, [(t["clk_up"], tl.tr, 1), (t["clk_dn"], tl.tr, 0)], end)
+        if kind in DOR4_DATA:
+            t = tl.inp
+            ev = {"RESET_B": [(t["rb_up"], tl.trs, 1)],
+                  "DC": [(t["dc_up"], tl.trs, 1)],
+                  kind: [(t["in_up"], tl.tr, 1), (t["in_dn"], tl.tr, 0)]}
+        elif kind == "DC":
+            t = tl.dc
+            ev = {"RESET_B": [(t["rb_up"], tl.trs, 1)],
+                  "DC": [(t["dc_up"], tl.tr, 1), (t["dc_dn"], tl.tr, 0)]}
+        else:
+            t = tl.rst
+            ev = {"RESET_B": [(t["rb_up"], tl.trs, 1), (t["rb_dn"], tl.tr, 0)],
+                  "DC": [(t["dc_up"], tl.trs, 1), (t["dc_dn"], tl.trs, 0)]}
+        return _wave(vdd, 0, ev[pin], end)
+
+    def extend_point(self, p):
+        """Nothing to extend: the timelines live inside the point's prefix and windows."""
+
+    def leak_sources(self) -> dict:
+        """Cells whose op leakage states are set on a DUT here: the pulse generator's CLK."""
+        return {cell: (d, {"CLK": f"s{d}_CLK"}) for d, cell, kind, pin in self.duts
+                if self.fam[cell] == "pgen"}
+
+    # -------------------------------------------------------------- measures
+    def measure(self, raw, p, si, li) -> list[str]:
+        vdd = self.corner.vdd
+        t = raw["time"]
+        bad = []
+        for d, cell, kind, pin in self.duts:
+            p_d = self.pt(d, p)
+            tl = Timeline(p_d)
+            ip = raw[f"i(vp{d})"]
+            load_f = C_UNIT * drive(cell) * p_d["loadmult"]
+            m = {}
+            if self.fam[cell] == "dor4":
+                z = raw[f"v({node(d, 'Z')})"]
+                isrc = raw[f"i(vs{d}_{pin})"]
+                if kind in DOR4_DATA:
+                    tt = tl.inp
+                    m["rise"], ok, fin = measure_edge(t, z, ip, vdd, tt["in_up"] + tl.tr / 2,
+                                                      tt["in_up"], tt["in_dn"], True, load_f)
+                    m["cin_rise"] = input_cap(t, isrc, vdd, tt["in_up"], tt["in_dn"])
+                    m["cin_fall"] = input_cap(t, isrc, vdd, tt["in_dn"], tt["end"])
+                    z_hit = float(np.interp(tt["end"], t, z))      # Z stays high after the input
+                    m["leak_pre"] = float(ip[0]) * vdd           # the tran's initial op point
+                    hold = tt["in_up"] - (tt["dc_up"] + tl.trs)        # Z held low by the keeper
+                    m["leak_keep"] = mean_current(t, ip, tt["in_up"] - 0.5 * hold, tt["in_up"]) * vdd
+                    z0 = float(np.interp(tt["in_up"], t, z))
+                    # Z must be held low before the input, and stay high after it
+                    if z0 > SETTLE_TOL * vdd or abs(z_hit - vdd) > SETTLE_TOL * vdd:
+                        ok = False
+                elif kind == "DC":
+                    tt = tl.dc
+                    m["rise"], ok, fin = measure_edge(t, z, ip, vdd, tt["dc_up"] + tl.tr / 2,
+                                                      tt["dc_up"], tt["dc_dn"], True, load_f)
+                    m["cin_rise"] = input_cap(t, isrc, vdd, tt["dc_up"], tt["dc_dn"])
+                    m["cin_fall"] = input_cap(t, isrc, vdd, tt["dc_dn"], tt["end"])
+                else:
+                    tt = tl.rst
+                    m["fall"], ok, fin = measure_edge(t, z, ip, vdd, tt["rb_dn"] + tl.tr / 2,
+                                                      tt["rb_dn"], tt["end"], False, load_f)
+                    # Z must have risen in the DC pulse before the reset
+                    if float(np.interp(tt["rb_dn"], t, z)) < (1 - SETTLE_TOL) * vdd:
+                        ok = False
+                    m["cin_rise"] = input_cap(t, isrc, vdd, tt["rb_up"], tt["dc_up"])
+                    m["cin_fall"] = input_cap(t, isrc, vdd, tt["rb_dn"], tt["end"])
+                if not ok:
+                    bad.append(f"{cell} {kind}->Z: Z did not reach or hold its level "
+                               f"(window end {fin:.4g} V, VDD {vdd:g})")
+            else:
+                if not p_d.get("pgen"):
+                    self.meas[(d, si, li)] = {}
+                    continue
+                tt = tl.pg
+                a, b = tt["clk_up"], tt["clk_dn"]
+                t_in = a + tl.tr / 2
+                isrc = raw[f"i(vs{d}_CLK)"]
+                m["cin_rise"] = input_cap(t, isrc, vdd, a, b)
+                m["cin_fall"] = input_cap(t, isrc, vdd, b, tt["end"])
+                e_up = supply_energy(t, ip, vdd, a, b) - 2 * load_f * vdd * vdd
+                e_dn = supply_energy(t, ip, vdd, b, tt["end"])
+                valid = True
+                for o, first_rise in (("RESET_B", False), ("DC", True)):
+                    y = raw[f"v({node(d, o)})"]
+                    t1 = crossing(t, y, 0.5 * vdd, first_rise, a, b)
+                    # the first edge ends before the return edge starts: split the window there
+                    t2 = crossing(t, y, 0.5 * vdd, not first_rise, t1 if np.isfinite(t1) else a, b)
+                    mid = 0.5 * (t1 + t2) if np.isfinite(t1 + t2) else b
+                    e1, _, _ = measure_edge(t, y, ip, vdd, t_in, a, mid, first_rise, 0.0)
+                    e2, ok2, _ = measure_edge(t, y, ip, vdd, t_in, mid, b, not first_rise, 0.0)
+                    m[(o, "rise" if first_rise else "fall")] = e1
+                    m[(o, "fall" if first_rise else "rise")] = e2
+                    m[(o, "power_rise")] = e_up / 2 * 1e12
+                    m[(o, "power_fall")] = e_dn / 2 * 1e12
+                    rest = vdd if o == "RESET_B" else 0.0
+                    # a pulse that is not over when CLK falls: the window was short (retry)
+                    if np.isfinite(t1) and abs(float(np.interp(b, t, y)) - rest) > SETTLE_TOL * vdd:
+                        bad.append(f"{cell} CLK->{o}: pulse not over when CLK falls")
+                    # no valid point: a pulse that does not swing 10-90 % (slow CLK, heavy load)
+                    if not ok2 or not all(np.isfinite(v) for e in (e1, e2)
+                                          for v in (e["delay"], e["tran"])):
+                        valid = False
+                    after = y[t >= b]
+                    if valid and after.size and np.max(np.abs(after - rest)) > 0.5 * vdd:
+                        bad.append(f"{cell} CLK->{o}: output moved after the falling CLK edge")
+                m["valid"] = valid
+            self.meas[(d, si, li)] = m
+        return bad
+
+    # -------------------------------------------------------------- results
+    def finish(self, results):
+        n = 7
+        mid = (3, 3)
+        for d, cell, kind, pin in self.duts:
+            r = results[cell]
+            if r.dynamic is None:
+                r.dynamic = DynamicInfo(self.fam[cell])
+            get = lambda key, q: [[self.meas[(d, si, li)][key][q] for li in range(n)]  # noqa: E731
+                                  for si in range(n)]
+            m = self.meas[(d,) + (mid if self.fam[cell] == "dor4" else (2, 2))]
+            if "cin_rise" in m:
+                r.cap.setdefault(pin, (m["cin_rise"], m["cin_fall"]))
+            if self.fam[cell] == "dor4":
+                others = [q for q in DOR4_DATA if q != kind]
+                if kind in DOR4_DATA:
+                    arc = Arc(cell, kind, "Z", (), "positive_unate",
+                              "DC&RESET_B&" + "&".join(f"!{q}" for q in others), "combinational",
+                              ("rise",))
+                    e = "rise"
+                elif kind == "DC":
+                    arc = Arc(cell, "DC", "Z", (), "", "RESET_B&A&!B&!C&!D", "rising_edge", ("rise",))
+                    e = "rise"
+                else:
+                    arc = Arc(cell, "RESET_B", "Z", (), "positive_unate", "!DC", "clear", ("fall",))
+                    e = "fall"
+                r.arcs.append(arc)
+                r.tables[arc] = {f"cell_{e}": get(e, "delay"), f"{e}_transition": get(e, "tran"),
+                                 f"{e}_power": get(e, "energy")}
+                if kind == "A":
+                    ins = "&".join(f"!{q}" for q in DOR4_DATA)
+                    r.leakage = [(f"!DC&!RESET_B&{ins}&!Z", m["leak_pre"] * 1e9),
+                                 (f"DC&RESET_B&{ins}&!Z", m["leak_keep"] * 1e9)]
+            else:
+                g = PGEN_GRID
+                valid = np.array([[self.meas[(d, si, li)]["valid"] for li in g] for si in g])
+                ns, nl = largest_rectangle(valid)
+                if ns < 2 or nl < 2:
+                    r.failed = (f"not characterized at {self.corner.name}: its RESET_B / DC pulses "
+                                f"do not swing 10-90 % on (almost) any point of the grid")
+                    continue
+                gs, gl = g[:ns], g[:nl]
+                r.dynamic.grid = (gs, gl)
+                for o in ("RESET_B", "DC"):
+                    arc = Arc(cell, "CLK", o, (), "non_unate", "", "combinational", ("rise", "fall"))
+                    r.arcs.append(arc)
+                    tab = {"_grid": (gs, gl)}
+                    for e in ("rise", "fall"):
+                        tab[f"cell_{e}"] = [[self.meas[(d, si, li)][(o, e)]["delay"] for li in gl]
+                                            for si in gs]
+                        tab[f"{e}_transition"] = [[self.meas[(d, si, li)][(o, e)]["tran"] for li in gl]
+                                                  for si in gs]
+                        tab[f"{e}_power"] = [[self.meas[(d, si, li)][(o, f"power_{e}")] for li in gl]
+                                             for si in gs]
+                    r.tables[arc] = tab
+
+
+def largest_rectangle(valid) -> tuple[int, int]:
+    """(rows, cols) of the largest all-valid rectangle anchored at [0, 0] (ties: more rows)."""
+    best, n1, n2 = (0, 0), valid.shape[0], valid.shape[1]
+    for i in range(1, n1 + 1):
+        for j in range(1, n2 + 1):
+            if valid[:i, :j].all() and i * j >= best[0] * best[1]:
+                best = (i, j)
+    return best
+
+
+class DynamicInfo:
+    def __init__(self, fam):
+        self.fam = fam
+        self.grid = None       # pulse generator: (slews, loads) of the valid sub-grid
+
+    def summary(self):
+        return f"dynamic ({self.fam})"
+
+    def cell_attributes(self):
+        return ["dont_use : true;"]
+
+    def input_attributes(self, pin):
+        return ["clock : true;"] if pin in ("DC", "CLK") else []
+
+
+def add_duts(bench, corner, cells, ports, specs) -> DynamicSet:
+    ds = DynamicSet(corner)
+    for c in cells:
+        ds.add(bench, c, specs[c], ports[c])
+    return ds

@@ -1,0 +1,81 @@
+"""The three 4-bit comparators of issue 3 (racmp.char.comparator) on the extracted cell netlists
+(build/ext/<cell>.c.spice, made by the session fixture `flow`): each matches its hand-written
+Verilog model (verilog/racmp_cmp4_{a,b,c}.v) at tt and ss, 1.8 V and 0.5 V, on all 256 (A,B)
+pairs with every single-bit difference entered from its equal pair."""
+import json
+
+import pytest
+
+from racmp.char import comparator as cmp
+
+from conftest import ROOT
+
+CORNERS = ("tt", "ss")
+VDDS = (1.8, 0.5)
+
+
+@pytest.fixture(scope="module")
+def bench(flow):
+    """One run of the bench (both corners in parallel), written to build/cmp like the CLI."""
+    return cmp.run_comparators(list(CORNERS), list(VDDS), netlist_dir=ROOT / "build/ext",
+                               kind="c", verilog_dir=ROOT / "verilog",
+                               out_dir=ROOT / "build/cmp", vectors="full")
+
+
+def test_vector_set_covers():
+    s = cmp.vector_stats(cmp.vector_sequence("full"))
+    assert s["distinct_pairs"] == 256
+    assert s["equal_pairs"] == 16
+    assert s["single_bit_differences"] == s["single_bit_total"] == 64
+    assert s["single_bit_entered_from_equal"] == 64
+    assert s["single_bit_entries_from_equal"] == 128     # from both equal neighbours
+
+
+def test_verilog_models(tmp_path):
+    seq = cmp.vector_sequence("full")
+    a = cmp.verilog_expectations("a", seq, tmp_path)
+    assert [r["end"] for r in a] == [int(x != y) for x, y in seq]
+    for topo in ("b", "c"):
+        rows = cmp.verilog_expectations(topo, seq, tmp_path)
+        assert all(r["reset"] == 0 for r in rows)
+        assert [r["window"] for r in rows] == [int(x != y) for x, y in seq]
+        assert [r["hold"] for r in rows] == [r["window"] for r in rows]
+
+
+def test_comparators_instance_extracted_cells(bench):
+    for corner in CORNERS:
+        for topo, cr in bench[corner]["comparators"].items():
+            for role, path in cr["netlists"].items():
+                assert path.endswith(".c.spice") and "build/ext" in path, (topo, role, path)
+            roles = set(cr["netlists"])
+            assert roles == ({"xor", "acc", "pgen"} if topo in ("b", "c") else {"xor", "acc"})
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("vdd", [f"{v:g}" for v in VDDS])
+@pytest.mark.parametrize("topo", ["a", "b", "c"])
+def test_comparator_matches_verilog(bench, topo, corner, vdd):
+    r = bench[corner]["comparators"][topo]["vdd"][vdd]
+    head = "\n".join(r["failures"][:12])
+    info = {k: r.get(k) for k in ("period_s", "reset_width_s", "window_s", "worst")}
+    assert r["pass"] and not r["failures"], (
+        f"racmp_cmp4_{topo} {corner} {vdd} V: {r['n_failures']} mismatches ({info}):\n{head}")
+
+
+def test_results_written(bench):
+    for corner in CORNERS:
+        j = json.loads((ROOT / f"build/cmp/{corner}.json").read_text())
+        assert j["corner"] == corner and set(j["comparators"]) == {"a", "b", "c"}
+        assert j["vector_stats"]["distinct_pairs"] == 256
+        for topo in ("b", "c"):
+            for v in ("1.8", "0.5"):
+                x = j["comparators"][topo]["vdd"][v]
+                assert x.get("window_s"), f"no window measured for {topo} {corner} {v} V"
+
+
+def test_report_writer(bench, tmp_path):
+    text = cmp.write_report(ROOT / "build/cmp", tmp_path / "comparators.md")
+    assert "racmp_cmp4_b" in text and "not run" not in text
+    for corner in CORNERS:
+        for v in ("1.8", "0.5"):
+            assert f"| racmp_cmp4_a | {corner} | {v} |" in text

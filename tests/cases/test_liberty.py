@@ -1,0 +1,178 @@
+"""Liberty views (issue 4): the committed lib/*.lib regenerate identically; one arc per cell
+re-simulates within 10 % of its interpolated table; a copy with one delay table halved is caught
+by that same check; OpenSTA reads every file and times a path through every combinational cell."""
+import math
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from racmp.cells import CELLS
+from racmp.char import accuracy
+from racmp.char import liberty as L
+from racmp.char.libparse import Table, read_liberty, timing_tables
+
+ROOT = Path(__file__).resolve().parents[2]
+LIB_DIR = ROOT / "lib"
+CORNERS = list(L.DEFAULT_CORNERS)
+TOL = 0.10
+
+
+def lib_path(corner, d=LIB_DIR):
+    return Path(d) / f"racmp__{corner}.lib"
+
+
+@pytest.fixture(scope="module")
+def built(flow):
+    """The extracted netlists and GDS the characterization reads (conftest's `make signoff`)."""
+    missing = [c for c in CELLS if CELLS[c].kind not in ("tap", "fill")
+               and not (ROOT / "build/ext" / f"{c}.c.spice").exists()]
+    assert not missing, f"no extracted netlist for {missing}"
+    return True
+
+
+@pytest.fixture(scope="module")
+def resim(built, tmp_path_factory):
+    """One fresh ngspice session per corner: the checked arc of every cell at its off-grid point."""
+    work = tmp_path_factory.mktemp("accuracy")
+
+    def one(corner):
+        lib = read_liberty(lib_path(corner))
+        checks = accuracy.plan(L.CORNERS[corner], lib, L.all_cells())
+        accuracy.resimulate(L.CORNERS[corner], checks, netlist_dir=ROOT / "build/ext", work=work)
+        return checks
+    with ThreadPoolExecutor(max_workers=len(CORNERS)) as ex:
+        return dict(zip(CORNERS, ex.map(one, CORNERS)))
+
+
+def test_committed_liberty_present():
+    for c in CORNERS:
+        assert lib_path(c).exists(), f"{lib_path(c)} not committed: run `make lib`"
+
+
+def test_liberty_regenerates_identically(built, tmp_path):
+    """`make lib` writes the committed files byte for byte (the files carry no date)."""
+    out = tmp_path / "lib"
+    L.run(CORNERS, out_dir=out, work=tmp_path / "work", netlist_dir=ROOT / "build/ext",
+          gds_dir=ROOT / "build/gds")
+    for c in CORNERS:
+        new, old = lib_path(c, out).read_text(), lib_path(c).read_text()
+        if new != old:
+            diff = [f"{i}: {a!r} != {b!r}" for i, (a, b) in
+                    enumerate(zip(old.splitlines(), new.splitlines())) if a != b]
+            pytest.fail(f"{lib_path(c).name} differs from a fresh run ({len(diff)} lines), "
+                        f"first: {diff[:3]}")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_one_arc_per_cell_resimulates_within_10_percent(resim, corner):
+    checks = resim[corner]
+    timed = {c for c in CELLS if CELLS[c].kind in L.STATIC_KINDS + L.DYNAMIC_KINDS}
+    assert {ch.cell for ch in checks} >= {c for c in timed
+                                           if _has_timing(lib_path(corner), c)}
+    rows = accuracy.compare(read_liberty(lib_path(corner)), checks, TOL)
+    assert rows
+    bad = [f"{r['cell']} {r['arc']} {r['table']} at slew {r['slew']:.4g} ns, load {r['load']:.4g} pF: "
+           f"Liberty {r['lib']:.5g}, simulated {r['sim']:.5g} ({r['err']:.1%}) {r['error']}"
+           for r in rows if not r["ok"]]
+    assert not bad, "\n".join(bad)
+
+
+def _has_timing(path, cell):
+    text = path.read_text()
+    m = re.search(r'cell \("' + re.escape(cell) + r'"\) \{(.*?)\n  \}\n', text, flags=re.S)
+    return bool(m and "timing ()" in m.group(1))
+
+
+def halve_first_delay_table(text: str, cell: str, table: str) -> str:
+    """The same Liberty text with the first `table` group of `cell` halved."""
+    start = text.index(f'cell ("{cell}")')
+    k = text.index(f"{table} (", start)
+    v0 = text.index("values (", k)
+    v1 = text.index(");", v0)
+    block = re.sub(r"-?\d+(\.\d*)?(e[-+]?\d+)?",
+                   lambda m: repr(float(m.group(0)) / 2), text[v0 + len("values ("):v1])
+    return text[:v0 + len("values (")] + block + text[v1:]
+
+
+@pytest.mark.parametrize("corner", CORNERS[:1])
+def test_halved_delay_table_is_caught(resim, corner, tmp_path):
+    checks = resim[corner]
+    ch = next(c for c in checks if CELLS[c.cell].kind in L.STATIC_KINDS)
+    table = f"cell_{ch.arc.edges[0]}"
+    damaged = tmp_path / lib_path(corner).name
+    damaged.write_text(halve_first_delay_table(lib_path(corner).read_text(), ch.cell, table))
+    lib = read_liberty(damaged)
+    # the damage is where the check looks (the cell's first timing group is its checked arc)
+    orig = timing_tables(read_liberty(lib_path(corner)), ch.cell, ch.arc.out, ch.arc.pin, ch.arc.when)
+    now = timing_tables(lib, ch.cell, ch.arc.out, ch.arc.pin, ch.arc.when)
+    assert math.isclose(now[table].at(ch.slew, ch.load), orig[table].at(ch.slew, ch.load) / 2,
+                        rel_tol=1e-6)
+    rows = accuracy.compare(lib, checks, TOL)
+    caught = [r for r in rows if r["cell"] == ch.cell and r["table"] == table and not r["ok"]]
+    assert caught, f"halving {ch.cell} {table} was not caught"
+    others = [r for r in rows if r["cell"] != ch.cell and not r["ok"]]
+    assert not others, f"undamaged cells flagged: {others}"
+
+
+def comb_cells():
+    return [c for c in sorted(CELLS) if CELLS[c].kind in L.STATIC_KINDS]
+
+
+def sta_netlist(cells) -> str:
+    ports, body = [], []
+    for c in cells:
+        spec = CELLS[c]
+        conns = []
+        for p in spec.inputs:
+            ports.append(("input", f"{c}_{p}"))
+            conns.append(f".{p}({c}_{p})")
+        for o in spec.outputs:
+            ports.append(("output", f"{c}_{o}"))
+            conns.append(f".{o}({c}_{o})")
+        body.append(f"  {c} u_{c} ({', '.join(conns)});")
+    decl = [f"  {d} {n};" for d, n in ports]
+    return ("module racmp_sta_top (" + ", ".join(n for _, n in ports) + ");\n"
+            + "\n".join(decl + body) + "\nendmodule\n")
+
+
+@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) not installed")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_reads_and_times_every_combinational_cell(corner, tmp_path):
+    lib = lib_path(corner)
+    cells = comb_cells()
+    net = tmp_path / "top.v"
+    net.write_text(sta_netlist(cells))
+    c = L.CORNERS[corner]
+    tcl = [f"read_liberty {lib}", "puts RACMP_LIB_READ", f"read_verilog {net}",
+           "link_design racmp_sta_top",
+           f"set_input_transition {c.slews[3]} [all_inputs]",
+           f"set_load {L.loads('x_1')[3]} [all_outputs]"]
+    for cell in cells:
+        for o in CELLS[cell].outputs:
+            tcl.append(f"puts \"RACMP_PATH {cell}\"")
+            tcl.append(f"report_checks -unconstrained -through [get_pins u_{cell}/{o}] -digits 4")
+    script = tmp_path / "sta.tcl"
+    script.write_text("\n".join(tcl) + "\n")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                       capture_output=True, text=True, timeout=300)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0, out[-3000:]
+    read_part = out.split("RACMP_LIB_READ")[0]
+    assert "RACMP_LIB_READ" in out, out[-3000:]
+    assert not re.search(r"\b(Warning|Error)\b", read_part), read_part[-3000:]
+    assert not re.search(r"\bError\b", out), out[-3000:]
+    for cell, chunk in zip(cells, out.split("RACMP_PATH ")[1:]):
+        assert chunk.startswith(cell)
+        m = re.search(r"([-\d.]+)\s+data arrival time", chunk)
+        assert m and f"u_{cell}/" in chunk, f"no path through {cell}:\n{chunk[:1500]}"
+        assert float(m.group(1)) > 0
+
+
+def test_table_interpolation_is_bilinear():
+    t = Table([0.0, 1.0], [0.0, 2.0], __import__("numpy").array([[0.0, 2.0], [1.0, 5.0]]))
+    assert math.isclose(t.at(0.5, 1.0), 0.25 * (0 + 2 + 1 + 5))
+    assert math.isclose(t.at(0.0, 2.0), 2.0)
