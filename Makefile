@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)/src
 # cells the extracted-netlist truth table applies to (logic and tie cells of the registry)
 FUNC_CELLS = $(shell $(PY) -c "from racmp.cells import CELLS; print(','.join(n for n, s in CELLS.items() if s.kind in ('logic', 'tie')))")
 
-.PHONY: all venv gds views schematics verilog signoff check func cmp lib accuracy vskit blocks lef kitlike report test clean
+.PHONY: all venv gds views schematics verilog signoff check func schmitt cmp lib accuracy vs_kit blocks lef kitlike datasheets report test clean
 
 all: report
 
@@ -56,12 +56,20 @@ accuracy: venv
 	$(PY) -m racmp.char.accuracy --lib-dir lib
 
 # our inv/buf/xor2/or4 beside the kit's, same bench
-vskit: venv
+vs_kit: venv
 	$(PY) -m racmp.char.vs_kit --out reports/vs_kit.md
 
 # the routed 16-bit blocks (OpenROAD), merged GDS signed off
 blocks: venv
 	$(PY) -m racmp.blocks run --report reports/blocks.md
+
+# one page per cell from the measurements (Liberty, sign-off, extracted simulation)
+datasheets: venv
+	$(PY) -m racmp.datasheet --out-dir reports/datasheets
+
+# Schmitt cells (issue 5): hysteresis and noise margins on the extracted netlists -> reports/schmitt.md
+schmitt: venv
+	$(PY) -m racmp.char.hysteresis --netlist-dir build/ext --kind c --corners tt,ss --vdd 1.8,0.5 --out-dir build/hyst --check-ramp 2 --report reports/schmitt.md --signoff-dir build/signoff --func-dir build/func
 
 lef: gds
 	$(PY) -m racmp.lef write --gds-dir $(GDS_DIR) --out lef/racmp.lef
@@ -77,13 +85,14 @@ report: venv
 	$(MAKE) lef
 	$(MAKE) lib
 	-$(MAKE) accuracy
-	-$(MAKE) vskit
+	-$(MAKE) vs_kit
 	-$(MAKE) blocks
 	$(MAKE) kitlike
+	$(MAKE) datasheets
 	$(PY) -m racmp.report
 
 test: venv
 	$(PY) -m pytest -q tests/cases
 
 clean:
-	rm -rf build/gds build/signoff build/check build/ext build/func build/cmp build/char build/blocks
+	rm -rf build/gds build/signoff build/check build/ext build/func build/hyst build/cmp build/char build/blocks

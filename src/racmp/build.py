@@ -21,7 +21,7 @@ def build_gds(spec, devs):
     from .cells.physical import build_physical_cell
     if spec.kind in ("tap", "fill"):
         return build_physical_cell(spec)
-    return build_logic_cell(spec.name, devs, spec.inputs, spec.outputs)
+    return build_logic_cell(spec.name, devs, spec.inputs, spec.outputs, spec.stages)
 
 
 def write_atomic(path, write):

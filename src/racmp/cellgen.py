@@ -119,13 +119,14 @@ def _snap_pts(pts):
     return [(snap(x), snap(y)) for x, y in pts]
 
 
-def build_logic_cell(name, devs, inputs, outputs):
-    """Return (gdstk.Cell, info dict). Raises CellError/RouteError naming the cell."""
+def build_logic_cell(name, devs, inputs, outputs, stages=()):
+    """Return (gdstk.Cell, info dict). Raises CellError/RouteError naming the cell.
+    stages: optional groups of device names placed side by side (place.place)."""
     for d in devs:
         if d.finger_w > max_finger_w(d.polarity, d.vt) + 1e-9:
             raise CellError(f"{name}: device {d.name} finger width {d.finger_w} exceeds the "
                             f"{d.polarity} row ({max_finger_w(d.polarity, d.vt):.3f} um); use more fingers (nf)")
-    pl = place(devs)
+    pl = place(devs, stages)
     k = len(pl.cols)
     hs = [half_step(col) for col in pl.cols]
     span = 2 * sum(hs)

@@ -5,6 +5,11 @@ net (the table's order is the placement order; orientation is chosen here). The 
 aligned on their gate nets (longest common subsequence), so an nfet and a pfet driven by the same
 net share one poly column and one poly contact. A column never carries two different gate nets.
 
+A cell may be placed in stages (CellSpec.stages: groups of device names, e.g. the input Schmitt
+inverters and the logic stage of a Schmitt XOR): each group is placed as above on its own and the
+groups are put side by side, left to right, separated by a diffusion gap column, so the nets of
+one stage stay within its columns. Cells without stages are placed as one group.
+
 Result: `Placement` with, per gate column, the n and p item (a finger, 'stretch' = diffusion runs
 through without a gate, 'gap' = diffusion break, None = row absent), and the diffusion net of each
 row at each diffusion column.
@@ -128,11 +133,35 @@ def align_rows(n_row, p_row):
     return pl
 
 
-def place(devs):
+def _place_group(devs):
     n = [d for d in devs if d.polarity == "n"]
     p = [d for d in devs if d.polarity == "p"]
     empty = ([None], [])
-    pl = align_rows(chain_row(n) if n else empty, chain_row(p) if p else empty)
+    return align_rows(chain_row(n) if n else empty, chain_row(p) if p else empty)
+
+
+def concat(parts):
+    """Placements side by side, a gap column (diffusion break in both rows) between neighbours."""
+    pl = Placement(cols=[], diff={"n": [], "p": []})
+    for k, part in enumerate(parts):
+        if k:
+            pl.cols.append({"n": "gap", "p": "gap"})
+        pl.cols += part.cols
+        for row in ("n", "p"):
+            pl.diff[row] += part.diff[row]
+    return pl
+
+
+def place(devs, stages=()):
+    """Placement of a cell's devices; stages: optional groups of device names placed apart."""
+    if stages:
+        names = [d.name for d in devs]
+        grouped = [x for g in stages for x in g]
+        if sorted(grouped) != sorted(names):
+            raise PlacementError(f"stages {stages} do not list each device once (devices: {names})")
+        pl = concat([_place_group([d for d in devs if d.name in set(g)]) for g in stages])
+    else:
+        pl = _place_group(devs)
     for c, col in enumerate(pl.cols):
         gn, gp = (col[r].gate if isinstance(col[r], Finger) else None for r in ("n", "p"))
         if gn and gp and gn != gp:   # cannot happen by construction; guard the invariant

@@ -9,6 +9,10 @@ router joins the terminals of each net:
   2. else on a horizontal met1 track (template.MET1_TRACKS), dropping an mcon on one terminal of
      each piece, with m1.2 spacing kept along the track and ct.2 spacing between mcons.
 Rail nets (VGND, VPWR) are joined by the li1/met1 rails: their terminals stretch to the rail.
+A rail terminal whose stretch would cross another net's terminal in its lane (a VPWR contact in
+the n row under a p-row contact of another net, e.g. a Schmitt feedback nfet's drain) keeps its
+own extent and is joined like a signal piece (li1 bridge or met1 track) to a terminal that
+reaches the rail.
 Nothing here knows a particular cell; a net it cannot join raises RouteError naming the net.
 """
 from dataclasses import dataclass, field
@@ -33,6 +37,7 @@ class Terminal:
     lane: int
     y0: float
     y1: float
+    own: tuple = ()      # (y0, y1) before a rail net's stretch to its rail
 
 
 @dataclass
@@ -53,11 +58,12 @@ class ChannelRouter:
 
     # ---- bookkeeping ----------------------------------------------------------------------------
     def add(self, net, lane, y0, y1):
+        own = (snap(y0), snap(y1))
         if net == "VGND":
             y0 = -HALF
         elif net == "VPWR":
             y1 = T.CELL_HEIGHT + HALF
-        self.terms.append(Terminal(net, lane, snap(y0), snap(y1)))
+        self.terms.append(Terminal(net, lane, snap(y0), snap(y1), own))
         self.parent.append(len(self.parent))
         return len(self.terms) - 1
 
@@ -186,13 +192,33 @@ class ChannelRouter:
             while self.free(t.lane, t.net, t.y0, snap(t.y1 + step)):
                 t.y1 = snap(t.y1 + step)
 
+    def blocked_rail_terms(self):
+        """Rail terminals whose stretch to the rail overlaps (or comes closer than li.3 to) the
+        contact of another net in the same lane; each such terminal is put back to its own
+        extent. Both of a VGND/VPWR pair blocking each other are put back."""
+        out = []
+        for i, t in enumerate(self.terms):
+            if t.net not in ("VGND", "VPWR"):
+                continue
+            for j, u in enumerate(self.terms):
+                oy0, oy1 = u.own
+                if j != i and u.lane == t.lane and u.net != t.net and \
+                        not (t.y1 + SPACE <= oy0 + 1e-9 or oy1 + SPACE <= t.y0 + 1e-9):
+                    out.append(i)
+                    break
+        for i in out:
+            self.terms[i].y0, self.terms[i].y1 = self.terms[i].own
+        return out
+
     def route(self, pins=()):
         nets = {}
         for i, t in enumerate(self.terms):
             nets.setdefault(t.net, []).append(i)
+        floating = set(self.blocked_rail_terms())
         for rail in ("VGND", "VPWR"):
-            for i in nets.get(rail, []):
-                self.union(i, nets[rail][0])
+            anchored = [i for i in nets.get(rail, []) if i not in floating]
+            for i in anchored:
+                self.union(i, anchored[0])
         for i, t in enumerate(self.terms):       # every li1 piece at least li.6 area
             if t.y1 - t.y0 < LI_MIN_LEN:
                 grow = (LI_MIN_LEN - (t.y1 - t.y0)) / 2
@@ -204,7 +230,8 @@ class ChannelRouter:
                     raise RouteError(f"net {t.net}: no room for a li1 landing of minimum area in lane {t.lane}")
         self.merge_lane_neighbours()
         self.join_within_lanes(nets)
-        order = sorted((n for n in nets if n not in ("VGND", "VPWR")),
+        floating_nets = {self.terms[i].net for i in floating}
+        order = sorted((n for n in nets if n not in ("VGND", "VPWR") or n in floating_nets),
                        key=lambda n: max(self.x[self.terms[i].lane] for i in nets[n]) -
                        min(self.x[self.terms[i].lane] for i in nets[n]))
         for net in order:

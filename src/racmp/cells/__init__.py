@@ -20,6 +20,7 @@ class CellSpec:
     sites: int = 0                                  # physical cells only
     power: tuple = ("VGND", "VNB", "VPB", "VPWR")   # a tap ties the bodies: it has VGND, VPWR only
     body: tuple = ()                                # Verilog lines replacing the assigns (dynamic cells)
+    stages: tuple = ()                              # groups of device names placed side by side (place.py)
 
     @property
     def pins(self):
@@ -28,8 +29,8 @@ class CellSpec:
 
 
 def _registry():
-    from . import basic, compare, physical
-    specs = basic.SPECS + physical.SPECS + compare.SPECS
+    from . import basic, compare, physical, schmitt
+    specs = basic.SPECS + physical.SPECS + compare.SPECS + schmitt.SPECS
     return {s.name: s for s in specs}
 
 

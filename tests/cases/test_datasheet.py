@@ -1,0 +1,64 @@
+"""Datasheets (requirement: one page per cell, generated from the measurements): every cell has
+one, its numbers are the Liberty's, the committed pages are what the generator writes, and a cell
+missing from the Liberty is written as such (never filled in)."""
+import re
+import shutil
+
+from racmp import datasheet
+from racmp.cells import CELLS
+from racmp.char.libparse import read_liberty
+
+from conftest import ROOT
+
+OUT = ROOT / "reports/datasheets"
+
+
+def _gen(tmp_path, lib_dir=ROOT / "lib", cells=""):
+    out = tmp_path / "ds"
+    args = ["--lib-dir", str(lib_dir), "--out-dir", str(out),
+            "--signoff-dir", str(ROOT / "build/signoff"), "--func-dir", str(ROOT / "build/func"),
+            "--cmp-dir", str(ROOT / "build/cmp")]
+    if cells:
+        args += ["--cells", cells]
+    assert datasheet.main(args) == 0
+    return out
+
+
+def test_every_cell_has_a_committed_datasheet():
+    missing = [c for c in CELLS if not (OUT / f"{c}.md").exists()]
+    assert not missing, f"no datasheet for {missing}: run `make datasheets`"
+
+
+def test_datasheet_numbers_are_the_liberty(tmp_path):
+    out = _gen(tmp_path, cells="racmp__xor2_1")
+    text = (out / "racmp__xor2_1.md").read_text()
+    lib = read_liberty(ROOT / "lib/racmp__tt_025C_0v50.lib")
+    cell = lib.find("cell", "racmp__xor2_1")
+    leak = float(cell.attr("cell_leakage_power"))
+    row = re.search(r"^\| tt_025C_0v50 \| (\S+) \| (\S+) \| (\S+) \|$", text, re.M)
+    assert row, text
+    assert abs(float(row.group(1)) - leak) <= 0.001 * abs(leak) + 1e-9
+    cap_a = float(cell.find("pin", "A").attr("capacitance")) * 1e3
+    assert abs(float(row.group(2)) - cap_a) <= 0.01 * cap_a
+
+
+def test_committed_datasheets_regenerate(flow, tmp_path):
+    """The committed pages are what `make datasheets` writes from the current measurements."""
+    out = _gen(tmp_path)
+    for c in CELLS:
+        assert (out / f"{c}.md").read_text() == (OUT / f"{c}.md").read_text(), \
+            f"reports/datasheets/{c}.md differs from the regenerated page: run `make datasheets`"
+
+
+def test_cell_missing_from_liberty_is_said(tmp_path):
+    libs = tmp_path / "lib"
+    shutil.copytree(ROOT / "lib", libs)
+    for f in libs.glob("*.lib"):        # drop one cell from a copy of every Liberty file
+        t = f.read_text()
+        start = t.index('  cell ("racmp__inv_1")')
+        end = t.index('\n  cell (', start + 10)
+        f.write_text(t[:start] + t[end + 1:])
+    out = _gen(tmp_path, lib_dir=libs, cells="racmp__inv_1")
+    text = (out / "racmp__inv_1.md").read_text()
+    assert "Characterization: not in lib/" in text
+    assert "| tt_025C_1v80 |" not in text

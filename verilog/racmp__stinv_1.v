@@ -1,0 +1,21 @@
+// racmp__stinv_1: behavioural model written by racmp.views from the cell registry.
+`timescale 1ns / 1ps
+`default_nettype none
+
+module racmp__stinv_1 (
+`ifdef USE_POWER_PINS
+    VGND, VNB, VPB, VPWR,
+`endif
+    Y, A
+);
+    output Y;
+    input  A;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign Y = ~A;
+endmodule
+`default_nettype wire

@@ -19,6 +19,18 @@ topology still flags an error, a short glitch included, at a 0.5 V supply.
                          sky130_fd_sc_hd__inv_1), netgen LVS, Magic extraction -> build/signoff, build/ext
       -> make func       ngspice on the extracted netlists (C parasitics), tt and ss, 1.8 V and 0.5 V,
                          every input vector against the Verilog model (one session per corner)
+      -> make cmp        the 4-bit comparators (a) static, (b) DOR4 + feedback keeper, (c) DOR4 +
+                         two-inverter keeper, (d) Schmitt, built from the extracted cells, all 256
+                         (A,B) pairs vs verilog/racmp_cmp4_*.v -> reports/comparators.md
+      -> make lib        Liberty lib/racmp__{tt,ss}_025C_{1v80,0v50}.lib from our own ngspice runs
+      -> make lef        lef/racmp.lef (pins = drawn li1 pin shapes)
+      -> make accuracy   one arc per cell re-simulated off-grid vs the Liberty (10 %)
+      -> make vs_kit     reports/vs_kit.md: inv/buf/xor2/or4 beside sky130_fd_sc_hd, same bench
+      -> make blocks     16-bit comparator blocks with OpenROAD, merged GDS signed off
+      -> make datasheets reports/datasheets/<cell>.md, one page per cell from the measurements
+      -> make schmitt    Schmitt cells (issue 5): VT+/VT- (quasi-static ramp up and down of the
+                         extracted netlists), window >= 5 % VDD, noise margins beside our inv/xor2/or4
+                         and the kit's at 0.5 V -> reports/schmitt.md
       -> make report     reports/cells.md
     make check GDS_DIR=<dir> CELLS=<a,b>   the per-cell sign-off on any folder of GDS files
 
@@ -26,7 +38,9 @@ topology still flags an error, a short glitch included, at a 0.5 V supply.
 - `src/racmp/tech.py` layers and rule values; `devices.py` contacts, taps, mcon; `template.py` the
   2.72 um frame (0.46 um sites, 0.48 um met1 rails, nwell, implant bands shared with the kit, lvtn,
   areaid.standardc, prBoundary, li1 pins); `place.py` fingers into shared-diffusion rows and poly
-  columns; `route.py` the li1/met1 channel router; `cellgen.py` draws a cell; `cells/` the registry.
+  columns; `route.py` the li1/met1 channel router (a rail contact that cannot run straight to its rail is
+  routed like a signal); `cellgen.py` draws a cell (optionally in placement stages, CellSpec.stages);
+  `cells/` the registry.
 - `src/racmp/verify/` DRC, LVS, extraction, fixtures; `src/racmp/char/functional.py` the extracted
   truth-table bench; `src/racmp/report.py` the cells report.
 - Tests in `tests/cases/` (the project's own), files from elsewhere in `tests/fixtures/`.
