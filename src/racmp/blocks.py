@@ -850,7 +850,8 @@ def load_results(out):
     res = {}
     for p in sorted(Path(out).glob("*/result.json")):
         r = json.loads(p.read_text())
-        res[r["block"]] = r
+        if "block" in r:          # <out>/probe/ (the pin-access probe) holds no block result
+            res[r["block"]] = r
     return res
 
 

@@ -18,7 +18,21 @@ def flow():
         p = subprocess.run(["make", "-s", "-C", str(ROOT), target], capture_output=True, text=True, env=env)
         runs[target] = p
         print(p.stdout[-4000:], p.stderr[-4000:])
-    return runs
+    # The Liberty regeneration (test_liberty) is the longest single step (~15 min: 4 corners,
+    # one ngspice session each): it starts here, as soon as the extracted netlists exist, and
+    # runs beside the other tests; test_liberty waits for it.
+    out = ROOT / "build/test_lib"
+    if out.exists():
+        import shutil
+        shutil.rmtree(out)
+    log = open(ROOT / "build/test_lib.log", "w")
+    runs["liberty"] = subprocess.Popen(
+        [str(ROOT / "build/venv/bin/python"), "-m", "racmp.char.liberty", "--out-dir", str(out),
+         "--work", str(ROOT / "build/test_char")], cwd=ROOT, env=env, stdout=log,
+        stderr=subprocess.STDOUT)
+    yield runs
+    if runs["liberty"].poll() is None:
+        runs["liberty"].kill()
 
 
 @pytest.fixture(scope="session")

@@ -53,11 +53,13 @@ def test_committed_liberty_present():
         assert lib_path(c).exists(), f"{lib_path(c)} not committed: run `make lib`"
 
 
-def test_liberty_regenerates_identically(built, tmp_path):
-    """`make lib` writes the committed files byte for byte (the files carry no date)."""
-    out = tmp_path / "lib"
-    L.run(CORNERS, out_dir=out, work=tmp_path / "work", netlist_dir=ROOT / "build/ext",
-          gds_dir=ROOT / "build/gds")
+def test_liberty_regenerates_identically(built, flow):
+    """`make lib` writes the committed files byte for byte (the files carry no date).  The fresh
+    run (the same command as `make lib`, into build/test_lib) was started by conftest's `flow`."""
+    out = ROOT / "build/test_lib"
+    rc = flow["liberty"].wait(timeout=3600)
+    log = (ROOT / "build/test_lib.log").read_text()
+    assert rc == 0, f"racmp.char.liberty exited {rc}:\n{log[-3000:]}"
     for c in CORNERS:
         new, old = lib_path(c, out).read_text(), lib_path(c).read_text()
         if new != old:

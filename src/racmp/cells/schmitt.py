@@ -20,9 +20,15 @@ racmp__stnand2_1 / racmp__stnor2_1: the Schmitt inverter with each half generali
 racmp__stxor2_1: a Schmitt inverter on each input (AN = ~A, BN = ~B, both with hysteresis) into
   the static 10-transistor XOR2 of racmp__xor2_1 (NOR2 + AOI21), fed with AN, BN:
   X = AN ^ BN = A ^ B. 22 devices.
-racmp__stor4_1: a Schmitt NOR4 (the stnor2 structure with four inputs: two series halves of four
-  pfets each, two halves of four parallel nfets, feedback MNF/MPF) and an output inverter. 20
-  devices.
+racmp__stor4_1: two Schmitt NOR2s (the stnor2 structure: NAB = ~(A | B), NCD = ~(C | D)) into a
+  static NAND2: X = ~(NAB & NCD) = A | B | C | D. 24 devices. Chosen over a Schmitt NOR4 (two
+  halves of four series pfets each, feedback into the middle, and an inverter: 20 devices)
+  because (1) its pull-up path is four series pfets instead of eight and (2) the one-row placement
+  of the NOR4 form needs a separate met1 track for each of B, C, D (their two gates sit 3, 5 and
+  7 columns apart in the mirrored stack) and the channel router runs out of its five tracks.
+  A Schmitt stage with hysteresis on the n side only (the p stack without feedback) was also
+  simulated and rejected: its window at 0.5 V is 2.7-3.5 % of VDD, because at 0.5 V the lvt
+  pfets are the strong side and the p feedback gives most of the window.
 
   Why not the shorter "logic stage + Schmitt inverter" (XNOR2 + stinv, NOR4 + stinv): a Schmitt
   stage behind a logic stage only sees that stage's output, which swings through the stinv's
@@ -30,8 +36,15 @@ racmp__stor4_1: a Schmitt NOR4 (the stnor2 structure with four inputs: two serie
   L=0.35 inverter 0.60/0.94 followed by the stinv of this module): the input-referred window is
   17 mV at 1.8 V (0.9 % of VDD) and 11 mV at 0.5 V (2.2 %), against 330 mV (18 %) and 103 mV
   (21 %) for the stinv itself. That is below the 5 % of VDD the hysteresis check requires, so
-  the Schmitt action is put at the inputs (stxor2) or in the logic stage itself (stor4). The
-  output stage (XOR2, inverter) is an ordinary static CMOS stage: rail-to-rail at 0.5 V.
+  the Schmitt action is put at the inputs (stxor2, stor4). The output stage (XOR2, NAND2) is an
+  ordinary static CMOS stage whose every path to a rail is driven by full-swing gates:
+  rail-to-rail at 0.5 V.
+
+Layout: the feedback nfet's drain is VPWR in the n row (and the feedback pfet's VGND in the p
+row); the router joins such a rail contact like a signal when its lane to the rail is taken
+(route.py). stxor2 and stor4 are placed in stages (CellSpec.stages: input Schmitt stages and the
+logic stage side by side), table order within a stage chosen from the orders that route
+(stinv: 16 of the 36 row orders route; stnor2/stnand2: the narrowest of an exhaustive search).
 """
 from . import CellSpec
 

@@ -18,21 +18,26 @@ Why a slow transient ramp and not `.dc`: a Schmitt cell's DC transfer curve fold
 .dc re-solves a point from scratch (gmin/source stepping) when Newton fails at the fold and lands
 on either branch, so an up and a down .dc sweep of a schematic Schmitt inverter gave the same
 jittering curve (no hysteresis). A transient ramp follows the branch it is on. The ramp is slow
-against every node time constant (RAMP_TIME: 20 us at 1.8 V, 200 us at 0.5 V for 0 -> VDD; at
-0.5 V ss the cells settle in < 1 us); `--ramp-scale 2` re-runs with twice the ramp time, and the
-report shows the difference (the bench's dynamic error). The sweep is therefore a quasi-static DC
-sweep up and down.
+(RAMP_TIME: 200 us at 1.8 V, 4 ms at 0.5 V for 0 -> VDD) because a Schmitt cell lags the ramp at
+its fold (the output leaves the vanishing branch slowly): with 200 us at ss 0.5 V, VT- came out
+up to 28 mV low (stxor2); 2 ms and 4 ms differ by < 4 mV, 4 ms and 8 ms by < 2.5 mV.
+`--check-ramp 2` re-runs with twice the ramp time and the report states the largest VT+/VT- shift
+(the bench's dynamic error). The sweep is therefore a quasi-static DC sweep up and down. Our
+cells without hysteresis (racmp__inv_1, xor2_1, or4_1) get the same ramp. The kit cells are
+swept by `.dc` instead (no fold, one exact curve): their hvt pull-ups are so slow at 0.5 V that
+no affordable ramp is quasi-static for them (at 4 ms the kit inv_1 still lags by ~30 mV).
 
 Measured per instance, corner and supply:
   VT+  input voltage where the output crosses VDD/2 on the rising input ramp (first crossing);
   VT-  the same on the falling ramp; window = VT+ - VT-.
-  VTC noise margins (unity-gain definition, per branch; Schmitt cells: the ramp branches, other
-  cells: the .dc curve, used as both branches): VIL = the lowest input on the RISING
-  branch where |dVout/dVin| reaches 1 (a low input that rises to VIL is still a clean low), VIH =
-  the highest input on the FALLING branch where |gain| reaches 1. For an inverting cell
+  VTC noise margins (unity-gain definition, per branch; the .dc curve serves as both branches):
+  VIL = on the RISING branch, the unity-gain point next to the transition (walking down from the
+  VDD/2 crossing while |dVout/dVin| >= 1): a low input that rises to VIL is still a clean low;
+  VIH = the same on the FALLING branch, walking up from its crossing. For an inverting cell
   NML = VIL - Vout(VIH), NMH = Vout(VIL) - VIH (the levels a like gate outputs at its worst
   accepted inputs); for a non-inverting one NML = VIL - Vout(VIL), NMH = Vout(VIH) - VIH. For a
-  cell without hysteresis both branches are the same curve and this is the textbook definition.
+  cell without hysteresis both branches are the same curve and this is the textbook definition;
+  for a Schmitt cell VIL > VIH, so NML + NMH can exceed VDD.
   Output levels at the ends of the sweep (input 0 and VDD) are reported as rail restoration.
 
 Pass criterion (Schmitt cells, every swept input, every corner and supply):
@@ -74,7 +79,7 @@ MIN_WINDOW_FRAC = 0.05
 REF_MAX_FRAC = 0.01
 RAIL_FRAC = 0.01
 RAMP_TIME = {1.8: 200e-6, 0.5: 4e-3}      # s, 0 -> VDD (and as long back)
-POINTS_PER_RAMP = int(os.environ.get("RACMP_HYST_POINTS", 4000))   # max step = ramp / POINTS (VDD / POINTS)
+POINTS_PER_RAMP = 4000                    # max time step = ramp time / 4000 (VDD / 4000 per step)
 DC_POINTS = 250                           # .dc step = VDD / 250 (2 mV at 0.5 V)
 TEMP = 25.0
 
@@ -177,7 +182,8 @@ class Inst:
         return f"o{self.mode[0]}_{self.cell.name}_{self.pin}".lower()
 
 
-def build_deck(insts: list[Inst], corner: str, vdds: list[float], ramps: dict, work: Path) -> str:
+def build_deck(insts: list[Inst], corner: str, vdds: list[float], ramps: dict, work: Path,
+               points: int = POINTS_PER_RAMP) -> str:
     """Tran instances hang on node rampt (0 -> VDD -> 0 in 2 x V(tr) seconds), dc instances on
     node rampd = V(dcin), swept by .dc (0 during the transient, so they idle there). The tran
     instances have their own supply vddt, switched off during the .dc sweep (the sweep then
@@ -215,7 +221,7 @@ def build_deck(insts: list[Inst], corner: str, vdds: list[float], ramps: dict, w
     c = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for idx, v in enumerate(vdds):
         T = ramps[v]
-        step = T / POINTS_PER_RAMP
+        step = T / points
         c += [f"alter VDD dc = {v:g}", f"alter VDDT dc = {v:g}", f"alter VTR dc = {T:g}",
               "alter VDCIN dc = 0"]
         if tn:
@@ -322,7 +328,7 @@ def load_cells(names, netlist_dir, kind, verilog_dir, work, role_of, netlists=No
 
 
 def run_corner(cells: list[Cell], corner: str, vdds: list[float], out_dir: Path,
-               ramp_scale: float = 1.0) -> dict:
+               ramp_scale: float = 1.0, points: int = POINTS_PER_RAMP) -> dict:
     t0 = time.time()
     work = (out_dir / f"work_{corner}").resolve()
     if work.exists():
@@ -335,7 +341,7 @@ def run_corner(cells: list[Cell], corner: str, vdds: list[float], out_dir: Path,
             others, inv = sensitize(c, p)
             insts.append(Inst(c, p, others, inv, mode))
     ramps = {v: ramp_time(v) * ramp_scale for v in vdds}
-    (work / "deck.sp").write_text(build_deck(insts, corner, vdds, ramps, work))
+    (work / "deck.sp").write_text(build_deck(insts, corner, vdds, ramps, work, points))
     spinit = Path(pdk_root()) / "sky130A/libs.tech/combined/spinit"
     if spinit.exists():
         shutil.copy(spinit, work / ".spiceinit")
@@ -396,7 +402,7 @@ def judge(results: dict, vdds: list[float]) -> list[str]:
 
 def run(cells=None, corners=("tt", "ss"), vdds=(1.8, 0.5), netlist_dir="build/ext", kind="c",
         verilog_dir="verilog", out_dir="build/hyst", ramp_scale=1.0, netlists=None,
-        kit=True, refs=True) -> dict:
+        kit=True, refs=True, points=POINTS_PER_RAMP) -> dict:
     """Run every corner (in parallel, one ngspice session each); returns the summary dict.
     netlists: {cell: path} overrides <netlist_dir>/<cell>.<kind>.spice (e.g. a damaged copy);
     refs/kit: include the reference cells (racmp__inv_1, xor2_1, or4_1) and the kit cells."""
@@ -413,13 +419,13 @@ def run(cells=None, corners=("tt", "ss"), vdds=(1.8, 0.5), netlist_dir="build/ex
     loaded, errors = load_cells(names, netlist_dir, kind, verilog_dir, out_dir, role_of, netlists)
     vdds = list(vdds)
     with ThreadPoolExecutor(len(corners)) as ex:
-        futs = {c: ex.submit(run_corner, loaded, c, vdds, out_dir, ramp_scale) for c in corners}
+        futs = {c: ex.submit(run_corner, loaded, c, vdds, out_dir, ramp_scale, points) for c in corners}
         results = {c: f.result() for c, f in futs.items()}
     fails = [f"{n}: {e}" for n, e in errors.items()] + judge(results, vdds)
     summary = {"schmitt": schmitt, "criteria": {"min_window_frac": MIN_WINDOW_FRAC,
                                                 "ref_max_frac": REF_MAX_FRAC, "rail_frac": RAIL_FRAC},
                "netlist_dir": str(netlist_dir), "kind": kind, "ramp_scale": ramp_scale,
-               "vdds": vdds, "corners": list(corners), "results": results,
+               "points": points, "vdds": vdds, "corners": list(corners), "results": results,
                "load_errors": errors, "failures": fails, "pass": not fails}
     (out_dir / "hysteresis.json").write_text(json.dumps(summary, indent=1))
     return summary
@@ -455,8 +461,8 @@ def write_report(summary: dict, path: Path, signoff_dir=None, func_dir=None, che
     if summary["failures"]:
         L += ["Failures:", ""] + [f"- {m}" for m in summary["failures"]] + [""]
     L += ["## Method", "",
-          "One ngspice session per corner; each (cell, swept input) of the Schmitt cells and "
-          "racmp__inv_1 is one instance on a shared ramp "
+          "One ngspice session per corner; each (cell, swept input) of our cells (Schmitt cells, "
+          "racmp__inv_1, xor2_1, or4_1) is one instance on a shared ramp "
           "0 -> VDD -> 0 (" + ", ".join(f"{v:g} V: {ramp_time(v) * summary['ramp_scale'] * 1e6:g} us each way"
                                          for v in vdds) + f"), {TEMP:g} C. VT+/VT-: input where the output "
           "crosses VDD/2 on the rising/falling ramp. A transient ramp is used as the DC sweep because "

@@ -45,7 +45,7 @@ from ..char.comparator import (CLK_FALL, CLK_RISE, _intervals, default_period,
                                disconnect_keeper_gate, keeper_hold, with_probe_port)
 from ..char.functional import DEFAULT_LOAD_CAP, HIGH_FRAC, read_subckt
 from .glitch import PERIOD_PER_PGEN, T_MAX, first_cross, ladder_up
-from .netlists import find_netlist
+from .netlists import SPICE_OPTIONS, find_netlist
 from .session import Session, pwl_alter
 
 DOR4_CELLS = {"dor4fb": "racmp__dor4fb_1", "dor4wk": "racmp__dor4wk_1"}
@@ -66,7 +66,7 @@ class MarginBench:
         pdk = os.environ["PDK_ROOT"]
         lib = f"{pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
         d = [f"* racmp study DOR4 margins, {corner} {temp:g} C", f".lib \"{lib}\" {corner}",
-             f".temp {temp:g}", ".option nomod method=gear", "VDD vdd 0 dc 1.8",
+             f".temp {temp:g}", f".option {SPICE_OPTIONS}", "VDD vdd 0 dc 1.8",
              "Vclk clk 0 pwl(0 0 1 0)", "Vrst rst 0 pwl(0 0 1 0)", "Vdc dc 0 pwl(0 0 1 0)"]
         pw = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}
         # pulse generator loaded by a dor4fb (inputs low) as in comparator b

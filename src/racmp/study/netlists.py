@@ -30,6 +30,11 @@ ROOT = Path(__file__).resolve().parents[3]
 NETLIST_DIRS = (ROOT / "build/ext", ROOT / "build/st/ext", ROOT / "build/st/all_ext")
 KIT_XOR, KIT_OR4 = "sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__or4_1"
 DRIVER = "racmp__buf_1"
+# Integration options of every study deck.  Measured (tt 0.5 V, the pulse generator's window):
+# ngspice's defaults (trapezoidal, trtol 7, reltol 1e-3) at a max step of T/50 gave 109 ns
+# against 87.7 ns converged (T/10000) and trapezoidal ringing; gear with trtol=1 reltol=1e-4
+# gives 87.8 ns at T/50 with twice the time points.
+SPICE_OPTIONS = "nomod method=gear trtol=1 reltol=1e-4"
 LABELS = ("a", "b", "c", "d", "kit")
 SIGS = ["a3", "a2", "a1", "a0", "b3", "b2", "b1", "b0"]      # port order A3..A0 B3..B0
 SHARED_SIGS = [s for s in SIGS if s != "a1"]
@@ -164,7 +169,7 @@ def bench_deck(comps: dict[str, Comparator], corner: str, temp: float, pdk: str,
         raise RuntimeError(f"{DRIVER}.c.spice not found (run `make signoff`)")
     bports, btext = read_subckt(bf, DRIVER)
     d = [f"* racmp study bench, corner {corner}", f".lib \"{lib}\" {corner}", f".temp {temp:g}",
-         ".option nomod method=gear", "VDD vdd 0 dc 1.8", "Vclk clk 0 pwl(0 0 1 0)"]
+         f".option {SPICE_OPTIONS}", "VDD vdd 0 dc 1.8", "Vclk clk 0 pwl(0 0 1 0)"]
     d.append(_dedupe(btext + "".join(c.text for c in comps.values())))
     for s in SHARED_SIGS:
         d.append(f"V{s} src_{s} 0 pwl(0 0 1 0)")

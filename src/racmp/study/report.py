@@ -15,7 +15,7 @@ from .glitch import (DYN_MAX_FRAC, GLITCH_EDGE_FRAC, LAUNCH_FRAC, PERIOD_PER_PGE
                      REF_GLITCH_FRAC, STATIC_MAX_FRAC, BISECT_RATIO, GLITCH_STEPS,
                      STEPS_PER_PERIOD)
 from .margins import NOISE_PASS_FRAC, NOISE_PULSE_FRAC, NOISE_RES
-from .netlists import ROOT
+from .netlists import ROOT, SPICE_OPTIONS
 
 NAMES = {"a": "(a) static", "b": "(b) DOR4 feedback keeper", "c": "(c) DOR4 two-inverter keeper",
          "d": "(d) Schmitt", "kit": "kit static"}
@@ -227,7 +227,8 @@ def write_report(res: dict, out: Path | str, quick_json: Path | None = None) -> 
           "- One interactive ngspice session per corner (models and bench loaded once; each run "
           "`alter`s the supply and the PWL sources; a bisection decides its next run from the "
           "last answer); corners and margin benches as parallel processes, at most 4 at once. "
-          f"Integration: gear; max step T/{STEPS_PER_PERIOD} (truth tables), "
+          f"Integration: `.option {SPICE_OPTIONS}` (why: racmp/study/netlists.py); max step "
+          f"T/{STEPS_PER_PERIOD} (truth tables), "
           f"T/{GLITCH_STEPS} (glitch runs); source corners are breakpoints.",
           "- Drivers: every comparator input (all 8, for every comparator, the kit row included) "
           "is driven from an ideal PWL source through its own `racmp__buf_1`, so each "

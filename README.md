@@ -46,8 +46,13 @@ topology still flags an error, a short glitch included, at a 0.5 V supply.
 - Tests in `tests/cases/` (the project's own), files from elsewhere in `tests/fixtures/`.
 
 ## CI time
-`.ci/run` on a clean clone of this machine (8 cores): 2 min 44 s (venv install, 22 cells built and
-signed off, extracted truth tables at tt/ss x 1.8/0.5 V, damage tests), measured 2026-12-16.
+Last measured on a clean clone (22 cells, before the comparator, Liberty and block tests): 2 min 44 s.
+The suite now also runs the comparator bench ("quick" vectors, 6 comparators x tt/ss x 1.8/0.5 V),
+a full Liberty regeneration (27 cells x 4 corners, started in the background by the session
+fixture), the Liberty re-simulation, the four blocks and the Schmitt and study tests. Their
+stand-alone times on this machine under load from other jobs were: Liberty 36 min (4 corners in
+parallel), comparator bench 10-20 min, blocks 1-3 min, accuracy 1 min; an unloaded CI run has not
+been timed yet.
 
 ## Known limits (measured, see reports/cells.md)
 - Tie cells meet "within 1% of the rail with a 1 uA load" at 1.8 V (tt, ss) but not at 0.5 V: an lvt
@@ -55,9 +60,16 @@ signed off, extracted truth tables at tt/ss x 1.8/0.5 V, damage tests), measured
   fails visibly (strict xfail in the tests, FAIL in the report).
 - R+C extraction runs but Magic 8.3.629 double-counts coupling capacitance in it; the simulations use
   the C-extracted netlists.
-- Block pin access (OpenROAD, issue 7): dor4fb A..D and pgen_1 RESET_B are still unreachable
-  because in-cell met1 tracks cross their li1 pins; the other pins were made reachable by
-  stretching pin li1 along its lane and declaring the pin's own met1 in the LEF.
+- Block pin access (OpenROAD, issue 7): block (a) routes and signs off; (b), (c), (d) stop at
+  DRT-0073 (no access point) on dor4fb A, pgen_1 RESET_B and the Schmitt cells' stnand2 A, stnor2 B,
+  stor4 B: in-cell met1 (node F at y 0.75-0.98, Z at 1.12-1.35 in dor4fb) leaves no room for a via
+  on the li1 pin. The block tests are strict xfails for (b), (c), (d).
+- DOR4 keeper-cut planted fault: the leakage hold test at ff 125 C does not catch it (T1's
+  off-current, ~13 nA, holds N up ~40x above the inputs' leakage without any keeper); the
+  low-input noise test catches it at 1.8 V. The hold-test case is a strict xfail.
+- Dynamic-cell leakage in the Liberty: the "keep" state (DC and RESET_B high) is sampled from the
+  transient before the input edge, not from a settled state, and comes out negative for dor4fb
+  (-8 nW at tt 1.8 V): that number is wrong and must not be used.
 - The independent referee (shared/hooks/referee) runs netgen on tap and fill cells, whose schematics
   have no devices; netgen answers "not checked" there. Our sign-off checks instead that their
   extraction holds no device.

@@ -13,19 +13,16 @@ fill removed) read over schematics/<cell>.spice.
 
 | block | result | die (um) | cell area (um2) | util. | cells (logic) | tap / fill | wire (um) | vias | route viol. | Magic DRC | KLayout DRC | LVS | run time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| a | NOT BUILT | | | | 24 | | | | | | | | 0.01 |
-| b | NOT BUILT | | | | 27 | | | | | | | | 0.01 |
-| c | NOT BUILT | | | | 26 | | | | | | | | 0.01 |
-| d | NOT BUILT | | | | 25 | | | | | | | | 0.01 |
-
-Wall time of the whole run (blocks in parallel): 0.4 s.
+| a | pass | 36.8 x 35.36 | 382.0 | 41% | 24 | 35 / 233 | 405.6 | 119 | 0 | 0 | 0 | match | 13.42 |
+| b | NOT BUILT | | | | 27 | | | | | | | | 2.79 |
+| c | NOT BUILT | | | | 26 | | | | | | | | 7.19 |
+| d | NOT BUILT | | | | 25 | | | | | | | | 7.41 |
 
 Problems:
 
-- (a) not built: missing racmp__or4_1 (no MACRO in lef/racmp.lef); racmp__or4_2 (no MACRO in lef/racmp.lef); racmp__xor2_1 (no MACRO in lef/racmp.lef); racmp__xor2_2 (no MACRO in lef/racmp.lef); Liberty (no racmp__<corner>.lib in lib/ for tt_025C_1v80, ss_025C_1v80, tt_025C_0v50, ss_025C_0v50)
-- (b) not built: missing racmp__dor4fb_1 (no MACRO in lef/racmp.lef); racmp__dor4fb_2 (no MACRO in lef/racmp.lef); racmp__or4_1 (no MACRO in lef/racmp.lef); racmp__pgen_2 (no MACRO in lef/racmp.lef); racmp__xor2_1 (no MACRO in lef/racmp.lef); Liberty (no racmp__<corner>.lib in lib/ for tt_025C_1v80, ss_025C_1v80, tt_025C_0v50, ss_025C_0v50)
-- (c) not built: missing racmp__dor4wk_1 (no MACRO in lef/racmp.lef); racmp__dor4wk_2 (no MACRO in lef/racmp.lef); racmp__pgen_1 (no MACRO in lef/racmp.lef); racmp__xor2_1 (no MACRO in lef/racmp.lef); Liberty (no racmp__<corner>.lib in lib/ for tt_025C_1v80, ss_025C_1v80, tt_025C_0v50, ss_025C_0v50)
-- (d) not built: missing racmp__stinv_1 (not in the cell registry, no MACRO in lef/racmp.lef, no GDS in build/gds, no schematic in schematics); racmp__stnand2_1 (not in the cell registry, no MACRO in lef/racmp.lef, no GDS in build/gds, no schematic in schematics); racmp__stnor2_1 (not in the cell registry, no MACRO in lef/racmp.lef, no GDS in build/gds, no schematic in schematics); racmp__stor4_1 (not in the cell registry, no MACRO in lef/racmp.lef, no GDS in build/gds, no schematic in schematics); racmp__stxor2_1 (not in the cell registry, no MACRO in lef/racmp.lef, no GDS in build/gds, no schematic in schematics); Liberty (no racmp__<corner>.lib in lib/ for tt_025C_1v80, ss_025C_1v80, tt_025C_0v50, ss_025C_0v50)
+- (b) OpenROAD failed: [ERROR DRT-0073] No access point for n0/A (racmp__dor4fb_1). | [ERROR DRT-0073] No access point for n1/A (racmp__dor4fb_1). | [ERROR DRT-0073] No access point for nf/A (racmp__dor4fb_2). | Error: flow.tcl, 67 DRT-0073
+- (c) OpenROAD failed: [ERROR DRT-0073] No access point for pg/RESET_B (racmp__pgen_1). | Error: flow.tcl, 67 DRT-0073
+- (d) OpenROAD failed: [ERROR DRT-0073] No access point for na/A (racmp__stnand2_1). | [ERROR DRT-0073] No access point for o0/B (racmp__stor4_1). | [ERROR DRT-0073] No access point for o3/B (racmp__stor4_1). | [ERROR DRT-0073] No access point for r0/B (racmp__stnor2_1). | Error: flow.tcl, 67 DRT-0073
 
 ## Timing (OpenSTA, routed netlist + OpenRCX SPEF)
 
@@ -34,7 +31,10 @@ Each Liberty file is used at its own supply with the SDC of the block; the clock
 
 | block | Liberty | period (ns) | worst path (start -> end) | arrival (ns) | slack (ns) | hold slack (ns) |
 |---|---|---|---|---|---|---|
-| — | no block reached timing | | | | | |
+| a | racmp__ss_025C_0v50.lib | 1000 | B[11] -> COMP | 185.55 | 814.45 | 113.778 |
+| a | racmp__ss_025C_1v80.lib | 10 | B[15] -> COMP | 1.762 | 8.238 | 0.806 |
+| a | racmp__tt_025C_0v50.lib | 1000 | B[11] -> COMP | 75.222 | 924.778 | 41.325 |
+| a | racmp__tt_025C_1v80.lib | 10 | B[15] -> COMP | 1.481 | 8.519 | 0.671 |
 
 ## Post-route simulation
 
@@ -51,42 +51,42 @@ CLK high from T/4 to 3T/4; COMP is sampled at 0.95 T and must be below 20 % or a
 
 | block | OpenROAD (place+route+RCX) | STA | merge | DRC | LVS | simulation | total |
 |---|---|---|---|---|---|---|---|
-| a | — | — | — | — | — | — | 0.01 |
-| b | — | — | — | — | — | — | 0.01 |
-| c | — | — | — | — | — | — | 0.01 |
-| d | — | — | — | — | — | — | 0.01 |
+| a | 5.1 | 0.25 | 0.35 | 7.05 | 0.63 | — | 13.42 |
+| b | 2.78 | — | — | — | — | — | 2.79 |
+| c | 7.18 | — | — | — | — | — | 7.19 |
+| d | 7.39 | — | — | — | — | — | 7.41 |
 
 ## Cell coverage
 
 | cell | blocks (netlist; tap/fill: every block) | placed in a routed block |
 |---|---|---|
 | racmp__buf_1 | b | no |
-| racmp__buf_2 | a | no |
+| racmp__buf_2 | a | yes |
 | racmp__dor4fb_1 | b | no |
 | racmp__dor4fb_2 | b | no |
 | racmp__dor4wk_1 | c | no |
 | racmp__dor4wk_2 | c | no |
-| racmp__fill_1 | a, b, c, d | no |
-| racmp__fill_2 | a, b, c, d | no |
+| racmp__fill_1 | a, b, c, d | yes |
+| racmp__fill_2 | a, b, c, d | yes |
 | racmp__inv_1 | b, c | no |
 | racmp__inv_2 | c | no |
-| racmp__or4_1 | a, b | no |
-| racmp__or4_2 | a | no |
+| racmp__or4_1 | a, b | yes |
+| racmp__or4_2 | a | yes |
 | racmp__pgen_1 | c | no |
 | racmp__pgen_2 | b | no |
-| racmp__stinv_1 (not in the registry yet) | d | no |
-| racmp__stnand2_1 (not in the registry yet) | d | no |
-| racmp__stnor2_1 (not in the registry yet) | d | no |
-| racmp__stor4_1 (not in the registry yet) | d | no |
-| racmp__stxor2_1 (not in the registry yet) | d | no |
-| racmp__tap_1 | a, b, c, d | no |
-| racmp__tap_2 | a, b, c, d | no |
+| racmp__stinv_1 | d | no |
+| racmp__stnand2_1 | d | no |
+| racmp__stnor2_1 | d | no |
+| racmp__stor4_1 | d | no |
+| racmp__stxor2_1 | d | no |
+| racmp__tap_1 | a, b, c, d | yes |
+| racmp__tap_2 | a, b, c, d | yes |
 | racmp__tiehi_1 | c | no |
 | racmp__tiehi_2 | b | no |
-| racmp__tielo_1 | a | no |
+| racmp__tielo_1 | a | yes |
 | racmp__tielo_2 | b | no |
-| racmp__xor2_1 | a, b, c | no |
-| racmp__xor2_2 | a | no |
+| racmp__xor2_1 | a, b, c | yes |
+| racmp__xor2_2 | a | yes |
 
 ## Pin access
 
@@ -99,7 +99,39 @@ blocking met1: net (extracted name) and extent in the cell (um).
 
 | cell | pin | router | positions (LEF) | positions (own met1 as pin) | blocking met1 |
 |---|---|---|---|---|---|
-| racmp__buf_1 | A | — | 0 | 0 | $3 [0.325, 1.12, 1.635, 1.35] |
-| racmp__buf_2 | A | — | 0 | 0 | $3 [0.215, 1.12, 2.205, 1.35] |
-| racmp__inv_2 | A | — | 0 | 20 | A (own met1, LEF OBS) [0.665, 1.12, 1.635, 1.35] |
-| racmp__tielo_2 | LO | — | 1 | 38 | $1 [0.0, -0.24, 2.76, 0.24]; LO (own met1, LEF OBS) [0.895, 0.75, 2.205, 0.98] |
+| racmp__dor4fb_1 | A | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 8.28, 0.24]; $5 [0.69, 0.75, 6.635, 0.98]; Z [0.165, 1.12, 7.655, 1.35] |
+| racmp__dor4fb_1 | B | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 8.28, 0.24]; $5 [0.69, 0.75, 6.635, 0.98]; Z [0.165, 1.12, 7.655, 1.35] |
+| racmp__dor4fb_1 | C | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 8.28, 0.24]; $5 [0.69, 0.75, 6.635, 0.98]; Z [0.165, 1.12, 7.655, 1.35] |
+| racmp__dor4fb_1 | D | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 8.28, 0.24]; $5 [0.69, 0.75, 6.635, 0.98]; Z [0.165, 1.12, 7.655, 1.35] |
+| racmp__dor4fb_2 | A | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 9.66, 0.24]; $5 [0.86, 0.75, 7.855, 0.98]; Z [1.385, 1.12, 8.875, 1.35] |
+| racmp__dor4fb_2 | B | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 9.66, 0.24]; $5 [0.86, 0.75, 7.855, 0.98]; Z [1.385, 1.12, 8.875, 1.35] |
+| racmp__dor4fb_2 | C | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 9.66, 0.24]; $5 [0.86, 0.75, 7.855, 0.98]; Z [1.385, 1.12, 8.875, 1.35] |
+| racmp__dor4fb_2 | D | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 9.66, 0.24]; $5 [0.86, 0.75, 7.855, 0.98]; Z [1.385, 1.12, 8.875, 1.35] |
+| racmp__dor4wk_1 | A | ok | 3 | 3 | $1 [0.0, -0.24, 11.04, 0.24]; $3 [0.765, 0.75, 9.44, 0.98] |
+| racmp__dor4wk_1 | B | ok | 3 | 3 | $1 [0.0, -0.24, 11.04, 0.24]; $3 [0.765, 0.75, 9.44, 0.98] |
+| racmp__dor4wk_1 | C | ok | 3 | 3 | $1 [0.0, -0.24, 11.04, 0.24]; $3 [0.765, 0.75, 9.44, 0.98] |
+| racmp__dor4wk_1 | D | ok | 3 | 3 | $1 [0.0, -0.24, 11.04, 0.24]; $3 [0.765, 0.75, 9.44, 0.98] |
+| racmp__dor4wk_2 | A | ok | 3 | 3 | $1 [0.0, -0.24, 11.96, 0.24]; $2 [0.7, 0.75, 10.425, 0.98] |
+| racmp__dor4wk_2 | B | ok | 3 | 3 | $1 [0.0, -0.24, 11.96, 0.24]; $2 [0.7, 0.75, 10.425, 0.98] |
+| racmp__dor4wk_2 | C | ok | 3 | 3 | $1 [0.0, -0.24, 11.96, 0.24]; $2 [0.7, 0.75, 10.425, 0.98] |
+| racmp__dor4wk_2 | D | ok | 3 | 3 | $1 [0.0, -0.24, 11.96, 0.24]; $2 [0.7, 0.75, 10.425, 0.98] |
+| racmp__pgen_1 | RESET_B | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 17.48, 0.24]; $11 [4.75, 1.86, 16.04, 2.09]; $2 [0.29, 0.38, 13.06, 0.61]; $3 [2.99, 0.75, 11.23, 0.98]; $5 [6.58, 1.12, 17.19, 1.35]; $8 [0.0, 2.48, 17.48, 2.96]; CLK [1.44, 1.49, 9.345, 1.72] |
+| racmp__pgen_2 | CLK | ok | 0 | 0 | $1 [0.0, -0.24, 20.24, 0.24]; $2 [3.045, 0.38, 14.615, 0.61]; $8 [0.345, 1.49, 14.275, 1.72]; $9 [1.495, 1.12, 8.935, 1.35]; CLK (own met1, LEF OBS) [5.02, 0.75, 7.785, 0.98] |
+| racmp__stinv_1 | A | ok | 0 | 40 | $1 [0.0, -0.24, 4.14, 0.24]; $3 [0.905, 0.38, 3.915, 0.61]; A (own met1, LEF OBS) [1.245, 1.12, 3.575, 1.35] |
+| racmp__stnand2_1 | A | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 5.06, 1.35]; $2 [0.0, 2.48, 5.06, 2.96]; $3 [0.345, 0.38, 3.355, 0.61]; $5 [1.025, 1.86, 4.715, 2.09]; B [2.045, 0.75, 4.375, 0.98]; Y [0.685, 1.49, 4.035, 1.72] |
+| racmp__stnand2_1 | B | ok | 0 | 0 | $1 [0.0, -0.24, 5.06, 1.35]; $3 [0.345, 0.38, 3.355, 0.61]; B (own met1, LEF OBS) [2.045, 0.75, 4.375, 0.98]; Y [0.685, 1.49, 4.035, 1.72] |
+| racmp__stnor2_1 | A | ok | 0 | 37 | $1 [0.0, -0.24, 5.52, 0.24]; $2 [0.0, 2.48, 5.52, 2.96]; $3 [1.595, 0.38, 4.605, 0.61]; $5 [0.915, 1.86, 4.605, 2.09]; A (own met1, LEF OBS) [1.255, 1.12, 4.265, 1.35]; Y [0.575, 0.75, 4.945, 0.98] |
+| racmp__stnor2_1 | B | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 5.52, 0.24]; $2 [0.0, 2.48, 5.52, 2.96]; $3 [1.595, 0.38, 4.605, 0.61]; $5 [0.915, 1.86, 4.605, 2.09]; A [1.255, 1.12, 4.265, 1.35]; Y [0.575, 0.75, 4.945, 0.98] |
+| racmp__stnor2_1 | Y | ok | 0 | 0 | $1 [0.0, -0.24, 5.52, 0.24]; $2 [0.0, 2.48, 5.52, 2.96]; $3 [1.595, 0.38, 4.605, 0.61]; $5 [0.915, 1.86, 4.605, 2.09]; A [1.255, 1.12, 4.265, 1.35]; Y (own met1, LEF OBS) [0.575, 0.75, 4.945, 0.98] |
+| racmp__stor4_1 | A | ok | 0 | 37 | $1 [0.0, -0.24, 12.88, 0.24]; $10 [0.515, 1.49, 6.245, 1.72]; $11 [0.855, 1.86, 4.545, 2.09]; $13 [0.0, 2.48, 12.88, 2.96]; $2 [1.535, 0.38, 4.545, 0.61]; A (own met1, LEF OBS) [1.195, 1.12, 4.205, 1.35] |
+| racmp__stor4_1 | B | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 12.88, 0.24]; $10 [0.515, 1.49, 6.245, 1.72]; $11 [0.855, 1.86, 4.545, 2.09]; $13 [0.0, 2.48, 12.88, 2.96]; $2 [1.535, 0.38, 4.545, 0.61]; A [1.195, 1.12, 4.205, 1.35] |
+| racmp__stor4_1 | C | ok | 0 | 37 | $1 [0.0, -0.24, 12.88, 0.24]; $12 [8.335, 1.86, 12.025, 2.09]; $13 [0.0, 2.48, 12.88, 2.96]; $4 [6.635, 0.75, 12.365, 0.98]; $5 [9.015, 0.38, 12.025, 0.61]; C (own met1, LEF OBS) [8.675, 1.12, 11.685, 1.35] |
+| racmp__stor4_1 | D | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 12.88, 0.24]; $12 [8.335, 1.86, 12.025, 2.09]; $13 [0.0, 2.48, 12.88, 2.96]; $4 [6.635, 0.75, 12.365, 0.98]; $5 [9.015, 0.38, 12.025, 0.61]; C [8.675, 1.12, 11.685, 1.35] |
+| racmp__stxor2_1 | A | ok | 0 | 37 | $1 [0.0, -0.24, 12.88, 0.24]; $2 [0.855, 0.38, 3.865, 0.61]; $9 [0.855, 1.49, 6.925, 1.72]; A (own met1, LEF OBS) [1.195, 1.12, 3.525, 1.35] |
+| racmp__stxor2_1 | B | ok | 0 | 40 | $1 [0.0, -0.24, 12.88, 0.24]; $4 [9.695, 0.38, 12.025, 0.61]; B (own met1, LEF OBS) [10.035, 1.12, 12.365, 1.35] |
+| racmp__stxor2_1 | X | ok | 0 | 0 | $1 [0.0, -0.24, 12.88, 0.24]; $3 [4.595, 0.75, 7.265, 0.98]; $9 [0.855, 1.49, 6.925, 1.72]; X (own met1, LEF OBS) [4.255, 1.12, 5.225, 1.35] |
+| racmp__tielo_2 | LO | ok | 0 | 38 | $1 [0.0, -0.24, 2.76, 0.24]; LO (own met1, LEF OBS) [0.895, 0.75, 2.205, 0.98] |
+| racmp__xor2_1 | A | ok | 0 | 37 | $1 [0.0, -0.24, 5.06, 0.24]; $2 [0.0, 2.48, 5.06, 2.96]; $4 [0.685, 1.49, 3.355, 1.72]; $5 [1.025, 1.86, 4.715, 2.09]; A (own met1, LEF OBS) [1.365, 0.75, 3.015, 0.98]; X [0.345, 1.12, 1.315, 1.35] |
+| racmp__xor2_1 | B | ok | 0 | 0 | $1 [0.0, -0.24, 5.06, 0.24]; $2 [0.0, 2.48, 5.06, 2.96]; $4 [0.685, 1.49, 3.355, 1.72]; $5 [1.025, 1.86, 4.715, 2.09]; A [1.365, 0.75, 3.015, 0.98]; B (own met1, LEF OBS) [2.045, 1.12, 4.375, 1.35] |
+| racmp__xor2_1 | X | ok | 0 | 0 | $1 [0.0, -0.24, 5.06, 0.24]; $4 [0.685, 1.49, 3.355, 1.72]; A [1.365, 0.75, 3.015, 0.98]; X (own met1, LEF OBS) [0.345, 1.12, 1.315, 1.35] |
+| racmp__xor2_2 | X | ok | 0 | 0 | $1 [0.0, -0.24, 6.44, 0.24]; $3 [0.355, 0.38, 6.085, 0.61]; A [0.695, 0.75, 4.385, 0.98]; B [1.375, 1.49, 5.065, 1.72]; X (own met1, LEF OBS) [2.395, 1.12, 4.045, 1.35] |
