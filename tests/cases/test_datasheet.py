@@ -45,8 +45,13 @@ def test_datasheet_numbers_are_the_liberty(tmp_path):
 def test_committed_datasheets_regenerate(flow, tmp_path):
     """The committed pages are what `make datasheets` writes from the current measurements."""
     out = _gen(tmp_path)
+
+    def stable(text):
+        # the extracted-simulation line reports build/func and build/cmp of the run at hand (CI
+        # runs the comparator bench on its "quick" vector set): everything else must be equal
+        return [ln for ln in text.splitlines() if not ln.startswith("- Extracted simulation:")]
     for c in CELLS:
-        assert (out / f"{c}.md").read_text() == (OUT / f"{c}.md").read_text(), \
+        assert stable((out / f"{c}.md").read_text()) == stable((OUT / f"{c}.md").read_text()), \
             f"reports/datasheets/{c}.md differs from the regenerated page: run `make datasheets`"
 
 
