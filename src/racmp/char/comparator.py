@@ -287,7 +287,9 @@ def build_variant_netlist(v: Variant, netlist_dir: Path | str, kind: str = "c"
             body = _rename_subckt(body, cell, name)
         ports[role], names[role], files[role] = p, name, str(f)
         bodies.append(f"* ---- {cell} from {f}\n{body}")
-    top = f"{TOPOLOGIES[v.topo]['name']}__{v.label}" if v.overrides else \
+    # a variant with replaced cells or another drive gets its own top name: the deck keeps only
+    # the first definition of a subckt name (_dedupe_subckts)
+    top = f"{TOPOLOGIES[v.topo]['name']}__{v.label}" if v.overrides or v.drive != 1 else \
         TOPOLOGIES[v.topo]["name"]
     return "".join(bodies) + comparator_subckt(v.topo, ports, names, top), top, files
 
