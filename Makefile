@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)/src
 # cells the extracted-netlist truth table applies to (logic and tie cells of the registry)
 FUNC_CELLS = $(shell $(PY) -c "from racmp.cells import CELLS; print(','.join(n for n, s in CELLS.items() if s.kind in ('logic', 'tie')))")
 
-.PHONY: all venv gds views schematics verilog signoff check func schmitt cmp lib accuracy vs_kit blocks lef kitlike datasheets report test clean
+.PHONY: all venv gds views schematics verilog signoff check func schmitt cmp lib accuracy vs_kit blocks lef kitlike datasheets study report test clean
 
 all: report
 
@@ -70,6 +70,11 @@ datasheets: venv
 # Schmitt cells (issue 5): hysteresis and noise margins on the extracted netlists -> reports/schmitt.md
 schmitt: venv
 	$(PY) -m racmp.char.hysteresis --netlist-dir build/ext --kind c --corners tt,ss --vdd 1.8,0.5 --out-dir build/hyst --check-ramp 2 --report reports/schmitt.md --signoff-dir build/signoff --func-dir build/func
+
+# the study (issue 6): supply and glitch sweeps, DOR4 margins, tt and ss -> reports/study.md
+# (full run ~3 h on a shared 8-core machine; `--quick` is the CI version inside the tests)
+study: venv
+	$(PY) -m racmp.study --out-dir build/study --report reports/study.md
 
 lef: gds
 	$(PY) -m racmp.lef write --gds-dir $(GDS_DIR) --out lef/racmp.lef
