@@ -97,7 +97,7 @@ report: venv
 	$(PY) -m racmp.report
 
 test: venv
-	$(PY) -m pytest -q tests/cases
+	$(PY) -m pytest -q --durations=30 tests/cases
 
 clean:
 	rm -rf build/gds build/signoff build/check build/ext build/func build/hyst build/cmp build/char build/blocks

@@ -156,11 +156,14 @@ def block_b():
 
 
 def block_c():
+    # racmp__pgen_1 is in no block: its RESET_B pin has no router access point (see
+    # tests/cases/test_pin_access.py), so OpenROAD stops with DRT-0073 wherever it is placed.
     doc = ["(c) pseudo-dynamic, two-inverter weak keeper: CLK -> racmp__inv_1 -> racmp__inv_2 ->",
-           "racmp__pgen_1 (DC, RESET_B to all five DOR4s); 16 racmp__xor2_1 -> four racmp__dor4wk_1",
+           "racmp__pgen_2 (DC, RESET_B to all five DOR4s); 16 racmp__xor2_1 -> four racmp__dor4wk_1",
            "-> racmp__dor4wk_2 drives COMP (domino).",
-           "Spare cell (input held by a tie cell): racmp__inv_1 on racmp__tiehi_1."]
-    return _dynamic("c", "racmp__dor4wk", "racmp__pgen_1", ["racmp__inv_1", "racmp__inv_2"],
+           "Spare cell (input held by a tie cell): racmp__inv_1 on racmp__tiehi_1.",
+           "racmp__pgen_1 is not used: its RESET_B pin has no block-router access point."]
+    return _dynamic("c", "racmp__dor4wk", "racmp__pgen_2", ["racmp__inv_1", "racmp__inv_2"],
                     [("racmp__tiehi_1", "racmp__inv_1")], doc)
 
 
@@ -914,15 +917,15 @@ def main(argv=None):
     return 0 if results and all(results[t].get("passed") for t in topos if t in results) else 1
 
 
-if __name__ == "__main__":
-    sys.exit(main())
-
 
 # ---------------------------------------------------------------------------------------------
 # Post-route simulation of a routed block (C-extracted merged GDS)
 # ---------------------------------------------------------------------------------------------
-# cycle (ns) per supply: the pulse generator's reset + window scale ~100x from 1.8 V to 0.5 V
-SIM_PERIOD_NS = {1.8: 5.0, 0.5: 500.0}
+# cycle (ns) per supply: the pulse generator's reset + window scale ~100x from 1.8 V to 0.5 V.
+# CLK is high for T/2 and must stay high for T_RESET + T_WINDOW (tt 1.8 V: 1.5 + 1.2 ns, more
+# with the five DOR4s on DC): 5 ns cut the window short and COMP stopped at ~60 % VDD; the
+# STA arrival at COMP is 5.7 ns after CLK at tt 1.8 V, so 10 ns.
+SIM_PERIOD_NS = {1.8: 10.0, 0.5: 500.0}
 
 
 def sim_vectors():
@@ -1030,3 +1033,7 @@ def simulate_block(topo, wd, vdds=(1.8, 0.5), corner="tt", netlist=None):
         for vdd, r in ex.map(one, vdds):
             results[str(vdd)] = r
     return results
+
+
+if __name__ == "__main__":
+    sys.exit(main())

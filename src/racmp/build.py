@@ -72,6 +72,11 @@ def main(argv=None):
                 cell, info = build_gds(spec, devs)
                 write_gds(cell, os.path.join(out, f"{name}.gds"))
                 print(f"{name:24s} {info['width']:.2f} um")
+                for pin in info.get("pins_without_access", []):
+                    # the cell is legal; a block router just cannot land on this pin (DRT-0073)
+                    print(f"racmp.build: {name}: pin {pin}: no access point for a block router "
+                          "(every block met1 track on its li1 is within m1.2 of an in-cell met1 "
+                          "wire)", file=sys.stderr)
             else:
                 text = schematic_text(spec, devs) if a.view == "schematics" else verilog_text(spec)
                 ext = "spice" if a.view == "schematics" else "v"

@@ -58,13 +58,12 @@ def _rect_distance(a, b):
 
 def vt_region(row, gate):
     """The implant region over one gate (x0, y0, x1, y1) of a device whose implant is not the
-    cell's base: the gate enclosed by VT_GATE_ENC, run out to the cell edge on its row's side (as
-    the kit draws hvtp up to the top edge; a mirrored twin above then merges with it)."""
+    cell's base: the gate enclosed by VT_GATE_ENC. It stays inside the cell, lvtn.9 (0.38) from
+    the top and bottom edges (template.P_DIFF_Y1_OTHER_VT), so whatever cell sits in the row
+    above or below, its lvtn can reach the shared edge."""
     x0, y0, x1, y1 = gate
     e = T.VT_GATE_ENC
-    if row == "p":
-        return (x0 - e, y0 - e, x1 + e, T.CELL_HEIGHT)
-    return (x0 - e, 0.0, x1 + e, y1 + e)
+    return (x0 - e, y0 - e, x1 + e, y1 + e)
 
 
 def draw_vt_layers(name, cell, width, gates):
@@ -157,7 +156,7 @@ def build_logic_cell(name, devs, inputs, outputs, stages=()):
     xd = [snap(x0 + v) for v in rd]
     xg = [snap(x0 + v) for v in rg]
     lane_x = [v for pair in zip(xd, xg + [None]) for v in pair if v is not None]   # d0 g0 d1 g1 ... dk
-    router = ChannelRouter(lane_x, TP.MET1_TRACKS)
+    router = ChannelRouter(lane_x, TP.MET1_TRACKS, TP.MET1_ACCESS_TRACKS)
     ports = set(inputs) | set(outputs)
     gate_nets = {col[r].gate for col in pl.cols for r in ("n", "p") if isinstance(col[r], Finger)}
 
@@ -249,4 +248,5 @@ def build_logic_cell(name, devs, inputs, outputs, stages=()):
     cell.add(*router.shapes())
     for net in sorted(ports):
         TP.add_pin(cell, net, [rect(T.LI1, x0, y0, x1, y1) for n, x0, y0, x1, y1 in routed.li1 if n == net])
-    return cell, {"width": width, "sites": sites, "columns": k, "met1_wires": len(routed.met1)}
+    return cell, {"width": width, "sites": sites, "columns": k, "met1_wires": len(routed.met1),
+                  "pins_without_access": router.pins_without_access(ports)}

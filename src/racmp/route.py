@@ -13,11 +13,18 @@ A rail terminal whose stretch would cross another net's terminal in its lane (a 
 the n row under a p-row contact of another net, e.g. a Schmitt feedback nfet's drain) keeps its
 own extent and is joined like a signal piece (li1 bridge or met1 track) to a terminal that
 reaches the rail.
+Pin access: a block router reaches a li1 pin with an mcon and its met1 pad (the kit's L1M1_PR:
+0.29 x 0.23) on one of its horizontal met1 tracks (y = 0.17 + k x 0.34 in a row, either row
+orientation). A met1 track of this router closer than m1.2 to every such pad of a pin (all its
+lanes, all tracks its li1 can reach) leaves the pin unreachable (OpenROAD DRT-0073). So among
+the met1 tracks that can join a net, one that takes the last access point of another pin is
+only used when no other track can.
 Nothing here knows a particular cell; a net it cannot join raises RouteError naming the net.
 """
 from dataclasses import dataclass, field
 
 from . import tech as T
+from .template import BLOCK_MET1_Y as ACCESS_Y
 from .devices import mcon_via, rect, snap
 
 HALF = T.LI_WIDTH / 2
@@ -25,6 +32,14 @@ SPACE = T.LI_SPACE
 LI_MIN_LEN = 0.36          # li.6 min area 0.0561 um2 at 0.17 um width needs 0.33; keep margin
 Y_LO = HALF                # li1 rails occupy |y| < 0.085 and |y - 2.72| < 0.085
 Y_HI = T.CELL_HEIGHT - HALF
+# met1 at an access point: the larger of the mcon pad (L1M1_PR 0.29 x 0.23) and of the via1
+# pad the router stacks on it to reach met2 (M1M2_PR 0.32 x 0.26): with the mcon pad alone in the
+# model, racmp__dor4fb_1 got access points 0.37 um from its N wire that OpenROAD accepted and then
+# could not leave (via1 pad 0.125 um from N, 64 detailed-route iterations without converging)
+PAD_HALF_X, PAD_HALF_Y = 0.16, 0.13
+WIRE_HALF = T.MCON_SIZE / 2 + T.MET1_MCON_ENC                         # this router's met1: 0.115
+NOT_PIN_NETS = {"VGND", "VPWR", "VNB", "VPB"}
+MAX_TRIES = 200            # routings tried for pin access (each ~ms to tens of ms)
 
 
 class RouteError(ValueError):
@@ -48,9 +63,10 @@ class Routed:
 
 
 class ChannelRouter:
-    def __init__(self, lane_x, tracks):
+    def __init__(self, lane_x, tracks, access_tracks=()):
         self.x = list(lane_x)
         self.tracks = list(tracks)
+        self.access_tracks = sorted(set(tracks) | set(access_tracks))
         self.terms = []
         self.bridges = []        # (net, lane_a, lane_b, y)
         self.out = Routed()
@@ -174,10 +190,53 @@ class ChannelRouter:
         end = T.MCON_SIZE / 2 + T.MET1_MCON_END
         x0, x1 = min(xs) - end, max(xs) + end
         net = self.terms[pick[0][1]].net
+        near = 2 * WIRE_HALF + T.MET1_SPACE          # wires of other tracks (access tracks)
         for n, a, b, yy in self.out.met1:
-            if abs(yy - y) < 1e-6 and n != net and a < x1 + T.MET1_SPACE and x0 < b + T.MET1_SPACE:
+            if a < x1 + T.MET1_SPACE and x0 < b + T.MET1_SPACE and (
+                    abs(yy - y) < 1e-6 and n != net or 1e-6 <= abs(yy - y) < near - 1e-9):
                 return None
         return sum(c for c, _ in pick) + (x1 - x0), pick, x0, x1
+
+    # ---- pin access -----------------------------------------------------------------------------
+    def reach(self, t):
+        """The y range terminal t's li1 can grow to along its lane (li.3 to other nets kept)."""
+        lo, hi = Y_LO, Y_HI
+        for n, a, b in self.segments(t.lane):
+            if n == t.net:
+                continue
+            if b <= t.y0 + 1e-9:
+                lo = max(lo, b + SPACE)
+            elif a >= t.y1 - 1e-9:
+                hi = min(hi, a - SPACE)
+        return lo, hi
+
+    def access_points(self, net, met1):
+        """(x, y) where a block router can drop an mcon pad on the pin `net`, given the met1
+        wires `met1` [(net, x0, x1, y)]; a pin with a met1 wire of its own counts as reachable."""
+        if any(n == net for n, *_ in met1):
+            return [("met1", None)]
+        out = []
+        far = PAD_HALF_Y + T.MET1_SPACE + WIRE_HALF
+        for t in self.terms:
+            if t.net != net:
+                continue
+            lo, hi = self.reach(t)
+            x = self.x[t.lane]
+            for y in ACCESS_Y:
+                if y - T.MCON_SIZE / 2 < lo - 1e-9 or y + T.MCON_SIZE / 2 > hi + 1e-9:
+                    continue
+                if all(n == net or abs(yy - y) >= far - 1e-9
+                       or a >= x + PAD_HALF_X + T.MET1_SPACE - 1e-9
+                       or b <= x - PAD_HALF_X - T.MET1_SPACE + 1e-9 for n, a, b, yy in met1):
+                    out.append((x, y))
+        return out
+
+    def takes_last_access(self, pins, net, wire):
+        """Whether adding met1 `wire` (for `net`) leaves some other pin, reachable now, without
+        an access point."""
+        now, new = self.out.met1, self.out.met1 + [wire]
+        return any(self.access_points(p, now) and not self.access_points(p, new)
+                   for p in pins if p != net and p not in NOT_PIN_NETS)
 
     # ---- main -----------------------------------------------------------------------------------
     def stretch_pins(self, pins):
@@ -211,6 +270,49 @@ class ChannelRouter:
         return out
 
     def route(self, pins=()):
+        """Route every net; among the routings that differ in which met1 track a net may not use,
+        the first (breadth-first from no restriction) that leaves every pin an access point.  If
+        none does within MAX_TRIES, the one with the fewest pins left without access (the block
+        flow then reports them)."""
+        import copy
+        pins = set(pins)
+        start = copy.deepcopy((self.terms, self.bridges, self.out, self.parent))
+        best = None
+        for tracks in (self.tracks, self.access_tracks):
+            queue, seen = [frozenset()], {frozenset()}
+            while queue and len(seen) <= MAX_TRIES:
+                forbid = queue.pop(0)
+                self.terms, self.bridges, self.out, self.parent = copy.deepcopy(start)
+                try:
+                    self.route_once(pins, forbid, tracks)
+                except RouteError as e:
+                    # a later net found no track: moving one of the earlier wires may make room
+                    if best is None:
+                        best = (None, forbid, e, tracks)
+                else:
+                    blind = self.pins_without_access(pins)
+                    if not blind:
+                        return self.out
+                    if best is None or best[0] is None or len(blind) < best[0]:
+                        best = (len(blind), forbid, None, tracks)
+                for net, _, _, y in self.out.met1:
+                    f = forbid | {(net, y)}
+                    if f not in seen:
+                        seen.add(f)
+                        queue.append(f)
+            if tracks == self.access_tracks:
+                break
+        if best[0] is None:
+            raise best[2]
+        self.terms, self.bridges, self.out, self.parent = copy.deepcopy(start)
+        self.route_once(pins, best[1], best[3])
+        return self.out
+
+    def pins_without_access(self, pins):
+        return sorted(p for p in pins if p not in NOT_PIN_NETS and not self.access_points(p, self.out.met1))
+
+    def route_once(self, pins, forbid=frozenset(), tracks=None):
+        tracks = self.tracks if tracks is None else tracks
         nets = {}
         for i, t in enumerate(self.terms):
             nets.setdefault(t.net, []).append(i)
@@ -258,9 +360,13 @@ class ChannelRouter:
                     self.union(ia, ib)
                     self.merge_lane_neighbours()
                     continue
-                plans = [(p, y) for y in self.tracks if (p := self.track_plan(comps, y))]
+                plans = [(p, y) for y in tracks
+                         if (net, y) not in forbid and (p := self.track_plan(comps, y))]
                 if not plans:
                     raise RouteError(f"net {net}: {len(comps)} pieces cannot be joined in li1 or on a met1 track")
+                keep = [(p, y) for p, y in plans
+                        if not self.takes_last_access(pins, net, (net, p[2], p[3], y))]
+                plans = keep or plans
                 (cost, pick, x0, x1), y = min(plans, key=lambda p: p[0][0])
                 for _, i in pick:
                     self.stretch(i, y - HALF, y + HALF)

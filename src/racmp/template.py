@@ -20,11 +20,24 @@ N_DIFF_Y0 = 0.29                      # li1 of a non-rail strip then clears the 
 N_DIFF_TOP_MAX = 0.89                 # poly licon row must stay licon.14 (0.19) above it
 P_DIFF_Y1 = 2.44                      # li1 over the top cut clears the VPWR li1 rail by li.3
 P_DIFF_BOT_MIN = T.NWELL_Y0 + T.NWELL_PDIFF_ENC   # 1.485
-# A p device whose threshold implant is not the library's (lvtn) hangs lower, so its gate stays
-# lvtn.9 (0.74) from the lvt p gates of a mirrored row above (their tops are at 2*2.72 - 2.44).
-P_DIFF_Y1_OTHER_VT = round(2 * T.CELL_HEIGHT - P_DIFF_Y1 - T.LVT_HVT_FET_SPACE, 4)   # 2.26
+# A p device whose threshold implant is not the library's (lvtn) hangs lower, so that its implant
+# (gate + VT_GATE_ENC) stays lvtn.9 (0.38) below the cell top: the row above may be any cell, its
+# lvtn reaching the shared edge (an hvtp run out to the edge left lvtn necks and 0.37 um gaps
+# against the neighbours' lvtn in routed blocks). lvtn.9 of Magic (0.74, lvt FET to hvt FET in a
+# mirrored row above, gates from 2*2.72 - 2.44) is then kept with margin.
+P_DIFF_Y1_OTHER_VT = round(T.CELL_HEIGHT - T.VT_SPACE - T.VT_GATE_ENC, 4)   # 2.16
 POLY_CONTACT_Y = 1.165                # licon 1.08..1.25: licon.14 0.19 to ndiff, licon.9 0.235 to pdiff
 MET1_TRACKS = (0.495, 0.865, 1.235, 1.605, 1.975)   # clear of the met1 rails by m1.2
+# The block router's horizontal met1 tracks in a row (offset 0.17, pitch 0.34; the same in a
+# flipped row since 2.72 = 8 x 0.34), rails excluded: where it drops an mcon pad on a li1 pin.
+BLOCK_MET1_Y = tuple(round(0.17 + 0.34 * k, 3) for k in range(1, 7))      # 0.51 .. 2.21
+# In-cell met1 wires 0.385 (via1 pad half 0.13 + m1.2 + wire half) above or below a block track,
+# and a second wire 0.37 beyond such a one (packed against it), inside the rails' m1.2 clearance:
+# tried only when MET1_TRACKS leave some pin without an access point.
+_M1_LO, _M1_HI = 0.495, round(T.CELL_HEIGHT - T.RAIL_MET1_WIDTH / 2 - 0.14 - 0.115, 3)   # 2.225
+MET1_ACCESS_TRACKS = tuple(sorted({round(g + d, 3) for g in BLOCK_MET1_Y
+                                   for d in (-0.755, -0.385, 0.385, 0.755)
+                                   if _M1_LO - 1e-9 <= g + d <= _M1_HI + 1e-9}))
 NSDM_TOP = N_DIFF_TOP_MAX + T.IMPLANT_DIFF_ENC     # 1.055
 PSDM_BOT = P_DIFF_BOT_MIN - T.IMPLANT_DIFF_ENC     # 1.36
 

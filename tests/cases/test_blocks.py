@@ -78,15 +78,9 @@ def block_results(flow):
     return blocks.load_results(OUT)
 
 
-# Known, measured limit (README, issue 7 note): OpenROAD finds no access point on racmp__dor4fb_* A
-# (the in-cell met1 of node F at y 0.75-0.98 and of Z at 1.12-1.35 leave no room for a via on the
-# li1 pin), on racmp__pgen_1 RESET_B, and on Schmitt pins (stnand2 A, stnor2 B, stor4 B), so blocks
-# b, c and d stop in detailed routing (DRT-0073).
-# Strict: the day the cells are fixed these marks must go.
-PIN_ACCESS = pytest.mark.xfail(strict=True, reason="DRT-0073: no router access point on "
-                               "racmp__dor4fb_* A / racmp__pgen_1 RESET_B / racmp__st* pins "
-                               "(in-cell met1 over the pin)")
-SIGNOFF_CASES = [pytest.param(t, marks=PIN_ACCESS) if t in ("b", "c", "d") else t for t in TOPOS]
+# Every block must route and sign off (racmp__pgen_1, whose RESET_B pin has no access point, is
+# in no block; tests/cases/test_pin_access.py shows that limit).
+SIGNOFF_CASES = list(TOPOS)
 
 
 @needs_tools

@@ -28,7 +28,9 @@ IMPLANT_BANDS = ((T.NSDM, -T.NWELL_OVER, 0.19), (T.PSDM, 0.19, 0.975),
 def build_physical_cell(spec):
     # a tap's bodies are its rails, so it carries no VPB/VNB labels; a filler needs no li1 under
     # its met1 rails (nothing in it connects to li1), so it has none
-    cell, w = TP.frame(spec.name, spec.sites, implants=False, vt=None, body_labels=spec.kind != "tap",
+    # the library's lvtn over the whole cell, as every lvt row cell: a tap or filler without it
+    # between two row cells left lvtn necks (0.09 um, lvtn.1a) across the row edge in blocks
+    cell, w = TP.frame(spec.name, spec.sites, implants=False, vt=TP.LIB_VT, body_labels=spec.kind != "tap",
                        li1_rails=spec.kind != "fill")
     if spec.kind == "tap":
         for layer, y0, y1 in IMPLANT_BANDS:

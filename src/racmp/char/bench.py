@@ -69,8 +69,35 @@ def subckt_blocks(path: Path | str, names: set[str] | None = None) -> dict[str, 
     return out
 
 
+def canonical_subckt(text: str) -> str:
+    """The same .subckt with its element lines in a fixed order and renamed in that order.
+    Magic numbers its devices and parasitic capacitors in an order that changes from one
+    extraction to the next (same circuit); ngspice's results then differ in the 5th digit and a
+    Liberty run would not be reproducible.  Two-terminal elements get their nodes sorted."""
+    lines = text.splitlines()
+    head, body, tail = lines[0], lines[1:-1], lines[-1]
+    keyed = []
+    for ln in body:
+        f = ln.split()
+        if not f or f[0].startswith("*"):
+            continue
+        kind = f[0][0].upper()
+        rest = f[1:]
+        if kind in "CR" and len(rest) >= 3:
+            rest = sorted(rest[:2]) + rest[2:]
+        keyed.append((kind, rest))
+    keyed.sort()
+    count: dict[str, int] = {}
+    out = [head]
+    for kind, rest in keyed:
+        k = count[kind] = count.get(kind, -1) + 1
+        out.append(f"{kind}{k} {' '.join(rest)}")
+    return "\n".join(out + [tail]) + "\n"
+
+
 def cell_netlist(cell: str, netlist_dir: Path | str, kind: str = "c") -> tuple[list[str], str]:
-    """Ports and text of our extracted cell `<netlist_dir>/<cell>.<kind>.spice`."""
+    """Ports and text of our extracted cell `<netlist_dir>/<cell>.<kind>.spice` (canonical
+    element order, see canonical_subckt)."""
     path = Path(netlist_dir) / f"{cell}.{kind}.spice"
     if not path.exists():
         raise FileNotFoundError(f"{path} missing: run `make signoff` first")
@@ -78,7 +105,7 @@ def cell_netlist(cell: str, netlist_dir: Path | str, kind: str = "c") -> tuple[l
     if cell not in blocks:
         raise RuntimeError(f"{path}: no .subckt {cell}")
     ports, _ = blocks[cell]
-    return ports, "".join(t for _, t in blocks.values())
+    return ports, "".join(canonical_subckt(t) for _, t in blocks.values())
 
 
 def kit_netlists(cells: list[str]) -> dict[str, tuple[list[str], str]]:

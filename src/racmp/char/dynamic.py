@@ -109,6 +109,7 @@ class DynamicSet:
         self.fam = {}
         self.override = {}        # dut -> its own point (accuracy check: one point per DUT)
         self.has_pgen = False
+        self.keep = {}            # DOR4 cell -> keeper-state leakage (W), from keep_leakage
 
     # -------------------------------------------------------------- bench
     def add(self, bench, cell, spec, ports, kinds=None, point=None):
@@ -200,8 +201,6 @@ class DynamicSet:
                     m["cin_fall"] = input_cap(t, isrc, vdd, tt["in_dn"], tt["end"])
                     z_hit = float(np.interp(tt["end"], t, z))      # Z stays high after the input
                     m["leak_pre"] = float(ip[0]) * vdd           # the tran's initial op point
-                    hold = tt["in_up"] - (tt["dc_up"] + tl.trs)        # Z held low by the keeper
-                    m["leak_keep"] = mean_current(t, ip, tt["in_up"] - 0.5 * hold, tt["in_up"]) * vdd
                     z0 = float(np.interp(tt["in_up"], t, z))
                     # Z must be held low before the input, and stay high after it
                     if z0 > SETTLE_TOL * vdd or abs(z_hit - vdd) > SETTLE_TOL * vdd:
@@ -296,7 +295,7 @@ class DynamicSet:
                 if kind == "A":
                     ins = "&".join(f"!{q}" for q in DOR4_DATA)
                     r.leakage = [(f"!DC&!RESET_B&{ins}&!Z", m["leak_pre"] * 1e9),
-                                 (f"DC&RESET_B&{ins}&!Z", m["leak_keep"] * 1e9)]
+                                 (f"DC&RESET_B&{ins}&!Z", self.keep[cell] * 1e9)]
             else:
                 g = PGEN_GRID
                 valid = np.array([[self.meas[(d, si, li)]["valid"] for li in g] for si in g])
@@ -351,3 +350,56 @@ def add_duts(bench, corner, cells, ports, specs) -> DynamicSet:
     for c in cells:
         ds.add(bench, c, specs[c], ports[c])
     return ds
+
+
+# --------------------------------------------------------------------------- keeper-state leakage
+KEEP_SPAN = 20000    # S: length of the keeper-state leakage transient (1.8 V tt: 5 us, 0.5 V
+#                      tt: 300 us; at 0.5 V node N creeps up to VDD over tens of us)
+KEEP_SETTLED = 0.01  # the last two tenths of that transient agree within this (relative)
+
+
+def keep_leakage(corner, cells, netlist_dir, work) -> dict:
+    """Leakage power (W) of each DOR4 in its keeper state (RESET_B and DC high, inputs low, N kept
+    high, Z low), from one transient of its own: the state is not a well-defined op (the weak
+    keeper of dor4wk is bistable) and the Liberty transients are a few S long, while the supply
+    current after the DC edge takes ~20 ns at 1.8 V to reach its leakage level (dor4fb_1 tt: the
+    few-S window gave -8 nW, the settled value is +0.12 nW).  Reset is released and DC raised
+    at the start; the mean current over the last tenth is the leakage, and it must agree with the
+    tenth before it (else the transient was not long enough: an error, not a number)."""
+    from .bench import Bench
+    from .liberty import add_cell_subckts
+    vdd, s = corner.vdd, corner.s * 1e-9
+    # Gear integration: the trapezoidal rule leaves the supply current ringing +-70 nA around a
+    # ~50 pA mean for hundreds of ns after the DC edge (seen at tt 1.8 V)
+    bench = Bench(corner.model, vdd, corner.temp, title=f"racmp DOR4 keeper leakage {corner.name}",
+                  options="method=gear")
+    ports = add_cell_subckts(bench, cells, netlist_dir)
+    rb_up, dc_up, ramp = 0.05 * s, 1.05 * s + SETUP_SLEW * s, SETUP_SLEW * s / 0.8
+    tstop = KEEP_SPAN * s
+    for k, c in enumerate(cells):
+        d = f"q{k}"
+        bench.inst(d, c, dut_nodes(d, ports[c], {q: 0 for q in DOR4_DATA}))
+        bench.ammeter(f"p{d}", "vdd", node(d, "vp"))
+        bench.source(f"s{d}_RESET_B", node(d, "RESET_B"),
+                     lambda p: _wave(vdd, 0, [(rb_up, ramp, 1)], p["tstop"]))
+        bench.source(f"s{d}_DC", node(d, "DC"),
+                     lambda p: _wave(vdd, 0, [(dc_up, ramp, 1)], p["tstop"]))
+        bench.cap(f"l{d}_Z", node(d, "Z"), C_UNIT * drive(c))
+        bench.save(f"v({node(d, 'Z')})")
+    point = {"tstop": tstop, "tstep": tstop / 2000, "tmax": tstop / 2000}
+    _, (raw,), _ = bench.run(work, [point])
+    t = raw["time"]
+    out = {}
+    for k, c in enumerate(cells):
+        ip, z = raw[f"i(vpq{k})"], raw[f"v({node(f'q{k}', 'Z')})"]
+        last = mean_current(t, ip, 0.9 * tstop, tstop)
+        before = mean_current(t, ip, 0.8 * tstop, 0.9 * tstop)
+        if float(z[-1]) > SETTLE_TOL * vdd:
+            raise RuntimeError(f"{c} at {corner.name}: Z = {float(z[-1]):.3g} V in the keeper state "
+                               f"(inputs low), not held low: the keeper lost N")
+        if abs(last - before) > KEEP_SETTLED * max(abs(last), abs(before)):
+            raise RuntimeError(f"{c} at {corner.name}: keeper-state supply current not settled after "
+                               f"{tstop * 1e9:.4g} ns ({before:.4g} A then {last:.4g} A); "
+                               f"lengthen racmp.char.dynamic.KEEP_SPAN")
+        out[c] = last * vdd
+    return out

@@ -524,6 +524,10 @@ def characterize_corner(corner: Corner, cells: list[str], *, netlist_dir="build/
         r.cap = {p: (float(np.mean([x[0] for x in v])), float(np.mean([x[1] for x in v])))
                  for p, v in r.cap.items()}
     if dyn is not None:
+        dor4 = [c for c in dyn_cells if dynamic.family(CELLS[c]) == "dor4"]
+        if dor4:
+            log(f"{tag} DOR4 keeper-state leakage transient ({len(dor4)} cells)")
+            dyn.keep = dynamic.keep_leakage(corner, dor4, netlist_dir, Path(work) / f"{corner.name}_keep")
         dyn.finish(results)
     for c in cells:
         r = results[c]
