@@ -60,16 +60,18 @@ been timed yet.
   fails visibly (strict xfail in the tests, FAIL in the report).
 - R+C extraction runs but Magic 8.3.629 double-counts coupling capacitance in it; the simulations use
   the C-extracted netlists.
-- Block pin access (OpenROAD, issue 7): block (a) routes and signs off; (b), (c), (d) stop at
-  DRT-0073 (no access point) on dor4fb A, pgen_1 RESET_B and the Schmitt cells' stnand2 A, stnor2 B,
-  stor4 B: in-cell met1 (node F at y 0.75-0.98, Z at 1.12-1.35 in dor4fb) leaves no room for a via
-  on the li1 pin. The block tests are strict xfails for (b), (c), (d).
+- Pin access (OpenROAD, issue 7): `route.py` keeps on every pin a landing for the block router
+  (an mcon and a via1 pad on one of its met1 tracks, m1.2 from in-cell met1), retrying met1 track
+  choices and off-pitch tracks when needed; `tests/cases/test_pin_access.py` checks every cell.
+  racmp__pgen_1 still has none on RESET_B (five long in-cell met1 nets cross its lanes; no track
+  choice or RESET_B stage position found a free one): a strict xfail, and no block uses it (block
+  (c) uses pgen_2). All four blocks (a)-(d) route and sign off.
 - DOR4 keeper-cut planted fault: the leakage hold test at ff 125 C does not catch it (T1's
   off-current, ~13 nA, holds N up ~40x above the inputs' leakage without any keeper); the
   low-input noise test catches it at 1.8 V. The hold-test case is a strict xfail.
-- Dynamic-cell leakage in the Liberty: the "keep" state (DC and RESET_B high) is sampled from the
-  transient before the input edge, not from a settled state, and comes out negative for dor4fb
-  (-8 nW at tt 1.8 V): that number is wrong and must not be used.
+- Dynamic-cell leakage in the Liberty: the DOR4 "keep" state (DC and RESET_B high, inputs low) is
+  measured in its own transient (20000 S long, Gear integration) and must be settled (last two
+  tenths within 1 %), since the weak keeper makes it a bistable op.
 - The independent referee (shared/hooks/referee) runs netgen on tap and fill cells, whose schematics
   have no devices; netgen answers "not checked" there. Our sign-off checks instead that their
   extraction holds no device.

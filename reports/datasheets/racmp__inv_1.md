@@ -39,5 +39,5 @@ Internal energy per output edge at the table centre (pJ; mean over the `when` st
 |---|---|---|---|
 | tt_025C_1v80 | A -> Y | 0.0119 | -0.00412 |
 | ss_025C_1v80 | A -> Y | 0.0114 | -0.00392 |
-| tt_025C_0v50 | A -> Y | 0.000635 | -0.000194 |
+| tt_025C_0v50 | A -> Y | 0.000637 | -0.000193 |
 | ss_025C_0v50 | A -> Y | 0.00058 | -0.000117 |

@@ -44,11 +44,11 @@ Arcs at the table centre (input slew, output load as stated):
 | ss_025C_1v80 | A -> X | B | combinational | 0.15 | 5 | 0.201 | 0.165 | 0.287 | 0.209 |
 | ss_025C_1v80 | B -> X | !A | combinational | 0.15 | 5 | 0.278 | 0.393 | 0.288 | 0.182 |
 | ss_025C_1v80 | B -> X | A | combinational | 0.15 | 5 | 0.232 | 0.169 | 0.326 | 0.21 |
-| tt_025C_0v50 | A -> X | !B | combinational | 7.5 | 5 | 14.7 | 16.2 | 5.79 | 15.8 |
-| tt_025C_0v50 | A -> X | B | combinational | 7.5 | 5 | 4.58 | 30.3 | 3.92 | 37 |
+| tt_025C_0v50 | A -> X | !B | combinational | 7.5 | 5 | 14.7 | 16.2 | 5.8 | 15.8 |
+| tt_025C_0v50 | A -> X | B | combinational | 7.5 | 5 | 4.58 | 30.3 | 3.91 | 37 |
 | tt_025C_0v50 | B -> X | !A | combinational | 7.5 | 5 | 16.2 | 16.7 | 5.87 | 15.8 |
 | tt_025C_0v50 | B -> X | A | combinational | 7.5 | 5 | 4.67 | 32.4 | 4.02 | 37 |
-| ss_025C_0v50 | A -> X | !B | combinational | 20 | 5 | 41.6 | 44.6 | 14.2 | 40.7 |
+| ss_025C_0v50 | A -> X | !B | combinational | 20 | 5 | 41.6 | 44.6 | 14.1 | 40.7 |
 | ss_025C_0v50 | A -> X | B | combinational | 20 | 5 | 14.8 | 68.8 | 10.1 | 82.6 |
 | ss_025C_0v50 | B -> X | !A | combinational | 20 | 5 | 43.6 | 46.3 | 14.1 | 40.7 |
 | ss_025C_0v50 | B -> X | A | combinational | 20 | 5 | 15.2 | 73.3 | 10.5 | 82.6 |
@@ -59,9 +59,9 @@ Internal energy per output edge at the table centre (pJ; mean over the `when` st
 |---|---|---|---|
 | tt_025C_1v80 | A -> X | 0.0143 | 0.0143 |
 | tt_025C_1v80 | B -> X | 0.0171 | 0.014 |
-| ss_025C_1v80 | A -> X | 0.0139 | 0.0138 |
+| ss_025C_1v80 | A -> X | 0.0139 | 0.0137 |
 | ss_025C_1v80 | B -> X | 0.0165 | 0.0134 |
-| tt_025C_0v50 | A -> X | 0.000783 | 0.000801 |
-| tt_025C_0v50 | B -> X | 0.000873 | 0.000788 |
+| tt_025C_0v50 | A -> X | 0.000786 | 0.000804 |
+| tt_025C_0v50 | B -> X | 0.000877 | 0.00079 |
 | ss_025C_0v50 | A -> X | 0.000732 | 0.000777 |
 | ss_025C_0v50 | B -> X | 0.000805 | 0.000756 |
