@@ -50,6 +50,11 @@ def test_every_cell_is_in_a_block():
     assert not unused, f"cells used by no block: {unused}"
 
 
+def test_no_other_cell_is_left_out_of_the_blocks():
+    unused = [c for c, ts in blocks.coverage().items() if c in CELLS and not ts]
+    assert set(unused) <= {"racmp__pgen_1"}, f"cells used by no block: {unused}"
+
+
 def test_netlist_pins_match_the_registry():
     for topo in TOPOS:
         for name, cell, pins in blocks.BLOCKS[topo]().insts:
