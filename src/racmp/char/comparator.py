@@ -8,10 +8,10 @@ Topologies (port order of every cell: inputs, VGND VNB VPB VPWR, outputs; instan
   d  Schmitt         4 x racmp__stxor2_<d> -> racmp__stor4_<d>                -> COMP
 Inputs A[3:0], B[3:0] (A3..A0, B3..B0 in SPICE), CLK for b and c; output COMP.
 
-Bench: ONE ngspice session per corner (models loaded once), all comparators in it, sharing one
-set of ideal input sources; the supply and the vector timing are switched with `alter`
-(input levels are V(vdd) x a 0/1 waveform, as in racmp.char.functional).  Corners run as
-parallel processes.  COMP carries `load_cap` (5 fF).
+Bench: one ngspice session per comparator, corner and supply (each loads the models once),
+all run side by side on the machine's cores: ideal input sources, input levels V(vdd) x a 0/1
+waveform as in racmp.char.functional. (One session per corner holding every comparator took
+~30 min per supply; the transient's cost grows with the circuit.)  COMP carries `load_cap` (5 fF).
 
 Compare cycle k (period T per supply, times in units of T from the cycle start):
   0      A, B take vector k (edge EDGE_FRAC);
@@ -58,6 +58,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -617,14 +618,17 @@ def default_variants() -> list[Variant]:
     return [parse_variant(lb) for lb in DEFAULT_LABELS]
 
 
+_SESSIONS = threading.BoundedSemaphore(max(1, (os.cpu_count() or 2)))
+
+
 def run_corner(corner: str, vdds: list[float], *, variants: list[Variant] | None = None,
                netlist_dir: Path | str = "build/ext", kind: str = "c",
                verilog_dir: Path | str = ROOT / "verilog", out_dir: Path | str = "build/cmp",
                temp: float = 25.0, load_cap: float = DEFAULT_LOAD_CAP,
                periods: dict[float, float] | None = None, vectors: str = "full",
                pdk_root: str | None = None, write_json: bool = True) -> dict:
-    """All `variants` (default: a, b, c at drive 1) at one corner, every supply, one ngspice
-    session.  Returns the result dict (also `<out_dir>/<corner>.json`)."""
+    """All `variants` (default: DEFAULT_LABELS) at one corner, every supply, one ngspice session
+    per variant and supply.  Returns the result dict (also `<out_dir>/<corner>.json`)."""
     t0 = time.time()
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -648,50 +652,68 @@ def run_corner(corner: str, vdds: list[float], *, variants: list[Variant] | None
     exps = {}
     for v in variants:
         exps[v.label] = verilog_expectations(v.topo, seq, work / "iverilog", verilog_dir)
-    deck, info = build_deck(variants, seq, corner, vdds, periods, work.resolve(), temp,
-                            load_cap, netlist_dir, kind, pdk_root)
-    (work / "deck.sp").write_text(deck)
-    spinit = Path(pdk_root) / "sky130A/libs.tech/combined/spinit"
-    if spinit.exists():
-        shutil.copy(spinit, work / ".spiceinit")
+    # One ngspice session per (comparator, supply), run side by side (at most SESSIONS at once
+    # over all corners): a single deck holding every comparator at every supply took ~30 min per
+    # supply on this machine; the transient's cost grows with the circuit, so split circuits on
+    # separate cores finish several times sooner. Each session loads the models (~10 s).
+    parts = [(v, j, vdd) for v in variants for j, vdd in enumerate(vdds)]
+
+    def session(part):
+        v, j, vdd = part
+        pw = work / f"{v.label}_{j}"
+        pw.mkdir(parents=True)
+        deck, info = build_deck([v], seq, corner, [vdd], {vdd: periods[vdd]}, pw.resolve(), temp,
+                                load_cap, netlist_dir, kind, pdk_root)
+        (pw / "deck.sp").write_text(deck)
+        spinit = Path(pdk_root) / "sky130A/libs.tech/combined/spinit"
+        if spinit.exists():
+            shutil.copy(spinit, pw / ".spiceinit")
+        ts = time.time()
+        with _SESSIONS:
+            proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=pw, capture_output=True,
+                                  text=True)
+        (pw / "ngspice.log").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
+        return part, info[v.label], proc, round(time.time() - ts, 1), pw / "tran_0.txt"
+
     ts = time.time()
-    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True,
-                          text=True)
-    (work / "ngspice.log").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
+    with ThreadPoolExecutor(max_workers=len(parts)) as ex:
+        done = list(ex.map(session, parts))
     result["ngspice_s"] = round(time.time() - ts, 1)
-    for v in variants:
-        result["comparators"][v.label] = {**info[v.label], "pass": True, "vdd": {},
-                                          "desc": TOPOLOGIES[v.topo]["desc"]}
-    for idx, vdd in enumerate(vdds):
-        f = work / f"tran_{idx}.txt"
+    result["sessions_s"] = {f"{v.label}@{vdd:g}": sec for (v, _, vdd), _, _, sec, _ in done}
+    for (v, _, _), inf, _, _, _ in done:
+        result["comparators"].setdefault(v.label, {**inf, "pass": True, "vdd": {},
+                                                   "desc": TOPOLOGIES[v.topo]["desc"]})
+    for (v, j, vdd), _, proc, _, f in done:
+        cr = result["comparators"][v.label]
         if not f.exists():
             tail = "\n".join((proc.stdout + proc.stderr).splitlines()[-15:])
-            msg = (f"corner={corner} vdd={vdd:g}: ngspice produced no {f.name} "
+            msg = (f"corner={corner} vdd={vdd:g} {v.label}: ngspice produced no {f.name} "
                    f"(rc={proc.returncode}); log tail:\n{tail}")
-            for v in variants:
-                result["comparators"][v.label]["vdd"][f"{vdd:g}"] = {"pass": False,
-                                                                      "failures": [msg]}
-                result["comparators"][v.label]["pass"] = False
+            cr["vdd"][f"{vdd:g}"] = {"pass": False, "failures": [msg]}
+            cr["pass"] = False
             continue
         header, data = _read_wrdata(f)
         col = {h.lower(): i for i, h in enumerate(header)}
         tt = data[:, 0]
-        for v in variants:
-            lab = v.label.lower()
-            y = data[:, col[f"v(comp_{lab})"]]
-            T = periods[vdd]
-            if TOPOLOGIES[v.topo]["dynamic"]:
-                r = evaluate_dynamic(v.label, corner, vdd, T, tt, y,
-                                     data[:, col[f"v(xcmp_{lab}.reset_b)"]],
-                                     data[:, col[f"v(xcmp_{lab}.dc)"]], seq, exps[v.label])
-            else:
-                r = evaluate_static(v.label, corner, vdd, T, tt, y, seq, exps[v.label])
-            r["period_s"] = T
-            r["n_failures"] = len(r["failures"])
-            r["failures"] = r["failures"][:MAX_STORED_FAILURES]
-            cr = result["comparators"][v.label]
-            cr["vdd"][f"{vdd:g}"] = r
-            cr["pass"] = cr["pass"] and r["pass"]
+        lab = v.label.lower()
+        y = data[:, col[f"v(comp_{lab})"]]
+        T = periods[vdd]
+        if TOPOLOGIES[v.topo]["dynamic"]:
+            r = evaluate_dynamic(v.label, corner, vdd, T, tt, y,
+                                 data[:, col[f"v(xcmp_{lab}.reset_b)"]],
+                                 data[:, col[f"v(xcmp_{lab}.dc)"]], seq, exps[v.label])
+        else:
+            r = evaluate_static(v.label, corner, vdd, T, tt, y, seq, exps[v.label])
+        r["period_s"] = T
+        r["n_failures"] = len(r["failures"])
+        r["failures"] = r["failures"][:MAX_STORED_FAILURES]
+        cr["vdd"][f"{vdd:g}"] = r
+        cr["pass"] = cr["pass"] and r["pass"]
+    # keep the report's order: comparators as given, supplies as given
+    result["comparators"] = {v.label: {**result["comparators"][v.label],
+                                       "vdd": {f"{x:g}": result["comparators"][v.label]["vdd"][f"{x:g}"]
+                                               for x in vdds}}
+                             for v in variants}
     for v in variants:
         for vr in result["comparators"][v.label]["vdd"].values():
             result["errors"] += vr["failures"]
@@ -995,8 +1017,7 @@ def write_report(results_dir: Path | str = "build/cmp", out: Path | str = "repor
           "also drive _2 (their DOR4 and pulse generator cells have no truth table of their "
           "own); COMP loaded with "
           f"{(any_r or {}).get('load_cap', DEFAULT_LOAD_CAP) * 1e15:g} fF.",
-          "- One ngspice session per corner (models loaded once), every comparator in it, "
-          "supplies by `alter`; corners in parallel processes.",
+          "- One ngspice session per comparator, corner and supply, all in parallel.",
           f"- Static (a, d): COMP at {SAMPLE_FRAC:.0%} of each cycle must be >= {HIGH_FRAC:.0%} VDD "
           f"for a difference and <= {LOW_FRAC:.0%} VDD for equal vectors.",
           f"- Dynamic (b, c): CLK rises at {CLK_RISE:.0%} and falls at {CLK_FALL:.0%} of each "
