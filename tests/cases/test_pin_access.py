@@ -51,9 +51,10 @@ def test_wires_over_a_pin_take_its_access():
     # foreign met1 at every in-cell track over the pin lane: no block track is left clear
     wires = [("Q", x - 1, x + 1, y) for y in TP.MET1_TRACKS]
     assert r.access_points("A", r.out.met1 + wires) == []
-    # one wire 0.37 um from a block track leaves that track usable; 0.36 um does not
+    # a wire 0.385 um (via1 pad half 0.13 + m1.2 0.14 + wire half 0.115) from a block track
+    # leaves that track usable; 0.38 um does not
     g = TP.BLOCK_MET1_Y[2]
-    ok = [("Q", x - 1, x + 1, round(g + 0.37, 3))]
-    near = [("Q", x - 1, x + 1, round(g + 0.36, 3))]
+    ok = [("Q", x - 1, x + 1, round(g + 0.385, 3))]
+    near = [("Q", x - 1, x + 1, round(g + 0.38, 3))]
     assert (x, g) in r.access_points("A", r.out.met1 + ok)
     assert (x, g) not in r.access_points("A", r.out.met1 + near)
