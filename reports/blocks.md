@@ -13,16 +13,12 @@ fill removed) read over schematics/<cell>.spice.
 
 | block | result | die (um) | cell area (um2) | util. | cells (logic) | tap / fill | wire (um) | vias | route viol. | Magic DRC | KLayout DRC | LVS | run time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| a | pass | 36.8 x 35.36 | 382.0 | 41% | 24 | 35 / 233 | 405.6 | 119 | 0 | 0 | 0 | match | 13.42 |
-| b | NOT BUILT | | | | 27 | | | | | | | | 2.79 |
-| c | NOT BUILT | | | | 26 | | | | | | | | 7.19 |
-| d | NOT BUILT | | | | 25 | | | | | | | | 7.41 |
+| a | pass | 36.8 x 35.36 | 382.0 | 41% | 24 | 35 / 233 | 405.6 | 119 | 0 | 0 | 0 | match | 24.87 |
+| b | pass | 41.4 x 40.8 | 512.0 | 40% | 27 | 41 / 317 | 597.8 | 157 | 0 | 0 | 0 | match | 283.12 |
+| c | pass | 41.4 x 40.8 | 532.0 | 42% | 26 | 41 / 304 | 643.8 | 150 | 0 | 0 | 0 | match | 25.24 |
+| d | pass | 50.6 x 48.96 | 885.0 | 45% | 25 | 59 / 445 | 633.4 | 112 | 0 | 0 | 0 | match | 28.71 |
 
-Problems:
-
-- (b) OpenROAD failed: [ERROR DRT-0073] No access point for n0/A (racmp__dor4fb_1). | [ERROR DRT-0073] No access point for n1/A (racmp__dor4fb_1). | [ERROR DRT-0073] No access point for nf/A (racmp__dor4fb_2). | Error: flow.tcl, 67 DRT-0073
-- (c) OpenROAD failed: [ERROR DRT-0073] No access point for pg/RESET_B (racmp__pgen_1). | Error: flow.tcl, 67 DRT-0073
-- (d) OpenROAD failed: [ERROR DRT-0073] No access point for na/A (racmp__stnand2_1). | [ERROR DRT-0073] No access point for o0/B (racmp__stor4_1). | [ERROR DRT-0073] No access point for o3/B (racmp__stor4_1). | [ERROR DRT-0073] No access point for r0/B (racmp__stnor2_1). | Error: flow.tcl, 67 DRT-0073
+Wall time of the whole run (blocks in parallel): 378.0 s.
 
 ## Timing (OpenSTA, routed netlist + OpenRCX SPEF)
 
@@ -31,10 +27,22 @@ Each Liberty file is used at its own supply with the SDC of the block; the clock
 
 | block | Liberty | period (ns) | worst path (start -> end) | arrival (ns) | slack (ns) | hold slack (ns) |
 |---|---|---|---|---|---|---|
-| a | racmp__ss_025C_0v50.lib | 1000 | B[11] -> COMP | 185.55 | 814.45 | 113.778 |
+| a | racmp__ss_025C_0v50.lib | 1000 | B[11] -> COMP | 185.553 | 814.447 | 113.775 |
 | a | racmp__ss_025C_1v80.lib | 10 | B[15] -> COMP | 1.762 | 8.238 | 0.806 |
-| a | racmp__tt_025C_0v50.lib | 1000 | B[11] -> COMP | 75.222 | 924.778 | 41.325 |
+| a | racmp__tt_025C_0v50.lib | 1000 | B[11] -> COMP | 75.233 | 924.767 | 41.399 |
 | a | racmp__tt_025C_1v80.lib | 10 | B[15] -> COMP | 1.481 | 8.519 | 0.671 |
+| b | racmp__ss_025C_0v50.lib | 1000 | n3 -> COMP | 710.361 | 289.639 | 109.354 |
+| b | racmp__ss_025C_1v80.lib | 10 | n3 -> COMP | 5.841 | 4.159 | 0.378 |
+| b | racmp__tt_025C_0v50.lib | 1000 | n3 -> COMP | 579.569 | 420.431 | 42.157 |
+| b | racmp__tt_025C_1v80.lib | 10 | n3 -> COMP | 5.69 | 4.31 | 0.313 |
+| c | racmp__ss_025C_0v50.lib | 1000 | n1 -> COMP | 769.105 | 230.895 | 135.901 |
+| c | racmp__ss_025C_1v80.lib | 10 | n1 -> COMP | 5.869 | 4.131 | 0.386 |
+| c | racmp__tt_025C_0v50.lib | 1000 | n1 -> COMP | 601.512 | 398.488 | 51.494 |
+| c | racmp__tt_025C_1v80.lib | 10 | n1 -> COMP | 5.719 | 4.281 | 0.322 |
+| d | racmp__ss_025C_0v50.lib | 1000 | A[10] -> COMP | 892.883 | 107.117 | 515.49 |
+| d | racmp__ss_025C_1v80.lib | 10 | B[10] -> COMP | 4.565 | 5.435 | 3.253 |
+| d | racmp__tt_025C_0v50.lib | 1000 | A[10] -> COMP | 358.885 | 641.115 | 197.19 |
+| d | racmp__tt_025C_1v80.lib | 10 | B[8] -> COMP | 3.899 | 6.101 | 2.702 |
 
 ## Post-route simulation
 
@@ -45,46 +53,47 @@ CLK high from T/4 to 3T/4; COMP is sampled at 0.95 T and must be below 20 % or a
 
 | block | supply (V) | cycle T (ns) | vectors | wrong | result | ngspice (s) |
 |---|---|---|---|---|---|---|
-| — | not run (no routed block to simulate) | | | | | |
+| b | 1.8 | 10 | 33 | 0 | pass | 254.1 |
+| b | 0.5 | 500 | 33 | 0 | pass | 248.9 |
 
 ## Run time per stage (s)
 
 | block | OpenROAD (place+route+RCX) | STA | merge | DRC | LVS | simulation | total |
 |---|---|---|---|---|---|---|---|
-| a | 5.1 | 0.25 | 0.35 | 7.05 | 0.63 | — | 13.42 |
-| b | 2.78 | — | — | — | — | — | 2.79 |
-| c | 7.18 | — | — | — | — | — | 7.19 |
-| d | 7.39 | — | — | — | — | — | 7.41 |
+| a | 6.28 | 0.25 | 0.45 | 16.44 | 1.38 | — | 24.87 |
+| b | 12.88 | 0.25 | 0.04 | 13.71 | 0.95 | 255.25 | 283.12 |
+| c | 8.18 | 0.22 | 0.06 | 15.95 | 0.79 | — | 25.24 |
+| d | 15.57 | 0.25 | 0.09 | 11.86 | 0.9 | — | 28.71 |
 
 ## Cell coverage
 
 | cell | blocks (netlist; tap/fill: every block) | placed in a routed block |
 |---|---|---|
-| racmp__buf_1 | b | no |
+| racmp__buf_1 | b | yes |
 | racmp__buf_2 | a | yes |
-| racmp__dor4fb_1 | b | no |
-| racmp__dor4fb_2 | b | no |
-| racmp__dor4wk_1 | c | no |
-| racmp__dor4wk_2 | c | no |
+| racmp__dor4fb_1 | b | yes |
+| racmp__dor4fb_2 | b | yes |
+| racmp__dor4wk_1 | c | yes |
+| racmp__dor4wk_2 | c | yes |
 | racmp__fill_1 | a, b, c, d | yes |
 | racmp__fill_2 | a, b, c, d | yes |
-| racmp__inv_1 | b, c | no |
-| racmp__inv_2 | c | no |
+| racmp__inv_1 | b, c | yes |
+| racmp__inv_2 | c | yes |
 | racmp__or4_1 | a, b | yes |
 | racmp__or4_2 | a | yes |
-| racmp__pgen_1 | c | no |
-| racmp__pgen_2 | b | no |
-| racmp__stinv_1 | d | no |
-| racmp__stnand2_1 | d | no |
-| racmp__stnor2_1 | d | no |
-| racmp__stor4_1 | d | no |
-| racmp__stxor2_1 | d | no |
+| racmp__pgen_1 | NONE | no |
+| racmp__pgen_2 | b, c | yes |
+| racmp__stinv_1 | d | yes |
+| racmp__stnand2_1 | d | yes |
+| racmp__stnor2_1 | d | yes |
+| racmp__stor4_1 | d | yes |
+| racmp__stxor2_1 | d | yes |
 | racmp__tap_1 | a, b, c, d | yes |
 | racmp__tap_2 | a, b, c, d | yes |
-| racmp__tiehi_1 | c | no |
-| racmp__tiehi_2 | b | no |
+| racmp__tiehi_1 | c | yes |
+| racmp__tiehi_2 | b | yes |
 | racmp__tielo_1 | a | yes |
-| racmp__tielo_2 | b | no |
+| racmp__tielo_2 | b | yes |
 | racmp__xor2_1 | a, b, c | yes |
 | racmp__xor2_2 | a | yes |
 
@@ -99,34 +108,10 @@ blocking met1: net (extracted name) and extent in the cell (um).
 
 | cell | pin | router | positions (LEF) | positions (own met1 as pin) | blocking met1 |
 |---|---|---|---|---|---|
-| racmp__dor4fb_1 | A | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 8.28, 0.24]; $5 [0.69, 0.75, 6.635, 0.98]; Z [0.165, 1.12, 7.655, 1.35] |
-| racmp__dor4fb_1 | B | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 8.28, 0.24]; $5 [0.69, 0.75, 6.635, 0.98]; Z [0.165, 1.12, 7.655, 1.35] |
-| racmp__dor4fb_1 | C | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 8.28, 0.24]; $5 [0.69, 0.75, 6.635, 0.98]; Z [0.165, 1.12, 7.655, 1.35] |
-| racmp__dor4fb_1 | D | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 8.28, 0.24]; $5 [0.69, 0.75, 6.635, 0.98]; Z [0.165, 1.12, 7.655, 1.35] |
-| racmp__dor4fb_2 | A | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 9.66, 0.24]; $5 [0.86, 0.75, 7.855, 0.98]; Z [1.385, 1.12, 8.875, 1.35] |
-| racmp__dor4fb_2 | B | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 9.66, 0.24]; $5 [0.86, 0.75, 7.855, 0.98]; Z [1.385, 1.12, 8.875, 1.35] |
-| racmp__dor4fb_2 | C | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 9.66, 0.24]; $5 [0.86, 0.75, 7.855, 0.98]; Z [1.385, 1.12, 8.875, 1.35] |
-| racmp__dor4fb_2 | D | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 9.66, 0.24]; $5 [0.86, 0.75, 7.855, 0.98]; Z [1.385, 1.12, 8.875, 1.35] |
-| racmp__dor4wk_1 | A | ok | 3 | 3 | $1 [0.0, -0.24, 11.04, 0.24]; $3 [0.765, 0.75, 9.44, 0.98] |
-| racmp__dor4wk_1 | B | ok | 3 | 3 | $1 [0.0, -0.24, 11.04, 0.24]; $3 [0.765, 0.75, 9.44, 0.98] |
-| racmp__dor4wk_1 | C | ok | 3 | 3 | $1 [0.0, -0.24, 11.04, 0.24]; $3 [0.765, 0.75, 9.44, 0.98] |
-| racmp__dor4wk_1 | D | ok | 3 | 3 | $1 [0.0, -0.24, 11.04, 0.24]; $3 [0.765, 0.75, 9.44, 0.98] |
-| racmp__dor4wk_2 | A | ok | 3 | 3 | $1 [0.0, -0.24, 11.96, 0.24]; $2 [0.7, 0.75, 10.425, 0.98] |
-| racmp__dor4wk_2 | B | ok | 3 | 3 | $1 [0.0, -0.24, 11.96, 0.24]; $2 [0.7, 0.75, 10.425, 0.98] |
-| racmp__dor4wk_2 | C | ok | 3 | 3 | $1 [0.0, -0.24, 11.96, 0.24]; $2 [0.7, 0.75, 10.425, 0.98] |
-| racmp__dor4wk_2 | D | ok | 3 | 3 | $1 [0.0, -0.24, 11.96, 0.24]; $2 [0.7, 0.75, 10.425, 0.98] |
 | racmp__pgen_1 | RESET_B | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 17.48, 0.24]; $11 [4.75, 1.86, 16.04, 2.09]; $2 [0.29, 0.38, 13.06, 0.61]; $3 [2.99, 0.75, 11.23, 0.98]; $5 [6.58, 1.12, 17.19, 1.35]; $8 [0.0, 2.48, 17.48, 2.96]; CLK [1.44, 1.49, 9.345, 1.72] |
 | racmp__pgen_2 | CLK | ok | 0 | 0 | $1 [0.0, -0.24, 20.24, 0.24]; $2 [3.045, 0.38, 14.615, 0.61]; $8 [0.345, 1.49, 14.275, 1.72]; $9 [1.495, 1.12, 8.935, 1.35]; CLK (own met1, LEF OBS) [5.02, 0.75, 7.785, 0.98] |
 | racmp__stinv_1 | A | ok | 0 | 40 | $1 [0.0, -0.24, 4.14, 0.24]; $3 [0.905, 0.38, 3.915, 0.61]; A (own met1, LEF OBS) [1.245, 1.12, 3.575, 1.35] |
-| racmp__stnand2_1 | A | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 5.06, 1.35]; $2 [0.0, 2.48, 5.06, 2.96]; $3 [0.345, 0.38, 3.355, 0.61]; $5 [1.025, 1.86, 4.715, 2.09]; B [2.045, 0.75, 4.375, 0.98]; Y [0.685, 1.49, 4.035, 1.72] |
-| racmp__stnand2_1 | B | ok | 0 | 0 | $1 [0.0, -0.24, 5.06, 1.35]; $3 [0.345, 0.38, 3.355, 0.61]; B (own met1, LEF OBS) [2.045, 0.75, 4.375, 0.98]; Y [0.685, 1.49, 4.035, 1.72] |
-| racmp__stnor2_1 | A | ok | 0 | 37 | $1 [0.0, -0.24, 5.52, 0.24]; $2 [0.0, 2.48, 5.52, 2.96]; $3 [1.595, 0.38, 4.605, 0.61]; $5 [0.915, 1.86, 4.605, 2.09]; A (own met1, LEF OBS) [1.255, 1.12, 4.265, 1.35]; Y [0.575, 0.75, 4.945, 0.98] |
-| racmp__stnor2_1 | B | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 5.52, 0.24]; $2 [0.0, 2.48, 5.52, 2.96]; $3 [1.595, 0.38, 4.605, 0.61]; $5 [0.915, 1.86, 4.605, 2.09]; A [1.255, 1.12, 4.265, 1.35]; Y [0.575, 0.75, 4.945, 0.98] |
-| racmp__stnor2_1 | Y | ok | 0 | 0 | $1 [0.0, -0.24, 5.52, 0.24]; $2 [0.0, 2.48, 5.52, 2.96]; $3 [1.595, 0.38, 4.605, 0.61]; $5 [0.915, 1.86, 4.605, 2.09]; A [1.255, 1.12, 4.265, 1.35]; Y (own met1, LEF OBS) [0.575, 0.75, 4.945, 0.98] |
-| racmp__stor4_1 | A | ok | 0 | 37 | $1 [0.0, -0.24, 12.88, 0.24]; $10 [0.515, 1.49, 6.245, 1.72]; $11 [0.855, 1.86, 4.545, 2.09]; $13 [0.0, 2.48, 12.88, 2.96]; $2 [1.535, 0.38, 4.545, 0.61]; A (own met1, LEF OBS) [1.195, 1.12, 4.205, 1.35] |
-| racmp__stor4_1 | B | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 12.88, 0.24]; $10 [0.515, 1.49, 6.245, 1.72]; $11 [0.855, 1.86, 4.545, 2.09]; $13 [0.0, 2.48, 12.88, 2.96]; $2 [1.535, 0.38, 4.545, 0.61]; A [1.195, 1.12, 4.205, 1.35] |
-| racmp__stor4_1 | C | ok | 0 | 37 | $1 [0.0, -0.24, 12.88, 0.24]; $12 [8.335, 1.86, 12.025, 2.09]; $13 [0.0, 2.48, 12.88, 2.96]; $4 [6.635, 0.75, 12.365, 0.98]; $5 [9.015, 0.38, 12.025, 0.61]; C (own met1, LEF OBS) [8.675, 1.12, 11.685, 1.35] |
-| racmp__stor4_1 | D | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 12.88, 0.24]; $12 [8.335, 1.86, 12.025, 2.09]; $13 [0.0, 2.48, 12.88, 2.96]; $4 [6.635, 0.75, 12.365, 0.98]; $5 [9.015, 0.38, 12.025, 0.61]; C [8.675, 1.12, 11.685, 1.35] |
+| racmp__stnand2_1 | A | ok | 0 | 0 | $1 [0.0, -0.24, 6.44, 0.24]; $2 [0.0, 2.48, 6.44, 2.96]; $4 [2.395, 0.38, 4.725, 0.61]; $5 [1.035, 1.86, 6.085, 2.09]; A (own met1, LEF OBS) [2.055, 0.75, 5.745, 0.98]; B [1.375, 1.12, 3.705, 1.35]; Y [0.695, 1.49, 4.045, 1.72] |
 | racmp__stxor2_1 | A | ok | 0 | 37 | $1 [0.0, -0.24, 12.88, 0.24]; $2 [0.855, 0.38, 3.865, 0.61]; $9 [0.855, 1.49, 6.925, 1.72]; A (own met1, LEF OBS) [1.195, 1.12, 3.525, 1.35] |
 | racmp__stxor2_1 | B | ok | 0 | 40 | $1 [0.0, -0.24, 12.88, 0.24]; $4 [9.695, 0.38, 12.025, 0.61]; B (own met1, LEF OBS) [10.035, 1.12, 12.365, 1.35] |
 | racmp__stxor2_1 | X | ok | 0 | 0 | $1 [0.0, -0.24, 12.88, 0.24]; $3 [4.595, 0.75, 7.265, 0.98]; $9 [0.855, 1.49, 6.925, 1.72]; X (own met1, LEF OBS) [4.255, 1.12, 5.225, 1.35] |
