@@ -46,13 +46,13 @@ topology still flags an error, a short glitch included, at a 0.5 V supply.
 - Tests in `tests/cases/` (the project's own), files from elsewhere in `tests/fixtures/`.
 
 ## CI time
-Last measured on a clean clone (22 cells, before the comparator, Liberty and block tests): 2 min 44 s.
-The suite now also runs the comparator bench ("quick" vectors, 6 comparators x tt/ss x 1.8/0.5 V),
-a full Liberty regeneration (27 cells x 4 corners, started in the background by the session
-fixture), the Liberty re-simulation, the four blocks and the Schmitt and study tests. Their
-stand-alone times on this machine under load from other jobs were: Liberty 36 min (4 corners in
-parallel), comparator bench 10-20 min, blocks 1-3 min, accuracy 1 min; an unloaded CI run has not
-been timed yet.
+`make test` prints the 30 slowest tests (per-stage times). Measured on a clean clone on this
+8-core machine while other jobs ran: 54 min 15 s, of which the comparator bench took 41 min
+(then one ngspice deck per corner holding all six comparators); the Liberty regeneration runs in
+the background beside the other tests (38 min under that load), blocks 7 min, the quick study
+~22 min. The comparator bench now runs one session per comparator and supply in parallel
+(all six at tt 1.8 V with the short vector set: 25 s); a full CI run after that change has not
+been timed to the end yet.
 
 ## Known limits (measured, see reports/cells.md)
 - Tie cells meet "within 1% of the rail with a 1 uA load" at 1.8 V (tt, ss) but not at 0.5 V: an lvt
