@@ -47,12 +47,12 @@ topology still flags an error, a short glitch included, at a 0.5 V supply.
 
 ## CI time
 `make test` prints the 30 slowest tests (per-stage times). Measured on a clean clone on this
-8-core machine while other jobs ran: 54 min 15 s, of which the comparator bench took 41 min
-(then one ngspice deck per corner holding all six comparators); the Liberty regeneration runs in
-the background beside the other tests (38 min under that load), blocks 7 min, the quick study
-~22 min. The comparator bench now runs one session per comparator and supply in parallel
-(all six at tt 1.8 V with the short vector set: 25 s); a full CI run after that change has not
-been timed to the end yet.
+8-core machine (other jobs running beside it): 46 min 23 s in all. Largest stages: comparator
+bench (quick vectors, 6 comparators x tt/ss x 1.8/0.5 V, one ngspice session per comparator and
+supply in parallel) 21 min; blocks (four OpenROAD runs, sign-off, block b post-route simulation)
+12 min; the Liberty regeneration, started in the background by the session fixture, waited on
+for 7 min after the other tests; Schmitt hysteresis 2 min. Before the comparator bench was split
+into parallel sessions the same run took 54 min 15 s (bench 41 min).
 
 ## Known limits (measured, see reports/cells.md)
 - Tie cells meet "within 1% of the rail with a 1 uA load" at 1.8 V (tt, ss) but not at 0.5 V: an lvt
