@@ -13,18 +13,19 @@ A rail terminal whose stretch would cross another net's terminal in its lane (a 
 the n row under a p-row contact of another net, e.g. a Schmitt feedback nfet's drain) keeps its
 own extent and is joined like a signal piece (li1 bridge or met1 track) to a terminal that
 reaches the rail.
-Pin access: a block router reaches a li1 pin with an mcon and its met1 pad (the kit's L1M1_PR:
-0.29 x 0.23) on one of its horizontal met1 tracks (y = 0.17 + k x 0.34 in a row, either row
+Pin access: a block router reaches a li1 pin with an mcon and a via1 stacked on it (met1 pad
+template.PAD_HALF_X/Y) on one of its horizontal met1 tracks (y = 0.17 + k x 0.34 in a row, either row
 orientation). A met1 track of this router closer than m1.2 to every such pad of a pin (all its
 lanes, all tracks its li1 can reach) leaves the pin unreachable (OpenROAD DRT-0073). So among
 the met1 tracks that can join a net, one that takes the last access point of another pin is
 only used when no other track can.
 Nothing here knows a particular cell; a net it cannot join raises RouteError naming the net.
 """
+import copy
 from dataclasses import dataclass, field
 
 from . import tech as T
-from .template import BLOCK_MET1_Y as ACCESS_Y
+from .template import BLOCK_MET1_Y as ACCESS_Y, PAD_CLEAR, PAD_HALF_X, WIRE_HALF, WIRE_PITCH
 from .devices import mcon_via, rect, snap
 
 HALF = T.LI_WIDTH / 2
@@ -32,12 +33,6 @@ SPACE = T.LI_SPACE
 LI_MIN_LEN = 0.36          # li.6 min area 0.0561 um2 at 0.17 um width needs 0.33; keep margin
 Y_LO = HALF                # li1 rails occupy |y| < 0.085 and |y - 2.72| < 0.085
 Y_HI = T.CELL_HEIGHT - HALF
-# met1 at an access point: the larger of the mcon pad (L1M1_PR 0.29 x 0.23) and of the via1
-# pad the router stacks on it to reach met2 (M1M2_PR 0.32 x 0.26): with the mcon pad alone in the
-# model, racmp__dor4fb_1 got access points 0.37 um from its N wire that OpenROAD accepted and then
-# could not leave (via1 pad 0.125 um from N, 64 detailed-route iterations without converging)
-PAD_HALF_X, PAD_HALF_Y = 0.16, 0.13
-WIRE_HALF = T.MCON_SIZE / 2 + T.MET1_MCON_ENC                         # this router's met1: 0.115
 NOT_PIN_NETS = {"VGND", "VPWR", "VNB", "VPB"}
 MAX_TRIES = 200            # routings tried for pin access (each ~ms to tens of ms)
 
@@ -190,10 +185,9 @@ class ChannelRouter:
         end = T.MCON_SIZE / 2 + T.MET1_MCON_END
         x0, x1 = min(xs) - end, max(xs) + end
         net = self.terms[pick[0][1]].net
-        near = 2 * WIRE_HALF + T.MET1_SPACE          # wires of other tracks (access tracks)
         for n, a, b, yy in self.out.met1:
             if a < x1 + T.MET1_SPACE and x0 < b + T.MET1_SPACE and (
-                    abs(yy - y) < 1e-6 and n != net or 1e-6 <= abs(yy - y) < near - 1e-9):
+                    abs(yy - y) < 1e-6 and n != net or 1e-6 <= abs(yy - y) < WIRE_PITCH - 1e-9):
                 return None
         return sum(c for c, _ in pick) + (x1 - x0), pick, x0, x1
 
@@ -216,7 +210,6 @@ class ChannelRouter:
         if any(n == net for n, *_ in met1):
             return [("met1", None)]
         out = []
-        far = PAD_HALF_Y + T.MET1_SPACE + WIRE_HALF
         for t in self.terms:
             if t.net != net:
                 continue
@@ -225,7 +218,7 @@ class ChannelRouter:
             for y in ACCESS_Y:
                 if y - T.MCON_SIZE / 2 < lo - 1e-9 or y + T.MCON_SIZE / 2 > hi + 1e-9:
                     continue
-                if all(n == net or abs(yy - y) >= far - 1e-9
+                if all(n == net or abs(yy - y) >= PAD_CLEAR - 1e-9
                        or a >= x + PAD_HALF_X + T.MET1_SPACE - 1e-9
                        or b <= x - PAD_HALF_X - T.MET1_SPACE + 1e-9 for n, a, b, yy in met1):
                     out.append((x, y))
@@ -274,7 +267,6 @@ class ChannelRouter:
         the first (breadth-first from no restriction) that leaves every pin an access point.  If
         none does within MAX_TRIES, the one with the fewest pins left without access (the block
         flow then reports them)."""
-        import copy
         pins = set(pins)
         start = copy.deepcopy((self.terms, self.bridges, self.out, self.parent))
         best = None

@@ -31,12 +31,20 @@ MET1_TRACKS = (0.495, 0.865, 1.235, 1.605, 1.975)   # clear of the met1 rails by
 # The block router's horizontal met1 tracks in a row (offset 0.17, pitch 0.34; the same in a
 # flipped row since 2.72 = 8 x 0.34), rails excluded: where it drops an mcon pad on a li1 pin.
 BLOCK_MET1_Y = tuple(round(0.17 + 0.34 * k, 3) for k in range(1, 7))      # 0.51 .. 2.21
-# In-cell met1 wires 0.385 (via1 pad half 0.13 + m1.2 + wire half) above or below a block track,
-# and a second wire 0.37 beyond such a one (packed against it), inside the rails' m1.2 clearance:
-# tried only when MET1_TRACKS leave some pin without an access point.
-_M1_LO, _M1_HI = 0.495, round(T.CELL_HEIGHT - T.RAIL_MET1_WIDTH / 2 - 0.14 - 0.115, 3)   # 2.225
+# What a block router puts at a pin landing: the larger of the mcon pad (L1M1_PR 0.29 x 0.23) and
+# of the via1 pad it stacks there (M1M2_PR 0.32 x 0.26); this router's met1 wires are 0.23 tall.
+PAD_HALF_X, PAD_HALF_Y = 0.16, 0.13
+WIRE_HALF = T.MCON_SIZE / 2 + T.MET1_MCON_ENC                         # 0.115
+PAD_CLEAR = PAD_HALF_Y + T.MET1_SPACE + WIRE_HALF                     # 0.385: wire to landing
+WIRE_PITCH = 2 * WIRE_HALF + T.MET1_SPACE                             # 0.37: wire to wire
+# In-cell met1 wires PAD_CLEAR above or below a block track, and a second wire WIRE_PITCH beyond
+# such a one (packed against it), inside the rails' m1.2 clearance: tried only when MET1_TRACKS
+# leave some pin without an access point.
+_M1_LO = MET1_TRACKS[0]
+_M1_HI = round(T.CELL_HEIGHT - T.RAIL_MET1_WIDTH / 2 - T.MET1_SPACE - WIRE_HALF, 3)   # 2.225
 MET1_ACCESS_TRACKS = tuple(sorted({round(g + d, 3) for g in BLOCK_MET1_Y
-                                   for d in (-0.755, -0.385, 0.385, 0.755)
+                                   for d in (-PAD_CLEAR - WIRE_PITCH, -PAD_CLEAR, PAD_CLEAR,
+                                             PAD_CLEAR + WIRE_PITCH)
                                    if _M1_LO - 1e-9 <= g + d <= _M1_HI + 1e-9}))
 NSDM_TOP = N_DIFF_TOP_MAX + T.IMPLANT_DIFF_ENC     # 1.055
 PSDM_BOT = P_DIFF_BOT_MIN - T.IMPLANT_DIFF_ENC     # 1.36
