@@ -42,9 +42,9 @@ def test_block_uses_registered_cells(topo):
     assert not unknown, f"block {topo} uses cells that are not in the registry: {unknown}"
 
 
-# Known, measured limit: racmp__pgen_1 (RESET_B without a router access point,
-# tests/cases/test_pin_access.py) is in no block. Strict: once it is placed, remove the mark.
-@pytest.mark.xfail(strict=True, reason="racmp__pgen_1 is in no block (RESET_B has no access point)")
+# Known limit: racmp__pgen_1 is in no block (its RESET_B had no router access point until its
+# placement order changed; not tried in a block since). Strict: once it is placed, remove the mark.
+@pytest.mark.xfail(strict=True, reason="racmp__pgen_1 is in no block")
 def test_every_cell_is_in_a_block():
     unused = [c for c, ts in blocks.coverage().items() if c in CELLS and not ts]
     assert not unused, f"cells used by no block: {unused}"

@@ -13,11 +13,9 @@ TABLE, _ = sizing.load_table(sizing.TABLE)
 LOGIC = [n for n, s in CELLS.items() if s.kind not in ("tap", "fill")]
 
 
-# Known, measured limit: in racmp__pgen_1 five long met1 nets (CLKB, RD, W1, W2, CLK) cross the
-# RESET_B lanes and no track assignment or RESET_B stage position leaves a block track free
-# (searched); OpenROAD stops with DRT-0073 on it, so no block uses it. Strict: fix -> remove.
-NO_ACCESS = {"racmp__pgen_1": pytest.mark.xfail(strict=True, reason="RESET_B: no access point "
-                                                "(five in-cell met1 nets over its lanes)")}
+# Cells with a known, measured pin without access (strict xfail; fix -> remove). None today:
+# racmp__pgen_1's RESET_B had none until its table rows put the RESET_B NAND2 at the cell edge.
+NO_ACCESS = {}
 
 
 @pytest.mark.parametrize("name", [pytest.param(n, marks=NO_ACCESS[n]) if n in NO_ACCESS else n

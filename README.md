@@ -63,9 +63,10 @@ into parallel sessions the same run took 54 min 15 s (bench 41 min).
 - Pin access (OpenROAD, issue 7): `route.py` keeps on every pin a landing for the block router
   (an mcon and a via1 pad on one of its met1 tracks, m1.2 from in-cell met1), retrying met1 track
   choices and off-pitch tracks when needed; `tests/cases/test_pin_access.py` checks every cell.
-  racmp__pgen_1 still has none on RESET_B (five long in-cell met1 nets cross its lanes; no track
-  choice or RESET_B stage position found a free one): a strict xfail, and no block uses it (block
-  (c) uses pgen_2). All four blocks (a)-(d) route and sign off.
+  Every cell has one on every pin, racmp__pgen_1 since its table rows put the RESET_B NAND2 at the
+  left edge (before, five long in-cell met1 nets crossed the RESET_B lanes). No block uses pgen_1
+  yet (block (c) uses pgen_2; not tried in a block since the change). All four blocks (a)-(d)
+  route and sign off.
 - DOR4 keeper-cut planted fault: the leakage hold test at ff 125 C does not catch it (T1's
   off-current, ~13 nA, holds N up ~40x above the inputs' leakage without any keeper); the
   low-input noise test catches it at 1.8 V. The hold-test case is a strict xfail.
