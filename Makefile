@@ -49,7 +49,7 @@ cmp: venv
 
 # Liberty from our own ngspice runs on the extracted netlists (one session per corner)
 lib: venv
-	$(PY) -m racmp.char.liberty --out-dir lib --work build/char -j $(JOBS)
+	$(PY) -m racmp.char.liberty --out-dir lib --work build/char -j $(JOBS) --report reports/liberty.md
 
 # one arc per cell re-simulated off the grid against the committed Liberty (10 %)
 accuracy: venv

@@ -1,9 +1,8 @@
 // racmp_cmp16_c: written by racmp.blocks (python -m racmp.blocks netlists); do not edit.
 // (c) pseudo-dynamic, two-inverter weak keeper: CLK -> racmp__inv_1 -> racmp__inv_2 ->
-// racmp__pgen_2 (DC, RESET_B to all five DOR4s); 16 racmp__xor2_1 -> four racmp__dor4wk_1
+// racmp__pgen_1 (DC, RESET_B to all five DOR4s); 16 racmp__xor2_1 -> four racmp__dor4wk_1
 // -> racmp__dor4wk_2 drives COMP (domino).
 // Spare cell (input held by a tie cell): racmp__inv_1 on racmp__tiehi_1.
-// racmp__pgen_1 is not used: its RESET_B pin has no block-router access point.
 `default_nettype none
 module racmp_cmp16_c (A, B, CLK, COMP);
   input [15:0] A;
@@ -20,7 +19,7 @@ module racmp_cmp16_c (A, B, CLK, COMP);
   wire spare0;
   racmp__inv_1 cb0 (.A(CLK), .Y(clk0));
   racmp__inv_2 cb1 (.A(clk0), .Y(clk1));
-  racmp__pgen_2 pg (.CLK(clk1), .DC(dc), .RESET_B(rstb));
+  racmp__pgen_1 pg (.CLK(clk1), .DC(dc), .RESET_B(rstb));
   racmp__xor2_1 x0 (.A(A[0]), .B(B[0]), .X(d[0]));
   racmp__xor2_1 x1 (.A(A[1]), .B(B[1]), .X(d[1]));
   racmp__xor2_1 x2 (.A(A[2]), .B(B[2]), .X(d[2]));

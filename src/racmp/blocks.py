@@ -156,14 +156,11 @@ def block_b():
 
 
 def block_c():
-    # racmp__pgen_1 is in no block: its RESET_B pin has no router access point (see
-    # tests/cases/test_pin_access.py), so OpenROAD stops with DRT-0073 wherever it is placed.
     doc = ["(c) pseudo-dynamic, two-inverter weak keeper: CLK -> racmp__inv_1 -> racmp__inv_2 ->",
-           "racmp__pgen_2 (DC, RESET_B to all five DOR4s); 16 racmp__xor2_1 -> four racmp__dor4wk_1",
+           "racmp__pgen_1 (DC, RESET_B to all five DOR4s); 16 racmp__xor2_1 -> four racmp__dor4wk_1",
            "-> racmp__dor4wk_2 drives COMP (domino).",
-           "Spare cell (input held by a tie cell): racmp__inv_1 on racmp__tiehi_1.",
-           "racmp__pgen_1 is not used: its RESET_B pin has no block-router access point."]
-    return _dynamic("c", "racmp__dor4wk", "racmp__pgen_2", ["racmp__inv_1", "racmp__inv_2"],
+           "Spare cell (input held by a tie cell): racmp__inv_1 on racmp__tiehi_1."]
+    return _dynamic("c", "racmp__dor4wk", "racmp__pgen_1", ["racmp__inv_1", "racmp__inv_2"],
                     [("racmp__tiehi_1", "racmp__inv_1")], doc)
 
 

@@ -42,17 +42,9 @@ def test_block_uses_registered_cells(topo):
     assert not unknown, f"block {topo} uses cells that are not in the registry: {unknown}"
 
 
-# Known limit: racmp__pgen_1 is in no block (its RESET_B had no router access point until its
-# placement order changed; not tried in a block since). Strict: once it is placed, remove the mark.
-@pytest.mark.xfail(strict=True, reason="racmp__pgen_1 is in no block")
 def test_every_cell_is_in_a_block():
     unused = [c for c, ts in blocks.coverage().items() if c in CELLS and not ts]
     assert not unused, f"cells used by no block: {unused}"
-
-
-def test_no_other_cell_is_left_out_of_the_blocks():
-    unused = [c for c, ts in blocks.coverage().items() if c in CELLS and not ts]
-    assert set(unused) <= {"racmp__pgen_1"}, f"cells used by no block: {unused}"
 
 
 def test_netlist_pins_match_the_registry():
@@ -86,8 +78,7 @@ def block_results(flow):
     return blocks.load_results(OUT)
 
 
-# Every block must route and sign off (racmp__pgen_1, whose RESET_B pin has no access point, is
-# in no block; tests/cases/test_pin_access.py shows that limit).
+# Every block must route and sign off.
 SIGNOFF_CASES = list(TOPOS)
 
 

@@ -67,3 +67,27 @@ def test_cell_missing_from_liberty_is_said(tmp_path):
     text = (out / "racmp__inv_1.md").read_text()
     assert "Characterization: not in lib/" in text
     assert "| tt_025C_1v80 |" not in text
+
+
+def test_every_datasheet_shows_its_committed_layout_picture():
+    """Each page links img/<cell>.png, and that file is a committed PNG of the cell's size
+    (PX_PER_UM px per um plus the 0.2 um margin each side)."""
+    import struct
+    sizes = datasheet.lef_sizes(ROOT / "lef/racmp.lef")
+    for c in CELLS:
+        text = (OUT / f"{c}.md").read_text()
+        assert f"![{c} layout](img/{c}.png)" in text, f"{c}: no layout picture on its page"
+        png = (OUT / "img" / f"{c}.png").read_bytes()
+        assert png[:8] == b"\x89PNG\r\n\x1a\n", f"{c}.png is not a PNG"
+        w, h = struct.unpack(">II", png[16:24])
+        assert abs(w - (sizes[c][0] + 0.4) * datasheet.PX_PER_UM) <= 1, (c, w, sizes[c])
+        assert abs(h - (sizes[c][1] + 0.4) * datasheet.PX_PER_UM) <= 1, (c, h, sizes[c])
+
+
+def test_cell_without_gds_gets_no_picture_and_says_so(tmp_path):
+    out = tmp_path / "ds"
+    assert datasheet.main(["--out-dir", str(out), "--gds-dir", str(tmp_path / "nogds"),
+                           "--cells", "racmp__inv_1"]) == 0
+    text = (out / "racmp__inv_1.md").read_text()
+    assert "- Layout: no picture (no GDS of racmp__inv_1: run `make gds`)" in text
+    assert not (out / "img/racmp__inv_1.png").exists()
