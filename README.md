@@ -22,12 +22,14 @@ topology still flags an error, a short glitch included, at a 0.5 V supply.
       -> make cmp        the 4-bit comparators (a) static, (b) DOR4 + feedback keeper, (c) DOR4 +
                          two-inverter keeper, (d) Schmitt, built from the extracted cells, all 256
                          (A,B) pairs vs verilog/racmp_cmp4_*.v -> reports/comparators.md
-      -> make lib        Liberty lib/racmp__{tt,ss}_025C_{1v80,0v50}.lib from our own ngspice runs
+      -> make lib        Liberty lib/racmp__{tt,ss}_025C_{1v80,0v50}.lib from our own ngspice runs;
+                         reports/liberty.md states what was written and the run's measured time
       -> make lef        lef/racmp.lef (pins = drawn li1 pin shapes)
       -> make accuracy   one arc per cell re-simulated off-grid vs the Liberty (10 %)
       -> make vs_kit     reports/vs_kit.md: inv/buf/xor2/or4 beside sky130_fd_sc_hd, same bench
       -> make blocks     16-bit comparator blocks with OpenROAD, merged GDS signed off
-      -> make datasheets reports/datasheets/<cell>.md, one page per cell from the measurements
+      -> make datasheets reports/datasheets/<cell>.md, one page per cell from the measurements,
+                         with a layout picture (img/<cell>.png, KLayout with the kit's colours)
       -> make schmitt    Schmitt cells (issue 5): VT+/VT- (quasi-static ramp up and down of the
                          extracted netlists), window >= 5 % VDD, noise margins beside our inv/xor2/or4
                          and the kit's at 0.5 V -> reports/schmitt.md
@@ -64,9 +66,13 @@ into parallel sessions the same run took 54 min 15 s (bench 41 min).
   (an mcon and a via1 pad on one of its met1 tracks, m1.2 from in-cell met1), retrying met1 track
   choices and off-pitch tracks when needed; `tests/cases/test_pin_access.py` checks every cell.
   Every cell has one on every pin, racmp__pgen_1 since its table rows put the RESET_B NAND2 at the
-  left edge (before, five long in-cell met1 nets crossed the RESET_B lanes). No block uses pgen_1
-  yet (block (c) uses pgen_2; not tried in a block since the change). All four blocks (a)-(d)
-  route and sign off.
+  left edge (before, five long in-cell met1 nets crossed the RESET_B lanes). Block (c) uses
+  pgen_1, block (b) pgen_2: every cell of the library is placed in a routed block, and all four
+  blocks (a)-(d) route and sign off (reports/blocks.md).
+- reports/study.md (the full `make study`, ~3 h) was measured on the layouts of commit 2482d37.
+  Since then the in-cell router keeps pin landings (790bf7a: cells re-routed, same devices) and
+  pgen_1's rows were reordered (same devices): its numbers are from those earlier extractions
+  until `make study` is run again. The reduced study in the tests runs on the current ones.
 - DOR4 keeper-cut planted fault: the leakage hold test at ff 125 C does not catch it (T1's
   off-current, ~13 nA, holds N up ~40x above the inputs' leakage without any keeper); the
   low-input noise test catches it at 1.8 V. The hold-test case is a strict xfail.
