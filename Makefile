@@ -45,6 +45,7 @@ func: venv
 # the 4-bit comparators (a, b, c) on the extracted cell netlists vs their Verilog, tt/ss x 1.8/0.5 V
 cmp: venv
 	$(PY) -m racmp.char.comparator check --out-dir build/cmp
+	$(PY) -m racmp.char.comparator hold --results-dir build/cmp --out-dir build/cmp/hold
 	$(PY) -m racmp.char.comparator report --results-dir build/cmp --out reports/comparators.md
 
 # Liberty from our own ngspice runs on the extracted netlists (one session per corner)

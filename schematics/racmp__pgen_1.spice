@@ -7,7 +7,7 @@ XMN4 W1 RD VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 XMN2 CLKD CLKB VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 XMN1 VGND CLK CLKB VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2
 XMN3 VGND CLKD RD VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
-XMN5 W2 W1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2
+XMN5 W2 W1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.8
 XMNC VGND RD DC VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 XMND VGND WD DC VNB sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35
 XMN7 VGND W2 WD VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
@@ -20,5 +20,5 @@ XMP3 RD CLKD VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 XMP5 W2 W1 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 XMPC OY RD VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
 XMPD OY WD DC VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
-XMP7 VPWR W2 WD VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2
+XMP7 VPWR W2 WD VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.8
 .ends

@@ -21,7 +21,7 @@ module racmp__pgen_1 (
     // clk_w are CLK delayed (transport) by the two inverter chains. Delays in ns, extracted
     // netlist at tt, 1.8 V, 27 C (at 0.5 V they are about 100x longer: see the report).
     parameter real T_RESET = 1.47;
-    parameter real T_WINDOW = 1.21;
+    parameter real T_WINDOW = 1.79;
     reg clk_r, clk_w;
     always @(CLK) clk_r <= #(T_RESET) CLK;
     always @(clk_r) clk_w <= #(T_WINDOW) clk_r;

@@ -63,9 +63,10 @@ def pgen_body(t_reset, t_window):
 
 
 # (T_RESET, T_WINDOW) in ns per drive, measured at VDD/2 on the extracted (C) netlists, tt, 1.8 V,
-# 27 C, loaded by one racmp__dor4fb_1. At 0.5 V: tt 95/85 (drive 1), 133/99 (drive 2); ss 346/302
-# and 552/248.
-PGEN_TIMES = {1: (1.47, 1.21), 2: (1.82, 1.46)}
+# loaded by one DOR4 (the comparator bench, reports/comparators.md: drive 1 window 1.76-1.83 ns
+# since its MN5/MP7 are L 2.8). At 0.5 V: tt 95-107/118-135 (drive 1), 124-145/85-117 (drive 2);
+# ss 394-450/417-482 and 517-613/329-454.
+PGEN_TIMES = {1: (1.47, 1.79), 2: (1.82, 1.46)}
 
 SPECS = []
 for drive in (1, 2):

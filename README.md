@@ -66,12 +66,16 @@ into parallel sessions the same run took 54 min 15 s (bench 41 min).
   (an mcon and a via1 pad on one of its met1 tracks, m1.2 from in-cell met1), retrying met1 track
   choices and off-pitch tracks when needed; `tests/cases/test_pin_access.py` checks every cell.
   Every cell has one on every pin, racmp__pgen_1 since its table rows put the RESET_B NAND2 at the
-  left edge (before, five long in-cell met1 nets crossed the RESET_B lanes). Block (c) uses
+  left edge (before, five long in-cell met1 nets crossed the RESET_B lanes). Its in-cell wiring got
+  shorter and with it the DC window (tt 0.5 V: 77-95 ns -> 68-84 ns), which then closed up to
+  2.8 ns before a dor4wk_1 detection (comparator (c) failed 7 cycles at tt 0.5 V): the window
+  devices MN5/MP7 went from L 2.0 to 2.8 (cell 17.48 -> 18.86 um). Block (c) uses
   pgen_1, block (b) pgen_2: every cell of the library is placed in a routed block, and all four
   blocks (a)-(d) route and sign off (reports/blocks.md).
 - reports/study.md (the full `make study`, ~3 h) was measured on the layouts of commit 2482d37.
   Since then the in-cell router keeps pin landings (790bf7a: cells re-routed, same devices) and
-  pgen_1's rows were reordered (same devices): its numbers are from those earlier extractions
+  pgen_1's rows were reordered and its window devices lengthened (MN5/MP7 L 2.0 -> 2.8): its
+  numbers are from those earlier extractions
   until `make study` is run again. The reduced study in the tests runs on the current ones.
 - DOR4 keeper-cut planted fault: the leakage hold test at ff 125 C does not catch it (T1's
   off-current, ~13 nA, holds N up ~40x above the inputs' leakage without any keeper); the
