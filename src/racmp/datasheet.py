@@ -23,6 +23,7 @@ import sys
 from pathlib import Path
 
 from . import report, sizing
+from .tech import PR_BOUNDARY
 from .cells import CELLS
 from .char.libparse import Table, read_liberty
 
@@ -98,7 +99,12 @@ def layout_png(gds: Path, cell: str, png: Path) -> None:
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    box = view.cellview(0).layout().top_cell().dbbox()
+    # framed on the cell's footprint (prBoundary, = the LEF SIZE) plus a margin; wells and
+    # implants that reach past it are clipped by the margin
+    layout = view.cellview(0).layout()
+    top = layout.top_cell()
+    li = layout.find_layer(*PR_BOUNDARY)
+    box = top.dbbox_per_layer(li) if li is not None else top.dbbox()
     view.zoom_box(kdb.DBox(box.left - 0.2, box.bottom - 0.2, box.right + 0.2, box.top + 0.2))
     w = int(round((box.width() + 0.4) * PX_PER_UM))
     h = int(round((box.height() + 0.4) * PX_PER_UM))
