@@ -13,12 +13,12 @@ fill removed) read over schematics/<cell>.spice.
 
 | block | result | die (um) | cell area (um2) | util. | cells (logic) | tap / fill | wire (um) | vias | route viol. | Magic DRC | KLayout DRC | LVS | run time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| a | pass | 36.8 x 35.36 | 382.0 | 41% | 24 | 35 / 233 | 405.6 | 119 | 0 | 0 | 0 | match | 24.87 |
-| b | pass | 41.4 x 40.8 | 512.0 | 40% | 27 | 41 / 317 | 597.8 | 157 | 0 | 0 | 0 | match | 283.12 |
-| c | pass | 41.4 x 40.8 | 532.0 | 42% | 26 | 41 / 304 | 643.8 | 150 | 0 | 0 | 0 | match | 25.24 |
-| d | pass | 50.6 x 48.96 | 885.0 | 45% | 25 | 59 / 445 | 633.4 | 112 | 0 | 0 | 0 | match | 28.71 |
+| a | pass | 36.8 x 35.36 | 382.0 | 41% | 24 | 35 / 233 | 405.6 | 119 | 0 | 0 | 0 | match | 14.36 |
+| b | pass | 41.4 x 40.8 | 512.0 | 40% | 27 | 41 / 317 | 597.8 | 157 | 0 | 0 | 0 | match | 133.96 |
+| c | pass | 41.4 x 40.8 | 528.0 | 42% | 26 | 41 / 307 | 671.2 | 164 | 0 | 0 | 0 | match | 15.56 |
+| d | pass | 50.6 x 48.96 | 885.0 | 45% | 25 | 59 / 445 | 633.4 | 112 | 0 | 0 | 0 | match | 17.58 |
 
-Wall time of the whole run (blocks in parallel): 378.0 s.
+Wall time of the whole run (blocks in parallel): 153.9 s.
 
 ## Timing (OpenSTA, routed netlist + OpenRCX SPEF)
 
@@ -27,21 +27,21 @@ Each Liberty file is used at its own supply with the SDC of the block; the clock
 
 | block | Liberty | period (ns) | worst path (start -> end) | arrival (ns) | slack (ns) | hold slack (ns) |
 |---|---|---|---|---|---|---|
-| a | racmp__ss_025C_0v50.lib | 1000 | B[11] -> COMP | 185.553 | 814.447 | 113.775 |
+| a | racmp__ss_025C_0v50.lib | 1000 | B[11] -> COMP | 185.566 | 814.434 | 113.773 |
 | a | racmp__ss_025C_1v80.lib | 10 | B[15] -> COMP | 1.762 | 8.238 | 0.806 |
-| a | racmp__tt_025C_0v50.lib | 1000 | B[11] -> COMP | 75.233 | 924.767 | 41.399 |
+| a | racmp__tt_025C_0v50.lib | 1000 | B[11] -> COMP | 75.234 | 924.766 | 41.399 |
 | a | racmp__tt_025C_1v80.lib | 10 | B[15] -> COMP | 1.481 | 8.519 | 0.671 |
-| b | racmp__ss_025C_0v50.lib | 1000 | n3 -> COMP | 710.361 | 289.639 | 109.354 |
+| b | racmp__ss_025C_0v50.lib | 1000 | n3 -> COMP | 710.362 | 289.638 | 109.354 |
 | b | racmp__ss_025C_1v80.lib | 10 | n3 -> COMP | 5.841 | 4.159 | 0.378 |
-| b | racmp__tt_025C_0v50.lib | 1000 | n3 -> COMP | 579.569 | 420.431 | 42.157 |
+| b | racmp__tt_025C_0v50.lib | 1000 | n3 -> COMP | 579.57 | 420.43 | 42.156 |
 | b | racmp__tt_025C_1v80.lib | 10 | n3 -> COMP | 5.69 | 4.31 | 0.313 |
-| c | racmp__ss_025C_0v50.lib | 1000 | n1 -> COMP | 769.105 | 230.895 | 135.901 |
-| c | racmp__ss_025C_1v80.lib | 10 | n1 -> COMP | 5.869 | 4.131 | 0.386 |
-| c | racmp__tt_025C_0v50.lib | 1000 | n1 -> COMP | 601.512 | 398.488 | 51.494 |
-| c | racmp__tt_025C_1v80.lib | 10 | n1 -> COMP | 5.719 | 4.281 | 0.322 |
-| d | racmp__ss_025C_0v50.lib | 1000 | A[10] -> COMP | 892.883 | 107.117 | 515.49 |
+| c | racmp__ss_025C_0v50.lib | 1000 | n1 -> COMP | 765.765 | 234.235 | 135.819 |
+| c | racmp__ss_025C_1v80.lib | 10 | n1 -> COMP | 5.838 | 4.162 | 0.386 |
+| c | racmp__tt_025C_0v50.lib | 1000 | n1 -> COMP | 600.437 | 399.563 | 51.462 |
+| c | racmp__tt_025C_1v80.lib | 10 | n1 -> COMP | 5.694 | 4.306 | 0.321 |
+| d | racmp__ss_025C_0v50.lib | 1000 | A[10] -> COMP | 892.899 | 107.101 | 515.493 |
 | d | racmp__ss_025C_1v80.lib | 10 | B[10] -> COMP | 4.565 | 5.435 | 3.253 |
-| d | racmp__tt_025C_0v50.lib | 1000 | A[10] -> COMP | 358.885 | 641.115 | 197.19 |
+| d | racmp__tt_025C_0v50.lib | 1000 | A[10] -> COMP | 358.876 | 641.124 | 197.194 |
 | d | racmp__tt_025C_1v80.lib | 10 | B[8] -> COMP | 3.899 | 6.101 | 2.702 |
 
 ## Post-route simulation
@@ -53,17 +53,17 @@ CLK high from T/4 to 3T/4; COMP is sampled at 0.95 T and must be below 20 % or a
 
 | block | supply (V) | cycle T (ns) | vectors | wrong | result | ngspice (s) |
 |---|---|---|---|---|---|---|
-| b | 1.8 | 10 | 33 | 0 | pass | 254.1 |
-| b | 0.5 | 500 | 33 | 0 | pass | 248.9 |
+| b | 1.8 | 10 | 33 | 0 | pass | 117.3 |
+| b | 0.5 | 500 | 33 | 0 | pass | 114.7 |
 
 ## Run time per stage (s)
 
 | block | OpenROAD (place+route+RCX) | STA | merge | DRC | LVS | simulation | total |
 |---|---|---|---|---|---|---|---|
-| a | 6.28 | 0.25 | 0.45 | 16.44 | 1.38 | — | 24.87 |
-| b | 12.88 | 0.25 | 0.04 | 13.71 | 0.95 | 255.25 | 283.12 |
-| c | 8.18 | 0.22 | 0.06 | 15.95 | 0.79 | — | 25.24 |
-| d | 15.57 | 0.25 | 0.09 | 11.86 | 0.9 | — | 28.71 |
+| a | 3.5 | 0.15 | 0.26 | 9.78 | 0.63 | — | 14.36 |
+| b | 5.95 | 0.18 | 0.08 | 9.04 | 0.57 | 118.11 | 133.96 |
+| c | 4.69 | 0.14 | 0.03 | 10.11 | 0.54 | — | 15.56 |
+| d | 9.9 | 0.16 | 0.04 | 6.76 | 0.69 | — | 17.58 |
 
 ## Cell coverage
 
@@ -81,8 +81,8 @@ CLK high from T/4 to 3T/4; COMP is sampled at 0.95 T and must be below 20 % or a
 | racmp__inv_2 | c | yes |
 | racmp__or4_1 | a, b | yes |
 | racmp__or4_2 | a | yes |
-| racmp__pgen_1 | NONE | no |
-| racmp__pgen_2 | b, c | yes |
+| racmp__pgen_1 | c | yes |
+| racmp__pgen_2 | b | yes |
 | racmp__stinv_1 | d | yes |
 | racmp__stnand2_1 | d | yes |
 | racmp__stnor2_1 | d | yes |
@@ -108,7 +108,6 @@ blocking met1: net (extracted name) and extent in the cell (um).
 
 | cell | pin | router | positions (LEF) | positions (own met1 as pin) | blocking met1 |
 |---|---|---|---|---|---|
-| racmp__pgen_1 | RESET_B | NO ACCESS | 0 | 0 | $1 [0.0, -0.24, 17.48, 0.24]; $11 [4.75, 1.86, 16.04, 2.09]; $2 [0.29, 0.38, 13.06, 0.61]; $3 [2.99, 0.75, 11.23, 0.98]; $5 [6.58, 1.12, 17.19, 1.35]; $8 [0.0, 2.48, 17.48, 2.96]; CLK [1.44, 1.49, 9.345, 1.72] |
 | racmp__pgen_2 | CLK | ok | 0 | 0 | $1 [0.0, -0.24, 20.24, 0.24]; $2 [3.045, 0.38, 14.615, 0.61]; $8 [0.345, 1.49, 14.275, 1.72]; $9 [1.495, 1.12, 8.935, 1.35]; CLK (own met1, LEF OBS) [5.02, 0.75, 7.785, 0.98] |
 | racmp__stinv_1 | A | ok | 0 | 40 | $1 [0.0, -0.24, 4.14, 0.24]; $3 [0.905, 0.38, 3.915, 0.61]; A (own met1, LEF OBS) [1.245, 1.12, 3.575, 1.35] |
 | racmp__stnand2_1 | A | ok | 0 | 0 | $1 [0.0, -0.24, 6.44, 0.24]; $2 [0.0, 2.48, 6.44, 2.96]; $4 [2.395, 0.38, 4.725, 0.61]; $5 [1.035, 1.86, 6.085, 2.09]; A (own met1, LEF OBS) [2.055, 0.75, 5.745, 0.98]; B [1.375, 1.12, 3.705, 1.35]; Y [0.695, 1.49, 4.045, 1.72] |
