@@ -50,7 +50,7 @@ topology still flags an error, a short glitch included, at a 0.5 V supply.
 ## CI time
 `make test` prints the 30 slowest tests (per-stage times). Measured on a clean clone on this
 8-core machine: 36 min 48 s in all (283 passed, 9 strict xfails; 2026-12-16, commit 5806533; an
-earlier run with other jobs beside it took 46 min 23 s). Largest stages: comparator
+earlier run with other jobs beside it took 46 min 23 s). Largest stages of that earlier run: comparator
 bench (quick vectors, 6 comparators x tt/ss x 1.8/0.5 V, one ngspice session per comparator and
 supply in parallel) 21 min; blocks (four OpenROAD runs, sign-off, block b post-route simulation)
 12 min; the Liberty regeneration, started in the background by the session fixture, waited on
