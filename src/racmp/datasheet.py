@@ -86,7 +86,7 @@ def _num(x, unit_scale=1.0, fmt="{:.3g}"):
 PX_PER_UM = 50      # layout picture scale: a 2.72 um row is 136 px high
 
 
-def layout_png(gds: Path, cell: str, png: Path) -> None:
+def layout_png(gds: Path, png: Path) -> None:
     """A small picture of the cell's GDS, drawn by KLayout with the kit's layer properties
     (sky130A.lyp, read from $PDK_ROOT). Written to a temporary name first."""
     import klayout.db as kdb
@@ -218,7 +218,7 @@ def main(argv=None):
         gds = Path(a.gds_dir) / f"{cell}.gds"
         picture = None
         if gds.exists():
-            layout_png(gds, cell, out / "img" / f"{cell}.png")
+            layout_png(gds, out / "img" / f"{cell}.png")
             picture = f"img/{cell}.png"
         else:
             print(f"racmp.datasheet: {gds} missing: {cell} gets no layout picture", file=sys.stderr)

@@ -69,19 +69,46 @@ def test_cell_missing_from_liberty_is_said(tmp_path):
     assert "| tt_025C_1v80 |" not in text
 
 
-def test_every_datasheet_shows_its_committed_layout_picture():
-    """Each page links img/<cell>.png, and that file is a committed PNG of the cell's size
-    (PX_PER_UM px per um plus the 0.2 um margin each side)."""
+def picture_problems(out_dir, cells, sizes):
+    """What is wrong with the layout pictures of `cells` in `out_dir`: each page must link
+    img/<cell>.png, a PNG of the cell's size (PX_PER_UM px per um plus 0.2 um each side)."""
     import struct
-    sizes = datasheet.lef_sizes(ROOT / "lef/racmp.lef")
-    for c in CELLS:
-        text = (OUT / f"{c}.md").read_text()
-        assert f"![{c} layout](img/{c}.png)" in text, f"{c}: no layout picture on its page"
-        png = (OUT / "img" / f"{c}.png").read_bytes()
-        assert png[:8] == b"\x89PNG\r\n\x1a\n", f"{c}.png is not a PNG"
+    bad = []
+    for c in cells:
+        if f"![{c} layout](img/{c}.png)" not in (out_dir / f"{c}.md").read_text():
+            bad.append(f"{c}: no layout picture on its page")
+            continue
+        png = (out_dir / "img" / f"{c}.png").read_bytes()
+        if png[:8] != b"\x89PNG\r\n\x1a\n":
+            bad.append(f"{c}.png is not a PNG")
+            continue
         w, h = struct.unpack(">II", png[16:24])
-        assert abs(w - (sizes[c][0] + 0.4) * datasheet.PX_PER_UM) <= 1, (c, w, sizes[c])
-        assert abs(h - (sizes[c][1] + 0.4) * datasheet.PX_PER_UM) <= 1, (c, h, sizes[c])
+        for got, um in ((w, sizes[c][0]), (h, sizes[c][1])):
+            if abs(got - (um + 0.4) * datasheet.PX_PER_UM) > 1:
+                bad.append(f"{c}.png is {w} x {h} px for a {sizes[c][0]} x {sizes[c][1]} um cell")
+                break
+    return bad
+
+
+def test_every_datasheet_shows_its_committed_layout_picture():
+    sizes = datasheet.lef_sizes(ROOT / "lef/racmp.lef")
+    assert picture_problems(OUT, list(CELLS), sizes) == []
+
+
+def test_damaged_layout_pictures_are_caught(tmp_path):
+    """Copies of three pages: one without its link, one picture of another cell's size, one
+    picture that is not a PNG; each is named."""
+    sizes = datasheet.lef_sizes(ROOT / "lef/racmp.lef")
+    shutil.copytree(OUT, tmp_path / "ds")
+    d = tmp_path / "ds"
+    page = d / "racmp__inv_1.md"
+    page.write_text(page.read_text().replace("](img/racmp__inv_1.png)", "]()"))
+    shutil.copy(d / "img/racmp__pgen_1.png", d / "img/racmp__buf_1.png")
+    (d / "img/racmp__or4_1.png").write_bytes(b"GIF89a" + bytes(40))
+    bad = picture_problems(d, ["racmp__inv_1", "racmp__buf_1", "racmp__or4_1", "racmp__xor2_1"], sizes)
+    assert len(bad) == 3, bad
+    assert [b.split(":")[0].split(".png")[0] for b in bad] == ["racmp__inv_1", "racmp__buf_1",
+                                                               "racmp__or4_1"], bad
 
 
 def test_cell_without_gds_gets_no_picture_and_says_so(tmp_path):

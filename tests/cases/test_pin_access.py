@@ -13,13 +13,7 @@ TABLE, _ = sizing.load_table(sizing.TABLE)
 LOGIC = [n for n, s in CELLS.items() if s.kind not in ("tap", "fill")]
 
 
-# Cells with a known, measured pin without access (strict xfail; fix -> remove). None today:
-# racmp__pgen_1's RESET_B had none until its table rows put the RESET_B NAND2 at the cell edge.
-NO_ACCESS = {}
-
-
-@pytest.mark.parametrize("name", [pytest.param(n, marks=NO_ACCESS[n]) if n in NO_ACCESS else n
-                                  for n in LOGIC])
+@pytest.mark.parametrize("name", LOGIC)
 def test_every_pin_has_an_access_point(name):
     _, info = build_gds(CELLS[name], TABLE[name])
     assert info["pins_without_access"] == [], (
