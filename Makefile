@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)/src
 # cells the extracted-netlist truth table applies to (logic and tie cells of the registry)
 FUNC_CELLS = $(shell $(PY) -c "from racmp.cells import CELLS; print(','.join(n for n, s in CELLS.items() if s.kind in ('logic', 'tie')))")
 
-.PHONY: all venv gds views schematics verilog signoff check func schmitt cmp lib accuracy vs_kit blocks lef kitlike datasheets study report test clean
+.PHONY: all venv gds views schematics verilog signoff check func schmitt cmp lib accuracy referee vs_kit blocks lef kitlike datasheets study report test clean
 
 all: report
 
@@ -56,6 +56,11 @@ lib: venv
 accuracy: venv
 	$(PY) -m racmp.char.accuracy --lib-dir lib
 
+# the independent referee (src/racmp/referee): every Liberty file of lib/ (every cell, every
+# entry type) and the reports' headline figures re-measured with its own benches -> reports/referee.md
+referee: venv
+	$(PY) -m racmp.referee --report reports/referee.md -j $(JOBS)
+
 # our inv/buf/xor2/or4 beside the kit's, same bench
 vs_kit: venv
 	$(PY) -m racmp.char.vs_kit --out reports/vs_kit.md
@@ -95,6 +100,7 @@ report: venv
 	-$(MAKE) blocks
 	$(MAKE) kitlike
 	$(MAKE) datasheets
+	-$(MAKE) referee
 	$(PY) -m racmp.report
 
 test: venv
