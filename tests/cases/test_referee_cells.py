@@ -22,6 +22,7 @@ from racmp.referee.fig_cells import ReportError
 from racmp.referee.rows import is_listed, unmet_figures
 
 from conftest import ROOT
+from report_copies import copy_reports, edit_table_cell, first_word, others_unchanged
 
 pytestmark = pytest.mark.skipif(not (os.environ.get("PDK_ROOT") and shutil.which("ngspice")),
                                 reason="needs PDK_ROOT and ngspice")
@@ -35,6 +36,7 @@ VT_PLUS = "racmp__stinv_1 A (others -) tt 1.8 V VT+"
 DELAY = "racmp__inv_1 A (FO4) tt 1.8 V delay rise"
 ENERGY = "sky130_fd_sc_hd__inv_1 A (FO4) tt 1.8 V energy per transition"
 CIN = "sky130_fd_sc_hd__inv_1 A (FO4) tt 1.8 V Cin"
+HYST = "Hysteresis (VT+ / VT- / window, mV)"
 EXPECTED = ({f"racmp__stinv_1 A (others -) tt {v} V {q}" for v in ("1.8", "0.5")
              for q in ("VT+", "VT-")}
             | {f"{lib}__inv_1 A (FO4) tt {v} V {q}" for lib in ("racmp", "sky130_fd_sc_hd")
@@ -58,51 +60,11 @@ def _unmet():
 
 
 def _copy(tmp_path):
-    out = tmp_path / "reports"
-    out.mkdir()
-    for name in ("schmitt.md", "vs_kit.md"):
-        shutil.copy(REPORTS / name, out / name)
-    return out
-
-
-def _edit(path, heading: str, match: dict, col: str, fn):
-    """Replace cell `col` of the table row whose cells start with `match` (first-column text
-    prefix for 'cell', exact for the others), in the table under the '## <heading>' section;
-    fn(old_text) -> new_text."""
-    lines = path.read_text().splitlines()
-    inside, head = False, None
-    for i, ln in enumerate(lines):
-        if ln.startswith("## "):
-            inside, head = ln[3:].strip() == heading, None
-            continue
-        if not inside or not ln.startswith("|"):
-            continue
-        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
-        if head is None:
-            head = cells
-            continue
-        if set("".join(cells)) <= set("-: "):
-            continue
-        row = dict(zip(head, cells))
-        if all((row.get(k, "").split(" ")[0] == v) if k == "cell" else row.get(k) == v
-               for k, v in match.items()):
-            cells[head.index(col)] = fn(row[col])
-            lines[i] = "| " + " | ".join(cells) + " |"
-            path.write_text("\n".join(lines) + "\n")
-            return
-    raise AssertionError(f"{path}: no row {match} with column {col} under '## {heading}'")
+    return copy_reports(tmp_path, ("schmitt.md", "vs_kit.md"))
 
 
 def _rows(measured, reports):
     return {r.entry: r for r in fig_cells.compare(measured, reports)}
-
-
-def _others_unchanged(clean, damaged, changed):
-    assert set(damaged) == set(clean)
-    for entry, r in clean.items():
-        if entry != changed:
-            assert damaged[entry].ok == r.ok, entry
-            assert damaged[entry].stated == r.stated, entry
 
 
 # ------------------------------------------------------------------ the committed reports
@@ -163,34 +125,36 @@ def test_vt_moved_around_tolerance(measured, clean, tmp_path, factor, caught):
     def move(cell):
         vtp, rest = cell.split("/", 1)
         return f"{new:.2f} /{rest}"
-    _edit(rep / "schmitt.md", "Hysteresis (VT+ / VT- / window, mV)",
-          {"cell": "racmp__stinv_1", "input (others)": "A (-)"}, "tt 1.8 V", move)
+    edit_table_cell(rep / "schmitt.md", {"cell": first_word("racmp__stinv_1"),
+                                         "input (others)": "A (-)"}, "tt 1.8 V", move,
+                    heading=HYST)
     rows = _rows(measured, rep)
     assert rows[VT_PLUS].stated == pytest.approx(new, abs=0.01)
     assert rows[VT_PLUS].ok is (not caught)
-    _others_unchanged(clean, rows, VT_PLUS)
+    others_unchanged(clean, rows, VT_PLUS)
 
 
 def test_delay_doubled_is_caught(measured, clean, tmp_path):
     rep = _copy(tmp_path)
     assert clean[DELAY].ok, "the clean row must pass for this damage to mean anything"
-    _edit(rep / "vs_kit.md", "tt, 1.8 V, 25 C", {"cell": "inv_1", "library": "racmp"},
-          "delay rise ns", lambda c: f"{2 * float(c):.4g}")
+    edit_table_cell(rep / "vs_kit.md", {"cell": first_word("inv_1"), "library": "racmp"},
+                    "delay rise ns", lambda c: f"{2 * float(c):.4g}", heading="tt, 1.8 V, 25 C")
     rows = _rows(measured, rep)
     assert rows[DELAY].stated == pytest.approx(2 * clean[DELAY].stated, rel=1e-3)
     assert not rows[DELAY].ok
-    _others_unchanged(clean, rows, DELAY)
+    others_unchanged(clean, rows, DELAY)
 
 
 def test_energy_halved_is_caught(measured, clean, tmp_path):
     rep = _copy(tmp_path)
     assert clean[ENERGY].ok, "the clean row must pass for this damage to mean anything"
-    _edit(rep / "vs_kit.md", "tt, 1.8 V, 25 C", {"cell": "inv_1", "library": "sky130_fd_sc_hd"},
-          "energy fJ/transition", lambda c: f"{float(c) / 2:.4g}")
+    edit_table_cell(rep / "vs_kit.md", {"cell": first_word("inv_1"), "library": "sky130_fd_sc_hd"},
+                    "energy fJ/transition", lambda c: f"{float(c) / 2:.4g}",
+                    heading="tt, 1.8 V, 25 C")
     rows = _rows(measured, rep)
     assert rows[ENERGY].stated == pytest.approx(clean[ENERGY].stated / 2, rel=1e-3)
     assert not rows[ENERGY].ok
-    _others_unchanged(clean, rows, ENERGY)
+    others_unchanged(clean, rows, ENERGY)
 
 
 @pytest.mark.parametrize("factor, caught", [(1.25, True), (0.75, False), (-1.25, True),
@@ -200,12 +164,12 @@ def test_cin_moved_around_tolerance(measured, clean, tmp_path, factor, caught):
     0.75 is not."""
     rep = _copy(tmp_path)
     new = clean[CIN].measured * (1 + factor * VK["cin_rel"])
-    _edit(rep / "vs_kit.md", "tt, 1.8 V, 25 C", {"cell": "inv_1", "library": "sky130_fd_sc_hd"},
-          "Cin fF", lambda c: f"{new:.5g}")
+    edit_table_cell(rep / "vs_kit.md", {"cell": first_word("inv_1"), "library": "sky130_fd_sc_hd"},
+                    "Cin fF", lambda c: f"{new:.5g}", heading="tt, 1.8 V, 25 C")
     rows = _rows(measured, rep)
     assert rows[CIN].stated == pytest.approx(new, rel=1e-4)
     assert rows[CIN].ok is (not caught)
-    _others_unchanged(clean, rows, CIN)
+    others_unchanged(clean, rows, CIN)
 
 
 def test_unsettled_bench_fails_its_rows(measured):
@@ -239,12 +203,13 @@ def test_missing_method_is_a_clear_error(tmp_path):
 
 def test_unreadable_figure_names_the_line(tmp_path):
     rep = _copy(tmp_path)
-    _edit(rep / "vs_kit.md", "tt, 0.5 V, 25 C", {"cell": "inv_1", "library": "racmp"},
-          "delay fall ns", lambda c: "about 20")
+    edit_table_cell(rep / "vs_kit.md", {"cell": first_word("inv_1"), "library": "racmp"},
+                    "delay fall ns", lambda c: "about 20", heading="tt, 0.5 V, 25 C")
     with pytest.raises(ReportError, match=r"vs_kit\.md line \d+: 'about 20'"):
         fig_cells.parse_vs_kit(rep / "vs_kit.md")
-    _edit(rep / "schmitt.md", "Hysteresis (VT+ / VT- / window, mV)",
-          {"cell": "racmp__stinv_1", "input (others)": "A (-)"}, "tt 0.5 V", lambda c: "n/a")
+    edit_table_cell(rep / "schmitt.md", {"cell": first_word("racmp__stinv_1"),
+                                         "input (others)": "A (-)"}, "tt 0.5 V", lambda c: "n/a",
+                    heading=HYST)
     with pytest.raises(ReportError, match=r"schmitt\.md line \d+: 'n/a'"):
         fig_cells.parse_schmitt(rep / "schmitt.md")
 

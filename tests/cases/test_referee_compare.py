@@ -9,7 +9,6 @@ spec/limits.toml, never from the referee's code.  A row that disagrees for a rea
 here unless its entry is listed in UNMET.md at the repository root."""
 import math
 import re
-import shutil
 import tomllib
 
 import pytest
@@ -19,6 +18,7 @@ from racmp.referee.fig_compare import ReportError
 from racmp.referee.rows import is_listed, unmet_figures
 
 from conftest import ROOT
+from report_copies import copy_reports, edit_table_cell, others_unchanged
 
 LIMITS = tomllib.loads((ROOT / "spec/limits.toml").read_text())["referee"]
 STUDY_TOL = LIMITS["study"]
@@ -46,45 +46,11 @@ def _unmet():
 
 
 def _copy(tmp_path):
-    out = tmp_path / "reports"
-    out.mkdir()
-    for name in ("study.md", "comparators.md"):
-        shutil.copy(REPORTS / name, out / name)
-    return out
-
-
-def _edit_cell(path, first_col: str, match: dict, col: str, fn):
-    """Replace the cell `col` of the table row whose cells equal `match` (the first table after
-    the heading that has column `first_col` and `col`); fn(old_text) -> new_text."""
-    lines = path.read_text().splitlines()
-    head = None
-    for i, ln in enumerate(lines):
-        cells = [c.strip() for c in ln.strip().strip("|").split("|")] if ln.startswith("|") else None
-        if cells is None:
-            head = None
-            continue
-        if head is None:
-            head = cells
-            continue
-        if first_col not in head or col not in head or set(cells) <= {"---"}:
-            continue
-        row = dict(zip(head, cells))
-        if all(row.get(k) == v for k, v in match.items()):
-            cells[head.index(col)] = fn(row[col])
-            lines[i] = "| " + " | ".join(cells) + " |"
-            path.write_text("\n".join(lines) + "\n")
-            return
-    raise AssertionError(f"{path}: no row {match} with column {col}")
+    return copy_reports(tmp_path, ("study.md", "comparators.md"))
 
 
 def _rows(measured, reports):
     return {r.entry: r for r in fig_compare.compare(measured, reports)}
-
-
-def _others_unchanged(clean, damaged, changed):
-    for entry, r in clean.items():
-        if entry != changed:
-            assert damaged[entry].ok == r.ok, entry
 
 
 # ------------------------------------------------------------------ the committed reports
@@ -133,12 +99,12 @@ def test_glitch_doubled_is_caught(measured, clean, tmp_path):
     def double(cell):
         m = re.match(r"([0-9.]+) (ps|ns)(.*)", cell)
         return f"{2 * float(m.group(1)):.3g} {m.group(2)}{m.group(3)}"
-    _edit_cell(rep / "study.md", "(a) static", {"VDD (V)": "1.8", "polarity": "neg"},
-               "(a) static", double)
+    edit_table_cell(rep / "study.md", {"VDD (V)": "1.8", "polarity": "neg"}, "(a) static",
+                    double)
     rows = _rows(measured, rep)
     assert not rows[GLITCH].ok
     assert rows[GLITCH].stated == pytest.approx(2 * clean[GLITCH].stated, rel=0.01)
-    _others_unchanged(clean, rows, GLITCH)
+    others_unchanged(clean, rows, GLITCH)
 
 
 def test_window_halved_is_caught(measured, clean, tmp_path):
@@ -148,12 +114,12 @@ def test_window_halved_is_caught(measured, clean, tmp_path):
     def half(cell):
         lo, hi = (float(x) for x in cell.split("-"))
         return f"{lo / 2:.4g}-{hi / 2:.4g}"
-    _edit_cell(rep / "comparators.md", "window (ns)",
-               {"comparator": "racmp_cmp4_b", "corner": "tt", "VDD (V)": "1.8"}, "window (ns)",
-               half)
+    edit_table_cell(rep / "comparators.md",
+                    {"comparator": "racmp_cmp4_b", "corner": "tt", "VDD (V)": "1.8"},
+                    "window (ns)", half)
     rows = _rows(measured, rep)
     assert not rows[WINDOW].ok
-    _others_unchanged(clean, rows, WINDOW)
+    others_unchanged(clean, rows, WINDOW)
 
 
 @pytest.mark.parametrize("factor, caught", [(1.25, True), (0.75, False), (-1.25, True),
@@ -168,11 +134,11 @@ def test_energy_moved_around_tolerance(measured, clean, tmp_path, factor, caught
     def move(cell):
         eq, rest = cell.split("/", 1)
         return f"{new:.5g} /{rest}"
-    _edit_cell(rep / "study.md", "E @1.8 V", {"comparator": "(a) static"}, "E @1.8 V", move)
+    edit_table_cell(rep / "study.md", {"comparator": "(a) static"}, "E @1.8 V", move)
     rows = _rows(measured, rep)
     assert rows[ENERGY].stated == pytest.approx(new, rel=1e-4)
     assert rows[ENERGY].ok is (not caught)
-    _others_unchanged(clean, rows, ENERGY)
+    others_unchanged(clean, rows, ENERGY)
 
 
 # ------------------------------------------------------------------ bad input, the method
@@ -191,9 +157,9 @@ def test_missing_method_is_a_clear_error(tmp_path):
 
 def test_unreadable_figure_names_the_line(tmp_path):
     rep = _copy(tmp_path)
-    _edit_cell(rep / "comparators.md", "window (ns)",
-               {"comparator": "racmp_cmp4_b", "corner": "tt", "VDD (V)": "1.8"}, "window (ns)",
-               lambda c: "about 1.8")
+    edit_table_cell(rep / "comparators.md",
+                    {"comparator": "racmp_cmp4_b", "corner": "tt", "VDD (V)": "1.8"},
+                    "window (ns)", lambda c: "about 1.8")
     with pytest.raises(ReportError, match=r"comparators\.md line \d+"):
         fig_compare.cmp_figures(rep / "comparators.md")
 

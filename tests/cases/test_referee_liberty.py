@@ -64,13 +64,15 @@ def test_import_check_catches_a_producer_import(tmp_path):
 # --------------------------------------------------------------------------- the simulation
 
 def _simulate(path):
-    return libcheck.simulate(path, netlist_dir=ROOT / "build/ext", work=ROOT / "build/referee/test")
+    return libcheck.simulate(path, netlist_dir=ROOT / "build/ext", work=ROOT / "build/referee/test",
+                             cells=libcheck.CI_CELLS, jobs=2)
 
 
 @pytest.fixture(scope="module")
 def sims(flow):
-    """One referee session per Liberty file (plus a second for probes whose windows it had to
-    stretch), the four in parallel."""
+    """The referee on CI's reduced set of cells (every family) of every Liberty file: one ngspice
+    session per cell (and more for probes whose windows it had to stretch), the files in
+    parallel.  `make referee` runs every cell; its report is checked below."""
     assert LIBS, "no Liberty file in lib/"
     with ProcessPoolExecutor(max_workers=len(LIBS)) as ex:
         return dict(zip([p.name for p in LIBS], ex.map(_simulate, [str(p) for p in LIBS])))
@@ -94,12 +96,33 @@ def test_every_entry_within_tolerance_or_unmet(sims, name):
     bad = [f"{r.entry}: stated {r.stated:.5g}, referee {r.measured:.5g} {r.unit} ({r.note})"
            for r in rows if not r.ok and not is_listed(r, unmet)]
     assert not bad, f"{len(bad)} entries of {name} disagree with the referee:\n" + "\n".join(bad[:30])
-    # coverage: every cell of the file, every entry type
-    cells = {c for c, cell in sim.lib.cells.items() if cell.family != "physical"}
+    # coverage: every simulated cell of the file, every entry type
+    cells = set(sim.lib.simulated)
     seen = {r.entry.split()[0] for r in rows}
     assert cells <= seen, f"cells without a referee row: {sorted(cells - seen)}"
     for t in ENTRY_TYPES:
         assert any(t in r.entry for r in rows), f"no referee row of type {t!r} in {name}"
+
+
+def test_full_referee_report_is_current_and_clean():
+    """reports/referee.md is the full run (`make referee`) on the committed files: the hashes it
+    records are those of lib/*.lib and the reports it checked, and every failing row it lists is
+    a figure of UNMET.md."""
+    text = (ROOT / "reports/referee.md").read_text()
+    assert "Run: full" in text, "reports/referee.md is not from a full `make referee` run"
+    import hashlib
+    recorded = dict(re.findall(r"^- `([^`]+)` sha256 ([0-9a-f]{64})$", text, flags=re.M))
+    for p in LIBS:
+        rel = str(p.relative_to(ROOT))
+        assert rel in recorded, f"reports/referee.md did not check {rel}"
+    stale = [f for f, h in recorded.items()
+             if hashlib.sha256((ROOT / f).read_bytes()).hexdigest() != h]
+    assert not stale, f"changed since the last `make referee`: {stale}"
+    summary = text.split("## Summary", 1)[1].split("\n## ", 1)[0]
+    for line in summary.splitlines():
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if len(cells) == 5 and cells[0].startswith("`"):
+            assert cells[4] == "0", f"reports/referee.md: {cells[0]} has {cells[4]} failing rows not in UNMET.md"
 
 
 # --------------------------------------------------------------------------- damaged copies

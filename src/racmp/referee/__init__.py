@@ -12,5 +12,8 @@ what it knows of a report comes from the report's own text (its numbers and stat
              internal power, pin capacitance, leakage per `when` and cell_leakage_power,
              timing_sense / related_pin and `function` from the simulated response, limits
   figures    the headline figures of reports/*.md re-measured with the referee's own benches
+             (fig_cells, fig_compare, fig_blocks)
+  mdread     the referee's reader of the reports' Markdown: sections, tables, numbers with
+             units; ReportError names the report and the line
   __main__   `python -m racmp.referee` (make referee) -> reports/referee.md
 """

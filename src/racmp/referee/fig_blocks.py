@@ -1,7 +1,98 @@
 """The referee's re-measurement of the block timing of reports/blocks.md and of the tie-cell
 figures of reports/cells.md.
 
-DRAFT: docstring completed below once the numbers are in.
+What is known of each report comes from its own text (its table rows and stated method, parsed
+here), from the committed block inputs (blocks/<x>/racmp_cmp16_<x>.v and .sdc), from the Liberty
+file each row names (read with the referee's libread: units, slew thresholds, pin directions,
+clock pins, arc types and senses, functions; never a delay table), from the Magic-extracted cells
+(build/ext/<cell>.c.spice) and from the routed block's SPEF, if the block flow left one.
+Everything is simulated with the referee's deck writer (spice.Deck) and measured with ngspice
+`meas`.
+
+reports/blocks.md, 'Timing' table: worst setup arrival (ns) per block and Liberty file
+    Stated: OpenSTA on the routed netlist with the OpenRCX SPEF, each Liberty file at its own
+    supply with the block's SDC; the row's period; 'worst path (start -> end)'.
+    The referee's path bench, as read here:
+      * the deck: every instance of the block's structural Verilog (logic, spare cells, tie
+        cells, the clock cells and the pulse generator of blocks b and c) as its extracted
+        subcircuit, flat; VPWR = VPB = VDD, VGND = VNB = 0; tap and fill cells (added by the
+        flow, no devices) left out.  Corner, supply and temperature from the Liberty file's
+        name (racmp__tt_025C_1v80.lib: tt models, 25 C, 1.8 V).
+      * wire: each net's SPEF total (*D_NET: wire and coupling C, the coupling lumped to ground
+        as STA does by default) as one capacitor on the net's single node; wire R is neglected:
+        the data nets of the compared paths have <= 50 ohm (Elmore delay < 0.5 ps, < 0.1 % of
+        the fastest path); the clock nets of b and c (up to 165 ohm) are driven by the ideal
+        clock at the net, as STA's ideal clock has no wire delay either.
+        The SPEF is build/blocks/<x>/racmp_cmp16_<x>.spef, where `make blocks` leaves it.
+        WITHOUT IT the bench runs with no wire capacitance and the row FAILS, its note saying
+        so (not compared): the missing load lowers block a's path by 2 % at tt 1.8 V and 9 %
+        at tt 0.5 V (measured with and without a SPEF of the committed flow re-run in the
+        referee's folder, which reproduced the report's STA figures to the digit), which the
+        tolerance must not be made to hold.
+      * SDC: set_input_transition (0.1 ns) is a slew in the Liberty's convention (10-90 %,
+        slew_derate_from_library 1), i.e. a linear 0-100 % ramp of 0.125 ns (read as 0-100 %
+        it would move block a's path by 0.14 %); set_input_delay (0) is added to the arrival;
+        set_load (5 fF) on COMP; the clock is ideal (no set_propagated_clock) with the default
+        waveform {0, T/2} (a -waveform is refused), T = the row's 'period (ns)'.
+      * an input-port start (blocks a, d, e.g. 'B[15] -> COMP'): the start drives one cell
+        (an XOR); its other input (the partner, a port) is set 0 then 1 and every other input
+        held at 0 (the other bits equal); one period apart: start rises, start falls (partner
+        0), partner rises (not measured), start rises, start falls (partner 1): both edges of
+        the start, each through both senses of the XOR, i.e. both edges of COMP.  Arrival =
+        COMP's 50 % crossing - the start's 50 % (+ input delay); the row's figure is the worst
+        of the four.  A case whose COMP does not swing fully is NaN and fails the row.
+      * a clocked start (blocks b, c: 'n3 -> COMP', 'n1 -> COMP'): n3 / n1 are DOR4
+        instances, clocked on DC (Liberty: DC has `clock : true` and the DC -> Z arc is
+        rising_edge); their data inputs are the pins of its combinational arcs, the clear pin
+        (RESET_B) that of its `clear` arc.  With an ideal clock STA launches at the clock pin at
+        the clock's edge time, with none of the clock cells' or pulse generator's delay and
+        the clock's own transition (0 here: no set_clock_transition; set_input_transition acts
+        on the CLK port, i.e. on cells an ideal clock skips).  The edge time is the SDC
+        waveform carried through the unateness of the cells from the CLK port to the pin: the
+        pulse generator's CLK -> DC is non_unate, so both CLK edges make a DC rise and a setup
+        check's latest launch is T/2 (5 ns at 10 ns): the report's 5.69 ns is 5 + 0.69.  The
+        referee compares the part after the launch (stated arrival - T/2) with its own, so
+        that the constant does not dilute the tolerance.  Its bench: the clock net (dc) and the
+        clear net (rstb) on ideal sources, their driver (the pulse generator's outputs)
+        detached; per cycle a clear pulse (RESET_B low with DC low), then one data input of the
+        start cell high (its XOR's inputs set from the Liberty function: A[k] = 1, B[k] = 0),
+        then DC rises in IDEAL_EDGE_S; arrival after launch = COMP 50 % - DC 50 %.  One cycle
+        per data input (A..D), the worst; a first cycle with every input equal must leave COMP
+        low.  Only a rising COMP is on this path (domino: Z only rises in evaluation; COMP's
+        fall is the reset, another start).  With a 0.125 ns DC ramp instead of the ideal edge
+        the figure is 2.8 % larger (block b, tt 1.8 V).
+      * full run only: the same block as the circuit clocks it (CLK on its port with the SDC
+        waveform {0, T/2} and input ramp, the clock cells and the pulse generator driving DC,
+        the start cell's data input A high): CLK -> DC, DC -> COMP, CLK -> COMP and how long DC
+        stays high go in the note of the arrival row (not compared: the report's arrival is an
+        ideal-clock figure), and one more row per clocked start compares the report's claim
+        that setup is met (slack >= 0) with the circuit's: COMP's 50 % rise before the next
+        CLK rise (output delay 0).
+    One ngspice session (one transient) per block and row: every block of a corner in one
+    transient cost 2.5x the sum of the separate runs (b + its physical copy: 160 s vs 63 s),
+    each block's fine steps being imposed on the others.
+
+reports/cells.md, tie cells' 'x% off' (tt/ss x 1.8/0.5 V, racmp__tiehi_1/_2, racmp__tielo_1/_2)
+    Stated: "Tie cells: DC, 1 uA load away from the rail, output within 1% of it (the
+    deviation is shown)".  Read literally: an ideal 1 uA DC current source on the output,
+    pulling it away from its rail (tiehi: out of HI to ground; tielo: from ground into LO) --
+    an ideal source is what can drive an output past the rails, as the report's > 100 %
+    figures say (tielo_1 at tt 0.5 V: LO at 3.31 V, 662 % of 0.5 V); "x% of it" = of the
+    rail's voltage, which for a tielo rail (0 V) only has a meaning as % of VDD: deviation =
+    |V(out) - rail| / VDD x 100 for both kinds (for tiehi the two readings are one).  The
+    report states no temperature for these runs: 25 C (that of every corner of lib/).  One
+    session per model corner, an `op` at each supply (the supply source altered).  Also
+    compared: the stated pass/FAIL against the referee's deviation and the stated limit.
+
+Reduced (CI): block a at tt 1.8 V and tt 0.5 V, and every tie figure (~50 s of CPU on two
+processes).  Full: every row of both tables, and the physical clocking of the 8 clocked rows
+(~12 min of CPU, ~6 min wall on two processes).  Left out of blocks.md: slack (the period
+minus the arrival: nothing more to measure), hold slack, and the other tables (sign-off
+counts, post-route simulation, coverage, pin access).
+
+API: `check(reduced, work, reports_dir)` -> [Row] is `compare(measure(reduced, work,
+reports_dir), reports_dir)`; the halves are apart so that a test can simulate once and compare
+damaged copies of the reports against the same measurement.
 """
 from __future__ import annotations
 
@@ -11,7 +102,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from racmp.referee import libread
+from racmp.referee import libread, mdread
+from racmp.referee.mdread import ReportError, unit_scale
 from racmp.referee.rows import ROOT, Row, limits
 from racmp.referee.spice import Deck, SpiceError, pwl
 
@@ -29,6 +121,9 @@ GROUND_PINS = ("VGND", "VNB")
 # The reduced set (CI): (block, corner, VDD) of the Timing table.
 REDUCED_TIMING = {("a", "tt", 1.8), ("a", "tt", 0.5)}
 
+# The edge of an ideal clock with no set_clock_transition (0 in SDC terms) at a clocked start's
+# pin: a step in effect (0.1 % of the 1.8 V after-launch delay, 0.001 % at 0.5 V).
+IDEAL_EDGE_S = 1e-12
 # Transient: maximum time step as a fraction of the report's clock period.
 STEPS_PER_PERIOD = 400
 # Integration: Gear, reltol 1e-4, chgtol 1e-18 C (the fF nodes seen by the error control) and
@@ -36,55 +131,7 @@ STEPS_PER_PERIOD = 400
 OPTIONS = "method=gear reltol=1e-4 chgtol=1e-18"
 
 
-class ReportError(ValueError):
-    pass
-
-
 # ===================================================================== report text
-def _cells(line: str) -> list[str]:
-    return [c.strip() for c in line.strip().strip("|").split("|")]
-
-
-def _read(path: Path) -> str:
-    path = Path(path)
-    if not path.exists():
-        raise ReportError(f"{path}: missing (the referee reads the report's figures and method)")
-    return path.read_text()
-
-
-def _section(text: str, title_re: str, path: Path) -> tuple[int, list[str]]:
-    """(line number of the section's first body line, body lines) of '## <title_re...>'."""
-    lines = text.splitlines()
-    for i, ln in enumerate(lines):
-        if ln.startswith("## ") and re.search(title_re, ln[3:]):
-            body = []
-            for ln2 in lines[i + 1:]:
-                if ln2.startswith("## "):
-                    break
-                body.append(ln2)
-            return i + 2, body
-    raise ReportError(f"{path}: no section '## {title_re}'")
-
-
-def _table(start: int, body: list[str], path: Path, must: tuple) -> tuple[list[str], list]:
-    """(header, [(line number, cells)]) of the first Markdown table of a section that has the
-    columns `must`."""
-    i = 0
-    while i < len(body):
-        rule = i + 1 < len(body) and re.match(r"^\|[\s:|-]+\|$", body[i + 1].strip())
-        if body[i].startswith("|") and rule:
-            head, rows, j = _cells(body[i]), [], i + 2
-            while j < len(body) and body[j].startswith("|"):
-                rows.append((start + j, _cells(body[j])))
-                j += 1
-            if all(m in head for m in must):
-                return head, rows
-            i = j
-        else:
-            i += 1
-    raise ReportError(f"{path} line {start}: no table with the columns {list(must)}")
-
-
 _LIB_RE = re.compile(r"racmp__(tt|ss|ff|sf|fs)_(\d+)C_(\d+)v(\d+)\.lib")
 
 
@@ -99,6 +146,7 @@ class TimingFigure:
     start: str
     end: str
     arrival_ns: float
+    slack_ns: float
     line: int
 
     @property
@@ -108,22 +156,21 @@ class TimingFigure:
 
 def parse_blocks(path: Path) -> list[TimingFigure]:
     """The rows of the 'Timing' table of reports/blocks.md."""
-    path = Path(path)
-    text = _read(path)
-    start, body = _section(text, r"^Timing\b", path)
-    meth = " ".join(" ".join(ln for ln in body if not ln.startswith("|")).split())
+    report = mdread.read(path)
+    path = report.path
+    sec = report.section(r"Timing\b.*")
+    start = sec.start
+    meth = " ".join(" ".join(ln for ln in sec.body if not ln.startswith("|")).split())
     for phrase in ("Each Liberty file is used at its own supply with the SDC of the block",
                    "Worst setup path"):
         if phrase not in meth:
             raise ReportError(f"{path} line {start}: the Timing section no longer says "
                               f"'{phrase}'; the referee's path bench implements that statement")
-    cols = ("block", "Liberty", "period (ns)", "worst path (start -> end)", "arrival (ns)")
-    head, rows = _table(start, body, path, cols)
+    cols = ("block", "Liberty", "period (ns)", "worst path (start -> end)", "arrival (ns)",
+            "slack (ns)")
     figs = []
-    for ln, c in rows:
-        if len(c) != len(head):
-            raise ReportError(f"{path} line {ln}: {len(c)} cells, header has {len(head)}")
-        r = dict(zip(head, c))
+    for r in sec.table(must=cols).rows:
+        ln = r.line
         m = _LIB_RE.fullmatch(r["Liberty"])
         if not m:
             raise ReportError(f"{path} line {ln}: Liberty '{r['Liberty']}' is not "
@@ -136,14 +183,11 @@ def parse_blocks(path: Path) -> list[TimingFigure]:
                               f"is not 'start -> end'")
         if not re.fullmatch(r"[a-z]", r["block"]):
             raise ReportError(f"{path} line {ln}: block '{r['block']}' is not one letter")
-        vals = {}
-        for k in ("period (ns)", "arrival (ns)"):
-            try:
-                vals[k] = float(r[k])
-            except ValueError:
-                raise ReportError(f"{path} line {ln}: '{r[k]}' ({k}) is not a number") from None
+        vals = {k: mdread.number(r[k], f"{path} line {ln}", k)
+                for k in ("period (ns)", "arrival (ns)", "slack (ns)")}
         figs.append(TimingFigure(r["block"], r["Liberty"], corner, temp, vdd, vals["period (ns)"],
-                                 pm.group(1), pm.group(2), vals["arrival (ns)"], ln))
+                                 pm.group(1), pm.group(2), vals["arrival (ns)"],
+                                 vals["slack (ns)"], ln))
     if not figs:
         raise ReportError(f"{path} line {start}: the Timing table has no rows")
     return figs
@@ -166,48 +210,34 @@ class TieFigure:
 def parse_ties(path: Path) -> tuple[dict, list[TieFigure]]:
     """(method, figures) of reports/cells.md: the tie cells' 'x% off' per corner column.
     method: {'load_a': load current (A), 'limit_pct': the pass limit (%)}."""
-    path = Path(path)
-    text = _read(path)
-    flat = " ".join(text.split())
+    report = mdread.read(path)
+    path = report.path
+    flat = " ".join(report.text.split())
     m = re.search(r"Tie cells: DC, (\d+(?:\.\d+)?) ?(nA|uA|µA|mA) load away from the rail, "
                   r"output within (\d+(?:\.\d+)?) ?% of it \(the deviation is shown\)", flat)
     if not m:
         raise ReportError(f"{path}: the method no longer says 'Tie cells: DC, <I> uA load away "
                           f"from the rail, output within <x>% of it (the deviation is shown)'; "
                           f"the referee's tie bench implements that statement")
-    scale = {"nA": 1e-9, "uA": 1e-6, "µA": 1e-6, "mA": 1e-3}[m.group(2)]
+    scale = unit_scale(m.group(2), "A")
     method = {"load_a": float(m.group(1)) * scale, "limit_pct": float(m.group(3))}
-    lines = text.splitlines()
-    head, start = None, None
-    for i, ln in enumerate(lines):
-        if ln.startswith("| cell |"):
-            head, start = _cells(ln), i + 1
-            break
-    if head is None:
-        raise ReportError(f"{path}: no table with a 'cell' column")
-    cols = {}
-    for j, h in enumerate(head):
-        mm = re.fullmatch(r"(tt|ss|ff|sf|fs) (\d+(?:\.\d+)?) V", h)
-        if mm:
-            cols[j] = (mm.group(1), float(mm.group(2)))
+    tab = report.table(must=("cell",))
+    head = tab.head
+    cols = mdread.corner_columns(head)
     if not cols:
-        raise ReportError(f"{path} line {start}: header {head} has no '<corner> <V> V' columns")
+        raise ReportError(f"{path} line {tab.line}: header {head} has no '<corner> <V> V' "
+                          f"columns")
     figs = []
-    for i in range(start + 1, len(lines)):
-        ln = lines[i]
-        if not ln.startswith("|"):
-            break
-        c = _cells(ln)
-        if not re.fullmatch(r"racmp__tie(hi|lo)_\d+", c[0]):
+    for c in tab.rows:
+        if not re.fullmatch(r"racmp__tie(hi|lo)_\d+", c["cell"]):
             continue
-        if len(c) != len(head):
-            raise ReportError(f"{path} line {i + 1}: {len(c)} cells, header has {len(head)}")
         for j, (corner, vdd) in cols.items():
             mm = re.fullmatch(r"(pass|FAIL) \((\d+(?:\.\d+)?)% off\)", c[j])
             if not mm:
-                raise ReportError(f"{path} line {i + 1}: '{c[j]}' ({c[0]}, {corner} {vdd:g} V) "
-                                  f"is not 'pass|FAIL (<x>% off)'")
-            figs.append(TieFigure(c[0], corner, vdd, mm.group(1), float(mm.group(2)), i + 1))
+                raise ReportError(f"{path} line {c.line}: '{c[j]}' ({c['cell']}, {corner} "
+                                  f"{vdd:g} V) is not 'pass|FAIL (<x>% off)'")
+            figs.append(TieFigure(c["cell"], corner, vdd, mm.group(1), float(mm.group(2)),
+                                  c.line))
     if not figs:
         raise ReportError(f"{path}: no racmp__tiehi_* / racmp__tielo_* row")
     return method, figs
@@ -286,41 +316,55 @@ class Sdc:
     load: dict                       # port -> library capacitance units
     input_delay: float
     propagated: bool
+    clock_transition: float          # library time units (set_clock_transition; 0 if none)
+
+
+def _num(tok: str, path: Path, n: int) -> float:
+    try:
+        return float(tok)
+    except ValueError:
+        raise ReportError(f"{path} line {n}: '{tok}' is not a number (the referee reads literal "
+                          f"values)") from None
 
 
 def read_sdc(path: Path) -> Sdc:
     path = Path(path)
     if not path.exists():
         raise ReportError(f"{path}: missing (the block's committed SDC)")
-    clock, trans, tports, load, idelay, prop = None, None, set(), {}, None, False
+    clock, trans, tports, load, idelay, prop, ctrans = None, None, set(), {}, None, False, 0.0
     seen_clock = False
     for n, raw in enumerate(path.read_text().splitlines(), 1):
         s = raw.split("#", 1)[0].strip()
         if not s or s.startswith("if "):
             continue
         f = s.split()
+        if f[0] == "create_clock" and "-waveform" in s:
+            raise ReportError(f"{path} line {n}: create_clock -waveform is not read by the "
+                              f"referee (it assumes the default {{0, period/2}})")
         if f[0] == "create_clock":
             seen_clock = True
             m = re.search(r"\[get_ports \{?(\w+)\}?\]", s)
             clock = m.group(1) if m else None
         elif f[0] == "set_input_transition":
-            trans = float(f[1])
+            trans = _num(f[1], path, n)
             m = re.search(r"\[get_ports \{([^}]*)\}\]", s)
             tports = {"*"} if "[all_inputs]" in s else set((m.group(1) if m else "").split())
         elif f[0] == "set_load":
             m = re.search(r"\[get_ports \{?([\w\[\]]+)\}?\]", s)
             if not m:
                 raise ReportError(f"{path} line {n}: set_load without one port")
-            load[m.group(1)] = float(f[1])
+            load[m.group(1)] = _num(f[1], path, n)
         elif f[0] == "set_input_delay":
-            idelay = float(f[1])
+            idelay = _num(f[1], path, n)
         elif f[0] == "set_propagated_clock":
             prop = True
+        elif f[0] == "set_clock_transition":
+            ctrans = _num(next((x for x in f[1:] if not x.startswith("-")), "?"), path, n)
     for what, v in (("create_clock", seen_clock or None), ("set_input_transition", trans),
                     ("set_input_delay", idelay)):
         if v is None:
             raise ReportError(f"{path}: no {what} (the referee's bench reads it)")
-    return Sdc(clock, trans, tports, load, idelay, prop)
+    return Sdc(clock, trans, tports, load, idelay, prop, ctrans)
 
 
 def read_spef(path: Path) -> dict:
@@ -335,27 +379,30 @@ def read_spef(path: Path) -> dict:
         if not s or s.startswith("//"):
             continue
         f = s.split()
-        if f[0] == "*C_UNIT":
-            c_unit = float(f[1]) * units[f[2].upper()]
-        elif f[0] == "*R_UNIT":
-            r_unit = float(f[1]) * units[f[2].upper()]
+        if f[0] in ("*C_UNIT", "*R_UNIT"):
+            if len(f) != 3 or f[2].upper() not in units:
+                raise ReportError(f"{path} line {n}: unit '{s}' not read by the referee")
+            if f[0] == "*C_UNIT":
+                c_unit = _num(f[1], path, n) * units[f[2].upper()]
+            else:
+                r_unit = _num(f[1], path, n) * units[f[2].upper()]
         elif f[0] == "*NAME_MAP":
             in_map = True
         elif in_map and re.fullmatch(r"\*\d+", f[0]) and len(f) == 2:
             names[f[0]] = f[1].replace("\\", "")
         elif f[0] == "*D_NET":
             in_map = False
-            if c_unit is None:
-                raise ReportError(f"{path} line {n}: *D_NET before *C_UNIT")
+            if c_unit is None or len(f) < 3:
+                raise ReportError(f"{path} line {n}: *D_NET without a total or before *C_UNIT")
             cur = names.get(f[1], f[1].replace("\\", ""))
-            out[cur] = [float(f[2]) * c_unit, 0.0]
+            out[cur] = [_num(f[2], path, n) * c_unit, 0.0]
             section = None
         elif f[0] in ("*CONN", "*CAP", "*RES"):
             section = f[0]
         elif f[0] == "*END":
             cur, section = None, None
         elif cur is not None and section == "*RES" and len(f) >= 4:
-            out[cur][1] += float(f[3]) * r_unit
+            out[cur][1] += _num(f[3], path, n) * r_unit
         elif f[0].startswith("*") and in_map and not re.fullmatch(r"\*\d+", f[0]):
             in_map = False
     if not out:
@@ -434,6 +481,7 @@ class PathPlan:
     tstop: float = 0.0
     variant: str = "sta"
     launch: float = 0.0             # s, the ideal clock's launch (clocked starts)
+    clock_ramp: float = 0.0         # s, the ideal clock's edge at the clock pin
     later: "_Later" = field(default_factory=lambda: _Later())
 
 
@@ -546,6 +594,7 @@ def _build_block(d: Deck, fig: TimingFigure, netlist: Netlist, sdc: Sdc, lf: Lib
     inputs = [p for p, dr in netlist.ports.items() if dr == "input"]
     levels = {p: [] for p in inputs}                 # port -> [(t50, level)]
     ideal: dict = {}                                 # net -> [(t50, level)] on an ideal source
+    ramps: dict = {}                                 # net -> its source's ramp if not `ramp`
 
     def path_nets(*nets):
         if spef is not None:
@@ -583,7 +632,7 @@ def _build_block(d: Deck, fig: TimingFigure, netlist: Netlist, sdc: Sdc, lf: Lib
             levels[s if who == "S" else partner].append((t, lvl))
             if name:
                 plan.slots.append((f"{s} {name}", t))
-        path_nets(s, *partners)
+        path_nets(s, *partners, end)
         plan.tstop = (len(seq) + 1) * T
         for nm, t in plan.slots:
             later.when((blk, nm, "end"), f"v({node(end)})", vdd / 2, "CROSS", t, t + T, which=1)
@@ -646,11 +695,17 @@ def _build_block(d: Deck, fig: TimingFigure, netlist: Netlist, sdc: Sdc, lf: Lib
             # cycle k (launch at t = (k+1) T): clock pin high over [t, t + 0.4 T], data for the
             # next cycle at t + 0.5 T, clear pulse over [t + 0.6 T, t + 0.8 T]; cycle 0 is a
             # baseline (every data input low), then one cycle per data input of the start cell
-            for net, _ in [(cnet, None)] + [(conn[p], None) for p in clears]:
+            for net in [cnet] + [conn[p] for p in clears]:
                 if net in netlist.ports:
                     raise ReportError(f"{where}: {net} is a port; the referee drives internal "
                                       f"clock / clear nets only")
             ideal[cnet] = []
+            # an ideal clock reaches its pins with the SDC's clock transition (0 if unset; the
+            # bench's edge is then IDEAL_EDGE_S): set_input_transition acts on the clock port,
+            # i.e. on the clock cells, which an ideal clock skips
+            ramps[cnet] = max(sdc.clock_transition * lf.time_s * lf.derate
+                              / (lf.slew_hi - lf.slew_lo), IDEAL_EDGE_S)
+            plan.clock_ramp = ramps[cnet]
             for p, lvl in clears.items():
                 ideal[conn[p]] = [(0.6 * T, lvl), (0.8 * T, 1 - lvl)]
             for k in range(len(data) + 1):
@@ -679,8 +734,11 @@ def _build_block(d: Deck, fig: TimingFigure, netlist: Netlist, sdc: Sdc, lf: Lib
             plan.slots.append((f"{iname}.{data[0]} high", t))
             plan.tstop = 2 * T
             later.when((blk, "pgen", "launch"), f"v({node(cnet)})", vdd / 2, edge, t,
-                       t + T / 2, which=1)
+                       t + T, which=1)
+            later.extreme((blk, "pgen", "pinmax"), f"v({node(cnet)})", "max", t, t + T)
             later.when((blk, "pgen", "end"), f"v({node(end)})", vdd / 2, "RISE", t, t + T,
+                       which=1)
+            later.when((blk, "pgen", "close"), f"v({node(cnet)})", vdd / 2, "FALL", t, t + T,
                        which=1)
     # ---------------------------------------------------------------- netlist
     detached = set(ideal)
@@ -693,21 +751,21 @@ def _build_block(d: Deck, fig: TimingFigure, netlist: Netlist, sdc: Sdc, lf: Lib
         if extra:
             raise ReportError(f"{netlist.path} line {line}: {inst} ({cell}) has no pins "
                               f"{sorted(extra)} in {EXT / (cell + '.c.spice')}")
-        nl = []
+        nodes_of = {}
         for p in ports:
             if p in SUPPLY_PINS:
-                nl.append("vdd")
+                nodes_of[p] = "vdd"
             elif p in GROUND_PINS:
-                nl.append("0")
+                nodes_of[p] = "0"
             elif p in conn:
                 if conn[p] in detached and drivers.get(conn[p]) == (inst, cell, p):
-                    nl.append(f"{blk}_{inst}_{p}_detached")
+                    nodes_of[p] = f"{blk}_{inst}_{p}_detached"
                 else:
-                    nl.append(node(conn[p]))
+                    nodes_of[p] = node(conn[p])
             else:
                 raise ReportError(f"{netlist.path} line {line}: {inst} ({cell}) leaves pin {p} "
                                   f"unconnected")
-        d.add(f"X{blk}_{inst} " + " ".join(nl) + f" {cell}")
+        d.instance(f"X{blk}_{inst}", cell, nodes_of)
     # wire capacitance of the routed nets (each net's SPEF total, lumped at the net)
     if spef is not None:
         known = set(drivers) | set(loads) | set(netlist.ports)
@@ -728,65 +786,279 @@ def _build_block(d: Deck, fig: TimingFigure, netlist: Netlist, sdc: Sdc, lf: Lib
         evs = sorted(evs)
         v0 = 1 - evs[0][1] if evs else 0          # the level before the first event
         pts, v = [(0.0, v0 * vdd)], v0
+        rr = ramps.get(net, ramp)
         for t, lvl in evs:
             if lvl == v:
                 continue
-            pts += [(t - ramp / 2, v * vdd), (t + ramp / 2, lvl * vdd)]
+            pts += [(t - rr / 2, v * vdd), (t + rr / 2, lvl * vdd)]
             v = lvl
-        pts.append((max(plan.tstop, pts[-1][0] + ramp), v * vdd))
+        pts.append((max(plan.tstop, pts[-1][0] + rr), v * vdd))
         d.add(f"{src} {node(net)} 0 " + pwl(pts))
     return plan
 
 
-def timing_session(corner: str, vdd: float, temp: float, figs: list, work: Path,
-                   spef_dir: Path) -> dict:
-    """One ngspice session: every block of `figs` (one corner and supply) flat at transistor
-    level, one transient.  {(block, corner, vdd): result dict}."""
-    d = Deck(corner, temp, f"referee block path bench {corner} {vdd:g} V", options=OPTIONS)
-    d.add(f"Vdd vdd 0 {vdd:g}")
-    plans = []
-    for fig in figs:
-        lf = lib_facts(LIB_DIR / fig.lib)
-        bdir = BLOCK_DIR / fig.block
-        netlist = read_verilog(bdir / f"racmp_cmp16_{fig.block}.v")
-        sdc = read_sdc(bdir / f"racmp_cmp16_{fig.block}.sdc")
-        sp = spef_path(fig.block, spef_dir)
-        spef = read_spef(sp) if sp.exists() else None
-        plan = _build_block(d, fig, netlist, sdc, lf, spef, sp if spef else None, vdd)
-        plans.append(plan)
-        if plan.kind == "clocked":
-            plans.append(_build_block(d, fig, netlist, sdc, lf, spef, sp if spef else None, vdd,
-                                      variant="pgen"))
-    tstop = max(p.tstop for p in plans)
-    tmax = min(p.period for p in plans) / STEPS_PER_PERIOD
-    d.tran(tmax / 10, tstop, tmax)
-    for p in plans:
-        p.later.replay(d)
+def block_session(fig: TimingFigure, variant: str, work: Path, spef_dir: Path) -> dict:
+    """One ngspice session, one transient: one block of the Timing table flat at transistor
+    level at the row's corner and supply (variant: see _build_block).  The result dict."""
+    lf = lib_facts(LIB_DIR / fig.lib)
+    bdir = BLOCK_DIR / fig.block
+    netlist = read_verilog(bdir / f"racmp_cmp16_{fig.block}.v")
+    sdc = read_sdc(bdir / f"racmp_cmp16_{fig.block}.sdc")
+    sp = spef_path(fig.block, spef_dir)
+    spef = read_spef(sp) if sp.exists() else None
+    d = Deck(fig.corner, fig.temp, f"referee block path bench {fig.block} {fig.lib} {variant}",
+             options=OPTIONS)
+    d.add(f"Vdd vdd 0 {fig.vdd:g}")
+    p = _build_block(d, fig, netlist, sdc, lf, spef, sp if spef else None, fig.vdd, variant)
+    tmax = p.period / STEPS_PER_PERIOD
+    d.tran(tmax / 10, p.tstop, tmax)
+    p.later.replay(d)
     res = d.run(work)
-    out = {}
-    for p in plans:
-        blk = p.fig.block + ("" if p.variant == "sta" else "p")
-        r = out.setdefault(p.fig.key, {"cases": {}, "notes": []})
-        if p.variant == "pgen":
-            t = p.slots[0][1]
-            tl, te = res[(blk, "pgen", "launch")], res[(blk, "pgen", "end")]
-            r["pgen"] = {"clk_to_pin": tl - t, "pin_to_end": te - tl, "clk_to_end": te - t}
-            continue
-        r.update({"kind": p.kind, "period": p.period, "ramp": p.ramp,
-                  "spef": str(p.spef) if p.spef else None, "wire_c": p.wire_c,
-                  "path_wire": p.path_wire, "launch": getattr(p, "launch", 0.0)})
-        r["notes"] += p.notes
-        for nm, t in p.slots:
-            te = res[(blk, nm, "end")]
-            before, after = res[(blk, nm, "before")], res[(blk, nm, "after")]
-            full = abs(after - before) > 0.8 * vdd
-            if p.kind == "port":
-                r["cases"][nm] = {"arrival": te - t + p.input_delay if full else math.nan,
-                                  "swing": (before, after)}
-            else:
-                tl = res[(blk, nm, "launch")]
-                r["cases"][nm] = {"after_launch": te - tl if full else math.nan,
-                                  "swing": (before, after)}
-        if p.kind == "clocked":
-            r["baseline_max"] = res[(blk, "baseline", "max")]
-    return out
+    blk = fig.block + ("" if variant == "sta" else "p")
+    vdd = fig.vdd
+    if variant == "pgen":
+        t = p.slots[0][1]
+        tl, te = res[(blk, "pgen", "launch")], res[(blk, "pgen", "end")]
+        tc = res[(blk, "pgen", "close")]
+        return {"clk_to_pin": tl - t, "pin_to_end": te - tl, "clk_to_end": te - t,
+                "window": tc - tl, "pin_max": res[(blk, "pgen", "pinmax")], "period": p.period}
+    r = {"kind": p.kind, "period": p.period, "ramp": p.ramp, "cases": {},
+         "spef": str(p.spef) if p.spef else None, "wire_c": p.wire_c,
+         "path_wire": p.path_wire, "launch": p.launch, "clock_ramp": p.clock_ramp,
+         "notes": list(p.notes)}
+    for nm, t in p.slots:
+        te = res[(blk, nm, "end")]
+        before, after = res[(blk, nm, "before")], res[(blk, nm, "after")]
+        full = abs(after - before) > 0.8 * vdd
+        if p.kind == "port":
+            r["cases"][nm] = {"arrival": te - t + p.input_delay if full else math.nan,
+                              "swing": (before, after)}
+        else:
+            tl = res[(blk, nm, "launch")]
+            r["cases"][nm] = {"after_launch": te - tl if full else math.nan,
+                              "swing": (before, after)}
+    if p.kind == "clocked":
+        r["baseline_max"] = res[(blk, "baseline", "max")]
+    return r
+
+
+# ===================================================================== tie-cell bench
+TIE_TEMP = 25.0        # C: reports/cells.md states none for its tie runs (see the docstring)
+TIE_OUT = {"tiehi": ("HI", "vdd"), "tielo": ("LO", "0")}     # output pin, its rail
+
+
+def _tie_kind(cell: str) -> str:
+    m = re.fullmatch(r"racmp__(tiehi|tielo)_\d+", cell)
+    if not m:
+        raise ReportError(f"{cell}: not a racmp__tiehi_* / racmp__tielo_* cell")
+    return m.group(1)
+
+
+def tie_session(corner: str, vdds: list, cells: list, load_a: float, work: Path) -> dict:
+    """One ngspice session per model corner: every tie cell of `cells` with its own ideal
+    `load_a` current source pulling its output away from its rail (tiehi: out of HI to ground;
+    tielo: from ground into LO), an op at each supply (the supply source altered between
+    them).  {(cell, corner, vdd): output voltage}."""
+    d = Deck(corner, TIE_TEMP, f"referee tie-cell bench {corner}", options=OPTIONS)
+    d.add(f"Vdd vdd 0 {vdds[0]:g}")
+    for n, cell in enumerate(cells):
+        pin, _ = TIE_OUT[_tie_kind(cell)]
+        try:
+            ports = d.cell(cell, EXT)
+        except SpiceError as e:
+            raise ReportError(f"reports/{CELLS_MD}: {cell}: {e}") from None
+        sig = [p for p in ports if p not in SUPPLY_PINS + GROUND_PINS]
+        if sig != [pin]:
+            raise ReportError(f"{EXT / (cell + '.c.spice')}: ports {ports}: expected one output "
+                              f"{pin} besides the supplies")
+        conn = {p: "vdd" for p in SUPPLY_PINS}
+        conn.update({p: "0" for p in GROUND_PINS})
+        conn[pin] = f"o{n}"
+        d.instance(f"X{n}", cell, conn)
+        # ngspice: I n+ n- drives its current from n+ through the source to n-
+        d.add(f"Iload{n} o{n} 0 {load_a:.6e}" if pin == "HI" else f"Iload{n} 0 o{n} {load_a:.6e}")
+    for k, vdd in enumerate(vdds):
+        if k:
+            d.control.append(f"alter Vdd dc = {vdd:g}")
+        d.control.append("op")
+        for n, cell in enumerate(cells):
+            d.echo((cell, corner, vdd), f"v(o{n})")
+    return d.run(work)
+
+
+def tie_off_pct(cell: str, v_out: float, vdd: float) -> float:
+    """Deviation of the output from its rail in % of VDD (see the docstring)."""
+    rail = vdd if _tie_kind(cell) == "tiehi" else 0.0
+    return abs(v_out - rail) / vdd * 100.0
+
+
+# ===================================================================== measure / compare
+@dataclass
+class Measured:
+    reduced: bool
+    spef_dir: str
+    timing: dict = field(default_factory=dict)      # TimingFigure.key -> result dict
+    ties: dict = field(default_factory=dict)        # TieFigure.key -> output voltage (V)
+    tie_load_a: float = math.nan
+
+
+def _selected(reduced: bool, reports_dir: Path):
+    tfigs = parse_blocks(Path(reports_dir) / BLOCKS_MD)
+    method, xfigs = parse_ties(Path(reports_dir) / CELLS_MD)
+    if reduced:
+        tfigs = [f for f in tfigs if f.key in REDUCED_TIMING]
+        missing = REDUCED_TIMING - {f.key for f in tfigs}
+        if missing:
+            raise ReportError(f"{Path(reports_dir) / BLOCKS_MD}: no Timing row for "
+                              f"{sorted(missing)} (the reduced referee set)")
+    return tfigs, method, xfigs
+
+
+def measure(reduced: bool, work: Path, reports_dir: Path = ROOT / "reports",
+            spef_dir: Path = SPEF_DIR) -> Measured:
+    """Simulate what the selected rows need; at most JOBS ngspice sessions at once."""
+    tfigs, method, xfigs = _selected(reduced, reports_dir)
+    work = Path(work)
+    m = Measured(reduced, str(spef_dir), tie_load_a=method["load_a"])
+    jobs = []
+    for f in tfigs:
+        tag = f"{f.block}_{f.corner}_{f.vdd:g}V"
+        jobs.append((("timing", f.key, "sta"), lambda f=f, tag=tag: block_session(
+            f, "sta", work / "blocks" / tag, spef_dir)))
+    corners: dict = {}
+    for f in xfigs:
+        c = corners.setdefault(f.corner, {"vdds": [], "cells": []})
+        if f.vdd not in c["vdds"]:
+            c["vdds"].append(f.vdd)
+        if f.cell not in c["cells"]:
+            c["cells"].append(f.cell)
+    for corner, c in corners.items():
+        jobs.append((("ties", corner), lambda corner=corner, c=c: tie_session(
+            corner, c["vdds"], c["cells"], method["load_a"], work / "ties" / corner)))
+    # the clocked starts' physical launch (pulse generator driving the clock pin): informative
+    # (shown in the row's note), in the full run only
+    if not reduced:
+        for f in tfigs:
+            if f.start not in read_verilog(BLOCK_DIR / f.block /
+                                           f"racmp_cmp16_{f.block}.v").ports:
+                tag = f"{f.block}_{f.corner}_{f.vdd:g}V_pgen"
+                jobs.append((("timing", f.key, "pgen"), lambda f=f, tag=tag: block_session(
+                    f, "pgen", work / "blocks" / tag, spef_dir)))
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futs = [(what, pool.submit(fn)) for what, fn in jobs]
+        got = [(what, fut.result()) for what, fut in futs]
+    for what, r in got:
+        if what[0] == "ties":
+            m.ties.update(r)
+        elif what[2] == "sta":
+            m.timing.setdefault(what[1], {}).update(r)
+    for what, r in got:
+        if what[0] == "timing" and what[2] == "pgen":
+            m.timing[what[1]]["pgen"] = r
+    for f in tfigs:
+        m.timing[f.key]["start"] = f.start
+    return m
+
+
+def _ns(x: float) -> str:
+    return f"{x * 1e9:.4g}" if math.isfinite(x) else "nan"
+
+
+def compare(measured: Measured, reports_dir: Path = ROOT / "reports") -> list[Row]:
+    """Rows: the reports' figures (those `measured` covers) against the measurement."""
+    lb, lc = limits("blocks"), limits("cells")
+    tfigs, method, xfigs = _selected(measured.reduced, reports_dir)
+    rows, clocked_rows = [], []
+    rep = f"reports/{BLOCKS_MD}"
+    for f in tfigs:
+        got = measured.timing.get(f.key)
+        if got is None or got.get("start") != f.start:
+            raise ReportError(f"{Path(reports_dir) / BLOCKS_MD} line {f.line}: block {f.block} "
+                              f"{f.lib} {f.start} -> {f.end} was not measured (report changed "
+                              f"since?)")
+        cases = got["cases"]
+        key = "arrival" if got["kind"] == "port" else "after_launch"
+        vals = {nm: c[key] for nm, c in cases.items()}
+        worst = max(vals, key=lambda nm: vals[nm] if math.isfinite(vals[nm]) else math.inf)
+        meas = vals[worst] if all(math.isfinite(v) for v in vals.values()) else math.nan
+        notes = [f"line {f.line}"]
+        bad = [nm for nm, v in vals.items() if not math.isfinite(v)]
+        if bad:
+            notes.append("no full output swing for " + ", ".join(bad))
+        notes.append(f"worst: {worst}; " + ", ".join(f"{nm} {_ns(v)}" for nm, v in vals.items()))
+        if got["kind"] == "port":
+            entry = f"block {f.block} {f.lib} {f.start} -> {f.end} arrival"
+            stated = f.arrival_ns
+        else:
+            launch_ns = got["launch"] * 1e9
+            entry = (f"block {f.block} {f.lib} {f.start} -> {f.end} arrival after the ideal "
+                     f"clock edge at {launch_ns:g} ns")
+            stated = f.arrival_ns - launch_ns
+            notes.append(f"stated arrival {f.arrival_ns:g} ns - launch {launch_ns:g} ns; "
+                         f"ideal clock edge at the pin {got['clock_ramp'] * 1e12:g} ps; "
+                         + "; ".join(got["notes"]))
+            if "pgen" in got:
+                pg = got["pgen"]
+                notes.append(f"as the circuit clocks it (CLK ramp on the port, pulse generator "
+                             f"driving the pin): CLK 50 % -> clock pin {_ns(pg['clk_to_pin'])} "
+                             f"ns, clock pin -> {f.end} {_ns(pg['pin_to_end'])} ns, CLK -> "
+                             f"{f.end} {_ns(pg['clk_to_end'])} ns; clock pin high (50 %) for "
+                             f"{_ns(pg['window'])} ns")
+                clocked_rows.append((f, pg))
+            if not got.get("baseline_max", 0) < 0.5 * f.vdd:
+                notes.append(f"baseline cycle: {f.end} rose with every input equal")
+                meas = math.nan
+        ok = None
+        if got["spef"] is None:
+            notes.append(f"NO SPEF at {spef_path(f.block, Path(measured.spef_dir))}: no wire "
+                         f"capacitance added (bare-cell figure, lower than the routed path); "
+                         f"not compared: run the block flow (make blocks)")
+            ok = False
+        else:
+            pw = got["path_wire"]
+            notes.append(f"wire C from {got['spef']}: {got['wire_c'] * 1e15:.1f} fF in all; on "
+                         f"the path " + ", ".join(f"{n} {c * 1e15:.2f} fF / {r:.0f} ohm"
+                                                  for n, (c, r) in pw.items()))
+        rows.append(Row(rep, entry, stated, meas * 1e9, "ns", lb["arrival_rel"],
+                        note="; ".join(notes), ok_override=ok))
+    # full run: does the clocked start's path meet the period as the circuit clocks it (the
+    # report's positive slack says so)?  COMP's 50 % rise must come before the next CLK rise.
+    for f, pg in clocked_rows:
+        T = pg["period"]
+        met = math.isfinite(pg["clk_to_end"]) and pg["clk_to_end"] <= T
+        why = (f"CLK -> {f.end} {_ns(pg['clk_to_end'])} ns of a {_ns(T)} ns period"
+               if math.isfinite(pg["clk_to_end"]) else
+               f"{f.end} never rose: the clock pin reached {pg['pin_max']:.3g} V at most over "
+               f"the period (CLK high {_ns(T / 2)} ns)" if not math.isfinite(pg["clk_to_pin"])
+               else f"{f.end} did not rise within the period")
+        rows.append(Row(rep, f"block {f.block} {f.lib} {f.start} -> {f.end} setup met as the "
+                             f"circuit clocks it", 1.0 if f.slack_ns >= 0 else 0.0,
+                        1.0 if met else 0.0, "met=1", 0.0, absolute=True,
+                        note=f"line {f.line}; stated slack {f.slack_ns:g} ns; {why}",
+                        ok_override=(f.slack_ns >= 0) == met))
+    rep = f"reports/{CELLS_MD}"
+    for f in xfigs:
+        v = measured.ties.get(f.key)
+        if v is None:
+            raise ReportError(f"{Path(reports_dir) / CELLS_MD} line {f.line}: {f.cell} "
+                              f"{f.corner} {f.vdd:g} V was not measured (report changed since?)")
+        pct = tie_off_pct(f.cell, v, f.vdd)
+        tol = max(lc["tie_off_abs_pct"], lc["tie_off_rel"] * abs(pct))
+        load = f"{measured.tie_load_a * 1e6:g} uA"
+        rows.append(Row(rep, f"{f.cell} {f.corner} {f.vdd:g} V output off its rail with a {load}"
+                             f" load (% of VDD)", f.off_pct, pct, "%", tol, absolute=True,
+                        note=f"line {f.line}; output {v:.6g} V at VDD {f.vdd:g} V"))
+        within = pct <= method["limit_pct"]
+        rows.append(Row(rep, f"{f.cell} {f.corner} {f.vdd:g} V verdict (within "
+                             f"{method['limit_pct']:g} % of the rail)",
+                        1.0 if f.verdict == "pass" else 0.0, 1.0 if within else 0.0, "pass=1",
+                        0.0, absolute=True, note=f"line {f.line}; stated {f.verdict}, referee "
+                                                 f"{pct:.2f} % off",
+                        ok_override=(f.verdict == "pass") == within))
+    return rows
+
+
+def check(reduced: bool, work: Path, reports_dir: Path = ROOT / "reports") -> list[Row]:
+    """Every compared figure of reports/blocks.md (Timing) and the tie cells of
+    reports/cells.md, one Row each."""
+    return compare(measure(reduced, work, reports_dir), reports_dir)

@@ -66,6 +66,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from racmp.referee import mdread
+from racmp.referee.mdread import ReportError, unit_scale
 from racmp.referee.rows import ROOT, Row, limits
 from racmp.referee.spice import Deck, SpiceError, pwl
 
@@ -108,46 +110,7 @@ REDUCED_SCHMITT = {("racmp__stinv_1", "A", "tt", 1.8), ("racmp__stinv_1", "A", "
 REDUCED_KIT = {(lib, "inv_1", "tt", v) for lib in ("racmp", "sky130_fd_sc_hd") for v in (1.8, 0.5)}
 
 
-class ReportError(ValueError):
-    pass
-
-
 # ===================================================================== report parsing
-def _cells(line: str) -> list[str]:
-    return [c.strip() for c in line.strip().strip("|").split("|")]
-
-
-def _section(text: str, title_re: str, path: Path) -> tuple[int, list[str]]:
-    """(first line number, lines) of the '## ...' section whose title matches title_re."""
-    lines = text.splitlines()
-    for i, ln in enumerate(lines):
-        if ln.startswith("## ") and re.search(title_re, ln[3:]):
-            body = []
-            for ln2 in lines[i + 1:]:
-                if ln2.startswith("## "):
-                    break
-                body.append(ln2)
-            return i + 2, body
-    raise ReportError(f"{path}: no section '## {title_re}'")
-
-
-def _tables(start: int, body: list[str]):
-    """[(header cells, [(line number, cells)])] of the Markdown tables in a section."""
-    out, i = [], 0
-    while i < len(body):
-        rule = i + 1 < len(body) and re.match(r"^\|[\s:|-]+\|$", body[i + 1])
-        if body[i].startswith("|") and rule:
-            head, rows, j = _cells(body[i]), [], i + 2
-            while j < len(body) and body[j].startswith("|"):
-                rows.append((start + j, _cells(body[j])))
-                j += 1
-            out.append((head, rows))
-            i = j
-        else:
-            i += 1
-    return out
-
-
 @dataclass(frozen=True)
 class SchmittFigure:
     cell: str
@@ -166,12 +129,10 @@ class SchmittFigure:
 
 def parse_schmitt(path: Path) -> tuple[dict, list[SchmittFigure]]:
     """(method, figures) of reports/schmitt.md."""
-    path = Path(path)
-    if not path.exists():
-        raise ReportError(f"{path}: missing")
-    text = path.read_text()
-    start, body = _section(text, r"^Method", path)
-    meth = " ".join(body)
+    report = mdread.read(path)
+    path = report.path
+    sec = report.section(r"Method.*")
+    start, meth = sec.start, " ".join(sec.body)
     for phrase in ("0 -> VDD -> 0", "VDD/2"):
         if phrase not in meth:
             raise ReportError(f"{path} line {start}: the Method no longer says '{phrase}'; the "
@@ -180,23 +141,15 @@ def parse_schmitt(path: Path) -> tuple[dict, list[SchmittFigure]]:
     if not m:
         raise ReportError(f"{path} line {start}: the Method states no temperature ('NN C')")
     method = {"temp": float(m.group(1))}
-    start, body = _section(text, r"^Hysteresis", path)
-    tabs = _tables(start, body)
-    if not tabs:
-        raise ReportError(f"{path} line {start}: no table under '## Hysteresis'")
-    head, rows = tabs[0]
-    cols = {}
-    for j, h in enumerate(head):
-        m = re.fullmatch(r"(tt|ss|ff|sf|fs) (\d+(?:\.\d+)?) V", h)
-        if m:
-            cols[j] = (m.group(1), float(m.group(2)))
+    tab = report.section(r"Hysteresis.*").table()
+    head = tab.head
+    cols = mdread.corner_columns(head)
     if len(head) < 3 or not cols:
-        raise ReportError(f"{path} line {start}: Hysteresis header {head} has no '<corner> <V> V' "
-                          f"columns")
+        raise ReportError(f"{path} line {tab.line}: Hysteresis header {head} has no '<corner> <V> "
+                          f"V' columns")
     figs = []
-    for ln, c in rows:
-        if len(c) != len(head):
-            raise ReportError(f"{path} line {ln}: {len(c)} cells, header has {len(head)}")
+    for c in tab.rows:
+        ln = c.line
         cell = c[0].split()[0]
         m = re.fullmatch(r"([A-D]) \((.*)\)", c[1])
         if not m:
@@ -240,64 +193,41 @@ class KitFigure:
         return (OUR_PREFIX if self.library == "racmp" else KIT_PREFIX) + self.cell
 
 
-_UNITS = {"ns": 1e-9, "us": 1e-6, "ps": 1e-12, "fF": 1e-15, "pF": 1e-12, "fJ": 1e-15, "pJ": 1e-12}
-_KIT_COLS = {"cin": r"^Cin (\w+)$", "rise": r"^delay rise (\w+)$", "fall": r"^delay fall (\w+)$",
-             "energy": r"^energy (\w+)/transition$"}
+# column header (its unit captured) and the SI base unit of that unit
+_KIT_COLS = {"cin": (r"^Cin (\w+)$", "F"), "rise": (r"^delay rise (\w+)$", "s"),
+             "fall": (r"^delay fall (\w+)$", "s"), "energy": (r"^energy (\w+)/transition$", "J")}
 
 
 def parse_vs_kit(path: Path) -> list[KitFigure]:
     """The figures of the 'tt, <V> V, <T> C' tables of reports/vs_kit.md."""
-    path = Path(path)
-    if not path.exists():
-        raise ReportError(f"{path}: missing")
-    text = path.read_text()
-    flat = " ".join(text.split())
+    report = mdread.read(path)
+    path = report.path
+    flat = " ".join(report.text.split())
     for phrase in ("ideal ramp -> a copy of the cell", "-> DUT -> four copies", "50-50 %",
                    "Cin: charge into the DUT's A over an edge / VDD", "leakage removed"):
         if phrase not in flat:
             raise ReportError(f"{path}: the method no longer says '{phrase}'; the referee's FO4 "
                               f"bench implements that statement")
-    lines = text.splitlines()
     figs = []
-    for i, ln in enumerate(lines):
-        m = re.fullmatch(r"## (tt|ss|ff), (\d+(?:\.\d+)?) V, (-?\d+) C", ln.strip())
-        if not m:
-            continue
-        corner, vdd, temp = m.group(1), float(m.group(2)), float(m.group(3))
-        body = []
-        for ln2 in lines[i + 1:]:
-            if ln2.startswith("## "):
-                break
-            body.append(ln2)
-        tabs = _tables(i + 2, body)
-        if not tabs:
-            raise ReportError(f"{path} line {i + 1}: no table under '{ln}'")
-        head, rows = tabs[0]
+    for sec in report.sections(r"(tt|ss|ff), (\d+(?:\.\d+)?) V, (-?\d+) C"):
+        corner, vdd, temp = sec.match.group(1), float(sec.match.group(2)), float(sec.match.group(3))
+        tab = sec.table(must=("cell", "library"))
+        head = tab.head
         col, scale = {}, {}
-        for key, rx in _KIT_COLS.items():
+        for key, (rx, base) in _KIT_COLS.items():
             hits = [(j, re.match(rx, h)) for j, h in enumerate(head) if re.match(rx, h)]
-            if len(hits) != 1 or hits[0][1].group(1) not in _UNITS:
-                raise ReportError(f"{path} line {i + 2}: header {head} lacks one column "
-                                  f"'{rx}' with a known unit")
-            col[key], scale[key] = hits[0][0], _UNITS[hits[0][1].group(1)]
-        for need in ("cell", "library"):
-            if need not in head:
-                raise ReportError(f"{path} line {i + 2}: header {head} has no '{need}' column")
-        jc, jl = head.index("cell"), head.index("library")
-        for lno, c in rows:
-            if len(c) != len(head):
-                raise ReportError(f"{path} line {lno}: {len(c)} cells, header has {len(head)}")
-            vals = {}
-            for key, j in col.items():
-                try:
-                    vals[key] = float(c[j]) * scale[key]
-                except ValueError:
-                    raise ReportError(f"{path} line {lno}: '{c[j]}' ({head[j]}) is not a "
-                                      f"number") from None
-            if c[jl] not in ("racmp", "sky130_fd_sc_hd"):
-                raise ReportError(f"{path} line {lno}: unknown library '{c[jl]}'")
-            figs.append(KitFigure(c[jl], c[jc], corner, vdd, temp, vals["cin"], vals["rise"],
-                                  vals["fall"], vals["energy"], lno))
+            if len(hits) != 1 or unit_scale(hits[0][1].group(1), base) is None:
+                raise ReportError(f"{path} line {tab.line}: header {head} lacks one column "
+                                  f"'{rx}' with a unit of {base}")
+            col[key], scale[key] = hits[0][0], unit_scale(hits[0][1].group(1), base)
+        for c in tab.rows:
+            lno = c.line
+            vals = {key: mdread.number(c[j], f"{path} line {lno}", head[j]) * scale[key]
+                    for key, j in col.items()}
+            if c["library"] not in ("racmp", "sky130_fd_sc_hd"):
+                raise ReportError(f"{path} line {lno}: unknown library '{c['library']}'")
+            figs.append(KitFigure(c["library"], c["cell"], corner, vdd, temp, vals["cin"],
+                                  vals["rise"], vals["fall"], vals["energy"], lno))
     if not figs:
         raise ReportError(f"{path}: no '## <corner>, <V> V, <T> C' table")
     return figs
@@ -309,13 +239,6 @@ def _pins(ports: list[str], cell: str) -> str:
     if len(outs) != 1:
         raise SpiceError(f"{cell}: ports {ports}: expected one output besides A-D and supplies")
     return outs[0]
-
-
-def _inst(name: str, cell: str, ports: list[str], conn: dict) -> str:
-    missing = [p for p in ports if p not in conn]
-    if missing:
-        raise SpiceError(f"{cell}: no connection for ports {missing}")
-    return f"{name} " + " ".join(conn[p] for p in ports) + f" {cell}"
 
 
 def schmitt_session(corner: str, vdd: float, temp: float, items: list, work: Path) -> dict:
@@ -341,7 +264,7 @@ def schmitt_session(corner: str, vdd: float, temp: float, items: list, work: Pat
         conn.update({p: ("hi" if lvl else "0") for p, lvl in others})
         conn[inp] = "r"
         conn[out] = f"o{n}"
-        d.add(_inst(f"X{n}", cell, ports, conn))
+        d.instance(f"X{n}", cell, conn)
         nodes.append(((cell, inp, others), f"v(o{n})"))
     for run, tr in (("1", t1), ("2", 2 * t1)):
         if run == "2":
@@ -395,7 +318,7 @@ def kit_session(corner: str, vdd: float, temp: float, items: list, work: Path) -
             conn = dict(base, A=a)
             conn[out] = y
             conn.update({p: supply for p in SUPPLY_PINS})
-            d.add(_inst(nm, name, ports, conn))
+            d.instance(nm, name, conn)
         inst(f"Xdrv{k}", f"in{k}", f"d{k}")
         inst(f"Xdut{k}", f"a{k}", f"y{k}", supply=f"vdut{k}")
         for j in range(3):

@@ -80,6 +80,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from racmp.referee import mdread
+from racmp.referee.mdread import ReportError
 from racmp.referee.rows import ROOT, Row, limits
 from racmp.referee.spice import Deck, SpiceError, pwl, ramp_events
 
@@ -102,65 +104,7 @@ STUDY = "reports/study.md"
 CMPREP = "reports/comparators.md"
 
 
-class ReportError(ValueError):
-    pass
-
-
 # =========================================================================== report text
-
-_UNIT = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "µs": 1e-6, "ms": 1e-3, "s": 1.0}
-
-
-def _time(text: str, where: str) -> float:
-    m = re.match(r"\s*([0-9.]+(?:[eE][-+]?\d+)?)\s*(fs|ps|ns|us|µs|ms|s)\b", text)
-    if not m:
-        raise ReportError(f"{where}: expected a time like '216 ps', found {text.strip()[:40]!r}")
-    return float(m.group(1)) * _UNIT[m.group(2)]
-
-
-def _lines(path: Path) -> list[str]:
-    if not path.exists():
-        raise ReportError(f"{path}: missing (the referee reads the report's figures and method)")
-    return path.read_text().splitlines()
-
-
-def _section(lines: list[str], heading: str, path: Path, start: int = 0) -> tuple[int, int]:
-    """(first, end) line indices of the section under `heading` (an exact markdown heading)."""
-    level = heading.split(" ")[0]
-    for i in range(start, len(lines)):
-        if lines[i].strip() == heading:
-            for j in range(i + 1, len(lines)):
-                h = lines[j].split(" ")[0]
-                if h.startswith("#") and len(h) <= len(level) and set(h) == {"#"}:
-                    return i, j
-            return i, len(lines)
-    raise ReportError(f"{path}: no section '{heading}'")
-
-
-def _table(lines: list[str], first: int, end: int, path: Path, must: tuple = ()) -> list[dict]:
-    """The first markdown table in lines[first:end]: one dict per row (header -> cell text),
-    with '_line' the 1-based line number."""
-    i = first
-    while i < end and not lines[i].startswith("|"):
-        i += 1
-    if i >= end:
-        raise ReportError(f"{path}: no table after line {first + 1}")
-    head = [c.strip() for c in lines[i].strip().strip("|").split("|")]
-    for h in must:
-        if h not in head:
-            raise ReportError(f"{path} line {i + 1}: table has no column '{h}' (has {head})")
-    rows = []
-    for j in range(i + 2, end):
-        if not lines[j].startswith("|"):
-            break
-        cells = [c.strip() for c in lines[j].strip().strip("|").split("|")]
-        if len(cells) != len(head):
-            raise ReportError(f"{path} line {j + 1}: {len(cells)} cells, header has {len(head)}")
-        row = dict(zip(head, cells))
-        row["_line"] = j + 1
-        rows.append(row)
-    return rows
-
 
 def _find(pattern: str, text: str, path: Path, what: str, flags=0) -> re.Match:
     m = re.search(pattern, text, flags)
@@ -195,9 +139,7 @@ class StudyMethod:
 
 
 def study_method(path: Path) -> StudyMethod:
-    lines = _lines(path)
-    a, b = _section(lines, "## What was run", path)
-    t = "\n".join(lines[a:b])
+    t = mdread.read(path).section("What was run").text
     num = r"(\d+(?:\.\d+)?)"
     drv = _find(r"through its own `?(racmp__\w+)`?", t, path, "driver cell").group(1)
     if drv != BUF:
@@ -255,38 +197,39 @@ def rounds_for(span: float, resolution: float) -> int:
 def study_figures(path: Path) -> dict:
     """{('glitch', cmp, corner, vdd, pol): (seconds|nan, line, note),
         ('energy', cmp, corner, vdd, 'equal'|'diff'): (joules, line, note)}"""
-    lines = _lines(path)
+    report = mdread.read(path)
     out = {}
-    a, b = _section(lines, "## Minimum detectable glitch vs supply", path)
+    glitch = report.section("Minimum detectable glitch vs supply")
     for corner in ("tt",):
-        c0, c1 = _section(lines[:b], f"### {corner}", path, a)
-        for row in _table(lines, c0, c1, path, must=("VDD (V)", "polarity") + tuple(NAME.values())):
+        tab = glitch.section(corner, level=3).table(
+            must=("VDD (V)", "polarity") + tuple(NAME.values()))
+        for row in tab.rows:
             vdd = float(row["VDD (V)"])
             for k, name in NAME.items():
                 cell = row[name]
-                where = f"{path} line {row['_line']} ({name})"
+                where = f"{path} line {row.line} ({name})"
                 if "none flagged" in cell:
                     val, note = math.nan, "report: none flagged"
                 else:
-                    val, note = _time(cell.split("/")[0], where), ""
-                out[("glitch", k, corner, vdd, row["polarity"])] = (val, row["_line"], note)
+                    val, note = mdread.quantity(cell.split("/")[0], "s", where), ""
+                out[("glitch", k, corner, vdd, row["polarity"])] = (val, row.line, note)
     for corner in ("tt",):
-        a, b = _section(lines, f"## Ranking, {corner}", path)
-        if "(fJ)" not in "\n".join(lines[a:b]):
+        sec = report.section(f"Ranking, {corner}")
+        if "(fJ)" not in sec.text:
             raise ReportError(f"{path}: section 'Ranking, {corner}' does not state energies in fJ")
-        for row in _table(lines, a, b, path, must=("comparator", "E @1.8 V", "E @0.5 V (dyn)")):
+        for row in sec.table(must=("comparator", "E @1.8 V", "E @0.5 V (dyn)")).rows:
             k = next((k for k, n in NAME.items() if row["comparator"] == n), None)
             if k is None:
                 continue
             for col, vdd in (("E @1.8 V", 1.8), ("E @0.5 V (dyn)", 0.5)):
                 m = re.match(r"\s*([0-9.]+)\s*/\s*([0-9.]+)", row[col])
                 if not m:
-                    raise ReportError(f"{path} line {row['_line']}: '{col}' of {row['comparator']}"
+                    raise ReportError(f"{path} line {row.line}: '{col}' of {row['comparator']}"
                                       f" is not 'equal / diff': {row[col]!r}")
                 out[("energy", k, corner, vdd, "equal")] = (float(m.group(1)) * 1e-15,
-                                                            row["_line"], "")
+                                                            row.line, "")
                 out[("energy", k, corner, vdd, "diff")] = (float(m.group(2)) * 1e-15,
-                                                           row["_line"], "")
+                                                           row.line, "")
     return out
 
 
@@ -300,9 +243,7 @@ class CmpMethod:
 
 
 def cmp_method(path: Path) -> CmpMethod:
-    lines = _lines(path)
-    a, b = _section(lines, "## Checks run", path)
-    t = "\n".join(lines[a:b])
+    t = mdread.read(path).section("Checks run").text
     num = r"(\d+(?:\.\d+)?)"
     cc = float(_find(r"COMP loaded with " + num + r" fF", t, path, "COMP load").group(1)) * 1e-15
     m = _find(r"CLK rises at " + num + r"% and falls at " + num + r"% of each cycle", t, path,
@@ -318,17 +259,16 @@ def cmp_method(path: Path) -> CmpMethod:
 
 def cmp_figures(path: Path) -> dict:
     """{(quantity, cmp, corner, vdd): ((lo, hi) | value, line)} plus ('period', ...)."""
-    lines = _lines(path)
-    a, b = _section(lines, "## Results", path)
+    report = mdread.read(path)
     cols = ("comparator", "corner", "VDD (V)", "period (ns)", "reset (ns)", "window (ns)",
             "detect (ns)", "static delay (ns)")
     out = {}
-    for row in _table(lines, a, b, path, must=cols):
+    for row in report.section("Results").table(must=cols).rows:
         k = next((k for k, n in CMP4.items() if row["comparator"] == n), None)
         if k is None:
             continue
         key = (k, row["corner"], float(row["VDD (V)"]))
-        ln = row["_line"]
+        ln = row.line
         try:
             out[("period",) + key] = (float(row["period (ns)"]) * 1e-9, ln)
             for q in ("reset", "window"):
@@ -360,18 +300,6 @@ class _ScriptDeck(Deck):
         self.control += [f"let {nm} = {vec}", f"print {nm}"]
 
 
-def _ports(deck: Deck, cell: str) -> list[str]:
-    return deck.cell(cell, NETLISTS)
-
-
-def _inst(deck: Deck, name: str, cell: str, conn: dict):
-    ports = _ports(deck, cell)
-    missing = [p for p in ports if p not in conn]
-    if missing:
-        raise SpiceError(f"{NETLISTS / (cell + '.c.spice')}: ports {missing} unknown to the bench")
-    deck.add(f"X{name} " + " ".join(conn[p] for p in ports) + f" {cell}")
-
-
 def _comparator(deck: Deck, tag: str, k: str, a_src: list[str], b_src: list[str],
                 buffered: bool, vdd: float, c_comp: float, clk: str = "clk"):
     """One comparator: own supply vdd_<tag> (ammeter v_<tag>), pulse generator on vpg_<tag>,
@@ -384,26 +312,28 @@ def _comparator(deck: Deck, tag: str, k: str, a_src: list[str], b_src: list[str]
         for i in range(4):
             if buffered:
                 node = f"p{side}{i}_{tag}"
-                _inst(deck, f"drv{side}{i}_{tag}", BUF, {"A": src[i], "X": node, "VGND": gnd,
-                                                        "VNB": gnd, "VPB": "vdrv", "VPWR": "vdrv"})
+                deck.instance(f"Xdrv{side}{i}_{tag}", BUF,
+                              {"A": src[i], "X": node, "VGND": gnd, "VNB": gnd, "VPB": "vdrv",
+                               "VPWR": "vdrv"}, NETLISTS)
             else:
                 node = src[i]
             pins.append(node)
     for i in range(4):
-        _inst(deck, f"xor{i}_{tag}", XOR, {"A": pins[i], "B": pins[4 + i], "X": f"c{i}_{tag}",
-                                            "VGND": gnd, "VNB": gnd, "VPB": sup, "VPWR": sup})
+        deck.instance(f"Xxor{i}_{tag}", XOR,
+                      {"A": pins[i], "B": pins[4 + i], "X": f"c{i}_{tag}", "VGND": gnd,
+                       "VNB": gnd, "VPB": sup, "VPWR": sup}, NETLISTS)
     conn = {"A": f"c0_{tag}", "B": f"c1_{tag}", "C": f"c2_{tag}", "D": f"c3_{tag}",
             "VGND": gnd, "VNB": gnd, "VPB": sup, "VPWR": sup}
     if DYNAMIC[k]:
         conn["Z"] = f"comp_{tag}"
         conn.update(DC=f"dc_{tag}", RESET_B=f"rb_{tag}")
         deck.add(f"V_pg_{tag} vpg_{tag} 0 dc {vdd:.6g}")
-        _inst(deck, f"pg_{tag}", PGEN, {"CLK": clk, "DC": f"dc_{tag}", "RESET_B": f"rb_{tag}",
-                                         "VGND": gnd, "VNB": gnd, "VPB": f"vpg_{tag}",
-                                         "VPWR": f"vpg_{tag}"})
+        deck.instance(f"Xpg_{tag}", PGEN,
+                      {"CLK": clk, "DC": f"dc_{tag}", "RESET_B": f"rb_{tag}", "VGND": gnd,
+                       "VNB": gnd, "VPB": f"vpg_{tag}", "VPWR": f"vpg_{tag}"}, NETLISTS)
     else:
         conn["X"] = f"comp_{tag}"
-    _inst(deck, f"or_{tag}", ORCELL[k], conn)
+    deck.instance(f"Xor_{tag}", ORCELL[k], conn, NETLISTS)
     deck.add(f"C_{tag} comp_{tag} 0 {c_comp:.6g}")
 
 

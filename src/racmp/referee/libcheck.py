@@ -24,10 +24,12 @@ Stimulus and measurement (the library header's conventions, read from the file):
     level at both ends, NOT the library's timing_sense (so a flipped sense or swapped tables
     show up);
   * internal energy of an edge: VDD x the supply charge over a window of K_WINDOW x (the table's
-    delay + transition) after the input edge, minus the tail current (mean over the window's last
-    tenth) x the window; a rising output also has C_load VDD^2 removed (the energy stored in the
-    load; the header's convention).  The window is long enough when the same energy computed over
-    its first half agrees (SETTLED_FRACTION); otherwise the probe is reported, not used;
+    delay + transition) after the input edge, minus the leakage charge over the window (the
+    operating-point current of the state the window ends in; for a dynamic cell the mean current
+    over the window's last tenth); a rising output also has C_load VDD^2 removed (the energy
+    stored in the load; the header's convention).  The window is long enough when the energy over
+    its first half agrees within power_window_settled_frac (spec/limits.toml); otherwise the probe
+    runs again with windows STRETCH x longer, and after ROUNDS runs it is reported as not settled;
   * pin capacitance: input source charge over the edge's window / VDD, at the grid centre, mean
     over the arcs of the pin (rise_capacitance: rising input edge);
   * leakage: VDD x the supply current of the operating point of each `when` state.
@@ -52,6 +54,13 @@ from . import libread as L
 from . import spice as S
 from .rows import ROOT, Row, limits
 
+# CI's reduced set: one cell of every family and drive style (static single- and multi-stage,
+# XOR with two senses per pin, Schmitt, both DOR4 keepers, pulse generator, ties, tap, fill);
+# `make referee` simulates every cell
+CI_CELLS = ("racmp__inv_1", "racmp__buf_2", "racmp__xor2_1", "racmp__or4_1", "racmp__stnand2_1",
+            "racmp__dor4fb_1", "racmp__dor4wk_1", "racmp__pgen_1", "racmp__tiehi_1",
+            "racmp__tielo_1", "racmp__tap_1", "racmp__fill_1")
+
 K_WINDOW = 25          # window = K x (delay + transition) of the table at the probe's point
 # Internal nodes can settle long after the output: xor2_2 at tt 1.8 V (A rising, B high, 1 fF)
 # still draws 2.5x its leakage 5 ns after a 0.1 ns edge and reaches it only after ~50 ns (the
@@ -59,7 +68,6 @@ K_WINDOW = 25          # window = K x (delay + transition) of the table at the p
 # not settled is run again in a new session with its windows STRETCH x longer, up to ROUNDS runs.
 STRETCH = 8
 ROUNDS = 3
-SETTLED_FRACTION = 0.01  # energy over the half window within 1 % (of max(|E|, C V^2)) of the full
 SETUP_FRACTION = 0.2   # set-up edges (reset release, DC pulse) use this x the largest table slew
 LOGIC_HI, LOGIC_LO = 0.9, 0.1   # op output levels read as 1 / 0
 DOR4_PINS = {"A", "B", "C", "D", "DC", "RESET_B"}
@@ -437,7 +445,7 @@ def measure_probe(lib: Library, pr: Probe, res: dict, leak_after=None) -> list[d
                 eh -= w.cv2
             r["energy"] = e
             scale = max(abs(e), w.cv2 or abs(e), 1e-21)
-            r["settled"] = abs(e - eh) <= SETTLED_FRACTION * scale
+            r["settled"] = abs(e - eh) <= limits("liberty")["power_window_settled_frac"] * scale
         out.append(r)
     return out
 

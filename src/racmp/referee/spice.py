@@ -58,8 +58,12 @@ def subckt_text(path: Path, name: str) -> tuple[list[str], str]:
     raise SpiceError(f"{path}: no .subckt {name}")
 
 
+def extracted_path(cell: str, netlist_dir) -> Path:
+    return Path(netlist_dir) / f"{cell}.c.spice"
+
+
 def extracted(cell: str, netlist_dir) -> tuple[list[str], str]:
-    path = Path(netlist_dir) / f"{cell}.c.spice"
+    path = extracted_path(cell, netlist_dir)
     if not path.exists():
         raise SpiceError(f"{path} missing (the referee simulates the Magic-extracted netlist with "
                          f"C parasitics): run `make signoff`")
@@ -108,6 +112,7 @@ class Deck:
         self.control: list[str] = []
         self.saves: set[str] = set()
         self.subckts: dict[str, list[str]] = {}
+        self.sources: dict[str, Path] = {}      # cell -> the SPICE file its subcircuit came from
         self.keys: dict[str, str] = {}      # ngspice name -> caller's key
         self.n = 0
 
@@ -117,8 +122,31 @@ class Deck:
         if name not in self.subckts:
             ports, text = kit(name) if kit_cell else extracted(name, netlist_dir)
             self.subckts[name] = ports
+            self.sources[name] = pdk() / KIT_SPICE if kit_cell else extracted_path(name,
+                                                                                   netlist_dir)
             self.net.append(text)
         return self.subckts[name]
+
+    def instance(self, name: str, cell: str, conn: dict, netlist_dir=None,
+                 kit_cell: bool = False) -> str:
+        """Add the instance line `name` of `cell`, each of the cell's ports (in the order of
+        its .subckt) on the node conn[port]; keys of `conn` that are not ports are ignored.  The
+        cell's subcircuit is added first if it is not yet (from netlist_dir / kit_cell, as in
+        cell()).  The line."""
+        if name[:1].lower() != "x":
+            raise SpiceError(f"instance {name!r} of {cell}: a subcircuit instance name starts "
+                             f"with X")
+        if cell not in self.subckts and netlist_dir is None and not kit_cell:
+            raise SpiceError(f"instance {name} of {cell}: the cell was not added (cell()) and no "
+                             f"netlist_dir is given")
+        ports = self.cell(cell, netlist_dir, kit_cell)
+        missing = [p for p in ports if p not in conn]
+        if missing:
+            raise SpiceError(f"{self.sources[cell]}: instance {name} of {cell}: no connection "
+                             f"for ports {missing}")
+        line = f"{name} " + " ".join(conn[p] for p in ports) + f" {cell}"
+        self.add(line)
+        return line
 
     def add(self, line: str):
         self.net.append(line)

@@ -26,6 +26,13 @@ topology still flags an error, a short glitch included, at a 0.5 V supply.
                          reports/liberty.md states what was written and the run's measured time
       -> make lef        lef/racmp.lef (pins = drawn li1 pin shapes)
       -> make accuracy   one arc per cell re-simulated off-grid vs the Liberty (10 %)
+      -> make referee    the independent referee (src/racmp/referee: its own Liberty reader, deck
+                         writer and ngspice `meas`, imports nothing from the code it checks):
+                         every cell and corner of lib/, every entry type (timing at a grid and an
+                         off-grid point, internal power, pin capacitance, leakage per `when`,
+                         function, related_pin, timing_sense, limits, area), and the headline
+                         figures of the reports -> reports/referee.md; tolerances in
+                         spec/limits.toml; a failing figure must be a row of UNMET.md
       -> make vs_kit     reports/vs_kit.md: inv/buf/xor2/or4 beside sky130_fd_sc_hd, same bench
       -> make blocks     16-bit comparator blocks with OpenROAD, merged GDS signed off
       -> make datasheets reports/datasheets/<cell>.md, one page per cell from the measurements,
