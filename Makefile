@@ -104,6 +104,7 @@ report: venv
 	$(PY) -m racmp.report
 
 test: venv
+	@cat UNMET.md
 	$(PY) -m pytest -q --durations=30 tests/cases
 
 clean:

@@ -118,3 +118,17 @@ def test_cell_without_gds_gets_no_picture_and_says_so(tmp_path):
     text = (out / "racmp__inv_1.md").read_text()
     assert "- Layout: no picture (no GDS of racmp__inv_1: run `make gds`)" in text
     assert not (out / "img/racmp__inv_1.png").exists()
+
+
+def test_dor4_datasheets_state_the_history_their_arcs_assume():
+    """A DOR4's DC -> Z and RESET_B -> Z delays depend on the history of its internal nodes; its
+    page quotes, for every corner of lib/, the history the Liberty tables assume."""
+    from racmp.char import dynamic
+    dor4 = [c for c, s in CELLS.items() if s.kind == "dynamic" and dynamic.family(s) == "dor4"]
+    assert dor4
+    for c in dor4:
+        text = (OUT / f"{c}.md").read_text()
+        for corner in datasheet.LIB_CORNERS:
+            if (ROOT / f"lib/racmp__{corner}.lib").exists():
+                for arc in ("DC -> Z", "RESET_B -> Z"):
+                    assert f"- {corner}: {arc} history:" in text, f"{c}: no {arc} history for {corner}"

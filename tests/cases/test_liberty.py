@@ -178,3 +178,45 @@ def test_table_interpolation_is_bilinear():
     t = Table([0.0, 1.0], [0.0, 2.0], __import__("numpy").array([[0.0, 2.0], [1.0, 5.0]]))
     assert math.isclose(t.at(0.5, 1.0), 0.25 * (0 + 2 + 1 + 5))
     assert math.isclose(t.at(0.0, 2.0), 2.0)
+
+
+def _window(i_of_t, w, n=4001, i_leak=1e-9):
+    """Supply current samples over a window [0, w] (an ammeter waveform), for window_charge."""
+    import numpy as np
+    t = np.linspace(0.0, w, n)
+    return t, i_leak + i_of_t(t), i_leak
+
+
+def test_energy_window_settling_estimates_what_is_still_to_come():
+    """The settling check of an energy window (TAIL_TOL): a single exponential's remainder is
+    estimated exactly; a slow part under a fast one, a 1/t subthreshold tail and a current that
+    has not started to decay are not settled; a settled window with its leftover ringing is."""
+    import numpy as np
+    w, q0 = 1e-6, 1e-15                       # 1 us window, 1 fC edge
+
+    def check(i_of_t):
+        t, ip, il = _window(i_of_t, w)
+        return L.window_charge(t, ip, il, 0.0, w)
+
+    # exponential, tau = w / 4: remainder q0 e^-4, estimated exactly by the geometric sum ...
+    tau = w / 4
+    q, tail = check(lambda t: q0 / tau * np.exp(-t / tau))
+    true = np.exp(-4) / (1 - np.exp(-4))          # remainder / the window's charge
+    assert math.isclose(q, q0 * (1 - np.exp(-4)), rel_tol=1e-4)
+    assert tail >= true * 0.99 and tail > L.TAIL_TOL          # ... and not settled (1.9 %)
+    # tau = w / 20: remainder e^-20, settled
+    tau = w / 20
+    assert check(lambda t: q0 / tau * np.exp(-t / tau))[1] <= L.TAIL_TOL
+    # a fast part (tau w/50) with 2 % of the charge in a slow one (tau 2 w): 1.2 % still to come
+    f, s = w / 50, 2 * w
+    q, tail = check(lambda t: 0.98 * q0 / f * np.exp(-t / f) + 0.02 * q0 / s * np.exp(-t / s))
+    assert tail > L.TAIL_TOL
+    # a 1/t tail (subthreshold charging): each doubling of the time adds 1 % of the edge
+    q1 = 0.01 / np.log(2) * q0
+    assert check(lambda t: q0 / (w / 100) * np.exp(-t / (w / 100)) + q1 / (t + w / 1000))[1] > L.TAIL_TOL
+    # a current that has not started to decay (a node still slewing) is never settled
+    assert check(lambda t: np.full_like(t, q0 / w))[1] > 1
+    # settled, with the alternating leftover of the trapezoidal rule around the leakage
+    tau = w / 40
+    ring = lambda t: 1e-12 * np.where(np.arange(t.size) % 2, 1.0, -1.0)  # noqa: E731
+    assert check(lambda t: q0 / tau * np.exp(-t / tau) + ring(t))[1] <= L.TAIL_TOL

@@ -91,6 +91,27 @@ def test_noise_margins_at_half_volt(hyst):
         assert st["nml"] + st["nmh"] > inv["nml"] + inv["nmh"], (corner, st, inv)
 
 
+def test_every_vt_is_quasi_static(hyst):
+    """Every run re-runs each supply with the ramp QS_FACTOR x slower in the same session; no VT
+    of our cells may move by more than QS_SHIFT_MAX (the judge fails the run otherwise)."""
+    for corner in ("tt", "ss"):
+        for key, per in hyst["results"][corner]["tran"].items():
+            for vk, a in per.items():
+                assert a["qs_shift"] is not None and a["qs_shift"] <= H.QS_SHIFT_MAX, (corner, key, vk, a)
+
+
+def test_fast_ramp_is_not_quasi_static(tmp_path):
+    """The quasi-static check is a real one: the former 4 ms ramp at 0.5 V (1/250 of today's)
+    lags the fold of stinv_1 by a few mV, its 2x slower rerun moves VT- by more than
+    QS_SHIFT_MAX, and the run fails naming the cell, input, corner and supply."""
+    s = H.run(cells=[STINV], corners=("ss",), vdds=(0.5,), verilog_dir=ROOT / "verilog",
+              netlist_dir=ROOT / "build/ext", out_dir=tmp_path / "fast", kit=False, refs=False,
+              ramp_scale=4e-3 / H.ramp_time(0.5))
+    assert not s["pass"]
+    assert any(m.startswith(f"{STINV} input A corner=ss vdd=0.5: not quasi-static") for m in s["failures"]), \
+        s["failures"]
+
+
 def cut_feedback_gate(text, polarity):
     """The extracted stinv netlist with the feedback transistor's gate cut: the device of
     `polarity` ('n' or 'p') whose gate is Y and whose source/drain touches the opposite rail gets

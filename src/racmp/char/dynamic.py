@@ -8,15 +8,28 @@ DOR4 (inputs A B C D DC RESET_B, output Z; dor4fb and dor4wk), one DUT per arc:
   * A..D -> Z (`combinational`, positive_unate, rise only, `when` DC & RESET_B & other inputs low):
     reset released and DC raised in the prefix; the input rises at t0 -> Z rises (measured);
     the input falls at t1 and Z must stay high (the keeper / the latch of the detection).
-  * DC -> Z (`rising_edge`, rise only, `when` RESET_B & A & !B & !C & !D): A high, reset released
-    in the prefix; DC rises at t0 -> Z rises (measured); DC falls at t1.
+  * DC -> Z (`rising_edge`, rise only, `when` RESET_B & A & !B & !C & !D): reset released in the
+    prefix; DC rises at t0 -> Z rises (measured); DC falls at t1.  The delay depends on the
+    history of the foot node F (between the data nfets and the DC nfets), which DC must discharge
+    with N: two DUTs, (1) A high from the start (F charged through A during the precharge, to its
+    DC level: the most charge F can hold) and (2) A rising HISTORY_LEAD x S before DC, after the
+    precharge (F charged only by sharing with the floating N).  The tables take the larger of the
+    two at every point, and the cell's Liberty comment states which history that was and by how
+    much.  Measured: (1) the slower at every grid point of every DOR4 and corner; (2) 2.5-8.4 %
+    faster at 0.5 V, 0.3-1.8 % at 1.8 V; A rising 0.5-2 S before DC (dor4fb_1, dor4wk_1, five
+    grid points, tt): 0.5-7.4 % faster, also never slower than (1).
   * RESET_B -> Z (`clear`, positive_unate, fall only, `when` !DC): A high, reset released in the
-    prefix, a DC pulse in the first window raises Z; RESET_B falls at t1 -> Z falls (measured).
+    prefix, a DC pulse raises Z (0.7 W high, then 0.3 W low with N floating, W the point's 1x
+    window, the same in every retry); RESET_B falls at t1 -> Z falls (measured).  N drifts up
+    while it floats, so a later reset is faster: the history is the cell's Liberty comment.
   Leakage in two states from the transients at the grid centre: precharge (!RESET_B & !DC, inputs
   low, Z low: the transient's initial op point) and evaluation with Z held low by the keeper
-  (sampled at t0).  The state after a detection (Z high, N left floating low) has no DC operating
-  point; it is not listed.  DC is `clock : true`; the cell has no `function` and is
-  `dont_use : true`, so synthesis never maps logic onto it (it is instantiated by hand).
+  (keep_leakage).  The state after a detection (Z high, N left floating low) has no DC operating
+  point; it is not listed.  The energy windows end in states that are DC operating points
+  (evaluation with the input high: N low, Z high; precharge with A high); their op currents, set
+  on the DUTs' own sources in the corner's first op, are the leakage removed from the energies.
+  DC is `clock : true`; the cell has no `function` and is `dont_use : true`, so synthesis never
+  maps logic onto it (it is instantiated by hand).
   No setup/hold constraint of A..D against DC is written.
 
 Pulse generator (input CLK, outputs DC and RESET_B), one DUT, run only on every other grid point
@@ -32,20 +45,23 @@ CLK edge causes no output edge, so the tables are pessimistic for it.  Where a p
 sub-grid from the origin, and max_transition / max_capacitance say so.  internal_power: the supply
 energy after the rising CLK edge minus C_load VDD^2 for each output, split equally over the two
 outputs' rise_power; the energy after the falling CLK edge (internal chains only) split over
-their fall_power.  Leakage: the ordinary op states.
+their fall_power (leakage of CLK high / low removed; both windows must settle, racmp.char.liberty
+TAIL_TOL).  Leakage: the ordinary op states.
 """
 from __future__ import annotations
 
 import numpy as np
 
 from .bench import crossing
-from .liberty import (C_UNIT, SETTLE_TOL, Arc, drive, dut_nodes, input_cap, mean_current,
-                      measure_edge, node, supply_energy)
+from .liberty import (C_UNIT, SETTLE_TOL, TAIL_TOL, Arc, drive, dut_nodes, input_cap, mean_current,
+                      measure_edge, node, window_charge)
 
 DOR4_PINS = {"A", "B", "C", "D", "DC", "RESET_B"}
 DOR4_DATA = ("A", "B", "C", "D")
 PGEN_GRID = (0, 2, 4, 6)   # grid indices (slew and load) where the pulse generator runs
 SETUP_SLEW = 0.2   # S: slew of the set-up edges (reset release, DC pulse of the RESET_B arc)
+HISTORY_LEAD = 4   # S: the DC -> Z arc's second history: A rises this long before DC (after the
+#                    precharge), F then holds only the charge N shares with it
 
 
 def family(spec) -> str:
@@ -89,16 +105,24 @@ class Timeline:
         # data input DUT: reset released and DC high in the prefix (Z held low by the keeper,
         # leakage sampled at t0), input rises at t0 -> Z rises; input falls at t1 (Z holds)
         self.inp = {"rb_up": rb_up, "dc_up": dc_up, "in_up": t0, "in_dn": t1, "end": end}
-        # DC DUT (A high): reset released in the prefix; DC rises at t0 -> Z rises; falls at t1
-        self.dc = {"rb_up": rb_up, "dc_up": t0, "dc_dn": t1, "end": end}
-        # RESET_B DUT (A high): reset released in the prefix, DC pulses in the first window
-        # (Z rises), RESET_B falls at t1 -> Z falls (measured)
-        w = t1 - t0
-        self.rst = {"rb_up": rb_up, "dc_up": t0, "dc_dn": t0 + 0.7 * w, "rb_dn": t1, "end": end}
+        # DC DUT (A high, or A rising HISTORY_LEAD S before DC): reset released in the prefix;
+        # DC rises at t0 -> Z rises; falls at t1
+        self.dc = {"rb_up": rb_up, "dc_up": t0, "dc_dn": t1, "a_up": t0 - HISTORY_LEAD * s,
+                   "end": end}
+        # RESET_B DUT (A high): reset released in the prefix, DC pulses before t1 (Z rises),
+        # RESET_B falls at t1 -> Z falls (measured).  The pulse sits at a fixed time before t1,
+        # 0.7 x the point's first (1x) window high, 0.3 x low (Z high, N floating low), however
+        # long the retried windows are: the fall is faster the longer N has floated
+        w = p.get("w1", t1 - t0)
+        self.rst = {"rb_up": rb_up, "dc_up": t1 - w, "dc_dn": t1 - 0.3 * w, "rb_dn": t1, "end": end}
         # pulse generator: CLK rises at the start, both pulses are over PGEN_SPAN x S later when
         # CLK falls (the outputs must then stay at rest); racmp.char.liberty makes tstop long enough
         clk_dn = rb_up + self.tr + p["pgen_span"] * s * p.get("settle_mult", 1.0)
         self.pg = {"clk_up": rb_up, "clk_dn": clk_dn, "end": end}
+
+
+DOR4_KINDS = DOR4_DATA + ("DC", "DC_late", "RESET_B")
+KIND_PIN = {"DC_late": "DC"}       # the related pin of a DUT kind (else the kind itself)
 
 
 class DynamicSet:
@@ -106,42 +130,83 @@ class DynamicSet:
         self.corner = corner
         self.duts = []            # (name, cell, kind, pin)
         self.meas = {}            # (dut, si, li) -> dict
+        self.failed = {}          # (dut, si, li) -> why, from the last measure() call
         self.fam = {}
         self.override = {}        # dut -> its own point (accuracy check: one point per DUT)
         self.has_pgen = False
         self.keep = {}            # DOR4 cell -> keeper-state leakage (W), from keep_leakage
+        self.leak = {}            # dut -> op current of its energy windows' final state(s) (A)
+        self.specs = {}
 
     # -------------------------------------------------------------- bench
     def add(self, bench, cell, spec, ports, kinds=None, point=None):
         """The cell's DUTs (all its arcs, or only `kinds`); `point`: this DUT's own grid point."""
-        vdd = self.corner.vdd
         fam = family(spec)
-        self.fam[cell] = fam
-        self.has_pgen |= fam == "pgen"
-        all_kinds = [(k, k) for k in DOR4_DATA] + [("DC", "DC"), ("RESET_B", "RESET_B")] \
-            if fam == "dor4" else [("CLK", "CLK")]
-        for kind, pin in [(k, p) for k, p in all_kinds if kinds is None or k in kinds]:
+        all_kinds = DOR4_KINDS if fam == "dor4" else ("CLK",)
+        for kind in [k for k in all_kinds if kinds is None or k in kinds]:
             d = f"y{len(self.duts)}"
             if point is not None:
                 self.override[d] = point
-            consts = {}
-            if fam == "dor4":
-                for q in DOR4_DATA:
-                    if q != kind:
-                        consts[q] = 1 if (kind in ("DC", "RESET_B") and q == "A") else 0
-            bench.inst(d, cell, dut_nodes(d, ports, consts))
-            bench.ammeter(f"p{d}", "vdd", node(d, "vp"))
-            for q in spec.inputs:
-                if q in consts:
-                    continue
-                bench.source(f"s{d}_{q}", node(d, q),
-                             lambda p, k=kind, q=q, f=fam, d=d: self.wave(f, k, q, self.pt(d, p), vdd))
-                bench.save(f"i(vs{d}_{q})")
-            for o in spec.outputs:
-                bench.cap(f"l{d}_{o}", node(d, o),
-                          lambda p, c=cell, d=d: C_UNIT * drive(c) * self.pt(d, p)["loadmult"])
-                bench.save(f"v({node(d, o)})")
-            self.duts.append((d, cell, kind, pin))
+            self._record(d, cell, spec, kind)
+            self._instantiate(bench, d, cell, spec, kind, ports)
+
+    def _record(self, d, cell, spec, kind):
+        self.fam[cell] = family(spec)
+        self.specs[cell] = spec
+        self.has_pgen |= self.fam[cell] == "pgen"
+        self.duts.append((d, cell, kind, KIND_PIN.get(kind, kind)))
+
+    def consts(self, cell, kind) -> dict:
+        """Pins tied to a rail in a DUT of this kind (the others have PWL sources)."""
+        if self.fam[cell] != "dor4":
+            return {}
+        # the DC and RESET_B DUTs hold A high from the start; DC_late drives A
+        return {q: 1 if (kind in ("DC", "RESET_B") and q == "A") else 0
+                for q in DOR4_DATA if q != kind and not (kind == "DC_late" and q == "A")}
+
+    def _instantiate(self, bench, d, cell, spec, kind, ports):
+        vdd = self.corner.vdd
+        fam = self.fam[cell]
+        consts = self.consts(cell, kind)
+        bench.inst(d, cell, dut_nodes(d, ports, consts))
+        bench.ammeter(f"p{d}", "vdd", node(d, "vp"))
+        for q in spec.inputs:
+            if q in consts:
+                continue
+            bench.source(f"s{d}_{q}", node(d, q),
+                         lambda p, k=kind, q=q, f=fam, d=d: self.wave(f, k, q, self.pt(d, p), vdd))
+            bench.save(f"i(vs{d}_{q})")
+        for o in spec.outputs:
+            bench.cap(f"l{d}_{o}", node(d, o),
+                      lambda p, c=cell, d=d: C_UNIT * drive(c) * self.pt(d, p)["loadmult"])
+            bench.save(f"v({node(d, o)})")
+
+    def names(self) -> list:
+        return [d for d, *_ in self.duts]
+
+    def cells(self) -> list:
+        return sorted({cell for _, cell, _, _ in self.duts})
+
+    def subset(self, names) -> "DynamicSet":
+        """A set of these DUTs only (same names), for a retry session: call build() to put them
+        on its bench.  Their leakage comes along."""
+        sub = DynamicSet(self.corner)
+        for d, cell, kind, pin in self.duts:
+            if d in names:
+                sub._record(d, cell, self.specs[cell], kind)
+                if d in self.override:
+                    sub.override[d] = self.override[d]
+                if d in self.leak:
+                    sub.leak[d] = self.leak[d]
+        return sub
+
+    def build(self, bench, ports, specs):
+        for d, cell, kind, pin in self.duts:
+            self._instantiate(bench, d, cell, specs[cell], kind, ports[cell])
+
+    def take(self, other: "DynamicSet"):
+        """The measurements of a retry set (replacing this set's at the same DUTs and points)."""
+        self.meas.update(other.meas)
 
     def pt(self, d, p):
         if d not in self.override:
@@ -161,10 +226,11 @@ class DynamicSet:
             ev = {"RESET_B": [(t["rb_up"], tl.trs, 1)],
                   "DC": [(t["dc_up"], tl.trs, 1)],
                   kind: [(t["in_up"], tl.tr, 1), (t["in_dn"], tl.tr, 0)]}
-        elif kind == "DC":
+        elif kind in ("DC", "DC_late"):
             t = tl.dc
             ev = {"RESET_B": [(t["rb_up"], tl.trs, 1)],
-                  "DC": [(t["dc_up"], tl.tr, 1), (t["dc_dn"], tl.tr, 0)]}
+                  "DC": [(t["dc_up"], tl.tr, 1), (t["dc_dn"], tl.tr, 0)],
+                  "A": [(t["a_up"], tl.trs, 1)]}
         else:
             t = tl.rst
             ev = {"RESET_B": [(t["rb_up"], tl.trs, 1), (t["rb_dn"], tl.tr, 0)],
@@ -179,24 +245,59 @@ class DynamicSet:
         return {cell: (d, {"CLK": f"s{d}_CLK"}) for d, cell, kind, pin in self.duts
                 if self.fam[cell] == "pgen"}
 
+    def final_state_op(self) -> dict:
+        """Source levels (V) putting every DOR4 DUT in the state its energy window ends in: the
+        input (or DC) high with DC and RESET_B high (Z high, N discharged), or, for the RESET_B
+        DUT, the precharge with A high.  One op; the pulse generator's states are its CLK ops."""
+        vdd = self.corner.vdd
+        op = {}
+        for d, cell, kind, pin in self.duts:
+            if self.fam[cell] != "dor4":
+                continue
+            high = kind != "RESET_B"
+            for q in ("DC", "RESET_B"):
+                op[f"s{d}_{q}"] = vdd * high
+            if kind in DOR4_DATA:
+                op[f"s{d}_{kind}"] = vdd
+            elif kind == "DC_late":
+                op[f"s{d}_A"] = vdd
+        return op
+
+    def read_leakage(self, op_raws):
+        """The op currents of the energy windows' final states: DOR4 DUTs from the first op
+        (final_state_op), the pulse generator from its CLK low (op 0) and high (op 1) states."""
+        for d, cell, kind, pin in self.duts:
+            if self.fam[cell] == "dor4":
+                self.leak[d] = float(op_raws[0][f"i(vp{d})"][0])
+            else:
+                self.leak[d] = {False: float(op_raws[0][f"i(vp{d})"][0]),
+                                True: float(op_raws[1][f"i(vp{d})"][0])}
+
     # -------------------------------------------------------------- measures
-    def measure(self, raw, p, si, li) -> list[str]:
+    def measure(self, raw, p, si, li, only=None) -> list[str]:
+        """Measure every DUT (or the names in `only`) at one point; self.failed holds the DUTs
+        whose windows were too short (output or supply current not settled), and the return
+        value their reasons."""
         vdd = self.corner.vdd
         t = raw["time"]
-        bad = []
+        self.failed = {}
         for d, cell, kind, pin in self.duts:
+            if only is not None and d not in only:
+                continue
             p_d = self.pt(d, p)
             tl = Timeline(p_d)
             ip = raw[f"i(vp{d})"]
             load_f = C_UNIT * drive(cell) * p_d["loadmult"]
+            lk = self.leak.get(d)
             m = {}
+            why = ""
             if self.fam[cell] == "dor4":
                 z = raw[f"v({node(d, 'Z')})"]
                 isrc = raw[f"i(vs{d}_{pin})"]
                 if kind in DOR4_DATA:
                     tt = tl.inp
                     m["rise"], ok, fin = measure_edge(t, z, ip, vdd, tt["in_up"] + tl.tr / 2,
-                                                      tt["in_up"], tt["in_dn"], True, load_f)
+                                                      tt["in_up"], tt["in_dn"], True, load_f, lk)
                     m["cin_rise"] = input_cap(t, isrc, vdd, tt["in_up"], tt["in_dn"])
                     m["cin_fall"] = input_cap(t, isrc, vdd, tt["in_dn"], tt["end"])
                     z_hit = float(np.interp(tt["end"], t, z))      # Z stays high after the input
@@ -205,24 +306,32 @@ class DynamicSet:
                     # Z must be held low before the input, and stay high after it
                     if z0 > SETTLE_TOL * vdd or abs(z_hit - vdd) > SETTLE_TOL * vdd:
                         ok = False
-                elif kind == "DC":
+                elif kind in ("DC", "DC_late"):
                     tt = tl.dc
                     m["rise"], ok, fin = measure_edge(t, z, ip, vdd, tt["dc_up"] + tl.tr / 2,
-                                                      tt["dc_up"], tt["dc_dn"], True, load_f)
+                                                      tt["dc_up"], tt["dc_dn"], True, load_f, lk)
                     m["cin_rise"] = input_cap(t, isrc, vdd, tt["dc_up"], tt["dc_dn"])
                     m["cin_fall"] = input_cap(t, isrc, vdd, tt["dc_dn"], tt["end"])
+                    # Z low when DC rises (the late A edge must not have raised it)
+                    if float(np.interp(tt["dc_up"], t, z)) > SETTLE_TOL * vdd:
+                        ok = False
                 else:
                     tt = tl.rst
                     m["fall"], ok, fin = measure_edge(t, z, ip, vdd, tt["rb_dn"] + tl.tr / 2,
-                                                      tt["rb_dn"], tt["end"], False, load_f)
+                                                      tt["rb_dn"], tt["end"], False, load_f, lk)
                     # Z must have risen in the DC pulse before the reset
                     if float(np.interp(tt["rb_dn"], t, z)) < (1 - SETTLE_TOL) * vdd:
                         ok = False
                     m["cin_rise"] = input_cap(t, isrc, vdd, tt["rb_up"], tt["dc_up"])
                     m["cin_fall"] = input_cap(t, isrc, vdd, tt["rb_dn"], tt["end"])
+                e = m.get("rise") or m["fall"]
                 if not ok:
-                    bad.append(f"{cell} {kind}->Z: Z did not reach or hold its level "
-                               f"(window end {fin:.4g} V, VDD {vdd:g})")
+                    why = (f"{cell} {kind}->Z: Z did not reach or hold its level "
+                           f"(window end {fin:.4g} V, VDD {vdd:g})")
+                elif not e["settled"]:
+                    why = (f"{cell} {kind}->Z: supply current not settled to its leakage at window "
+                           f"end ({e['tail']:.2%} of the edge's charge still to come, limit "
+                           f"{TAIL_TOL:.1%})")
             else:
                 if not p_d.get("pgen"):
                     self.meas[(d, si, li)] = {}
@@ -233,15 +342,32 @@ class DynamicSet:
                 isrc = raw[f"i(vs{d}_CLK)"]
                 m["cin_rise"] = input_cap(t, isrc, vdd, a, b)
                 m["cin_fall"] = input_cap(t, isrc, vdd, b, tt["end"])
-                e_up = supply_energy(t, ip, vdd, a, b) - 2 * load_f * vdd * vdd
-                e_dn = supply_energy(t, ip, vdd, b, tt["end"])
+                # after the rising CLK edge both outputs pulse: two loads charged from the supply,
+                # two dumped to ground
+                tails = []
+                if lk is not None:
+                    q_up, tail_up = window_charge(t, ip, lk[True], a, b, 2 * load_f * vdd)
+                    q_dn, tail_dn = window_charge(t, ip, lk[False], b, tt["end"])
+                    e_up = vdd * q_up - 2 * load_f * vdd * vdd
+                    e_dn = vdd * q_dn
+                    tails = [("rising", tail_up), ("falling", tail_dn)]
+                else:
+                    e_up = e_dn = float("nan")
                 valid = True
                 for o, first_rise in (("RESET_B", False), ("DC", True)):
                     y = raw[f"v({node(d, o)})"]
                     t1 = crossing(t, y, 0.5 * vdd, first_rise, a, b)
-                    # the first edge ends before the return edge starts: split the window there
+                    # the first edge ends before the return edge starts: split the window at the
+                    # pulse's extreme between its two 50 % crossings (its 90 % / 10 % crossings
+                    # are on either side of it; a slow rising edge may pass 90 % after the
+                    # midpoint of the crossings)
                     t2 = crossing(t, y, 0.5 * vdd, not first_rise, t1 if np.isfinite(t1) else a, b)
-                    mid = 0.5 * (t1 + t2) if np.isfinite(t1 + t2) else b
+                    mid = b
+                    if np.isfinite(t1 + t2):
+                        k = np.nonzero((t >= t1) & (t <= t2))[0]
+                        mid = 0.5 * (t1 + t2)
+                        if k.size:
+                            mid = float(t[k[np.argmax(y[k]) if first_rise else np.argmin(y[k])]])
                     e1, _, _ = measure_edge(t, y, ip, vdd, t_in, a, mid, first_rise, 0.0)
                     e2, ok2, _ = measure_edge(t, y, ip, vdd, t_in, mid, b, not first_rise, 0.0)
                     m[(o, "rise" if first_rise else "fall")] = e1
@@ -251,28 +377,39 @@ class DynamicSet:
                     rest = vdd if o == "RESET_B" else 0.0
                     # a pulse that is not over when CLK falls: the window was short (retry)
                     if np.isfinite(t1) and abs(float(np.interp(b, t, y)) - rest) > SETTLE_TOL * vdd:
-                        bad.append(f"{cell} CLK->{o}: pulse not over when CLK falls")
+                        why = why or f"{cell} CLK->{o}: pulse not over when CLK falls"
                     # no valid point: a pulse that does not swing 10-90 % (slow CLK, heavy load)
                     if not ok2 or not all(np.isfinite(v) for e in (e1, e2)
                                           for v in (e["delay"], e["tran"])):
                         valid = False
                     after = y[t >= b]
                     if valid and after.size and np.max(np.abs(after - rest)) > 0.5 * vdd:
-                        bad.append(f"{cell} CLK->{o}: output moved after the falling CLK edge")
+                        why = why or f"{cell} CLK->{o}: output moved after the falling CLK edge"
                 m["valid"] = valid
+                # a point outside the valid sub-grid is not in the tables: its energy may stay
+                for edge, tail in tails:
+                    if valid and not why and not tail <= TAIL_TOL:
+                        why = (f"{cell} CLK: supply current not settled to its leakage after the "
+                               f"{edge} CLK edge ({tail:.2%} of the edge's charge still to come, "
+                               f"limit {TAIL_TOL:.1%})")
             self.meas[(d, si, li)] = m
-        return bad
+            if why:
+                self.failed[(d, si, li)] = why
+        return list(self.failed.values())
 
     # -------------------------------------------------------------- results
     def finish(self, results):
         n = 7
         mid = (3, 3)
+        late = {cell: d for d, cell, kind, pin in self.duts if kind == "DC_late"}
         for d, cell, kind, pin in self.duts:
             r = results[cell]
             if r.dynamic is None:
                 r.dynamic = DynamicInfo(self.fam[cell])
-            get = lambda key, q: [[self.meas[(d, si, li)][key][q] for li in range(n)]  # noqa: E731
-                                  for si in range(n)]
+            if kind == "DC_late":
+                continue            # folded into the DC arc's tables
+            get = lambda key, q, d=d: [[self.meas[(d, si, li)][key][q] for li in range(n)]  # noqa: E731
+                                       for si in range(n)]
             m = self.meas[(d,) + (mid if self.fam[cell] == "dor4" else (2, 2))]
             if "cin_rise" in m:
                 r.cap.setdefault(pin, (m["cin_rise"], m["cin_fall"]))
@@ -290,8 +427,19 @@ class DynamicSet:
                     arc = Arc(cell, "RESET_B", "Z", (), "positive_unate", "!DC", "clear", ("fall",))
                     e = "fall"
                 r.arcs.append(arc)
-                r.tables[arc] = {f"cell_{e}": get(e, "delay"), f"{e}_transition": get(e, "tran"),
-                                 f"{e}_power": get(e, "energy")}
+                tab = {f"cell_{e}": get(e, "delay"), f"{e}_transition": get(e, "tran"),
+                       f"{e}_power": get(e, "energy")}
+                if kind == "DC" and cell in late:
+                    tab = self._worse_history(r, tab, get(e, "delay"), late[cell], e)
+                if kind == "RESET_B":
+                    from .liberty import LOAD_GRID, point_timing
+                    w = point_timing(self.corner, self.corner.slews[3], LOAD_GRID[3])["w1"]
+                    r.dynamic.notes.append(
+                        "RESET_B -> Z history: Z high from a DC pulse (A high), DC high 0.7 W then "
+                        "low 0.3 W before RESET_B falls, N floating low meanwhile (W = the point's "
+                        f"1x window, {w * 1e9:.3g} ns at the table centre); the longer N floats "
+                        "before the reset, the faster Z falls.")
+                r.tables[arc] = tab
                 if kind == "A":
                     ins = "&".join(f"!{q}" for q in DOR4_DATA)
                     r.leakage = [(f"!DC&!RESET_B&{ins}&!Z", m["leak_pre"] * 1e9),
@@ -319,6 +467,27 @@ class DynamicSet:
                                              for si in gs]
                     r.tables[arc] = tab
 
+    def _worse_history(self, r, tab, early_delay, d_late, e):
+        """The DC -> Z tables as the larger of the two A histories at every point (each table
+        on its own), and the cell's comment saying which history that was."""
+        n = 7
+        late = {f"cell_{e}": "delay", f"{e}_transition": "tran", f"{e}_power": "energy"}
+        out = {}
+        for name, q in late.items():
+            other = [[self.meas[(d_late, si, li)][e][q] for li in range(n)] for si in range(n)]
+            out[name] = [[max(x, y) for x, y in zip(ra, rb)] for ra, rb in zip(tab[name], other)]
+        ld = np.array([[self.meas[(d_late, si, li)][e]["delay"] for li in range(n)] for si in range(n)])
+        ed = np.array(early_delay)
+        faster = 1 - ld / ed                      # how much shorter history (2) is
+        n_early = int(np.sum(ed >= ld))
+        r.dynamic.notes.append(
+            f"DC -> Z history: each table takes, point by point, the larger of two histories of "
+            f"the foot node F: (1) A high through the precharge (F charged to its DC level), (2) A "
+            f"rising {HISTORY_LEAD} S before DC (F charged only from N). cell_{e}: (1) the larger "
+            f"at {n_early} of {n * n} points, (2) {np.min(faster):.1%} to {np.max(faster):.1%} "
+            f"shorter.")
+        return out
+
 
 def largest_rectangle(valid) -> tuple[int, int]:
     """(rows, cols) of the largest all-valid rectangle anchored at [0, 0] (ties: more rows)."""
@@ -334,12 +503,13 @@ class DynamicInfo:
     def __init__(self, fam):
         self.fam = fam
         self.grid = None       # pulse generator: (slews, loads) of the valid sub-grid
+        self.notes = []        # the cell's Liberty comments (the history an arc assumes)
 
     def summary(self):
         return f"dynamic ({self.fam})"
 
     def cell_attributes(self):
-        return ["dont_use : true;"]
+        return [f"/* {n} */" for n in self.notes] + ["dont_use : true;"]
 
     def input_attributes(self, pin):
         return ["clock : true;"] if pin in ("DC", "CLK") else []

@@ -5,7 +5,7 @@ python -m racmp.char.hysteresis [--netlist-dir build/ext] [--kind c] [--corners 
     [--signoff-dir build/signoff] [--func-dir build/func] [--cells a,b] [--ramp-scale 1]
     [--check-ramp 2] [--no-kit] [--no-refs]
 Exits 1 when a Schmitt cell fails the criterion below (one FAIL line per cell, input, corner and
-supply) or the reference inverter shows hysteresis.
+supply), the reference inverter shows hysteresis, or a VT is not quasi-static (see QUASI-STATIC).
 
 Bench: ONE ngspice session per corner (`.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 <corner>`, models loaded once) holds every cell instance at once: one instance per (cell, swept
@@ -17,15 +17,36 @@ of VDD and of the ramp time re-uses the deck for every supply).
 Why a slow transient ramp and not `.dc`: a Schmitt cell's DC transfer curve folds back; ngspice's
 .dc re-solves a point from scratch (gmin/source stepping) when Newton fails at the fold and lands
 on either branch, so an up and a down .dc sweep of a schematic Schmitt inverter gave the same
-jittering curve (no hysteresis). A transient ramp follows the branch it is on. The ramp is slow
-(RAMP_TIME: 200 us at 1.8 V, 4 ms at 0.5 V for 0 -> VDD) because a Schmitt cell lags the ramp at
-its fold (the output leaves the vanishing branch slowly): with 200 us at ss 0.5 V, VT- came out
-up to 28 mV low (stxor2); 2 ms and 4 ms differ by < 4 mV, 4 ms and 8 ms by < 2.5 mV.
-`--check-ramp 2` re-runs with twice the ramp time and the report states the largest VT+/VT- shift
-(the bench's dynamic error). The sweep is therefore a quasi-static DC sweep up and down. Our
-cells without hysteresis (racmp__inv_1, xor2_1, or4_1) get the same ramp. The kit cells are
-swept by `.dc` instead (no fold, one exact curve): their hvt pull-ups are so slow at 0.5 V that
-no affordable ramp is quasi-static for them (at 4 ms the kit inv_1 still lags by ~30 mV).
+jittering curve (no hysteresis). A transient ramp follows the branch it is on. Our cells without
+hysteresis (racmp__inv_1, xor2_1, or4_1) get the same ramp. The kit cells are swept by `.dc`
+instead (no fold, one exact curve): their hvt pull-ups are so slow at 0.5 V that a ramp short
+enough for the old bench was not quasi-static for them (at 4 ms the kit inv_1 lagged by ~30 mV).
+
+QUASI-STATIC.  A Schmitt cell switches where its branch ends in a fold (saddle-node).  Passed at
+a finite rate, the output leaves the vanishing branch late, and that lag falls only as
+(ramp time)^(-2/3) (slow passage through a saddle-node: each doubling of the ramp time removes
+37 % of what is left, so the shift of one doubling understates the remaining lag 2.7x).  Measured
+on the worst row (stxor2_1 A, ss 0.5 V, VT-, 0 -> VDD in): 4 ms 245.2 mV, 100 ms 251.1, 1 s 251.7
+(the old 4 ms ramp: ~6.7 mV of lag, while its 2x check moved it 2.4 mV); at 1.8 V the lag is about
+10x smaller (stor4_1 A ss VT+: 200 us 1178.65, 5 ms 1178.19, 50 ms 1178.15 mV).  RAMP_TIME is
+therefore 10 ms at 1.8 V and 1 s at 0.5 V: lag <= 0.05 mV and <= 0.17 mV (extrapolated with the
+exponent from these ladders).  Length is cheap: the steps are adaptive and their number is set by
+POINTS_PER_RAMP, not by the ramp time.
+The second error is numerical: near the fold ngspice may end a time step with the state pushed
+towards the saddle and switch early (always narrowing the window; seen up to one maximum step of
+input: 0.39 mV with VDD/4000 steps at 1.8 V).  Hence POINTS_PER_RAMP: at most 0.225 mV of input per
+step at 1.8 V (8000 steps), 0.125 mV at 0.5 V (4000 steps).  Two more settings keep it there: OPTIONS
+(chgtol 1e-17 C, trtol 1, as the Liberty's benches: with ngspice's default chgtol of 1e-14 C, more
+than a fF node's whole charge, one output flipped 72 mV early), and a time step of at most 500 us
+(a 2 s ramp in 2000 steps, 1 ms each, switched stor4_1 58 mV early at ss 0.5 V; 4000 steps did not).
+Measured error: runs with 2-7x finer steps (16000-28800 per ramp) differ from this bench by at most
+0.20 mV at 1.8 V and 0.13 mV at 0.5 V (tt and ss, every row); with their own step and the lag
+(<= 0.16 mV at 1.8 V, <= 0.23 mV at 0.5 V) every VT is within 0.4 mV of the quasi-static value.
+Shown in every run, not assumed: the same session re-runs every supply with the ramp QS_FACTOR (2)
+x slower in as many steps; every VT (all our cells, every input) must move by at most
+QS_SHIFT_MAX (0.5 mV), or the run fails ("not quasi-static").  It fails the old 4 ms ramp at
+0.5 V (0.8 mV on stinv_1, up to 2.4 mV elsewhere) and a 2000-step 2 s ramp (58 mV); with these
+settings a VT moves by less than one input step (measured <= 0.20 mV at 1.8 V, <= 0.12 mV at 0.5 V).
 
 Measured per instance, corner and supply:
   VT+  input voltage where the output crosses VDD/2 on the rising input ramp (first crossing);
@@ -44,7 +65,7 @@ Pass criterion (Schmitt cells, every swept input, every corner and supply):
   window >= MIN_WINDOW_FRAC * VDD (5 %: 90 mV at 1.8 V, 25 mV at 0.5 V), and the output reaches
   within RAIL_FRAC (1 %) of both rails at the sweep ends.
   Why 5 %: (1) it is far above the bench's resolution: racmp__inv_1, with no feedback, measures
-  |window| < 1 mV, and the ramp-rate check moves VT+/VT- by < 1 mV; (2) it rejects the cheap
+  |window| < 1 mV, and the quasi-static check bounds every VT move at 0.5 mV; (2) it rejects the cheap
   "logic stage + Schmitt inverter" cells, whose input-referred window is the Schmitt stage's
   divided by the logic stage's gain: 0.9 % (1.8 V) and 2.2 % (0.5 V) of VDD in a schematic tt
   simulation (see cells/schmitt.py); (3) 25 mV at 0.5 V is several times the threshold mismatch
@@ -78,8 +99,12 @@ from .functional import GROUND_PINS, SUPPLY_PINS, read_subckt, truth_table
 MIN_WINDOW_FRAC = 0.05
 REF_MAX_FRAC = 0.01
 RAIL_FRAC = 0.01
-RAMP_TIME = {1.8: 200e-6, 0.5: 4e-3}      # s, 0 -> VDD (and as long back)
-POINTS_PER_RAMP = 4000                    # max time step = ramp time / 4000 (VDD / 4000 per step)
+RAMP_TIME = {1.8: 10e-3, 0.5: 1.0}        # s, 0 -> VDD (and as long back); see QUASI-STATIC
+POINTS_PER_RAMP = {1.8: 8000, 0.5: 4000}  # max time step = ramp time / this: 0.225 / 0.125 mV of
+#                                           input per step, 1.25 / 250 us (see QUASI-STATIC)
+QS_FACTOR = 2.0                           # the check: the same ramps this many times slower
+QS_SHIFT_MAX = 0.5e-3                     # V: largest VT move allowed between the two
+OPTIONS = "chgtol=1e-17 trtol=1"          # the error control sees fF nodes (see QUASI-STATIC)
 DC_POINTS = 250                           # .dc step = VDD / 250 (2 mV at 0.5 V)
 TEMP = 25.0
 
@@ -98,7 +123,14 @@ KIT_CELLS = {                                      # kit cell -> (inputs, output
 
 
 def ramp_time(vdd: float) -> float:
-    return RAMP_TIME.get(vdd, 200e-6 if vdd >= 1.2 else 4e-3)
+    return RAMP_TIME.get(vdd, RAMP_TIME[1.8] if vdd >= 1.2 else RAMP_TIME[0.5])
+
+
+def ramp_points(vdd: float, points: int | None = None) -> int:
+    """Maximum time steps per ramp (an int `points` overrides the table)."""
+    if points:
+        return int(points)
+    return POINTS_PER_RAMP.get(vdd, POINTS_PER_RAMP[1.8] if vdd >= 1.2 else POINTS_PER_RAMP[0.5])
 
 
 def pdk_root() -> str:
@@ -183,14 +215,16 @@ class Inst:
 
 
 def build_deck(insts: list[Inst], corner: str, vdds: list[float], ramps: dict, work: Path,
-               points: int = POINTS_PER_RAMP) -> str:
+               points: int | None = None, qs: float = QS_FACTOR) -> str:
     """Tran instances hang on node rampt (0 -> VDD -> 0 in 2 x V(tr) seconds), dc instances on
     node rampd = V(dcin), swept by .dc (0 during the transient, so they idle there). The tran
     instances have their own supply vddt, switched off during the .dc sweep (the sweep then
-    converges in a few iterations per point instead of re-solving idle Schmitt cells)."""
+    converges in a few iterations per point instead of re-solving idle Schmitt cells).
+    Per supply: the ramp of ramps[v] (tran_<k>.txt), then the same ramp qs x slower with as many
+    time steps, i.e. the same input step (qs_<k>.txt; none when qs is 0)."""
     lib = f"{pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice"
     d = [f"* racmp hysteresis bench, corner {corner}", f".lib \"{lib}\" {corner}", f".temp {TEMP}",
-         ".option nomod", "VDD vdd 0 dc 1.8", "VDDT vddt 0 dc 1.8", "VTR tr 0 dc 1e-5",
+         f".option nomod {OPTIONS}".strip(), "VDD vdd 0 dc 1.8", "VDDT vddt 0 dc 1.8", "VTR tr 0 dc 1e-5",
          "VDCIN dcin 0 dc 0",
          "B_rampt rampt 0 V = V(vdd) * pwl(time/V(tr), 0,0, 1,1, 2,0, 3,0)",
          "B_rampd rampd 0 V = V(dcin)"]
@@ -221,12 +255,15 @@ def build_deck(insts: list[Inst], corner: str, vdds: list[float], ramps: dict, w
     c = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for idx, v in enumerate(vdds):
         T = ramps[v]
-        step = T / points
-        c += [f"alter VDD dc = {v:g}", f"alter VDDT dc = {v:g}", f"alter VTR dc = {T:g}",
-              "alter VDCIN dc = 0"]
+        c += [f"alter VDD dc = {v:g}", f"alter VDDT dc = {v:g}", "alter VDCIN dc = 0"]
         if tn:
-            c += [f"save v(rampt) {tn}", f"tran {step:g} {2 * T:g} 0 {step:g}",
-                  f"wrdata {work}/tran_{idx}.txt v(rampt) {tn}", "destroy all"]
+            for name, TT in (("tran", T), ("qs", qs * T)):
+                if TT <= 0:
+                    continue
+                step = TT / ramp_points(v, points)
+                c += [f"alter VTR dc = {TT:g}", f"save v(rampt) {tn}",
+                      f"tran {step:g} {2 * TT:g} 0 {step:g}",
+                      f"wrdata {work}/{name}_{idx}.txt v(rampt) {tn}", "destroy all"]
         if dn:
             c += ["alter VDDT dc = 0", f"save v(rampd) {dn}", f"dc VDCIN 0 {v:g} {v / DC_POINTS:g}",
                   f"wrdata {work}/dc_{idx}.txt v(rampd) {dn}", "destroy all"]
@@ -328,7 +365,7 @@ def load_cells(names, netlist_dir, kind, verilog_dir, work, role_of, netlists=No
 
 
 def run_corner(cells: list[Cell], corner: str, vdds: list[float], out_dir: Path,
-               ramp_scale: float = 1.0, points: int = POINTS_PER_RAMP) -> dict:
+               ramp_scale: float = 1.0, points: int | None = None, qs: float = QS_FACTOR) -> dict:
     t0 = time.time()
     work = (out_dir / f"work_{corner}").resolve()
     if work.exists():
@@ -341,20 +378,21 @@ def run_corner(cells: list[Cell], corner: str, vdds: list[float], out_dir: Path,
             others, inv = sensitize(c, p)
             insts.append(Inst(c, p, others, inv, mode))
     ramps = {v: ramp_time(v) * ramp_scale for v in vdds}
-    (work / "deck.sp").write_text(build_deck(insts, corner, vdds, ramps, work, points))
+    (work / "deck.sp").write_text(build_deck(insts, corner, vdds, ramps, work, points, qs))
     spinit = Path(pdk_root()) / "sky130A/libs.tech/combined/spinit"
     if spinit.exists():
         shutil.copy(spinit, work / ".spiceinit")
     r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True)
     (work / "ngspice.log").write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)
     res = {"corner": corner, "temp": TEMP, "ramps": {f"{v:g}": ramps[v] for v in vdds},
+           "points": {f"{v:g}": ramp_points(v, points) for v in vdds}, "qs_factor": qs,
            "tran": {}, "dc": {}, "errors": []}
     for idx, v in enumerate(vdds):
-        for mode in ("tran", "dc"):
-            mine = [i for i in insts if i.mode == mode]
-            if not mine:
+        for mode, fname in (("tran", "tran"), ("dc", "dc"), ("qs", "qs")):
+            mine = [i for i in insts if i.mode == ("tran" if mode == "qs" else mode)]
+            if not mine or (mode == "qs" and qs <= 0):
                 continue
-            f = work / f"{mode}_{idx}.txt"
+            f = work / f"{fname}_{idx}.txt"
             if not f.exists():
                 tail = "\n".join((r.stdout + r.stderr).splitlines()[-15:])
                 res["errors"].append(f"corner={corner} vdd={v:g}: ngspice wrote no {f.name} (rc={r.returncode}):\n{tail}")
@@ -363,10 +401,23 @@ def run_corner(cells: list[Cell], corner: str, vdds: list[float], out_dir: Path,
                 header = [h.lower() for h in fh.readline().split()]
             data = np.loadtxt(f, skiprows=1, ndmin=2)
             col = {h: k for k, h in enumerate(header)}
-            t, x = data[:, 0], data[:, col[f"v(ramp{mode[0]})"]]
+            t, x = data[:, 0], data[:, col[f"v(ramp{'d' if mode == 'dc' else 't'})"]]
             for i in mine:
                 y = data[:, col[f"v({i.node})"]]
-                a = analyse(t, x, y, v, i.inverting) if mode == "tran" else analyse_dc(x, y, v, i.inverting)
+                if mode == "dc":
+                    a = analyse_dc(x, y, v, i.inverting)
+                else:
+                    a = analyse(t, x, y, v, i.inverting)
+                if mode == "qs":
+                    # the slower ramp's VTs beside the reported ones, and the larger move
+                    base = res["tran"].get(i.key, {}).get(f"{v:g}")
+                    if base is None:
+                        continue
+                    base["qs_vt_plus"], base["qs_vt_minus"] = a["vt_plus"], a["vt_minus"]
+                    moves = [None if base[q] is None or a[q] is None else abs(a[q] - base[q])
+                             for q in ("vt_plus", "vt_minus")]
+                    base["qs_shift"] = None if None in moves else max(moves)
+                    continue
                 a.update(cell=i.cell.name, pin=i.pin, others=i.others, role=i.cell.role, mode=mode)
                 res[mode].setdefault(i.key, {})[f"{v:g}"] = a
     res["wall_time_s"] = round(time.time() - t0, 2)
@@ -397,12 +448,25 @@ def judge(results: dict, vdds: list[float]) -> list[str]:
                     if a["window"] is None or abs(a["window"]) > REF_MAX_FRAC * v:
                         fails.append(f"{ctx}: reference cell without feedback shows window "
                                      f"{a['window']} V (> {REF_MAX_FRAC:.0%} of VDD): bench not quasi-static")
+                # QUASI-STATIC: the same ramp QS_FACTOR x slower must not move a VT
+                if "qs_shift" not in a:
+                    fails.append(f"{ctx}: no slower-ramp run (--check-ramp 0?): quasi-static not shown")
+                elif a["qs_shift"] is None:
+                    if a["vt_plus"] is not None and a["vt_minus"] is not None:
+                        fails.append(f"{ctx}: not quasi-static: the {res['qs_factor']:g}x slower ramp "
+                                     f"has no VDD/2 crossing where this one has (VT+={a['qs_vt_plus']}, "
+                                     f"VT-={a['qs_vt_minus']})")
+                elif a["qs_shift"] > QS_SHIFT_MAX:
+                    fails.append(f"{ctx}: not quasi-static: a {res['qs_factor']:g}x slower ramp moves "
+                                 f"VT+ {a['vt_plus'] * 1e3:.2f} -> {a['qs_vt_plus'] * 1e3:.2f} mV, VT- "
+                                 f"{a['vt_minus'] * 1e3:.2f} -> {a['qs_vt_minus'] * 1e3:.2f} mV "
+                                 f"(limit {QS_SHIFT_MAX * 1e3:.2f} mV)")
     return fails
 
 
 def run(cells=None, corners=("tt", "ss"), vdds=(1.8, 0.5), netlist_dir="build/ext", kind="c",
         verilog_dir="verilog", out_dir="build/hyst", ramp_scale=1.0, netlists=None,
-        kit=True, refs=True, points=POINTS_PER_RAMP) -> dict:
+        kit=True, refs=True, points=None, qs=QS_FACTOR) -> dict:
     """Run every corner (in parallel, one ngspice session each); returns the summary dict.
     netlists: {cell: path} overrides <netlist_dir>/<cell>.<kind>.spice (e.g. a damaged copy);
     refs/kit: include the reference cells (racmp__inv_1, xor2_1, or4_1) and the kit cells."""
@@ -419,13 +483,15 @@ def run(cells=None, corners=("tt", "ss"), vdds=(1.8, 0.5), netlist_dir="build/ex
     loaded, errors = load_cells(names, netlist_dir, kind, verilog_dir, out_dir, role_of, netlists)
     vdds = list(vdds)
     with ThreadPoolExecutor(len(corners)) as ex:
-        futs = {c: ex.submit(run_corner, loaded, c, vdds, out_dir, ramp_scale, points) for c in corners}
+        futs = {c: ex.submit(run_corner, loaded, c, vdds, out_dir, ramp_scale, points, qs) for c in corners}
         results = {c: f.result() for c, f in futs.items()}
     fails = [f"{n}: {e}" for n, e in errors.items()] + judge(results, vdds)
     summary = {"schmitt": schmitt, "criteria": {"min_window_frac": MIN_WINDOW_FRAC,
-                                                "ref_max_frac": REF_MAX_FRAC, "rail_frac": RAIL_FRAC},
+                                                "ref_max_frac": REF_MAX_FRAC, "rail_frac": RAIL_FRAC,
+                                                "qs_factor": qs, "qs_shift_max": QS_SHIFT_MAX},
                "netlist_dir": str(netlist_dir), "kind": kind, "ramp_scale": ramp_scale,
-               "points": points, "vdds": vdds, "corners": list(corners), "results": results,
+               "points": {f"{v:g}": ramp_points(v, points) for v in vdds}, "vdds": vdds,
+               "corners": list(corners), "results": results,
                "load_errors": errors, "failures": fails, "pass": not fails}
     (out_dir / "hysteresis.json").write_text(json.dumps(summary, indent=1))
     return summary
@@ -434,11 +500,18 @@ def run(cells=None, corners=("tt", "ss"), vdds=(1.8, 0.5), netlist_dir="build/ex
 # --------------------------------------------------------------------------- report
 
 def _mv(x):
-    return "-" if x is None else f"{x * 1e3:.0f}"
+    if x is None:
+        return "-"
+    t = f"{x * 1e3:.0f}"
+    return "0" if t == "-0" else t
 
 
 def _v(x, nd=3):
     return "-" if x is None else f"{x:.{nd}f}"
+
+
+def _time(x):
+    return f"{x * 1e6:g} us" if x < 1e-3 else (f"{x * 1e3:g} ms" if x < 1 else f"{x:g} s")
 
 
 def write_report(summary: dict, path: Path, signoff_dir=None, func_dir=None, check=None):
@@ -454,7 +527,9 @@ def write_report(summary: dict, path: Path, signoff_dir=None, func_dir=None, che
           f"Every Schmitt cell, every input swept (the others non-controlling), tt and ss, every supply: "
           f"hysteresis window VT+ - VT- >= {MIN_WINDOW_FRAC:.0%} of VDD and the output within "
           f"{RAIL_FRAC:.0%} of both rails at the sweep ends. racmp__inv_1 (no feedback) must show "
-          f"|window| < {REF_MAX_FRAC:.0%} of VDD, or the bench is not quasi-static. Why 5 %: see the "
+          f"|window| < {REF_MAX_FRAC:.0%} of VDD, or the bench is not quasi-static; and every VT of our "
+          f"cells must move by at most {QS_SHIFT_MAX * 1e3:g} mV when the ramp is "
+          f"{summary.get('criteria', {}).get('qs_factor', QS_FACTOR):g}x slower (Method). Why 5 %: see the "
           "module docstring (bench resolution < 1 mV; 'logic stage + Schmitt inverter' only reaches "
           "1-2 %; 25 mV at 0.5 V is several sigma of lvt threshold mismatch).", "",
           f"Result: **{'PASS' if summary['pass'] else 'FAIL'}**", ""]
@@ -463,14 +538,30 @@ def write_report(summary: dict, path: Path, signoff_dir=None, func_dir=None, che
     L += ["## Method", "",
           "One ngspice session per corner; each (cell, swept input) of our cells (Schmitt cells, "
           "racmp__inv_1, xor2_1, or4_1) is one instance on a shared ramp "
-          "0 -> VDD -> 0 (" + ", ".join(f"{v:g} V: {ramp_time(v) * summary['ramp_scale'] * 1e6:g} us each way"
-                                         for v in vdds) + f"), {TEMP:g} C. VT+/VT-: input where the output "
+          "0 -> VDD -> 0 (" + ", ".join(f"{v:g} V: {_time(ramp_time(v) * summary['ramp_scale'])} each way"
+                                         for v in vdds) + f"), {TEMP:g} C, maximum time step "
+          "1/" + " and 1/".join(f"{summary['points'][f'{v:g}']} of the {v:g} V ramp" for v in vdds) + " ("
+          + ", ".join(f"{v / summary['points'][f'{v:g}'] * 1e3:.3g} mV of input" for v in vdds)
+          + "). VT+/VT-: input where the output "
           "crosses VDD/2 on the rising/falling ramp. A transient ramp is used as the DC sweep because "
           "ngspice's .dc does not follow a branch through the fold of a Schmitt curve (it re-solves "
-          "from scratch and lands on either branch).", ""]
-    if check:
-        L += [f"Quasi-static check: the same run with the ramps {check['scale']:g}x longer moves VT+ and VT- "
-              f"by at most {check['max_dv'] * 1e3:.2f} mV (worst: {check['where']}).", ""]
+          "from scratch and lands on either branch).", "",
+          "Why so slow: a Schmitt cell leaves its vanishing branch late, by a lag that falls only as "
+          "(ramp time)^(-2/3) (slow passage through the fold; worst row, stxor2_1 A ss 0.5 V VT-: "
+          "245.2 mV at 4 ms, 251.1 at 100 ms, 251.7 at 1 s), so a 2x slower ramp moves a VT by only "
+          "37 % of its remaining lag. Error of a VT: <= 0.17 mV of lag left at 1 s (0.05 mV at 1.8 V, "
+          "10 ms), and ngspice may switch up to one time step early (runs with 2-7x finer steps move "
+          "every VT by <= 0.20 mV at 1.8 V, <= 0.13 mV at 0.5 V, tt and ss): within 0.4 mV of the "
+          "quasi-static value.", ""]
+    qs = check or qs_worst(summary)
+    if qs:
+        if qs["max_dv"] is None:
+            L += [f"Quasi-static check ({qs['scale']:g}x slower ramps, same session): no result.", ""]
+        else:
+            L += [f"Quasi-static check, in every run (the same session re-runs every supply with the "
+                  f"ramps {qs['scale']:g}x slower, same input step): every VT of our cells must move by "
+                  f"at most {QS_SHIFT_MAX * 1e3:.2f} mV, or the run fails. Largest move: "
+                  f"{qs['max_dv'] * 1e3:.2f} mV ({qs['where']}).", ""]
     L += ["## Hysteresis (VT+ / VT- / window, mV)", "",
           "| cell | input (others) | " + " | ".join(f"{c} {v:g} V" for c in corners for v in vdds) + " |",
           "|---|---|" + "---|" * (len(corners) * len(vdds))]
@@ -487,7 +578,7 @@ def write_report(summary: dict, path: Path, signoff_dir=None, func_dir=None, che
                     continue
                 w = a["window"]
                 cells.append(f"{_mv(a['vt_plus'])} / {_mv(a['vt_minus'])} / **{_mv(w)}**"
-                             + ("" if w is None else f" ({w / v:.0%})"))
+                             + ("" if w is None else f" ({w / v:.0%})".replace("(-0%)", "(0%)")))
         name = a0["cell"] + ("" if a0["role"] == "schmitt" else " (no Schmitt)")
         L.append(f"| {name} | {a0['pin']} ({oth}) | " + " | ".join(cells) + " |")
     L += ["", "## Noise margins at 0.5 V (mV)", "",
@@ -556,18 +647,19 @@ def write_report(summary: dict, path: Path, signoff_dir=None, func_dir=None, che
     os.replace(tmp, path)
 
 
-def ramp_check(base: dict, other: dict, scale: float) -> dict:
-    """Largest VT+/VT- difference between two runs (the bench's dynamic error)."""
-    worst, where = 0.0, ""
-    for c, res in base["results"].items():
+def qs_worst(summary: dict) -> dict | None:
+    """Largest VT move of the quasi-static check over every row of a run (None without one)."""
+    scale = summary.get("criteria", {}).get("qs_factor", 0)
+    if not scale:
+        return None
+    worst, where = None, ""
+    for c, res in summary["results"].items():
         for key, per in res["tran"].items():
             for vk, a in per.items():
-                b = other["results"][c]["tran"].get(key, {}).get(vk)
-                if not b:
-                    continue
                 for q in ("vt_plus", "vt_minus"):
-                    if a[q] is not None and b[q] is not None and abs(a[q] - b[q]) > worst:
-                        worst, where = abs(a[q] - b[q]), f"{key} {c} {vk} V {q}"
+                    b = a.get(f"qs_{q}")
+                    if a[q] is not None and b is not None and (worst is None or abs(a[q] - b) > worst):
+                        worst, where = abs(a[q] - b), f"{key} {c} {vk} V {q}"
     return {"scale": scale, "max_dv": worst, "where": where}
 
 
@@ -581,13 +673,15 @@ def main(argv=None) -> int:
     ap.add_argument("--vdd", default="1.8,0.5")
     ap.add_argument("--out-dir", default="build/hyst")
     ap.add_argument("--ramp-scale", type=float, default=1.0)
-    ap.add_argument("--check-ramp", type=float, default=0.0,
-                    help="also run with the ramps this many times longer and report the VT shift")
+    ap.add_argument("--check-ramp", type=float, default=QS_FACTOR,
+                    help="the quasi-static check of every run: the ramps this many times slower "
+                         f"(same session); every VT must move <= {QS_SHIFT_MAX * 1e3:g} mV "
+                         "(0: no check, and the run fails)")
     ap.add_argument("--no-kit", action="store_true", help="leave out the kit cells")
     ap.add_argument("--no-refs", action="store_true", help="leave out racmp__inv_1/xor2_1/or4_1")
     ap.add_argument("--report", default=None, help="write the markdown report here (reports/schmitt.md)")
     ap.add_argument("--from-json", action="store_true",
-                    help="no simulation: judge and report <out-dir>/hysteresis.json (and its ramp_check/)")
+                    help="no simulation: judge and report <out-dir>/hysteresis.json")
     ap.add_argument("--signoff-dir", default=None)
     ap.add_argument("--func-dir", default=None)
     a = ap.parse_args(argv)
@@ -600,16 +694,11 @@ def main(argv=None) -> int:
         s["failures"] = [f"{n}: {e}" for n, e in s["load_errors"].items()] + judge(s["results"], s["vdds"])
         s["pass"] = not s["failures"]
     else:
-        s = run(out_dir=a.out_dir, ramp_scale=a.ramp_scale, **kw)
-    check = None
-    if a.check_ramp:
-        rc = Path(a.out_dir) / "ramp_check"
-        if a.from_json:
-            s2 = json.loads((rc / "hysteresis.json").read_text())
-        else:
-            s2 = run(out_dir=rc, ramp_scale=a.ramp_scale * a.check_ramp, **kw)
-        check = ramp_check(s, s2, s2["ramp_scale"] / s["ramp_scale"])
-        print(f"ramp x{a.check_ramp:g}: VT+/VT- move by at most {check['max_dv'] * 1e3:.2f} mV ({check['where']})")
+        s = run(out_dir=a.out_dir, ramp_scale=a.ramp_scale, qs=a.check_ramp, **kw)
+    check = qs_worst(s)
+    if check and check["max_dv"] is not None:
+        print(f"ramp x{check['scale']:g} slower: VT+/VT- move by at most {check['max_dv'] * 1e3:.2f} mV "
+              f"({check['where']}; limit {QS_SHIFT_MAX * 1e3:g} mV)")
     for c in corners:
         for key, per in s["results"][c]["tran"].items():
             row = " ".join(f"{vk}V: VT+={_v(x['vt_plus'])} VT-={_v(x['vt_minus'])} win={_mv(x['window'])}mV"

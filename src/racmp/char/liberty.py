@@ -30,14 +30,17 @@ Conventions (stated in every library header):
   * delays 50 % -> 50 %, transitions 10 % -> 90 %, linear input ramps from an ideal source;
   * internal_power: the supply energy of the output's rising edge minus C_load * VDD^2 (the energy
     that charges the load, which a power tool accounts as switching energy 1/2 C V^2 on each of the
-    rising and falling edge), and the whole supply energy of the falling edge; leakage current
-    (measured at the end of each window) is removed from both.  Units pJ.
+    rising and falling edge), and the whole supply energy of the falling edge; the leakage of the
+    cell's final input state (its op current) is removed from both.  The window of an edge ends
+    when the supply current has settled to that leakage (TAIL_TOL): a window that ends earlier is
+    run again 4x longer, for that DUT only.  Units pJ.
   * pin capacitance: charge drawn from the input source over its edge / VDD, at the grid centre,
     averaged over the arcs of the pin (rise_/fall_capacitance separately).
   * leakage: supply current x VDD for every input state (`when`), cell_leakage_power their mean.
 Tie cells: output `function : "1"` / `"0"`, no arcs; tap and fill cells: area and pg_pins only.
 Output is deterministic (no date); a cell that cannot be characterized is written with a comment,
-no arcs and dont_use, and the command exits 1.
+no arcs and dont_use, and the command exits 1.  A window that does not settle even at the longest
+length (FIRST_WINDOWS x 4^MAX_RETRIES) stops the run with an error naming the DUT and point.
 """
 from __future__ import annotations
 
@@ -223,12 +226,19 @@ def spice_options() -> str:
     return "" if REFERENCE_STEPS else f"chgtol={CHGTOL:g} trtol={TRTOL}"
 
 
-# Window after a ramp: SETTLE x the slower inv_1 edge at the load (transitions) plus DELAY x S
-# (the internal stages of multi-stage cells: or4 at a bare output needs ~1.4 S at 1.8 V).
-# Idle time is cheap (the steps are adaptive), a retry (a second session) is not.
+# The 1x window after a ramp: SETTLE x the slower inv_1 edge at the load (transitions) plus
+# DELAY x S (the internal stages of multi-stage cells: or4 at a bare output needs ~1.4 S at
+# 1.8 V); it also sets the largest time step of every window (finish_point).
 SETTLE = 12
 DELAY = 3
 PREFIX = 6          # S: set-up time before the first measured edge when dynamic cells are present
+# The first session runs every DUT with FIRST_WINDOWS x the 1x windows: with 1x windows, 48-52 of
+# the 63 arc DUTs had not settled to TAIL_TOL at 42-49 of the 49 points at every corner (tt/ss x
+# 1.8/0.5 V, measured), and their first retry took as long as the first session.  Each retry
+# multiplies the windows of the DUTs that have not settled by 4, up to FIRST_WINDOWS x
+# 4^MAX_RETRIES (the 1/t tails of TAIL_TOL end within 1024x at 0.5 V, measured).
+FIRST_WINDOWS = 4
+MAX_RETRIES = 5
 
 
 def point_timing(corner: Corner, slew_ns: float, loadmult: float, settle_mult: float = 1.0,
@@ -240,21 +250,42 @@ def point_timing(corner: Corner, slew_ns: float, loadmult: float, settle_mult: f
     t0 = (PREFIX if prefix else 0.05) * s
     t1 = t0 + tr + settle
     tstop = t1 + tr + settle
+    # the same point's tstop with the first (1x) windows: it sets the time step of every retry
+    settle1 = tr + SETTLE * (corner.g0 + corner.g1 * loadmult) * 1e-9 + DELAY * s
+    tstop1 = t0 + 2 * (tr + settle1)
     if pgen:        # the pulse generator's CLK high and low phases (racmp.char.dynamic)
         tstop = max(tstop, 0.05 * s + 2 * (tr + corner.pgen_span * s * settle_mult))
+        tstop1 = max(tstop1, 0.05 * s + 2 * (tr + corner.pgen_span * s))
     return {"slew": slew_ns, "loadmult": loadmult, "tr": tr, "t0": t0, "t1": t1,
-            "tstop": tstop, "s": s, "settle_mult": settle_mult, "pgen": pgen,
+            "tstop": tstop, "tstop1": tstop1, "w1": tr + settle1, "s": s,
+            "settle_mult": settle_mult, "pgen": pgen,
             "pgen_span": corner.pgen_span,
             "edge": (corner.f0 + corner.f1 * loadmult) * 1e-9}
 
 
 def finish_point(p: dict):
-    """Time step once tstop is final."""
+    """Time step once tstop is final.  Longer windows (the first session's FIRST_WINDOWS, every
+    retry) keep the largest step of the 1x windows: with tstop / 50 a 64x window integrates the
+    supply charge of a fast edge
+    at a bare output 2-9 % off a uniformly fine run (tt 0.5 V inv_1 at the smallest slew and
+    load, measured), while its delays stay within 0.2 %."""
     if REFERENCE_STEPS:
         p["tmax"] = min(p["tr"] / 10, p["s"] * (0.1 + 0.5 * p["loadmult"]) / 40, p["edge"] / 16)
     else:
-        p["tmax"] = p["tstop"] / 50
+        p["tmax"] = min(p["tstop"], p.get("tstop1", p["tstop"])) / 50
     p["tstep"] = p["tmax"]
+
+
+def static_load(cell: str):
+    """The load capacitance (F) of a static DUT of `cell` at a point."""
+    return lambda p: C_UNIT * drive(cell) * p["loadmult"]
+
+
+def arc_leakage(arc: Arc, spec, op_i: dict) -> dict:
+    """{True: op current after the related pin rises, False: after it falls} for a static arc
+    (its side inputs held), from the cell's op leakage states."""
+    side = dict(arc.side)
+    return {v == 1: op_i[tuple(v if q == arc.pin else side[q] for q in spec.inputs)] for v in (0, 1)}
 
 
 def add_cell_subckts(bench: Bench, cells, netlist_dir, kind="c") -> dict:
@@ -287,10 +318,13 @@ def add_arc_dut(bench: Bench, d: str, arc: Arc, ports: list[str], spec, vdd: flo
 
 
 def measure_edge(t, y, ip, vdd: float, t_in: float, a: float, b: float, out_rise: bool,
-                 load_f: float) -> tuple[dict, bool, float]:
-    """One output edge in the window [a, b]: 50 % delay from `t_in`, 10-90 % transition, internal
-    energy (pJ; the load's C V^2 removed from a rising edge, leakage removed), and whether the
-    output settled (within SETTLE_TOL of its rail at b, every crossing found)."""
+                 load_f: float, i_leak: float | None = None) -> tuple[dict, bool, float]:
+    """One output edge in the window [a, b]: 50 % delay from `t_in`, 10-90 % transition, and
+    whether the output settled (within SETTLE_TOL of its rail at b, every crossing found).
+    With `i_leak` (the op current of the final input state) also the internal energy (pJ; the
+    load's C V^2 removed from a rising edge, the leakage i_leak x (b - a) removed) and 'tail':
+    the fraction of the edge's charge the supply is estimated to deliver after b ('settled' when
+    within TAIL_TOL, see window_charge)."""
     # the final transition: an output that first glitches the wrong way and back (xor2 at a fast
     # input edge dips 10 % before it switches) is timed on its last pass through each level
     hi = crossing(t, y, (0.9 if out_rise else 0.1) * vdd, out_rise, a, b, last=True)
@@ -299,11 +333,17 @@ def measure_edge(t, y, ip, vdd: float, t_in: float, a: float, b: float, out_rise
     lo = crossing(t, y, (0.1 if out_rise else 0.9) * vdd, out_rise, a, end, last=True)
     final = float(np.interp(b, t, y))
     target = vdd if out_rise else 0.0
-    e = supply_energy(t, ip, vdd, a, b)
-    e_int = e - (load_f * vdd * vdd if out_rise else 0.0)
     ok = bool(np.isfinite(t50 + lo + hi)) and abs(final - target) <= SETTLE_TOL * vdd
-    return ({"delay": (t50 - t_in) * 1e9, "tran": (hi - lo) * 1e9, "energy": e_int * 1e12,
-             "supply_energy": e * 1e12}, ok, final)
+    m = {"delay": (t50 - t_in) * 1e9, "tran": (hi - lo) * 1e9, "energy": float("nan"),
+         "supply_energy": float("nan"), "tail": float("nan"), "settled": True}
+    if i_leak is not None:
+        # the load's charge C V is part of the edge: drawn from the supply on a rising output,
+        # dumped to ground on a falling one
+        q, tail = window_charge(t, ip, i_leak, a, b, 0.0 if out_rise else load_f * vdd)
+        e = vdd * q
+        m.update(energy=(e - (load_f * vdd * vdd if out_rise else 0.0)) * 1e12,
+                 supply_energy=e * 1e12, tail=tail, settled=tail <= TAIL_TOL)
+    return m, ok, final
 
 
 def mean_current(t, ip, a: float, b: float) -> float:
@@ -315,11 +355,58 @@ def mean_current(t, ip, a: float, b: float) -> float:
     return integrate(t, ip, a, b) / (b - a)
 
 
-def supply_energy(t, ip, vdd: float, a: float, b: float) -> float:
-    """Supply energy (J) over [a, b] minus the leakage over the window (the mean current over
-    its last quarter, when the output has settled)."""
-    i_leak = mean_current(t, ip, b - 0.25 * (b - a), b)
-    return vdd * (integrate(t, ip, a, b) - i_leak * (b - a))
+# Settling of an energy window.  After an output edge the supply current decays to the leakage of
+# the new input state, but not in one time constant: an internal node that a transistor charges
+# through its source (a stack node under an nfet, the Schmitt cells' feedback nodes, the DOR4's
+# foot node F) ends in subthreshold, where its current falls as ~1/t (every doubling of the time
+# adds about the same charge, nVt x C per e-fold) until the node meets its leakage balance:
+# racmp__stnand2_1 A falling, B high: 100-300 us at tt/ss 0.5 V and tt 1.8 V (measured), while
+# its 1x window is 0.1-3 us at 0.5 V.  A window is settled when the supply charge still to
+# come after it, estimated from the window's own last part, is at most TAIL_TOL of the edge's
+# charge (the range of its cumulative supply charge above leakage plus, for a falling output, the
+# load's C V that the edge dumps to ground).  The estimate is the larger of
+#   * the charge of the window's second half: it bounds what remains of every exponential part
+#     with a time constant up to 0.72 x the window (a fast part dominating the window's end
+#     cannot hide a slower one), and is the charge of the next doubling of a 1/t tail;
+#   * the geometric sum of the last eighth's charge d2 with ratio r = d2 / d1 (d1 the eighth
+#     before): the exact remainder of a single exponential, large when the decay has almost stopped.
+# A residual that does not decay at all (d1, d2 of opposite sign or |d2| >= |d1|) is accepted
+# only below TAIL_TOL / 10 of the edge's charge per quarter window: a drift that slow is a
+# leakage-level offset of the state (it adds < 0.2 % per further window), not the edge's charge.
+# A 1/t tail is judged by its next doubling, so its whole remainder can be a few times TAIL_TOL
+# where that per-doubling charge is small against the edge (stnand2_1 rising output, tt 1.8 V:
+# accepted at 64x with ~1 % still to come); at 0.5 V the per-doubling charge is ~1 % and the
+# windows grow until the tail has ended (up to 1024x).
+TAIL_TOL = 0.005
+
+
+def window_charge(t, ip, i_leak: float, a: float, b: float, extra: float = 0.0) -> tuple[float, float]:
+    """Supply charge (C) above `i_leak` over [a, b] and the estimated charge after b as a fraction
+    of the edge's charge (the range of the cumulative charge plus `extra`), see TAIL_TOL.  The
+    cumulative charge is taken at the simulator's own time points, where the trapezoidal rule
+    conserves it (its current alternates around the true value in idle stretches)."""
+    m = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[m], [b]))
+    x = np.concatenate(([np.interp(a, t, ip)], ip[m], [np.interp(b, t, ip)])) - i_leak
+    qc = np.concatenate(([0.0], np.cumsum((x[1:] + x[:-1]) * np.diff(tt) / 2)))
+    total = float(qc[-1])
+    scale = float(qc.max() - qc.min()) + extra
+
+    def q(f):
+        return float(np.interp(a + f * (b - a), tt, qc))
+    half = abs(total - q(0.5))
+    d1, d2 = q(7 / 8) - q(3 / 4), total - q(7 / 8)
+    if d1 * d2 > 0 and abs(d2) < abs(d1):
+        r = d2 / d1
+        geo = abs(d2) * r / (1 - r)
+    elif abs(d1) + abs(d2) <= TAIL_TOL / 10 * scale:
+        geo = 0.0
+    else:
+        geo = float("inf")
+    tail = max(half, geo)
+    if scale <= 0:
+        return total, 0.0 if tail == 0 else float("inf")
+    return total, tail / scale
 
 
 def input_cap(t, isrc, vdd: float, a: float, b: float) -> float:
@@ -327,9 +414,12 @@ def input_cap(t, isrc, vdd: float, a: float, b: float) -> float:
     return abs(integrate(t, isrc, a, b)) / vdd * 1e12
 
 
-def measure_static(raw, dut: Dut, p: dict, vdd: float, load_f: float) -> dict:
+def measure_static(raw, dut: Dut, p: dict, vdd: float, load_f: float,
+                   leak: dict | None = None) -> dict:
     """Both input edges of a static arc at one point: {'rise': {...}, 'fall': {...}} by output
-    edge, 'cin_rise'/'cin_fall' by input edge, 'ok' and 'why'."""
+    edge, 'cin_rise'/'cin_fall' by input edge, 'ok' and 'why'.  `leak` {True: op current after
+    the input's rising edge, False: after its falling edge}: with it the internal energies and
+    their settling (not ok when a window ended before the supply current settled)."""
     t = raw["time"]
     y = raw[f"v({node(dut.name, dut.arc.out)})"]
     ip = raw[f"i(vp{dut.name})"]
@@ -339,13 +429,19 @@ def measure_static(raw, dut: Dut, p: dict, vdd: float, load_f: float) -> dict:
     for in_rise, a, b in ((True, p["t0"], p["t1"]), (False, p["t1"], p["tstop"])):
         out_rise = in_rise == pos
         edge = "rise" if out_rise else "fall"
-        m, ok, final = measure_edge(t, y, ip, vdd, a + p["tr"] / 2, a, b, out_rise, load_f)
+        m, ok, final = measure_edge(t, y, ip, vdd, a + p["tr"] / 2, a, b, out_rise, load_f,
+                                    None if leak is None else leak[in_rise])
         res[edge] = m
         res["cin_rise" if in_rise else "cin_fall"] = input_cap(t, isrc, vdd, a, b)
         if not ok:
             res["ok"] = False
             res["why"] = (f"{dut.arc.cell} {dut.arc.pin}->{dut.arc.out} {edge}: output at "
                           f"{final:.4g} V at window end (expected {vdd if out_rise else 0:g} V)")
+        elif not m["settled"]:
+            res["ok"] = False
+            res["why"] = (f"{dut.arc.cell} {dut.arc.pin}->{dut.arc.out} {edge}: supply current not "
+                          f"settled to its leakage at window end ({m['tail']:.2%} of the edge's "
+                          f"charge still to come, limit {TAIL_TOL:.1%})")
     return res
 
 
@@ -413,8 +509,7 @@ def characterize_corner(corner: Corner, cells: list[str], *, netlist_dir="build/
     for c, arcs in arcs_of.items():
         for k, arc in enumerate(arcs):
             d = f"d{len(duts)}"
-            duts.append(add_arc_dut(bench, d, arc, ports[c], CELLS[c], vdd,
-                                    lambda p, c=c: C_UNIT * drive(c) * p["loadmult"],
+            duts.append(add_arc_dut(bench, d, arc, ports[c], CELLS[c], vdd, static_load(c),
                                     all_pins=k == 0))
             if k == 0:
                 leak_src[c] = (d, {arc.pin: f"s{d}", **{q: f"s{d}_{q}" for q, _ in arc.side}})
@@ -446,63 +541,103 @@ def characterize_corner(corner: Corner, cells: list[str], *, netlist_dir="build/
             for i, q in enumerate(ins):
                 op[leak_src[c][1][q]] = vdd * ((kk >> (len(ins) - 1 - i)) & 1)
         ops.append(op)
+    if dyn is not None:     # the final states of the dynamic DUTs' energy windows (their leakage)
+        ops[0].update(dyn.final_state_op())
+    from .dynamic import PGEN_GRID
     grid = [(si, li) for si in range(len(SLEW_GRID)) for li in range(len(LOAD_GRID))]
-    settle = {g: 1.0 for g in grid}
+    settle = {g: float(FIRST_WINDOWS) for g in grid}
     meas: dict = {}
-    pending = list(grid)
+    op_i: dict = {}                    # cell -> {input values: op supply current (A)}
+    # attempt 0 runs every DUT on every grid point; a retry runs, in a session of its own, only
+    # the DUTs whose windows were too short, on only those points, with 4x longer windows
+    pending = {(name, g) for name in [d.name for d in duts] + (dyn.names() if dyn else []) for g in grid}
     attempt = 0
     while pending:
-        from .dynamic import PGEN_GRID
-        has_pgen = dyn is not None and dyn.has_pgen
+        pts = sorted({g for _, g in pending})
+        names = {name for name, _ in pending}
+        if attempt == 0:
+            run_bench, run_duts, run_dyn = bench, duts, dyn
+        else:
+            run_bench = Bench(corner.model, vdd, corner.temp,
+                              title=f"racmp Liberty {corner.name} retry {attempt}", options=spice_options())
+            run_duts = [d for d in duts if d.name in names]
+            run_dyn = dyn.subset(names) if dyn is not None else None
+            run_cells = sorted({d.arc.cell for d in run_duts} | set(run_dyn.cells() if run_dyn else ()))
+            rports = add_cell_subckts(run_bench, run_cells, netlist_dir)
+            for d in run_duts:
+                add_arc_dut(run_bench, d.name, d.arc, rports[d.arc.cell], CELLS[d.arc.cell], vdd,
+                            static_load(d.arc.cell))
+            if run_dyn is not None:
+                run_dyn.build(run_bench, rports, CELLS)
+            if run_dyn is not None and not run_dyn.duts:
+                run_dyn = None
+        has_pgen = run_dyn is not None and run_dyn.has_pgen
         points = [point_timing(corner, corner.slews[si], LOAD_GRID[li], settle[(si, li)],
                                prefix=bool(dyn_cells),
                                pgen=has_pgen and si in PGEN_GRID and li in PGEN_GRID)
-                  for si, li in pending]
+                  for si, li in pts]
         for p in points:
-            if dyn is not None:
-                dyn.extend_point(p)
+            if run_dyn is not None:
+                run_dyn.extend_point(p)
             finish_point(p)
-        log(f"{tag} ngspice: {len(duts) + (len(dyn.duts) if dyn else 0)} arc DUTs, "
-            f"{sum(1 for c in leak_cells if leak_src[c][0].startswith('k'))} extra leakage DUTs, "
-            f"{len(ops) if attempt == 0 else 0} op states, {len(points)} transients"
-            + (f" (retry {attempt}, longer windows)" if attempt else ""))
+        log(f"{tag} ngspice: {len(run_duts) + (len(run_dyn.duts) if run_dyn else 0)} arc DUTs, "
+            + (f"{sum(1 for c in leak_cells if leak_src[c][0].startswith('k'))} extra leakage DUTs, "
+               f"{len(ops)} op states, " if attempt == 0 else "")
+            + f"{len(points)} transients"
+            + f" (windows {FIRST_WINDOWS * 4 ** attempt}x"
+            + (f", retry {attempt}, {len(pending)} DUT-points)" if attempt else ")"))
         last = [0.0]
 
         def prog(msg, last=last):
             if time.time() - last[0] > 15:
                 last[0] = time.time()
                 log(f"{tag} {msg}")
-        op_raws, pt_raws, _ = bench.run(Path(work) / f"{corner.name}{'_retry%d' % attempt if attempt else ''}",
-                                        points, ops if attempt == 0 else [], progress=prog)
+        op_raws, pt_raws, _ = run_bench.run(
+            Path(work) / f"{corner.name}{'_retry%d' % attempt if attempt else ''}",
+            points, ops if attempt == 0 else [], progress=prog)
         if attempt == 0:
             for c in leak_cells:
                 spec = CELLS[c]
                 d = leak_src[c][0]
                 ins = list(spec.inputs)
+                op_i[c] = {}
                 for k in range(1 << len(ins)):
                     i = float(op_raws[k][f"i(vp{d})"][0])
-                    vals = [(k >> (len(ins) - 1 - j)) & 1 for j in range(len(ins))]
-                    results[c].leakage.append((state_expr(ins, vals), i * vdd * 1e9))
-        failed = []
-        for (si, li), p, raw in zip(pending, points, pt_raws):
-            bad = []
-            for dut in duts:
-                m = measure_static(raw, dut, p, vdd, C_UNIT * drive(dut.arc.cell) * p["loadmult"])
+                    vals = tuple((k >> (len(ins) - 1 - j)) & 1 for j in range(len(ins)))
+                    op_i[c][vals] = i
+                    results[c].leakage.append((state_expr(ins, list(vals)), i * vdd * 1e9))
+            if dyn is not None:
+                dyn.read_leakage(op_raws)
+        failed = {}
+        for (si, li), p, raw in zip(pts, points, pt_raws):
+            for dut in run_duts:
+                if (dut.name, (si, li)) not in pending:
+                    continue
+                m = measure_static(raw, dut, p, vdd, C_UNIT * drive(dut.arc.cell) * p["loadmult"],
+                                   arc_leakage(dut.arc, CELLS[dut.arc.cell], op_i[dut.arc.cell]))
                 meas[(dut.name, si, li)] = m
                 if not m["ok"]:
-                    bad.append(m["why"])
-            if dyn is not None:
-                bad += dyn.measure(raw, p, si, li)
-            if bad:
-                failed.append(((si, li), bad))
-        pending = [g for g, _ in failed]
+                    failed[(dut.name, (si, li))] = m["why"]
+            if run_dyn is not None:
+                run_dyn.measure(raw, p, si, li, only={n for n, g in pending if g == (si, li)})
+                for n, why in run_dyn.failed.items():
+                    if n[1:] == (si, li):
+                        failed[(n[0], (si, li))] = why
+        if run_dyn is not None and run_dyn is not dyn:
+            dyn.take(run_dyn)
+        pending = set(failed)
         if pending:
-            log(f"{tag} {len(pending)} point(s) not settled, e.g. {failed[0][1][0]}")
+            first = failed[min(failed)]
+            log(f"{tag} {len(pending)} DUT-point(s) not settled at {len({g for _, g in pending})} "
+                f"point(s), e.g. {first}")
             attempt += 1
-            if attempt > 2:
-                raise RuntimeError(f"{tag} outputs did not settle even with 16x windows: "
-                                   + "; ".join(failed[0][1][:3]))
-            for g in pending:
+            if attempt > MAX_RETRIES:
+                raise RuntimeError(
+                    f"{tag} {len(pending)} window(s) did not settle even {FIRST_WINDOWS * 4 ** MAX_RETRIES}x as long "
+                    f"as the 1x windows: " + "; ".join(f"{failed[k]} (slew {corner.slews[k[1][0]]:g} ns, "
+                                                 f"load x{LOAD_GRID[k[1][1]]:g})"
+                                                 for k in sorted(failed)[:3]))
+            for g in {g for _, g in pending}:
                 settle[g] *= 4
     # tables
     n = len(SLEW_GRID)
@@ -605,6 +740,7 @@ def table_sizes(cells) -> set:
 
 
 def header(corner: Corner, sizes) -> list[str]:
+    from .dynamic import HISTORY_LEAD
     v = num(corner.vdd)
     s = corner.slews
     ld = loads("x_1")
@@ -616,9 +752,14 @@ def header(corner: Corner, sizes) -> list[str]:
         "   Grid: input slew = S x (0.05 0.1 0.2 0.5 1 2 5), S = inv_1 transition at 20 fF at this",
         f"   corner ({num(corner.s)} ns); load = 5 fF x drive x (0.1 0.2 0.5 1 2 5 10). Pulse",
         "   generator: every other point (4 x 4), where its pulses swing 10-90 %.",
-        "   Delay 50-50 %, transition 10-90 %, linear input ramps. internal_power: rise = supply",
-        "   energy of the rising output edge - C_load VDD^2, fall = supply energy of the falling edge",
-        "   (leakage removed). Pin capacitance = input charge / VDD at the grid centre. */",
+        "   Delay 50-50 %, transition 10-90 %, linear input ramps, inputs held from the start",
+        "   (internal nodes at their DC level). internal_power: rise = supply energy of the rising",
+        "   output edge - C_load VDD^2, fall = supply energy of the falling edge, both above the",
+        "   leakage of the final input state, over a window that ends when the supply current has",
+        f"   settled to that leakage (charge still to come < {TAIL_TOL:.1%} of the edge's charge).",
+        "   DOR4 DC -> Z: the larger of two histories of A (high through the precharge; rising",
+        f"   {HISTORY_LEAD} S before DC), see the cell comments. Pin capacitance = input charge /",
+        "   VDD at the grid centre. */",
         f"library (\"racmp__{corner.name}\") {{",
     ]
     body = [

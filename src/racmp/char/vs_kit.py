@@ -14,12 +14,37 @@ which ships no corner below 1.28 V anyway: the kit's 0.5 V numbers exist only fr
     The switching input is A, the other inputs hold their sensitizing levels.  Delay 50-50 % from
     the DUT's input to its output, per output edge.  Input capacitance: charge into the DUT's A
     over an edge / VDD (mean of both edges).  Energy per transition: the DUT's supply energy per
-    output edge, mean of rise and fall, including the charging of the FO4 load, leakage removed.
+    output edge, mean of rise and fall, including the charging of the FO4 load, leakage removed
+    state by state (see ENERGY below).
   * leakage: supply current x VDD, mean over every input state (op), tt.
   * lowest supply: `dc` sweep of VDD from 1.8 V down in 10 mV steps at tt and at ss, every input
     state of the cell held at the rails (B sources scaled with VDD), no load: the lowest VDD from
     which up every output is >= 90 % VDD for a 1 and <= 10 % VDD for a 0 (a static criterion:
     it says nothing about speed).
+
+ENERGY of one output edge, window [a, b] (a = the source's ramp, b = the next ramp or the end):
+    E = VDD x (Q(a, b) - I_old x (t50 - a) - I_new x (b - t50))
+Q is the charge the DUT's own supply source delivers over the window, summed at the simulator's
+time points (a and b are PWL corners, hence time points); I_old / I_new are that source's
+currents at the DC operating point of the bench with the ideal source held low / high (the input
+state before and after the edge), t50 the DUT output's 50 % crossing.  Why: the bench used to take
+the leakage as the mean current over the window's last quarter and subtract it over the whole
+window.  In the idle stretch the trapezoidal rule leaves the supply current alternating around
+its true value (the charge is conserved at the time points, a mean over a stretch that ends
+between them is not): the "leakage" came out 11 nA for the kit's buf_2 at 1.8 V (its operating
+point: 8.5 pA) and removed 1.2 of its 12.6 fJ falling edge; at 0.5 V, where the window is 86 us,
+an error of 0.1 nA is 4 fJ against a 2-4 fJ figure, so the figures moved with the time steps of
+the whole session (ours inv_1 0.5 V: 1.85 in the report, 1.43 with five pairs in the session, 1.71
+with op leakage at either step).  With the operating-point leakage the figures agree to 0.15 %
+between a maximum step of tstop/50 and tstop/1000 (measured, ten cells at tt 1.8 and 0.5 V).  The
+two states differ up to 1000x (ours inv_1 at 0.5 V: 0.74 pA with the output low, 1.04 nA high),
+hence the state-by-state split at t50: one state's leakage over the whole window moves single
+edges by up to 1.3 % (ours or4_2 falling output at 0.5 V), their mean by < 0.1 %.
+Settling, checked in every run: the window's second half must carry at most ENERGY_TAIL_TOL of the
+energy per transition above I_new (VDD x (Q(m, b) - I_new x (b - m)), m the middle of the window,
+the cumulative charge interpolated between time points); otherwise the figure is reported as not
+settled and the run exits 1.  The charge of the second half bounds what remains of any exponential
+decay slower than the window/1.4 and is the next doubling of a subthreshold 1/t tail.
 """
 from __future__ import annotations
 
@@ -41,6 +66,8 @@ KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 SWEEP = (1.8, 0.05, -0.01)
 WINDOW = 100         # x the slow inv_1 edge at fan-out 8 of the corner: each FO4 edge's window
                      # (x10 below 1 V: the kit's cells take microseconds at 0.5 V)
+ENERGY_TAIL_TOL = 0.005   # settled window: its second half carries <= 0.5 % of the energy per
+                          # transition (3-digit figures; the Liberty's TAIL_TOL is the same)
 
 
 def ours(t, d):
@@ -49,6 +76,28 @@ def ours(t, d):
 
 def kit(t, d):
     return f"sky130_fd_sc_hd__{t}_{d}"
+
+
+def cumulative_charge(t, i, a: float, b: float) -> tuple[np.ndarray, np.ndarray]:
+    """(times, charge since a) of current i over [a, b], summed by the trapezoidal rule at the
+    simulator's own time points (where that rule conserves the charge of its alternating idle
+    current), the ends interpolated."""
+    m = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[m], [b]))
+    x = np.concatenate(([np.interp(a, t, i)], i[m], [np.interp(b, t, i)]))
+    return tt, np.concatenate(([0.0], np.cumsum((x[1:] + x[:-1]) * np.diff(tt) / 2)))
+
+
+def edge_energy(t, ip, vdd: float, a: float, b: float, t50: float, i_old: float,
+                i_new: float) -> tuple[float, float]:
+    """(energy, tail) in J of one output edge in the window [a, b], leakage removed state by
+    state (i_old until the output's 50 % crossing t50, i_new after it); tail: the energy of the
+    window's second half above i_new (see ENERGY in the module docstring)."""
+    tt, q = cumulative_charge(t, ip, a, b)
+    m = 0.5 * (a + b)
+    energy = vdd * (q[-1] - i_old * (t50 - a) - i_new * (b - t50))
+    tail = vdd * (q[-1] - float(np.interp(m, tt, q)) - i_new * (b - m))
+    return energy, tail
 
 
 def kit_areas(cells) -> dict:
@@ -193,9 +242,12 @@ def session(corner_name, pairs, *, fo4, leak, sweep, work):
                 for i, p in enumerate(ins):
                     op[f"{n}_{p}"] = vdd * ((kk >> (len(ins) - 1 - i)) & 1)
             ops.append(op)
+    # the FO4 benches' two input states at their DC operating points (every ideal source held
+    # low, then high): the DUT's leakage before and after each edge
+    fo4_ops = [{f"{n}src": lvl * vdd for _, _, n in bld.fo4} for lvl in (0, 1)] if fo4 else []
     sweeps = [{"src": "vdd", "start": SWEEP[0], "stop": SWEEP[1], "step": SWEEP[2]}] if sweep else []
-    op_raws, pt_raws, dc_raws = bench.run(Path(work) / corner_name, [point] if fo4 else [], ops,
-                                          sweeps)
+    op_raws, pt_raws, dc_raws = bench.run(Path(work) / corner_name, [point] if fo4 else [],
+                                          ops + fo4_ops, sweeps)
     res = {}
     if fo4:
         raw = pt_raws[0]
@@ -203,7 +255,9 @@ def session(corner_name, pairs, *, fo4, leak, sweep, work):
         for pr, lib, n in bld.fo4:
             y_in, y = raw[f"v({n}_in)"], raw[f"v({n}_out)"]
             ip, ii = raw[f"i(vp{n})"], raw[f"i(vi{n})"]
-            r = {"delay": {}, "energy": [], "cin": []}
+            # DUT supply current with the ideal source low / high (op, after the leakage ops)
+            i_lo, i_hi = (float(op_raws[len(ops) + k][f"i(vp{n})"][0]) for k in (0, 1))
+            r = {"delay": {}, "energy": [], "tail": [], "cin": []}
             for a, b in ((t0, t1), (t1, tstop)):
                 first = {}
                 for rising in (True, False):
@@ -230,11 +284,23 @@ def session(corner_name, pairs, *, fo4, leak, sweep, work):
                     r["delay"][edge] = (t_out - t_in) * 1e9
                     if abs(final - (vdd if out_rise else 0)) > 0.02 * vdd:
                         r.setdefault("note", []).append(f"{edge} not settled to 2 % in {b - a:.3g} s")
-                r["energy"].append(L.supply_energy(t, ip, vdd, a, b) * 1e15)        # fJ
+                if np.isfinite(t_out):
+                    i_old, i_new = (i_lo, i_hi) if a == t0 else (i_hi, i_lo)
+                    e, tail = edge_energy(t, ip, vdd, a, b, t_out, i_old, i_new)
+                    r["energy"].append(e * 1e15)                                   # fJ
+                    r["tail"].append(tail * 1e15)
                 r["cin"].append(abs(integrate(t, ii, a, b)) / vdd * 1e15)            # fF
+            energy = float(np.mean(r["energy"])) if len(r["energy"]) == 2 else None
+            tail = max(abs(x) for x in r["tail"]) if len(r["tail"]) == 2 else None
+            settled = energy is not None and tail <= ENERGY_TAIL_TOL * abs(energy)
+            if energy is not None and not settled:
+                r.setdefault("note", []).append(
+                    f"energy window not settled: its second half carries {tail:.3g} fJ, "
+                    f"> {ENERGY_TAIL_TOL:.1%} of {energy:.3g} fJ")
             res[(pr.ours, lib)] = {"delay_rise": r["delay"].get("rise"),
                                    "delay_fall": r["delay"].get("fall"),
-                                   "energy": float(np.mean(r["energy"])),
+                                   "energy": energy, "energy_tail": tail,
+                                   "energy_settled": settled, "leak_states_nw": [i_lo * vdd * 1e9, i_hi * vdd * 1e9],
                                    "cin": float(np.mean(r["cin"])), "note": r.get("note", []),
                                    "window": b - a}
     if leak:
@@ -289,6 +355,20 @@ def fmt(x, digits=3):
 
 
 def report(pairs, res, areas, wall) -> str:
+    wins = {c: next((r["window"] for r in res[c].values() if "window" in r), None)
+            for c in ("tt_025C_1v80", "tt_025C_0v50")}
+    def label(c):
+        corner = L.CORNERS[c]
+        return f"{corner.model} {corner.vdd:g} V"
+    windows = ", ".join((f"{w * 1e9:.3g} ns" if w < 1e-6 else f"{w * 1e6:.3g} us")
+                        + f" at {label(c)}" for c, w in wins.items() if w is not None)
+    tails = [(r["energy_tail"] / abs(r["energy"]), k, c) for c in wins for k, r in res[c].items()
+             if r.get("energy_tail") is not None and r.get("energy")]
+    worst_tail = "-"
+    if tails:
+        f, (cell, lib), c = max(tails)
+        worst_tail = (f"{f:.2%}, {cell if lib == 'ours' else cell.replace('racmp__', 'sky130_fd_sc_hd__')}"
+                      f" at {label(c)}")
     lines = [
         "# racmp cells beside sky130_fd_sc_hd",
         "",
@@ -305,7 +385,11 @@ def report(pairs, res, areas, wall) -> str:
         "  four copies of the cell. Input A switches, the other inputs hold their sensitizing levels.",
         "  Delay 50-50 % per output edge. Cin: charge into the DUT's A over an edge / VDD (mean of",
         "  both edges). Energy: the DUT's supply energy per output transition (mean of rise and fall),",
-        "  FO4 load charging included, leakage removed.",
+        "  FO4 load charging included, leakage removed state by state: the DUT's supply current at the",
+        "  DC operating point of the input state before the edge until the output's 50 % crossing,",
+        "  of the state after it from there to the window's end. Window per edge: " + windows + ";",
+        f"  each is checked settled: its second half carries <= {ENERGY_TAIL_TOL:.1%} of the energy per",
+        "  transition above the new state's leakage (largest seen: " + worst_tail + ").",
         "- Leakage: supply current x VDD, mean over every input state.",
         "- Lowest supply: `dc` sweep of VDD from 1.8 V down in 10 mV steps, every input state held at",
         "  the rails, no load; the lowest VDD from which up every output stays >= 90 % VDD for a 1 and",
@@ -373,7 +457,11 @@ def main(argv=None) -> int:
     tmp.write_text(text)
     os.replace(tmp, a.out)
     print(text)
-    return 0
+    bad = [f"{cell} ({lib}) at {c}: energy window not settled" for c, rr in res.items()
+           for (cell, lib), r in rr.items() if "energy_settled" in r and not r["energy_settled"]]
+    for m in bad:
+        print("FAIL " + m)
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

@@ -64,7 +64,21 @@ supply in parallel) 21 min; blocks (four OpenROAD runs, sign-off, block b post-r
 for 7 min after the other tests; Schmitt hysteresis 2 min. Before the comparator bench was split
 into parallel sessions the same run took 54 min 15 s (bench 41 min).
 
-## Known limits (measured, see reports/cells.md)
+## The referee and the unmet figures
+`src/racmp/referee/` re-measures what the library and the reports state, with code that shares
+nothing with the code that made them (a test inspects its imports). `make referee` (about 15 min
+on 8 cores) covers every cell and corner of lib/ and the headline figures of study.md,
+comparators.md, schmitt.md, vs_kit.md, blocks.md and cells.md, and writes reports/referee.md
+with the hashes of the files it checked; CI runs a reduced set (12 cells of every family at every
+corner, one point per report) and damaged copies of a Liberty file and of each report, and checks
+that reports/referee.md is current. Every figure that misses its target is a row of UNMET.md
+(printed by `make test`); a failing referee row not listed there fails CI. What the referee found
+and what was fixed after it: internal power windows that closed before the supply current
+settled (Liberty power 10-25 % low at small loads; now the window ends on a settling criterion),
+the Schmitt VT ramp that was not quasi-static at 0.5 V (VT- 2-7 mV low), the vs_kit energy's
+leakage estimate (3.5-7.5 %); still open: UNMET.md.
+
+## Known limits (measured, see reports/cells.md and UNMET.md)
 - Tie cells meet "within 1% of the rail with a 1 uA load" at 1.8 V (tt, ss) but not at 0.5 V: an lvt
   device at |Vgs| = 0.5 V carries ~0.29 uA/um (nfet, tt, L = 0.35) in saturation. The test runs and
   fails visibly (strict xfail in the tests, FAIL in the report).
@@ -91,6 +105,20 @@ into parallel sessions the same run took 54 min 15 s (bench 41 min).
 - Dynamic-cell leakage in the Liberty: the DOR4 "keep" state (DC and RESET_B high, inputs low) is
   measured in its own transient (20000 S long, Gear integration) and must be settled (last two
   tenths within 1 %), since the weak keeper makes it a bistable op.
+- Internal power in the Liberty (racmp.char.liberty, TAIL_TOL): an edge's supply energy counts above
+  the op leakage of the cell's final input state, over a window that ends only when the charge
+  still to come (estimated from the window's last half and last eighths) is at most 0.5 % of the
+  edge's charge. The first session uses 4x the 1x windows; a DUT whose window has not settled runs
+  again with 4x longer windows (up to 4096x). Nodes charged through a transistor's source (stack
+  nodes, Schmitt feedback nodes, the DOR4 foot) end in subthreshold with a ~1/t current that lasts
+  100-300 us (stnand2_1, measured): at 0.5 V the windows grow to 1024x; at 1.8 V the charge per
+  doubling of the time is small and an edge can be accepted with ~1 % of its charge still to come.
+  `make lib` 35 min (first sessions 950-1140 s per corner, the 0.5 V corners' retries another
+  900-1090 s; other jobs on the machine).
+- DOR4 arc histories (each cell's Liberty comment and datasheet): DC -> Z takes, point by point,
+  the slower of A high through the precharge (foot node charged) and A rising 4 S before DC (2.5-8.4 %
+  faster at 0.5 V, 0.3-1.8 % at 1.8 V); RESET_B -> Z assumes the reset 0.3 x the 1x window after DC
+  fell (N floating low; a later reset is faster).
 - The independent referee (shared/hooks/referee) runs netgen on tap and fill cells, whose schematics
   have no devices; netgen answers "not checked" there. Our sign-off checks instead that their
   extraction holds no device.

@@ -7,38 +7,40 @@ Topologies and the reason for each are in `src/racmp/cells/schmitt.py`, sizes in
 
 ## Criterion
 
-Every Schmitt cell, every input swept (the others non-controlling), tt and ss, every supply: hysteresis window VT+ - VT- >= 5% of VDD and the output within 1% of both rails at the sweep ends. racmp__inv_1 (no feedback) must show |window| < 1% of VDD, or the bench is not quasi-static. Why 5 %: see the module docstring (bench resolution < 1 mV; 'logic stage + Schmitt inverter' only reaches 1-2 %; 25 mV at 0.5 V is several sigma of lvt threshold mismatch).
+Every Schmitt cell, every input swept (the others non-controlling), tt and ss, every supply: hysteresis window VT+ - VT- >= 5% of VDD and the output within 1% of both rails at the sweep ends. racmp__inv_1 (no feedback) must show |window| < 1% of VDD, or the bench is not quasi-static; and every VT of our cells must move by at most 0.5 mV when the ramp is 2x slower (Method). Why 5 %: see the module docstring (bench resolution < 1 mV; 'logic stage + Schmitt inverter' only reaches 1-2 %; 25 mV at 0.5 V is several sigma of lvt threshold mismatch).
 
 Result: **PASS**
 
 ## Method
 
-One ngspice session per corner; each (cell, swept input) of our cells (Schmitt cells, racmp__inv_1, xor2_1, or4_1) is one instance on a shared ramp 0 -> VDD -> 0 (1.8 V: 200 us each way, 0.5 V: 4000 us each way), 25 C. VT+/VT-: input where the output crosses VDD/2 on the rising/falling ramp. A transient ramp is used as the DC sweep because ngspice's .dc does not follow a branch through the fold of a Schmitt curve (it re-solves from scratch and lands on either branch).
+One ngspice session per corner; each (cell, swept input) of our cells (Schmitt cells, racmp__inv_1, xor2_1, or4_1) is one instance on a shared ramp 0 -> VDD -> 0 (1.8 V: 10 ms each way, 0.5 V: 1 s each way), 25 C, maximum time step 1/8000 of the 1.8 V ramp and 1/4000 of the 0.5 V ramp (0.225 mV of input, 0.125 mV of input). VT+/VT-: input where the output crosses VDD/2 on the rising/falling ramp. A transient ramp is used as the DC sweep because ngspice's .dc does not follow a branch through the fold of a Schmitt curve (it re-solves from scratch and lands on either branch).
 
-Quasi-static check: the same run with the ramps 2x longer moves VT+ and VT- by at most 2.40 mV (worst: racmp__stxor2_1:A ss 0.5 V vt_minus).
+Why so slow: a Schmitt cell leaves its vanishing branch late, by a lag that falls only as (ramp time)^(-2/3) (slow passage through the fold; worst row, stxor2_1 A ss 0.5 V VT-: 245.2 mV at 4 ms, 251.1 at 100 ms, 251.7 at 1 s), so a 2x slower ramp moves a VT by only 37 % of its remaining lag. Error of a VT: <= 0.17 mV of lag left at 1 s (0.05 mV at 1.8 V, 10 ms), and ngspice may switch up to one time step early (runs with 2-7x finer steps move every VT by <= 0.20 mV at 1.8 V, <= 0.13 mV at 0.5 V, tt and ss): within 0.4 mV of the quasi-static value.
+
+Quasi-static check, in every run (the same session re-runs every supply with the ramps 2x slower, same input step): every VT of our cells must move by at most 0.50 mV, or the run fails. Largest move: 0.20 mV (racmp__stor4_1:C tt 1.8 V vt_minus).
 
 ## Hysteresis (VT+ / VT- / window, mV)
 
 | cell | input (others) | tt 1.8 V | tt 0.5 V | ss 1.8 V | ss 0.5 V |
 |---|---|---|---|---|---|
-| racmp__stinv_1 | A (-) | 1102 / 771 / **331** (18%) | 384 / 286 / **98** (20%) | 1102 / 759 / **343** (19%) | 366 / 260 / **106** (21%) |
-| racmp__stnand2_1 | A (B=1) | 1165 / 723 / **442** (25%) | 382 / 276 / **105** (21%) | 1158 / 706 / **452** (25%) | 361 / 243 / **118** (24%) |
-| racmp__stnand2_1 | B (A=1) | 1119 / 724 / **395** (22%) | 380 / 277 / **103** (21%) | 1113 / 707 / **406** (23%) | 360 / 244 / **116** (23%) |
-| racmp__stnor2_1 | A (B=0) | 1174 / 724 / **449** (25%) | 385 / 284 / **101** (20%) | 1179 / 712 / **467** (26%) | 371 / 260 / **112** (22%) |
-| racmp__stnor2_1 | B (A=0) | 1174 / 753 / **421** (23%) | 385 / 286 / **99** (20%) | 1178 / 746 / **432** (24%) | 371 / 262 / **109** (22%) |
-| racmp__stxor2_1 | A (B=0) | 1167 / 732 / **434** (24%) | 379 / 277 / **102** (20%) | 1171 / 716 / **455** (25%) | 364 / 245 / **119** (24%) |
-| racmp__stxor2_1 | B (A=0) | 1167 / 732 / **435** (24%) | 379 / 277 / **102** (20%) | 1170 / 716 / **454** (25%) | 364 / 245 / **119** (24%) |
-| racmp__stor4_1 | A (B=0 C=0 D=0) | 1174 / 724 / **450** (25%) | 385 / 284 / **102** (20%) | 1179 / 712 / **467** (26%) | 372 / 259 / **113** (23%) |
-| racmp__stor4_1 | B (A=0 C=0 D=0) | 1174 / 752 / **421** (23%) | 385 / 285 / **100** (20%) | 1179 / 746 / **432** (24%) | 371 / 261 / **111** (22%) |
-| racmp__stor4_1 | C (A=0 B=0 D=0) | 1174 / 724 / **449** (25%) | 385 / 284 / **102** (20%) | 1178 / 712 / **466** (26%) | 372 / 259 / **113** (23%) |
-| racmp__stor4_1 | D (A=0 B=0 C=0) | 1173 / 752 / **421** (23%) | 385 / 285 / **100** (20%) | 1178 / 746 / **432** (24%) | 371 / 261 / **111** (22%) |
+| racmp__stinv_1 | A (-) | 1102 / 771 / **331** (18%) | 383 / 287 / **97** (19%) | 1101 / 759 / **342** (19%) | 365 / 263 / **102** (20%) |
+| racmp__stnand2_1 | A (B=1) | 1165 / 723 / **441** (25%) | 381 / 278 / **103** (21%) | 1158 / 706 / **452** (25%) | 359 / 248 / **110** (22%) |
+| racmp__stnand2_1 | B (A=1) | 1118 / 724 / **394** (22%) | 379 / 278 / **101** (20%) | 1112 / 707 / **406** (23%) | 357 / 248 / **109** (22%) |
+| racmp__stnor2_1 | A (B=0) | 1173 / 724 / **449** (25%) | 385 / 285 / **99** (20%) | 1178 / 712 / **466** (26%) | 369 / 264 / **105** (21%) |
+| racmp__stnor2_1 | B (A=0) | 1173 / 753 / **420** (23%) | 385 / 287 / **98** (20%) | 1178 / 746 / **432** (24%) | 369 / 265 / **104** (21%) |
+| racmp__stxor2_1 | A (B=0) | 1167 / 733 / **434** (24%) | 379 / 279 / **100** (20%) | 1170 / 716 / **454** (25%) | 361 / 252 / **109** (22%) |
+| racmp__stxor2_1 | B (A=0) | 1167 / 733 / **434** (24%) | 379 / 279 / **100** (20%) | 1170 / 716 / **454** (25%) | 361 / 252 / **109** (22%) |
+| racmp__stor4_1 | A (B=0 C=0 D=0) | 1173 / 724 / **449** (25%) | 385 / 285 / **99** (20%) | 1178 / 712 / **466** (26%) | 369 / 264 / **105** (21%) |
+| racmp__stor4_1 | B (A=0 C=0 D=0) | 1173 / 753 / **420** (23%) | 385 / 287 / **98** (20%) | 1178 / 746 / **432** (24%) | 369 / 265 / **104** (21%) |
+| racmp__stor4_1 | C (A=0 B=0 D=0) | 1173 / 724 / **449** (25%) | 385 / 285 / **99** (20%) | 1178 / 712 / **466** (26%) | 369 / 264 / **105** (21%) |
+| racmp__stor4_1 | D (A=0 B=0 C=0) | 1173 / 753 / **420** (23%) | 385 / 287 / **98** (20%) | 1178 / 747 / **432** (24%) | 369 / 265 / **104** (21%) |
 | racmp__inv_1 (no Schmitt) | A (-) | 893 / 893 / **0** (0%) | 382 / 382 / **0** (0%) | 885 / 885 / **0** (0%) | 348 / 348 / **0** (0%) |
-| racmp__xor2_1 (no Schmitt) | A (B=0) | 847 / 846 / **0** (0%) | 366 / 366 / **0** (0%) | 846 / 846 / **0** (0%) | 334 / 333 / **1** (0%) |
-| racmp__xor2_1 (no Schmitt) | B (A=0) | 882 / 882 / **0** (0%) | 366 / 366 / **0** (0%) | 876 / 876 / **0** (0%) | 334 / 333 / **1** (0%) |
+| racmp__xor2_1 (no Schmitt) | A (B=0) | 847 / 847 / **0** (0%) | 366 / 366 / **0** (0%) | 846 / 846 / **0** (0%) | 333 / 333 / **0** (0%) |
+| racmp__xor2_1 (no Schmitt) | B (A=0) | 882 / 882 / **0** (0%) | 366 / 366 / **0** (0%) | 876 / 876 / **0** (0%) | 333 / 333 / **0** (0%) |
 | racmp__or4_1 (no Schmitt) | A (B=0 C=0 D=0) | 835 / 835 / **0** (0%) | 372 / 372 / **0** (0%) | 841 / 841 / **0** (0%) | 344 / 344 / **0** (0%) |
-| racmp__or4_1 (no Schmitt) | B (A=0 C=0 D=0) | 856 / 856 / **0** (0%) | 373 / 373 / **0** (0%) | 859 / 859 / **0** (0%) | 344 / 344 / **1** (0%) |
-| racmp__or4_1 (no Schmitt) | C (A=0 B=0 D=0) | 880 / 880 / **0** (0%) | 373 / 373 / **0** (0%) | 882 / 882 / **0** (0%) | 344 / 344 / **1** (0%) |
-| racmp__or4_1 (no Schmitt) | D (A=0 B=0 C=0) | 908 / 908 / **0** (0%) | 373 / 373 / **0** (0%) | 910 / 910 / **0** (0%) | 344 / 344 / **1** (0%) |
+| racmp__or4_1 (no Schmitt) | B (A=0 C=0 D=0) | 856 / 856 / **0** (0%) | 373 / 373 / **0** (0%) | 859 / 859 / **0** (0%) | 344 / 344 / **0** (0%) |
+| racmp__or4_1 (no Schmitt) | C (A=0 B=0 D=0) | 880 / 880 / **0** (0%) | 373 / 373 / **0** (0%) | 882 / 882 / **0** (0%) | 344 / 344 / **0** (0%) |
+| racmp__or4_1 (no Schmitt) | D (A=0 B=0 C=0) | 908 / 908 / **0** (0%) | 373 / 373 / **0** (0%) | 910 / 910 / **0** (0%) | 344 / 344 / **0** (0%) |
 
 ## Noise margins at 0.5 V (mV)
 
@@ -46,22 +48,22 @@ Unity-gain definition per branch: VIL on the rising-input branch, VIH on the fal
 
 | cell | corner | VTC | VIL | VIH | NML | NMH | min(NML, NMH) | NML+NMH | out at 0 / VDD |
 |---|---|---|---|---|---|---|---|---|---|
-| racmp__stinv_1 | tt | ramp | 376 | 293 | 368 | 193 | 193 | 561 | 500 / 0 |
-| racmp__stinv_1 | ss | ramp | 358 | 268 | 350 | 222 | 222 | 572 | 500 / 0 |
-| racmp__stnand2_1 | tt | ramp | 374 | 284 | 365 | 200 | 200 | 565 | 500 / 0 |
-| racmp__stnand2_1 | ss | ramp | 353 | 254 | 344 | 236 | 236 | 580 | 500 / 0 |
+| racmp__stinv_1 | tt | ramp | 376 | 294 | 369 | 192 | 192 | 561 | 500 / 0 |
+| racmp__stinv_1 | ss | ramp | 358 | 269 | 350 | 221 | 221 | 572 | 500 / 0 |
+| racmp__stnand2_1 | tt | ramp | 374 | 285 | 366 | 199 | 199 | 565 | 500 / 0 |
+| racmp__stnand2_1 | ss | ramp | 352 | 254 | 344 | 235 | 235 | 579 | 500 / 0 |
 | racmp__stnor2_1 | tt | ramp | 378 | 292 | 369 | 194 | 194 | 563 | 500 / 0 |
-| racmp__stnor2_1 | ss | ramp | 364 | 269 | 355 | 221 | 221 | 576 | 500 / 0 |
-| racmp__stxor2_1 | tt | ramp | 378 | 278 | 377 | 222 | 222 | 599 | 1 / 500 |
-| racmp__stxor2_1 | ss | ramp | 364 | 246 | 363 | 254 | 254 | 617 | 0 / 500 |
-| racmp__stor4_1 | tt | ramp | 384 | 285 | 383 | 216 | 216 | 598 | 1 / 500 |
-| racmp__stor4_1 | ss | ramp | 370 | 260 | 370 | 241 | 241 | 611 | 0 / 500 |
+| racmp__stnor2_1 | ss | ramp | 363 | 270 | 355 | 220 | 220 | 575 | 500 / 0 |
+| racmp__stxor2_1 | tt | ramp | 378 | 280 | 377 | 220 | 220 | 597 | 1 / 500 |
+| racmp__stxor2_1 | ss | ramp | 360 | 252 | 360 | 247 | 247 | 607 | 0 / 500 |
+| racmp__stor4_1 | tt | ramp | 384 | 286 | 382 | 214 | 214 | 596 | 1 / 500 |
+| racmp__stor4_1 | ss | ramp | 368 | 264 | 368 | 235 | 235 | 604 | 0 / 500 |
 | racmp__inv_1 | tt | ramp | 344 | 410 | 328 | 73 | 73 | 400 | 500 / 0 |
 | racmp__inv_1 | ss | ramp | 312 | 374 | 297 | 110 | 110 | 407 | 500 / 0 |
 | racmp__xor2_1 | tt | ramp | 358 | 374 | 354 | 125 | 125 | 479 | 0 / 500 |
-| racmp__xor2_1 | ss | ramp | 328 | 340 | 325 | 159 | 159 | 485 | 0 / 500 |
+| racmp__xor2_1 | ss | ramp | 328 | 340 | 325 | 159 | 159 | 484 | 0 / 500 |
 | racmp__or4_1 | tt | ramp | 364 | 380 | 361 | 119 | 119 | 480 | 0 / 500 |
-| racmp__or4_1 | ss | ramp | 338 | 350 | 336 | 149 | 149 | 486 | 0 / 500 |
+| racmp__or4_1 | ss | ramp | 338 | 350 | 336 | 149 | 149 | 485 | 0 / 500 |
 | sky130_fd_sc_hd__inv_1 | tt | .dc | 176 | 242 | 159 | 243 | 159 | 402 | 500 / 0 |
 | sky130_fd_sc_hd__inv_1 | ss | .dc | 154 | 230 | 135 | 252 | 135 | 387 | 500 / 0 |
 | sky130_fd_sc_hd__xor2_1 | tt | .dc | 204 | 214 | 202 | 284 | 202 | 486 | 0 / 500 |

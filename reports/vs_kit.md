@@ -13,7 +13,11 @@ ships no Liberty below 1.28 V, so its 0.5 V numbers below exist only from this b
   four copies of the cell. Input A switches, the other inputs hold their sensitizing levels.
   Delay 50-50 % per output edge. Cin: charge into the DUT's A over an edge / VDD (mean of
   both edges). Energy: the DUT's supply energy per output transition (mean of rise and fall),
-  FO4 load charging included, leakage removed.
+  FO4 load charging included, leakage removed state by state: the DUT's supply current at the
+  DC operating point of the input state before the edge until the output's 50 % crossing,
+  of the state after it from there to the window's end. Window per edge: 60.3 ns at tt 1.8 V, 86 us at tt 0.5 V;
+  each is checked settled: its second half carries <= 0.5% of the energy per
+  transition above the new state's leakage (largest seen: 0.24%, sky130_fd_sc_hd__or4_1 at tt 1.8 V).
 - Leakage: supply current x VDD, mean over every input state.
 - Lowest supply: `dc` sweep of VDD from 1.8 V down in 10 mV steps, every input state held at
   the rails, no load; the lowest VDD from which up every output stays >= 90 % VDD for a 1 and
@@ -24,42 +28,42 @@ ships no Liberty below 1.28 V, so its 0.5 V numbers below exist only from this b
 | cell | library | area um2 | Cin fF | delay rise ns | delay fall ns | energy fJ/transition | leakage nW |
 |---|---|---|---|---|---|---|---|
 | inv_1 | racmp | 3.754 | 4.56 | 0.196 | 0.186 | 34 | 2.64 |
-| inv_1 | sky130_fd_sc_hd | 3.754 | 2.06 | 0.096 | 0.0671 | 15 | 0.00471 |
-| inv_2 | racmp | 6.256 | 9.19 | 0.195 | 0.183 | 67.4 | 5.27 |
-| inv_2 | sky130_fd_sc_hd | 3.754 | 4.11 | 0.096 | 0.0671 | 30 | 0.00943 |
-| buf_1 | racmp | 6.256 | 3.54 | 0.236 | 0.212 | 37.2 | 4.87 |
-| buf_1 | sky130_fd_sc_hd | 3.754 | 1.64 | 0.116 | 0.0865 | 16 | 0.00926 |
-| buf_2 | racmp | 7.507 | 4.66 | 0.198 | 0.197 | 54.5 | 7.91 |
-| buf_2 | sky130_fd_sc_hd | 5.005 | 1.33 | 0.084 | 0.102 | 17.8 | 0.014 |
+| inv_1 | sky130_fd_sc_hd | 3.754 | 2.06 | 0.096 | 0.0671 | 14.9 | 0.00471 |
+| inv_2 | racmp | 6.256 | 9.19 | 0.195 | 0.183 | 67.3 | 5.27 |
+| inv_2 | sky130_fd_sc_hd | 3.754 | 4.11 | 0.096 | 0.0671 | 29.9 | 0.00943 |
+| buf_1 | racmp | 6.256 | 3.54 | 0.236 | 0.212 | 37 | 4.87 |
+| buf_1 | sky130_fd_sc_hd | 3.754 | 1.64 | 0.116 | 0.0865 | 15.8 | 0.00926 |
+| buf_2 | racmp | 7.507 | 4.66 | 0.198 | 0.197 | 54.4 | 7.91 |
+| buf_2 | sky130_fd_sc_hd | 5.005 | 1.33 | 0.084 | 0.102 | 19.2 | 0.014 |
 | xor2_1 | racmp | 13.76 | 6.97 | 0.68 | 0.54 | 65 | 5.69 |
 | xor2_1 | sky130_fd_sc_hd | 8.758 | 3.84 | 0.352 | 0.179 | 33.9 | 0.0156 |
 | xor2_2 | racmp | 17.52 | 10.8 | 0.665 | 0.626 | 103 | 9.21 |
 | xor2_2 | sky130_fd_sc_hd | 16.27 | 7.68 | 0.352 | 0.179 | 67.9 | 0.0311 |
 | or4_1 | racmp | 11.26 | 3.89 | 0.281 | 0.377 | 43.1 | 1.78 |
-| or4_1 | sky130_fd_sc_hd | 7.507 | 1.08 | 0.0945 | 0.399 | 14.7 | 0.0127 |
-| or4_2 | racmp | 13.76 | 3.89 | 0.243 | 0.441 | 56 | 2.12 |
-| or4_2 | sky130_fd_sc_hd | 8.758 | 1.08 | 0.0871 | 0.547 | 21.3 | 0.0164 |
+| or4_1 | sky130_fd_sc_hd | 7.507 | 1.08 | 0.0945 | 0.399 | 15.5 | 0.0127 |
+| or4_2 | racmp | 13.76 | 3.89 | 0.243 | 0.441 | 56.1 | 2.12 |
+| or4_2 | sky130_fd_sc_hd | 8.758 | 1.08 | 0.0871 | 0.547 | 20.5 | 0.0164 |
 
 ## tt, 0.5 V, 25 C
 
 | cell | library | area um2 | Cin fF | delay rise ns | delay fall ns | energy fJ/transition | leakage nW |
 |---|---|---|---|---|---|---|---|
-| inv_1 | racmp | 3.754 | 2.95 | 7.24 | 20.2 | 1.85 | 0.26 |
-| inv_1 | sky130_fd_sc_hd | 3.754 | 1.41 | 1.11e+03 | 1.59e+03 | 0.806 | 0.000261 |
-| inv_2 | racmp | 6.256 | 5.97 | 6.61 | 20.5 | 3.44 | 0.519 |
-| inv_2 | sky130_fd_sc_hd | 3.754 | 2.81 | 1.11e+03 | 1.59e+03 | 1.61 | 0.000523 |
-| buf_1 | racmp | 6.256 | 2.45 | 11.8 | 20.9 | 2.03 | 0.466 |
-| buf_1 | sky130_fd_sc_hd | 3.754 | 1.12 | 1.76e+03 | 959 | 0.857 | 0.000518 |
-| buf_2 | racmp | 7.507 | 3.04 | 14.8 | 15 | 2.88 | 0.779 |
+| inv_1 | racmp | 3.754 | 2.95 | 7.24 | 20.2 | 1.71 | 0.26 |
+| inv_1 | sky130_fd_sc_hd | 3.754 | 1.41 | 1.11e+03 | 1.59e+03 | 0.808 | 0.000261 |
+| inv_2 | racmp | 6.256 | 5.97 | 6.61 | 20.5 | 3.35 | 0.519 |
+| inv_2 | sky130_fd_sc_hd | 3.754 | 2.81 | 1.11e+03 | 1.59e+03 | 1.62 | 0.000523 |
+| buf_1 | racmp | 6.256 | 2.45 | 11.8 | 20.9 | 1.96 | 0.466 |
+| buf_1 | sky130_fd_sc_hd | 3.754 | 1.12 | 1.76e+03 | 959 | 0.861 | 0.000518 |
+| buf_2 | racmp | 7.507 | 3.04 | 14.8 | 15 | 2.72 | 0.779 |
 | buf_2 | sky130_fd_sc_hd | 5.005 | 0.903 | 1.38e+03 | 1.12e+03 | 1.07 | 0.00078 |
-| xor2_1 | racmp | 13.76 | 4.8 | 22.6 | 40.2 | 3.56 | 0.552 |
+| xor2_1 | racmp | 13.76 | 4.8 | 22.6 | 40.2 | 3.39 | 0.552 |
 | xor2_1 | sky130_fd_sc_hd | 8.758 | 2.52 | 8.4e+03 | 2.84e+03 | 1.75 | 0.000941 |
-| xor2_2 | racmp | 17.52 | 7.51 | 26.3 | 38.9 | 5.66 | 0.893 |
+| xor2_2 | racmp | 17.52 | 7.51 | 26.3 | 38.9 | 5.49 | 0.893 |
 | xor2_2 | sky130_fd_sc_hd | 16.27 | 5.05 | 8.4e+03 | 2.84e+03 | 3.5 | 0.00188 |
-| or4_1 | racmp | 11.26 | 2.45 | 14.4 | 24.3 | 2.04 | 0.207 |
-| or4_1 | sky130_fd_sc_hd | 7.507 | 0.734 | 1.72e+03 | 5.09e+03 | 0.808 | 0.00072 |
-| or4_2 | racmp | 13.76 | 2.45 | 16.8 | 19.4 | 2.54 | 0.24 |
-| or4_2 | sky130_fd_sc_hd | 8.758 | 0.734 | 1.33e+03 | 7.18e+03 | 1.08 | 0.000987 |
+| or4_1 | racmp | 11.26 | 2.45 | 14.4 | 24.3 | 2.11 | 0.207 |
+| or4_1 | sky130_fd_sc_hd | 7.507 | 0.734 | 1.72e+03 | 5.09e+03 | 0.809 | 0.00072 |
+| or4_2 | racmp | 13.76 | 2.45 | 16.8 | 19.4 | 2.53 | 0.24 |
+| or4_2 | sky130_fd_sc_hd | 8.758 | 0.734 | 1.33e+03 | 7.18e+03 | 1.07 | 0.000987 |
 
 ## Lowest supply with rail-to-rail (90/10) outputs
 
@@ -74,4 +78,6 @@ ships no Liberty below 1.28 V, so its 0.5 V numbers below exist only from this b
 | or4_1 | 0.30 V | 0.27 V | 0.23 V | 0.39 V |
 | or4_2 | 0.30 V | 0.27 V | 0.23 V | 0.39 V |
 
-Bench run time: 870 s (three ngspice sessions in parallel).
+Bench run time: 217 s (three ngspice sessions in parallel).
+
+Liberty characterization (last `make lib`): 27 cells at 4 corners (tt_025C_1v80, ss_025C_1v80, tt_025C_0v50, ss_025C_0v50) in 5025 s wall on 8 CPUs, one ngspice session per corner.
