@@ -56,14 +56,25 @@ Arcs at the table centre (input slew, output load as stated):
 | tt_025C_0v50 | B -> Z | DC&RESET_B&!A&!C&!D | combinational | 7.5 | 10 | 54.4 | - | 13.3 | - |
 | tt_025C_0v50 | C -> Z | DC&RESET_B&!A&!B&!D | combinational | 7.5 | 10 | 54.4 | - | 13.3 | - |
 | tt_025C_0v50 | D -> Z | DC&RESET_B&!A&!B&!C | combinational | 7.5 | 10 | 54.4 | - | 13.3 | - |
-| tt_025C_0v50 | DC -> Z | RESET_B&A&!B&!C&!D | rising_edge | 7.5 | 10 | 57.8 | - | 13.3 | - |
+| tt_025C_0v50 | DC -> Z | RESET_B&A&!B&!C&!D | rising_edge | 7.5 | 10 | 57.8 | - | 13.4 | - |
 | tt_025C_0v50 | RESET_B -> Z | !DC | clear | 7.5 | 10 | - | 24.9 | - | 16.1 |
-| ss_025C_0v50 | A -> Z | DC&RESET_B&!B&!C&!D | combinational | 20 | 10 | 145 | - | 34 | - |
-| ss_025C_0v50 | B -> Z | DC&RESET_B&!A&!C&!D | combinational | 20 | 10 | 145 | - | 34 | - |
-| ss_025C_0v50 | C -> Z | DC&RESET_B&!A&!B&!D | combinational | 20 | 10 | 145 | - | 34 | - |
+| ss_025C_0v50 | A -> Z | DC&RESET_B&!B&!C&!D | combinational | 20 | 10 | 144 | - | 34 | - |
+| ss_025C_0v50 | B -> Z | DC&RESET_B&!A&!C&!D | combinational | 20 | 10 | 144 | - | 34 | - |
+| ss_025C_0v50 | C -> Z | DC&RESET_B&!A&!B&!D | combinational | 20 | 10 | 144 | - | 34 | - |
 | ss_025C_0v50 | D -> Z | DC&RESET_B&!A&!B&!C | combinational | 20 | 10 | 144 | - | 34 | - |
 | ss_025C_0v50 | DC -> Z | RESET_B&A&!B&!C&!D | rising_edge | 20 | 10 | 152 | - | 34.1 | - |
-| ss_025C_0v50 | RESET_B -> Z | !DC | clear | 20 | 10 | - | 79.3 | - | 43.4 |
+| ss_025C_0v50 | RESET_B -> Z | !DC | clear | 20 | 10 | - | 79.3 | - | 43.3 |
+
+Arc histories (the cell's comments in lib/racmp__<corner>.lib, written by `make lib`):
+
+- tt_025C_1v80: DC -> Z history: each table takes, point by point, the larger of two histories of the foot node F: (1) A high through the precharge (F charged to its DC level), (2) A rising 4 S before DC (F charged only from N). cell_rise: (1) the larger at 49 of 49 points, (2) 0.3% to 1.7% shorter.
+- tt_025C_1v80: RESET_B -> Z history: Z high from a DC pulse (A high), DC high 0.7 W then low 0.3 W before RESET_B falls, N floating low meanwhile (W = the point's 1x window, 2.23 ns at the table centre); the longer N floats before the reset, the faster Z falls.
+- ss_025C_1v80: DC -> Z history: each table takes, point by point, the larger of two histories of the foot node F: (1) A high through the precharge (F charged to its DC level), (2) A rising 4 S before DC (F charged only from N). cell_rise: (1) the larger at 49 of 49 points, (2) 0.3% to 1.7% shorter.
+- ss_025C_1v80: RESET_B -> Z history: Z high from a DC pulse (A high), DC high 0.7 W then low 0.3 W before RESET_B falls, N floating low meanwhile (W = the point's 1x window, 2.68 ns at the table centre); the longer N floats before the reset, the faster Z falls.
+- tt_025C_0v50: DC -> Z history: each table takes, point by point, the larger of two histories of the foot node F: (1) A high through the precharge (F charged to its DC level), (2) A rising 4 S before DC (F charged only from N). cell_rise: (1) the larger at 49 of 49 points, (2) 2.7% to 5.2% shorter.
+- tt_025C_0v50: RESET_B -> Z history: Z high from a DC pulse (A high), DC high 0.7 W then low 0.3 W before RESET_B falls, N floating low meanwhile (W = the point's 1x window, 222 ns at the table centre); the longer N floats before the reset, the faster Z falls.
+- ss_025C_0v50: DC -> Z history: each table takes, point by point, the larger of two histories of the foot node F: (1) A high through the precharge (F charged to its DC level), (2) A rising 4 S before DC (F charged only from N). cell_rise: (1) the larger at 49 of 49 points, (2) 2.5% to 5.1% shorter.
+- ss_025C_0v50: RESET_B -> Z history: Z high from a DC pulse (A high), DC high 0.7 W then low 0.3 W before RESET_B falls, N floating low meanwhile (W = the point's 1x window, 552 ns at the table centre); the longer N floats before the reset, the faster Z falls.
 
 Internal energy per output edge at the table centre (pJ; mean over the `when` states; the load's C V^2 excluded, see the Liberty header):
 
@@ -74,22 +85,22 @@ Internal energy per output edge at the table centre (pJ; mean over the `when` st
 | tt_025C_1v80 | C -> Z | 0.0782 | - |
 | tt_025C_1v80 | D -> Z | 0.0782 | - |
 | tt_025C_1v80 | DC -> Z | 0.0771 | - |
-| tt_025C_1v80 | RESET_B -> Z | - | 0.0981 |
+| tt_025C_1v80 | RESET_B -> Z | - | 0.0987 |
 | ss_025C_1v80 | A -> Z | 0.0773 | - |
 | ss_025C_1v80 | B -> Z | 0.0773 | - |
 | ss_025C_1v80 | C -> Z | 0.0773 | - |
 | ss_025C_1v80 | D -> Z | 0.0773 | - |
 | ss_025C_1v80 | DC -> Z | 0.0761 | - |
-| ss_025C_1v80 | RESET_B -> Z | - | 0.0946 |
+| ss_025C_1v80 | RESET_B -> Z | - | 0.0953 |
 | tt_025C_0v50 | A -> Z | 0.0036 | - |
 | tt_025C_0v50 | B -> Z | 0.0036 | - |
 | tt_025C_0v50 | C -> Z | 0.0036 | - |
 | tt_025C_0v50 | D -> Z | 0.0036 | - |
 | tt_025C_0v50 | DC -> Z | 0.00351 | - |
-| tt_025C_0v50 | RESET_B -> Z | - | 0.00463 |
+| tt_025C_0v50 | RESET_B -> Z | - | 0.00481 |
 | ss_025C_0v50 | A -> Z | 0.0034 | - |
 | ss_025C_0v50 | B -> Z | 0.0034 | - |
 | ss_025C_0v50 | C -> Z | 0.0034 | - |
 | ss_025C_0v50 | D -> Z | 0.0034 | - |
 | ss_025C_0v50 | DC -> Z | 0.00331 | - |
-| ss_025C_0v50 | RESET_B -> Z | - | 0.00553 |
+| ss_025C_0v50 | RESET_B -> Z | - | 0.00566 |

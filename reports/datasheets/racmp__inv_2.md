@@ -31,14 +31,14 @@ Arcs at the table centre (input slew, output load as stated):
 |---|---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | A -> Y | - | combinational | 0.125 | 10 | 0.0802 | 0.0734 | 0.107 | 0.0691 |
 | ss_025C_1v80 | A -> Y | - | combinational | 0.15 | 10 | 0.0993 | 0.0875 | 0.127 | 0.0814 |
-| tt_025C_0v50 | A -> Y | - | combinational | 7.5 | 10 | 2.88 | 11.9 | 3.08 | 12.4 |
-| ss_025C_0v50 | A -> Y | - | combinational | 20 | 10 | 10 | 29.8 | 6.91 | 30 |
+| tt_025C_0v50 | A -> Y | - | combinational | 7.5 | 10 | 2.88 | 11.9 | 3.09 | 12.4 |
+| ss_025C_0v50 | A -> Y | - | combinational | 20 | 10 | 10 | 29.8 | 6.92 | 30 |
 
 Internal energy per output edge at the table centre (pJ; mean over the `when` states; the load's C V^2 excluded, see the Liberty header):
 
 | corner | arc | rise_power | fall_power |
 |---|---|---|---|
-| tt_025C_1v80 | A -> Y | 0.0226 | -0.00971 |
-| ss_025C_1v80 | A -> Y | 0.0215 | -0.0094 |
+| tt_025C_1v80 | A -> Y | 0.0226 | -0.0097 |
+| ss_025C_1v80 | A -> Y | 0.0216 | -0.00939 |
 | tt_025C_0v50 | A -> Y | 0.00118 | -0.000511 |
 | ss_025C_0v50 | A -> Y | 0.00106 | -0.000363 |
