@@ -311,16 +311,24 @@ def test_timing_tolerance_edges(sims, tmp_path, kind, role, tol_key, side):
     assert _edge_case(sims, tmp_path, name, kind, role, tol_key, side * 0.95).ok
 
 
-def _leak_edge(sims, tmp_path, k):
+def _attribute_edge(sims, tmp_path, k, entry, tol_key, line_of):
+    """Set the simple attribute at line_of(lines, first, last) of the cell so that the row `entry`
+    states the referee's value x (1 + k x tolerance); that row of the comparison."""
     name = _pick(sims, 1.8)
     sim = sims[name]
-    rows = [r for r in _rows(sim) if r.entry.startswith(f"{CELL} leakage_power when A&B")]
-    target = rows[0].measured * (1 + k * TOL["leakage_rel"])
+    row = next(r for r in _rows(sim) if r.entry == entry)
+    target = row.measured * (1 + k * TOL[tol_key])
     lines = (ROOT / "lib" / name).read_text().splitlines()
-    a, b = _cell_span(lines, CELL)
-    w = next(i for i in range(a, b + 1) if lines[i].strip() == 'when : "A&B";')
-    lines[w - 1] = re.sub(r":\s*[^;]+;", f": {target!r};", lines[w - 1])
-    return next(r for r in _rows(sim, _write(tmp_path, name, lines)) if r.entry == rows[0].entry)
+    q = line_of(lines, *_cell_span(lines, CELL))
+    lines[q] = re.sub(r":\s*[^;]+;", f": {target!r};", lines[q])
+    return next(r for r in _rows(sim, _write(tmp_path, name, lines)) if r.entry == row.entry)
+
+
+def _leak_edge(sims, tmp_path, k):
+    def value_before_when(lines, a, b):
+        return next(i for i in range(a, b + 1) if lines[i].strip() == 'when : "A&B";') - 1
+    return _attribute_edge(sims, tmp_path, k, f"{CELL} leakage_power when A&B", "leakage_rel",
+                           value_before_when)
 
 
 @pytest.mark.parametrize("side", [+1, -1])
@@ -330,16 +338,11 @@ def test_leakage_tolerance_edges(sims, tmp_path, side):
 
 
 def _cap_edge(sims, tmp_path, k):
-    name = _pick(sims, 1.8)
-    sim = sims[name]
-    row = next(r for r in _rows(sim) if r.entry == f"{CELL} pin A rise_capacitance")
-    target = row.measured * (1 + k * TOL["capacitance_rel"])
-    lines = (ROOT / "lib" / name).read_text().splitlines()
-    a, b = _cell_span(lines, CELL)
-    p = next(i for i in range(a, b + 1) if lines[i].strip() == 'pin ("A") {')
-    q = next(i for i in range(p, b + 1) if lines[i].strip().startswith("rise_capacitance"))
-    lines[q] = re.sub(r":\s*[^;]+;", f": {target!r};", lines[q])
-    return next(r for r in _rows(sim, _write(tmp_path, name, lines)) if r.entry == row.entry)
+    def pin_a_rise_capacitance(lines, a, b):
+        p = next(i for i in range(a, b + 1) if lines[i].strip() == 'pin ("A") {')
+        return next(i for i in range(p, b + 1) if lines[i].strip().startswith("rise_capacitance"))
+    return _attribute_edge(sims, tmp_path, k, f"{CELL} pin A rise_capacitance", "capacitance_rel",
+                           pin_a_rise_capacitance)
 
 
 @pytest.mark.parametrize("side", [+1, -1])

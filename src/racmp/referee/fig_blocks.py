@@ -972,10 +972,9 @@ def compare(measured: Measured, reports_dir: Path = ROOT / "reports") -> list[Ro
     rep = f"reports/{BLOCKS_MD}"
     for f in tfigs:
         got = measured.timing.get(f.key)
-        if got is None or got.get("start") != f.start:
-            raise ReportError(f"{Path(reports_dir) / BLOCKS_MD} line {f.line}: block {f.block} "
-                              f"{f.lib} {f.start} -> {f.end} was not measured (report changed "
-                              f"since?)")
+        got = mdread.measured(got if got is not None and got.get("start") == f.start else None,
+                              Path(reports_dir) / BLOCKS_MD, f.line,
+                              f"block {f.block} {f.lib} {f.start} -> {f.end}")
         cases = got["cases"]
         key = "arrival" if got["kind"] == "port" else "after_launch"
         vals = {nm: c[key] for nm, c in cases.items()}
@@ -1038,10 +1037,8 @@ def compare(measured: Measured, reports_dir: Path = ROOT / "reports") -> list[Ro
                         ok_override=(f.slack_ns >= 0) == met))
     rep = f"reports/{CELLS_MD}"
     for f in xfigs:
-        v = measured.ties.get(f.key)
-        if v is None:
-            raise ReportError(f"{Path(reports_dir) / CELLS_MD} line {f.line}: {f.cell} "
-                              f"{f.corner} {f.vdd:g} V was not measured (report changed since?)")
+        v = mdread.measured(measured.ties.get(f.key), Path(reports_dir) / CELLS_MD, f.line,
+                            f"{f.cell} {f.corner} {f.vdd:g} V")
         pct = tie_off_pct(f.cell, v, f.vdd)
         tol = max(lc["tie_off_abs_pct"], lc["tie_off_rel"] * abs(pct))
         load = f"{measured.tie_load_a * 1e6:g} uA"

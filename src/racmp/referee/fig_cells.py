@@ -451,10 +451,8 @@ def compare(measured: Measured, reports_dir: Path = ROOT / "reports") -> list[Ro
     rows = []
     rep = f"reports/{SCHMITT}"
     for f in sfigs:
-        got = measured.schmitt.get(f.key)
-        if got is None:
-            raise ReportError(f"{Path(reports_dir) / SCHMITT} line {f.line}: {f.cell} {f.inp} "
-                              f"{f.corner} {f.vdd:g} V was not measured (report changed since?)")
+        got = mdread.measured(measured.schmitt.get(f.key), Path(reports_dir) / SCHMITT, f.line,
+                              f"{f.cell} {f.inp} {f.corner} {f.vdd:g} V")
         for q, stated, vt, vt2 in (("VT+", f.vt_plus_mv, got["vtp"], got["vtp2"]),
                                    ("VT-", f.vt_minus_mv, got["vtm"], got["vtm2"])):
             shift = abs(vt - vt2) * 1e3
@@ -471,10 +469,8 @@ def compare(measured: Measured, reports_dir: Path = ROOT / "reports") -> list[Ro
                             ok_override=None if qs_ok else False))
     rep = f"reports/{VS_KIT}"
     for f in kfigs:
-        got = measured.kit.get(f.key)
-        if got is None:
-            raise ReportError(f"{Path(reports_dir) / VS_KIT} line {f.line}: {f.library} {f.cell} "
-                              f"{f.corner} {f.vdd:g} V was not measured (report changed since?)")
+        got = mdread.measured(measured.kit.get(f.key), Path(reports_dir) / VS_KIT, f.line,
+                              f"{f.library} {f.cell} {f.corner} {f.vdd:g} V")
         if "error" in got:
             settled, note = False, got["error"]
         else:

@@ -898,24 +898,17 @@ def _op_rows(row, cell, sim, tol, vdd):
 def _limit_rows(row, cell):
     """max_transition / max_capacitance equal the range the pin's tables cover (no STA
     extrapolation beyond what was simulated)."""
-    for pin in cell.inputs:
-        arcs = [a for a in cell.arcs if a.pin == pin]
-        pn = cell.node.one("pin", pin)
-        if not arcs or pn.get("max_transition") is None:
-            continue
-        cover = min(max(t.x) for a in arcs for t in a.tables.values())
-        st = pn.num("max_transition")
-        row(f"{cell.name} pin {pin} max_transition = largest slew of its tables", st, cover, "ns",
-            1e-6)
-    for o in cell.outputs:
-        arcs = [a for a in cell.arcs if a.out == o]
-        pn = cell.node.one("pin", o)
-        if not arcs or pn.get("max_capacitance") is None:
-            continue
-        cover = min(max(t.y) for a in arcs for t in a.tables.values())
-        st = pn.num("max_capacitance")
-        row(f"{cell.name} pin {o} max_capacitance = largest load of its tables", st, cover, "pF",
-            1e-6)
+    for pins, side, attr, axis, unit, what in (
+            (cell.inputs, "pin", "max_transition", "x", "ns", "slew"),
+            (cell.outputs, "out", "max_capacitance", "y", "pF", "load")):
+        for p in pins:
+            arcs = [a for a in cell.arcs if getattr(a, side) == p]
+            pn = cell.node.one("pin", p)
+            if not arcs or pn.get(attr) is None:
+                continue
+            cover = min(max(getattr(t, axis)) for a in arcs for t in a.tables.values())
+            row(f"{cell.name} pin {p} {attr} = largest {what} of its tables", pn.num(attr), cover,
+                unit, 1e-6)
 
 
 def area_rows(lib_path, lef_path=ROOT / "lef/racmp.lef") -> list[Row]:

@@ -26,6 +26,14 @@ def where(path, line: int | None = None) -> str:
     return f"{path} line {line}" if line else f"{path}"
 
 
+def measured(found, path, line: int, what: str):
+    """The referee's measurement of a report's figure, or a ReportError saying the figure at
+    `line` was not measured (the report changed after the measurement was planned)."""
+    if found is None:
+        raise ReportError(f"{where(path, line)}: {what} was not measured (report changed since?)")
+    return found
+
+
 # ===================================================================== numbers
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "µ": 1e-6, "m": 1e-3, "": 1.0}
 
