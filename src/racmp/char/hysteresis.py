@@ -35,7 +35,9 @@ POINTS_PER_RAMP, not by the ramp time.
 The second error is numerical: near the fold ngspice may end a time step with the state pushed
 towards the saddle and switch early (always narrowing the window; seen up to one maximum step of
 input: 0.39 mV with VDD/4000 steps at 1.8 V).  Hence POINTS_PER_RAMP: at most 0.225 mV of input per
-step at 1.8 V (8000 steps), 0.125 mV at 0.5 V (4000 steps).  Two more settings keep it there: OPTIONS
+step at 1.8 V (8000 steps), 0.0625 mV at 0.5 V (8000 steps: with 4000, a lone stinv_1 in its own
+deck moved VT- 0.54 mV at ss 0.5 V under the 2x-ramp check, 0.18 mV with 8000; the adaptive steps
+differ with the deck's other cells).  Two more settings keep it there: OPTIONS
 (chgtol 1e-17 C, trtol 1, as the Liberty's benches: with ngspice's default chgtol of 1e-14 C, more
 than a fF node's whole charge, one output flipped 72 mV early), and a time step of at most 500 us
 (a 2 s ramp in 2000 steps, 1 ms each, switched stor4_1 58 mV early at ss 0.5 V; 4000 steps did not).
@@ -100,8 +102,8 @@ MIN_WINDOW_FRAC = 0.05
 REF_MAX_FRAC = 0.01
 RAIL_FRAC = 0.01
 RAMP_TIME = {1.8: 10e-3, 0.5: 1.0}        # s, 0 -> VDD (and as long back); see QUASI-STATIC
-POINTS_PER_RAMP = {1.8: 8000, 0.5: 4000}  # max time step = ramp time / this: 0.225 / 0.125 mV of
-#                                           input per step, 1.25 / 250 us (see QUASI-STATIC)
+POINTS_PER_RAMP = {1.8: 8000, 0.5: 8000}  # max time step = ramp time / this: 0.225 / 0.0625 mV of
+#                                           input per step, 1.25 / 125 us (see QUASI-STATIC)
 QS_FACTOR = 2.0                           # the check: the same ramps this many times slower
 QS_SHIFT_MAX = 0.5e-3                     # V: largest VT move allowed between the two
 OPTIONS = "chgtol=1e-17 trtol=1"          # the error control sees fF nodes (see QUASI-STATIC)

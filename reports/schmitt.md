@@ -13,7 +13,7 @@ Result: **PASS**
 
 ## Method
 
-One ngspice session per corner; each (cell, swept input) of our cells (Schmitt cells, racmp__inv_1, xor2_1, or4_1) is one instance on a shared ramp 0 -> VDD -> 0 (1.8 V: 10 ms each way, 0.5 V: 1 s each way), 25 C, maximum time step 1/8000 of the 1.8 V ramp and 1/4000 of the 0.5 V ramp (0.225 mV of input, 0.125 mV of input). VT+/VT-: input where the output crosses VDD/2 on the rising/falling ramp. A transient ramp is used as the DC sweep because ngspice's .dc does not follow a branch through the fold of a Schmitt curve (it re-solves from scratch and lands on either branch).
+One ngspice session per corner; each (cell, swept input) of our cells (Schmitt cells, racmp__inv_1, xor2_1, or4_1) is one instance on a shared ramp 0 -> VDD -> 0 (1.8 V: 10 ms each way, 0.5 V: 1 s each way), 25 C, maximum time step 1/8000 of the 1.8 V ramp and 1/8000 of the 0.5 V ramp (0.225 mV of input, 0.0625 mV of input). VT+/VT-: input where the output crosses VDD/2 on the rising/falling ramp. A transient ramp is used as the DC sweep because ngspice's .dc does not follow a branch through the fold of a Schmitt curve (it re-solves from scratch and lands on either branch).
 
 Why so slow: a Schmitt cell leaves its vanishing branch late, by a lag that falls only as (ramp time)^(-2/3) (slow passage through the fold; worst row, stxor2_1 A ss 0.5 V VT-: 245.2 mV at 4 ms, 251.1 at 100 ms, 251.7 at 1 s), so a 2x slower ramp moves a VT by only 37 % of its remaining lag. Error of a VT: <= 0.17 mV of lag left at 1 s (0.05 mV at 1.8 V, 10 ms), and ngspice may switch up to one time step early (runs with 2-7x finer steps move every VT by <= 0.20 mV at 1.8 V, <= 0.13 mV at 0.5 V, tt and ss): within 0.4 mV of the quasi-static value.
 
@@ -23,7 +23,7 @@ Quasi-static check, in every run (the same session re-runs every supply with the
 
 | cell | input (others) | tt 1.8 V | tt 0.5 V | ss 1.8 V | ss 0.5 V |
 |---|---|---|---|---|---|
-| racmp__stinv_1 | A (-) | 1102 / 771 / **331** (18%) | 383 / 287 / **97** (19%) | 1101 / 759 / **342** (19%) | 365 / 263 / **102** (20%) |
+| racmp__stinv_1 | A (-) | 1102 / 771 / **331** (18%) | 383 / 287 / **96** (19%) | 1101 / 759 / **342** (19%) | 365 / 263 / **102** (20%) |
 | racmp__stnand2_1 | A (B=1) | 1165 / 723 / **441** (25%) | 381 / 278 / **103** (21%) | 1158 / 706 / **452** (25%) | 359 / 248 / **110** (22%) |
 | racmp__stnand2_1 | B (A=1) | 1118 / 724 / **394** (22%) | 379 / 278 / **101** (20%) | 1112 / 707 / **406** (23%) | 357 / 248 / **109** (22%) |
 | racmp__stnor2_1 | A (B=0) | 1173 / 724 / **449** (25%) | 385 / 285 / **99** (20%) | 1178 / 712 / **466** (26%) | 369 / 264 / **105** (21%) |
