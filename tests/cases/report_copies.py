@@ -73,3 +73,13 @@ def others_unchanged(clean: dict, damaged: dict, changed):
         if entry not in changed:
             assert damaged[entry].ok == r.ok, entry
             assert _same(damaged[entry].stated, r.stated), entry
+
+
+def assert_moved(clean: dict, damaged: dict, entry: str, stated: float, caught: bool,
+                 rel: float = 1e-4):
+    """One figure moved in a damaged copy: its row `entry` states `stated` (within `rel`), fails
+    iff `caught`, and every other row kept its figure and verdict."""
+    got = damaged[entry]
+    assert math.isclose(got.stated, stated, rel_tol=rel), (entry, got.stated, stated)
+    assert got.ok is (not caught), f"{entry}: stated {got.stated}, referee {got.measured}"
+    others_unchanged(clean, damaged, entry)

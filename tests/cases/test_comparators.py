@@ -87,3 +87,42 @@ def test_report_writer(bench, tmp_path):
     for corner in CORNERS:
         for v in ("1.8", "0.5"):
             assert f"| racmp_cmp4_a | {corner} | {v} |" in text
+
+
+def test_crossing_is_interpolated():
+    """A ramp sampled every 0.1 ns crosses 90 % between two points: the crossing is the linear
+    interpolation, not the first point past the level (that would be up to one step late)."""
+    import numpy as np
+    t = np.arange(0, 2.01e-9, 0.1e-9)
+    y = np.clip((t - 0.5e-9) / 1e-9, 0, 1) * 1.8          # 0 -> 1.8 V from 0.5 to 1.5 ns
+    tc = cmp._first_crossing(t, y, 0.0, 2e-9, 0.9 * 1.8, True)
+    assert tc == pytest.approx(1.4e-9, rel=1e-9)
+    assert cmp._first_crossing(t, y, 0.0, 2e-9, 1.9, True) is None
+    tf = cmp._first_crossing(t, 1.8 - y, 0.0, 2e-9, 0.5 * 1.8, False)
+    assert tf == pytest.approx(1.0e-9, rel=1e-9)
+
+
+def test_static_delay_from_the_inputs_50_percent_point():
+    """evaluate_static on a made-up COMP: the static delay runs from the input edge's 50 % point
+    (EDGE_FRAC T / 2 after the cycle start) to COMP's 50 % crossing, worst over the cycles where
+    COMP changes, and names that cycle."""
+    import numpy as np
+    T, vdd = 40e-9, 1.8
+    seq = [(0, 0), (1, 0), (1, 1), (1, 3)]        # COMP 0, 1, 0, 1
+    exp = [{"end": int(a != b)} for a, b in seq]
+    lag = {1: 0.7e-9, 2: 0.4e-9, 3: 0.9e-9}         # COMP 50 % crossing after the cycle start
+    t = np.arange(0, len(seq) * T, 0.05e-9)
+    y = np.zeros_like(t)
+    level = 0.0
+    for k in range(len(seq)):
+        tgt = exp[k]["end"] * vdd
+        m = t >= k * T
+        if k in lag:     # a 0.2 ns linear edge centred on the crossing
+            x = np.clip((t[m] - (k * T + lag[k] - 0.1e-9)) / 0.2e-9, 0, 1)
+            y[m] = level + (tgt - level) * x
+        level = tgt
+    r = cmp.evaluate_static("x", "tt", vdd, T, t, y, seq, exp)
+    assert r["pass"]
+    half_edge = cmp.EDGE_FRAC * T / 2
+    assert r["max_delay_s"] == pytest.approx(0.9e-9 - half_edge, rel=1e-6)
+    assert r["max_delay_cycle"] == {"cycle": 3, "from": [1, 1], "to": [1, 3]}

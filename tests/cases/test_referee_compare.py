@@ -18,7 +18,7 @@ from racmp.referee.fig_compare import ReportError
 from racmp.referee.rows import is_listed, unmet_figures
 
 from conftest import ROOT
-from report_copies import copy_reports, edit_table_cell, others_unchanged
+from report_copies import assert_moved, copy_reports, edit_table_cell, others_unchanged
 
 LIMITS = tomllib.loads((ROOT / "spec/limits.toml").read_text())["referee"]
 STUDY_TOL = LIMITS["study"]
@@ -28,6 +28,8 @@ REPORTS = ROOT / "reports"
 GLITCH = "(a) static tt 1.8 V neg: minimum detectable glitch (source width)"
 ENERGY = "(a) static tt 1.8 V equal vectors: energy per comparison"
 WINDOW = "racmp_cmp4_b tt 1.8 V: pulse generator window (ns)"
+DETECT = "racmp_cmp4_b tt 1.8 V: detect (ns) at the stated worst cycle"
+STATIC = "racmp_cmp4_a tt 1.8 V: static delay (ns) at the stated worst cycle"
 
 
 @pytest.fixture(scope="module")
@@ -59,7 +61,9 @@ def test_reduced_rows_cover_the_headline_figures(clean):
     names = set(clean)
     for e in (GLITCH, "(b) DOR4 feedback keeper tt 1.8 V neg: minimum detectable glitch "
               "(source width)", ENERGY, "(a) static tt 1.8 V diff vectors: energy per comparison",
-              WINDOW, "racmp_cmp4_b tt 1.8 V: pulse generator reset (ns)"):
+              WINDOW, "racmp_cmp4_b tt 1.8 V: pulse generator reset (ns)", DETECT, STATIC,
+              "racmp_cmp4_b tt 0.5 V: detect (ns) at the stated worst cycle",
+              "racmp_cmp4_a tt 0.5 V: static delay (ns) at the stated worst cycle"):
         assert e in names, e
 
 
@@ -73,6 +77,10 @@ def test_tolerances_from_limits(clean):
             assert r.tol == CMP_TOL["window_rel"], r.entry
         elif "reset" in r.entry:
             assert r.tol == CMP_TOL["reset_rel"], r.entry
+        elif "detect" in r.entry:
+            assert r.tol == CMP_TOL["detect_rel"], r.entry
+        elif "static delay" in r.entry:
+            assert r.tol == CMP_TOL["static_delay_rel"], r.entry
 
 
 def test_reduced_check_on_committed_reports(clean):
@@ -141,6 +149,43 @@ def test_energy_moved_around_tolerance(measured, clean, tmp_path, factor, caught
     others_unchanged(clean, rows, ENERGY)
 
 
+@pytest.mark.parametrize("entry, col, match", [
+    (DETECT, "detect (ns)", {"comparator": "racmp_cmp4_b", "corner": "tt", "VDD (V)": "1.8"}),
+    (STATIC, "static delay (ns)", {"comparator": "racmp_cmp4_a", "corner": "tt",
+                                   "VDD (V)": "1.8"})])
+@pytest.mark.parametrize("factor, caught", [(1.25, True), (0.75, False), (-1.25, True),
+                                            (-0.75, False)])
+def test_delay_moved_around_tolerance(measured, clean, tmp_path, entry, col, match, factor,
+                                      caught):
+    """comparators.md's detect (b) and static delay (a) at tt 1.8 V set to the referee's value at
+    the stated worst cycle x (1 +- k tol): k = 1.25 is caught, k = 0.75 is not."""
+    assert clean[entry].ok, "the clean row must pass for this edge to mean anything"
+    rep = _copy(tmp_path)
+    tol = clean[entry].tol
+    new = clean[entry].measured * (1 + factor * tol)
+    edit_table_cell(rep / "comparators.md", match, col, lambda c: f"{new:.5g}")
+    assert_moved(clean, _rows(measured, rep), entry, new, caught)
+
+
+def test_worst_cycle_is_the_one_measured(measured, clean, tmp_path):
+    """The figure is compared at the cycle the report names: a copy naming no worst cycle has
+    nothing to compare (the row fails), and the referee's value comes from the named cycle."""
+    row = next(r for r in clean.values() if r.entry == DETECT)
+    assert re.search(r"cycle \(\d+,\d+\) -> \(\d+,\d+\)", row.note), row.note
+    rep = _copy(tmp_path)
+    edit_table_cell(rep / "comparators.md",
+                    {"comparator": "racmp_cmp4_b", "corner": "tt", "VDD (V)": "1.8"},
+                    "worst cycle", lambda c: "-")
+    rows = _rows(measured, rep)
+    assert not rows[DETECT].ok and "no worst cycle" in rows[DETECT].note
+    others_unchanged(clean, rows, DETECT)
+    edit_table_cell(rep / "comparators.md",
+                    {"comparator": "racmp_cmp4_b", "corner": "tt", "VDD (V)": "1.8"},
+                    "worst cycle", lambda c: "(16,0) -> (0,0)")
+    with pytest.raises(ReportError, match=r"comparators\.md line \d+"):
+        fig_compare.cmp_figures(rep / "comparators.md")
+
+
 # ------------------------------------------------------------------ bad input, the method
 
 def test_missing_method_is_a_clear_error(tmp_path):
@@ -150,9 +195,15 @@ def test_missing_method_is_a_clear_error(tmp_path):
     with pytest.raises(ReportError, match=r"study\.md: no section '## What was run'"):
         fig_compare.study_method(p)
     p = rep / "comparators.md"
-    p.write_text(p.read_text().replace("reset and window are measured on", "reset and window on"))
-    with pytest.raises(ReportError, match=r"comparators\.md: the stated method has no"):
-        fig_compare.cmp_method(p)
+    good = p.read_text()
+    for old, new in (("reset and window are measured on", "reset and window on"),
+                     ("every edge is a linear 0-100 % ramp", "every edge is a ramp"),
+                     ("to COMP crossing 90% VDD; the worst", "to COMP rising; the worst"),
+                     ("static delay = 50% point of the input edge", "static delay = input edge")):
+        assert old in good, old
+        p.write_text(good.replace(old, new))
+        with pytest.raises(ReportError, match=r"comparators\.md: the stated method has no"):
+            fig_compare.cmp_method(p)
 
 
 def test_unreadable_figure_names_the_line(tmp_path):
@@ -175,3 +226,10 @@ def test_method_read_from_the_report():
         assert (hi * m.lo_div) ** (1 / 2 ** n) <= m.resolution
         assert (hi * m.lo_div) ** (1 / 2 ** (n - 1)) > m.resolution
     assert len(fig_compare.covering_set()) == m.n_vectors
+
+
+def test_comparator_method_read_from_the_report():
+    m = fig_compare.cmp_method(REPORTS / "comparators.md")
+    assert (m.clk_rise, m.clk_fall, m.high, m.low) == (0.2, 0.9, 0.9, 0.1)
+    assert (m.edge, m.detect_level, m.static_level) == (0.005, 0.9, 0.5)
+    assert m.c_comp == pytest.approx(5e-15)

@@ -125,6 +125,45 @@ def test_full_referee_report_is_current_and_clean():
             assert cells[4] == "0", f"reports/referee.md: {cells[0]} has {cells[4]} failing rows not in UNMET.md"
 
 
+def _stale_unmet_rows(unmet_path, referee_md) -> list[str]:
+    """Referee figures of UNMET.md (`<file> :: <entry start>`) that match no failing row of
+    the full referee report: a figure met again must leave the list."""
+    failing: dict[str, list[str]] = {}
+    section = None
+    for ln in Path(referee_md).read_text().splitlines():
+        m = re.match(r"^## `([^`]+)`", ln)
+        if m:
+            section = m.group(1)
+            continue
+        if ln.startswith("## "):
+            section = None
+        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if section and ln.startswith("|") and any(c.startswith("FAIL") for c in cells):
+            failing.setdefault(section, []).append(cells[0])
+    stale = []
+    for f in unmet_figures(unmet_path):
+        if " :: " not in f:
+            continue
+        rep, entry = f.split(" :: ", 1)
+        if not any(e.startswith(entry) for e in failing.get(rep, [])):
+            stale.append(f)
+    return stale
+
+
+def test_unmet_referee_rows_still_fail():
+    """Every referee figure listed in UNMET.md fails in reports/referee.md today (a fixed figure
+    leaves the one list); an added row naming a passing figure is caught."""
+    assert not _stale_unmet_rows(ROOT / "UNMET.md", ROOT / "reports/referee.md")
+    import tempfile
+    with tempfile.TemporaryDirectory() as d:
+        bad = Path(d) / "UNMET.md"
+        bad.write_text((ROOT / "UNMET.md").read_text().rstrip("\n") +
+                       "\n| U99 | `reports/schmitt.md :: racmp__stinv_1 A (others -) tt 1.8 V VT+` "
+                       "| x | x | x | 2026-12-17 |\n")
+        assert _stale_unmet_rows(bad, ROOT / "reports/referee.md") == [
+            "reports/schmitt.md :: racmp__stinv_1 A (others -) tt 1.8 V VT+"]
+
+
 # --------------------------------------------------------------------------- damaged copies
 
 def _group_span(lines, start):

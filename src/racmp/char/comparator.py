@@ -32,8 +32,10 @@ Pass criteria (per cycle, HIGH 90 % / LOW 10 % of VDD):
          A == B: COMP <= 10 % from the window start to the next reset (through the window
                  and the hold phase);
          A != B: COMP reaches >= 90 % inside the evaluation window (window = DC high after
-                 RESET_B has risen) and stays >= 90 % until the next reset; the detection time
-                 (window start to COMP 90 %) is reported.
+                 RESET_B has risen) and stays >= 90 % until the next reset.
+Reported: detect = window start -> COMP 90 % (worst over the difference cycles); static delay
+(a, d) = the inputs' 50 % point -> COMP 50 % (worst over the cycles where COMP changes); each
+with the cycle it came from.  Crossings are interpolated between the time points.
 
 Vectors (default "full", 448 cycles): every one of the 256 (A,B) pairs.  First, for each
 a in 0..15: (a,a), then for each of its 8 single-bit neighbours d ((a^bit, a) and
@@ -77,6 +79,13 @@ SAMPLE_FRAC = 0.98         # static comparator sample point
 STEPS_PER_PERIOD = 200     # output step = T / STEPS_PER_PERIOD
 MAX_STORED_FAILURES = 200  # per comparator and supply in the JSON (n_failures has the count)
 TMAX_PER_PERIOD = 20       # max internal timestep = T / TMAX_PER_PERIOD (edges are breakpoints)
+# ngspice reltol.  At ngspice's default 1e-3 the pulse generator's reset width wandered
+# 96-105 ns from cycle to cycle at tt 0.5 V and the detection 55-64 ns (a deterministic circuit:
+# integration error); at 1e-4 the same cycles give 101.1-101.4 ns and 50.5-50.8 ns (a max step
+# of T/100 instead of T/20 did not help), at about twice the run time.  Every session runs
+# single-threaded (set num_threads=1): eight sessions of ngspice's default two OpenMP threads on
+# eight cores took longer at 1e-3 (full set ~34 min) than one thread each at 1e-4 (13 min).
+RELTOL = 1e-4
 
 TOPOLOGIES = {
     "a": {"name": "racmp_cmp4_a", "acc": "or4", "dynamic": False,
@@ -331,11 +340,11 @@ def _dedupe_subckts(text: str) -> str:
 
 def build_deck(variants: list[Variant], seq: list[tuple[int, int]], corner: str,
                vdds: list[float], periods: dict[float, float], outdir: Path, temp: float,
-               load_cap: float, netlist_dir: Path | str, kind: str, pdk_root: str
-               ) -> tuple[str, dict]:
+               load_cap: float, netlist_dir: Path | str, kind: str, pdk_root: str,
+               reltol: float = RELTOL) -> tuple[str, dict]:
     lib = f"{pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice"
     d = [f"* racmp comparator check, corner {corner}", f".lib \"{lib}\" {corner}",
-         f".temp {temp}", ".option nomod", f"VDD vdd 0 dc {vdds[0]:g}"]
+         f".temp {temp}", f".option nomod reltol={reltol:g}", f"VDD vdd 0 dc {vdds[0]:g}"]
     info: dict = {}
     subs = []
     for v in variants:
@@ -384,7 +393,8 @@ def build_deck(variants: list[Variant], seq: list[tuple[int, int]], corner: str,
         saves.append(f"v(comp_{lab})")
         if t["dynamic"]:
             saves += [f"v(xcmp_{lab}.reset_b)", f"v(xcmp_{lab}.dc)"]
-    c = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+    c = [".control", "set num_threads=1", "set noaskquit", "set wr_singlescale",
+         "set wr_vecnames",
          "option numdgt=7", "save " + " ".join(saves)]
     for idx, vdd in enumerate(vdds):
         T = periods[vdd]
@@ -430,6 +440,35 @@ def _seg(t, y, t0, t1):
     return t[m], y[m]
 
 
+def _first_crossing(t, y, t0, t1, level, rising: bool) -> float | None:
+    """First time in [t0, t1] at which y reaches `level` from below (rising) or above, linearly
+    interpolated between the simulator's time points (the first point past the level lags the
+    crossing by up to one time step: ~90 ps against a ~0.6 ns detection at 1.8 V)."""
+    ts, ys = _seg(t, y, t0, t1)
+    past = np.flatnonzero(ys >= level if rising else ys <= level)
+    if not past.size:
+        return None
+    i = int(past[0])
+    if i == 0:
+        return float(ts[0])
+    y0, y1 = ys[i - 1], ys[i]
+    return float(ts[i - 1] + (level - y0) * (ts[i] - ts[i - 1]) / (y1 - y0))
+
+
+def input_edge_mid(k: int, T: float) -> float:
+    """50 % point of cycle k's input edges (linear ramps of EDGE_FRAC * T starting at k T)."""
+    return (k + EDGE_FRAC / 2) * T
+
+
+def _worst_cycle(values: list[tuple[float, int]], seq) -> dict | None:
+    """The cycle of the largest value: {"cycle", "from": (A, B) before, "to": (A, B)}."""
+    if not values:
+        return None
+    k = max(values)[1]
+    return {"cycle": k, "from": list(seq[k - 1]), "to": list(seq[k])} if k else \
+        {"cycle": k, "from": None, "to": list(seq[k])}
+
+
 def evaluate_static(label, corner, vdd, T, t, y, seq, exp) -> dict:
     ctx = f"{label} corner={corner} vdd={vdd:g}"
     res = {"pass": True, "failures": [], "late_settling": 0, "worst": {}}
@@ -440,15 +479,16 @@ def evaluate_static(label, corner, vdd, T, t, y, seq, exp) -> dict:
     hi, lo = end[e == 1], end[e == 0]
     res["worst"] = {"min_high_frac": float(hi.min() / vdd) if hi.size else None,
                     "max_low_frac": float(lo.max() / vdd) if lo.size else None}
-    # propagation: time from the input edge to COMP crossing 50 % (when it changes)
+    # static delay: the inputs' 50 % point -> COMP crossing 50 % VDD, in every cycle where COMP
+    # changes; the worst with its cycle (the transition previous vector -> this vector)
     delays = []
     for k in ks[1:]:
         if e[k] != e[k - 1]:
-            tk, yk = _seg(t, y, k * T, (k + 1) * T)
-            s = (yk > vdd / 2) if e[k] else (yk < vdd / 2)
-            if s.any():
-                delays.append(float(tk[np.argmax(s)] - k * T))
-    res["max_delay_s"] = max(delays) if delays else None
+            tc = _first_crossing(t, y, k * T, (k + 1) * T, vdd / 2, bool(e[k]))
+            if tc is not None:
+                delays.append((tc - input_edge_mid(int(k), T), int(k)))
+    res["max_delay_s"] = max(delays)[0] if delays else None
+    res["max_delay_cycle"] = _worst_cycle(delays, seq)
     for k in ks:
         ok = end[k] >= HIGH_FRAC * vdd if e[k] else end[k] <= LOW_FRAC * vdd
         okm = mid[k] >= HIGH_FRAC * vdd if e[k] else mid[k] <= LOW_FRAC * vdd
@@ -569,8 +609,8 @@ def evaluate_dynamic(label, corner, vdd, T, t, y, rst, dc, seq, exp) -> dict:
                     f"({(w1 - w0) * 1e9:.3g} ns), highest {mx:.4f} V ({mx / vdd:.1%} VDD)"
                     f"{after}")
                 continue
-            td = float(ts[above[0]])
-            det.append(td - w0)
+            td = _first_crossing(t, y, w0, w1, HIGH_FRAC * vdd, True)
+            det.append((td - w0, k))
             _, yp = _seg(t, y, w1, nxt)
             if yp.size:
                 post.append(float(yp.min()))
@@ -589,7 +629,8 @@ def evaluate_dynamic(label, corner, vdd, T, t, y, rst, dc, seq, exp) -> dict:
         "reset_max_of_min_frac": max(rst_lo) / vdd if rst_lo else None,
         "equal_max_frac": max(hold_lo) / vdd if hold_lo else None,
         "different_min_after_detect_frac": min(hold_hi) / vdd if hold_hi else None,
-        "detect_time_s": [min(det), max(det)] if det else None,
+        "detect_time_s": [min(det)[0], max(det)[0]] if det else None,
+        "detect_cycle": _worst_cycle(det, seq),
         "different_min_after_window_frac": min(post) / vdd if post else None,
         # equal vectors: shortest time after the window end at which COMP rose above LOW
         "equal_hold_limit_s": min(hold_limit) if hold_limit else None,
@@ -626,7 +667,8 @@ def run_corner(corner: str, vdds: list[float], *, variants: list[Variant] | None
                verilog_dir: Path | str = ROOT / "verilog", out_dir: Path | str = "build/cmp",
                temp: float = 25.0, load_cap: float = DEFAULT_LOAD_CAP,
                periods: dict[float, float] | None = None, vectors: str = "full",
-               pdk_root: str | None = None, write_json: bool = True) -> dict:
+               pdk_root: str | None = None, write_json: bool = True,
+               reltol: float = RELTOL) -> dict:
     """All `variants` (default: DEFAULT_LABELS) at one corner, every supply, one ngspice session
     per variant and supply.  Returns the result dict (also `<out_dir>/<corner>.json`)."""
     t0 = time.time()
@@ -647,6 +689,7 @@ def run_corner(corner: str, vdds: list[float], *, variants: list[Variant] | None
         "cycle": {"clk_rise": CLK_RISE, "clk_fall": CLK_FALL, "edge": EDGE_FRAC,
                   "static_sample": SAMPLE_FRAC},
         "criteria": {"high": HIGH_FRAC, "low": LOW_FRAC}, "load_cap": load_cap,
+        "reltol": reltol,
         "netlist_dir": str(netlist_dir), "kind": kind, "comparators": {}, "errors": [],
         "pass": False}
     exps = {}
@@ -663,7 +706,7 @@ def run_corner(corner: str, vdds: list[float], *, variants: list[Variant] | None
         pw = work / f"{v.label}_{j}"
         pw.mkdir(parents=True)
         deck, info = build_deck([v], seq, corner, [vdd], {vdd: periods[vdd]}, pw.resolve(), temp,
-                                load_cap, netlist_dir, kind, pdk_root)
+                                load_cap, netlist_dir, kind, pdk_root, reltol)
         (pw / "deck.sp").write_text(deck)
         spinit = Path(pdk_root) / "sky130A/libs.tech/combined/spinit"
         if spinit.exists():
@@ -821,6 +864,7 @@ def swap_nets(netlist: Path | str, cell: str, a: str, b: str, out: Path | str) -
 # --------------------------------------------------------------------------- keeper hold
 
 HOLD_SETTLE_FRAC = 0.1      # reset length and DC delay, fraction of the window
+HOLD_EDGE_FRAC = 0.002      # RESET_B / DC edges, fraction of the window
 
 
 def longest_window(results_dir: Path | str = "build/cmp") -> dict:
@@ -882,7 +926,7 @@ def keeper_hold(cells: dict[str, tuple[Path | str, str]], *, corner: str = "ff",
          f".temp {temp}", ".option nomod", "VDD vdd 0 dc 1.8", "VW tw 0 dc 1e-6",
          "VNF nforce 0 dc 0"]
     # RESET_B: low until 0.1 w, then high; DC: high from 0.2 w to 1.2 w (pwl in units of w)
-    e = 0.002
+    e = HOLD_EDGE_FRAC
     d.append(f"B_rst rst 0 V = V(vdd) * pwl(time/V(tw), 0,0, {HOLD_SETTLE_FRAC},0, "
              f"{HOLD_SETTLE_FRAC + e},1, 1e6,1)")
     w_on = 2 * HOLD_SETTLE_FRAC
@@ -911,7 +955,8 @@ def keeper_hold(cells: dict[str, tuple[Path | str, str]], *, corner: str = "ff",
             d.append(f"X{inst}_{l} {' '.join(nodes)} {cell}__hold_{l}")
         d.append(f"C_z_{l} z_{l} 0 {DEFAULT_LOAD_CAP:g}")
         saves += [f"v(n_{l})", f"v(z_{l})"]
-    c = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+    c = [".control", "set num_threads=1", "set noaskquit", "set wr_singlescale",
+         "set wr_vecnames",
          "option numdgt=7"]
     for idx, v in enumerate(vdds):
         w = window[v]
@@ -993,6 +1038,12 @@ def _kinds(r) -> str:
     return (": " + ", ".join(f"{a} {b}" for a, b in k.items())) if k else ""
 
 
+def _fmt_transition(wc: dict | None) -> str:
+    if not wc or not wc.get("from"):
+        return "-"
+    return f"({wc['from'][0]},{wc['from'][1]}) -> ({wc['to'][0]},{wc['to'][1]})"
+
+
 def _ns(x):
     return "-" if x is None else f"{x * 1e9:.3g}"
 
@@ -1017,7 +1068,9 @@ def write_report(results_dir: Path | str = "build/cmp", out: Path | str = "repor
           "also drive _2 (their DOR4 and pulse generator cells have no truth table of their "
           "own); COMP loaded with "
           f"{(any_r or {}).get('load_cap', DEFAULT_LOAD_CAP) * 1e15:g} fF.",
-          "- One ngspice session per comparator, corner and supply, all in parallel.",
+          "- One ngspice session per comparator, corner and supply, all in parallel; "
+          f"reltol {(any_r or {}).get('reltol', RELTOL):g}, max time step "
+          f"T/{TMAX_PER_PERIOD}.",
           f"- Static (a, d): COMP at {SAMPLE_FRAC:.0%} of each cycle must be >= {HIGH_FRAC:.0%} VDD "
           f"for a difference and <= {LOW_FRAC:.0%} VDD for equal vectors.",
           f"- Dynamic (b, c): CLK rises at {CLK_RISE:.0%} and falls at {CLK_FALL:.0%} of each "
@@ -1025,20 +1078,36 @@ def write_report(results_dir: Path | str = "build/cmp", out: Path | str = "repor
           f"must fall <= {LOW_FRAC:.0%} VDD between the reset start and the window start; "
           f"A==B: stay <= {LOW_FRAC:.0%} VDD from the window start to the next reset; A!=B: "
           f"reach >= {HIGH_FRAC:.0%} VDD inside the window (DC high after RESET_B rose) and "
-          "stay there until the next reset.", ""]
+          "stay there until the next reset.",
+          "- Sources: ideal, driving the comparator inputs and CLK directly; every edge is a "
+          f"linear 0-100 % ramp lasting {EDGE_FRAC * 100:g} % of the period, starting at the "
+          "stated time (inputs at the cycle start, CLK at its rise and fall).",
+          "- Crossing times are interpolated linearly between the simulator's time points.",
+          "- detect = window start (the later of the RESET_B and DC 50% rises) to COMP "
+          f"crossing {HIGH_FRAC:.0%} VDD; the worst (largest) over the difference cycles.",
+          "- static delay = 50% point of the input edge to COMP crossing 50% VDD; the worst "
+          "(largest) over the cycles in which COMP changes (a difference entered from an equal "
+          "pair, or an equal pair entered from a difference).",
+          "- worst cycle: the cycle of the detect or static delay figure, as its transition "
+          "(A,B) -> (A,B) (decimal, bit i of A and B goes to XOR i, whose output drives the "
+          "i-th input A, B, C, D of the OR4 / DOR4).", ""]
     if any_r:
-        s = vector_stats(vector_sequence(any_r.get("vectors", "full")))
+        kind = any_r.get("vectors", "full")
+        s = vector_stats(vector_sequence(kind))
+        multi = s["distinct_pairs"] - s["equal_pairs"] - s["single_bit_differences"]
         L += ["## Vectors", "",
-              f"{s['cycles']} cycles per supply: {s['distinct_pairs']} distinct (A,B) pairs, "
-              f"{s['equal_pairs']} equal pairs, {s['single_bit_differences']}/"
+              f"Set '{kind}', {s['cycles']} cycles per supply: {s['distinct_pairs']} distinct "
+              f"(A,B) pairs, {s['equal_pairs']} equal pairs, {s['single_bit_differences']}/"
               f"{s['single_bit_total']} single-bit differences, entered "
               f"{s['single_bit_entries_from_equal']} times from an equal pair (from both of "
-              "its equal neighbours) and left back to it; then every multi-bit difference.",
-              ""]
+              "its equal neighbours) and left back to it"
+              + (f"; then the {multi} multi-bit differences." if multi else
+                 "; no multi-bit difference (it turns on more parallel pull-downs of the same "
+                 "OR4 / DOR4 than a single-bit one)."), ""]
     L += ["## Results", "",
           "| comparator | corner | VDD (V) | period (ns) | reset (ns) | window (ns) | "
-          "detect (ns) | static delay (ns) | result |",
-          "|---|---|---|---|---|---|---|---|---|"]
+          "detect (ns) | static delay (ns) | worst cycle | result |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
     for label in DEFAULT_LABELS:
         t = TOPOLOGIES[parse_variant(label).topo]
         name = t["name"] + (" (_2 cells)" if label.endswith("_2") else "")
@@ -1046,15 +1115,17 @@ def write_report(results_dir: Path | str = "build/cmp", out: Path | str = "repor
             for v in vdds:
                 r = res[c] and res[c]["comparators"].get(label, {}).get("vdd", {}).get(v)
                 if not r:
-                    L.append(f"| {name} | {c} | {v} | - | - | - | - | - | not run |")
+                    L.append(f"| {name} | {c} | {v} | - | - | - | - | - | - | not run |")
                     continue
                 rw, ew = r.get("reset_width_s"), r.get("window_s")
                 dt = (r.get("worst") or {}).get("detect_time_s")
+                wc = (r.get("worst") or {}).get("detect_cycle") or r.get("max_delay_cycle")
                 nf = r.get("n_failures", len(r["failures"]))
                 L.append(f"| {name} | {c} | {v} | {r['period_s'] * 1e9:.4g} | "
                          f"{_ns(rw[0]) + '-' + _ns(rw[1]) if rw else '-'} | "
                          f"{_ns(ew[0]) + '-' + _ns(ew[1]) if ew else '-'} | "
                          f"{_ns(dt[1]) if dt else '-'} | {_ns(r.get('max_delay_s'))} | "
+                         f"{_fmt_transition(wc)} | "
                          f"{'pass' if r['pass'] else f'FAIL ({nf}{_kinds(r)})'} |")
     hold_files = [Path(hold)] if hold else sorted(rd.glob("hold/*.json"))
     for hf in hold_files:
@@ -1066,6 +1137,17 @@ def write_report(results_dir: Path | str = "build/cmp", out: Path | str = "repor
         L += ["", f"## Keeper {h.get('test', 'hold')}, {h['corner']} {h['temp']:g} C", "",
               f"{what}, DC high after a reset for the window; N must stay above the Z "
               "trip point.", "",
+              f"- Sequence: RESET_B low (precharge) for {HOLD_SETTLE_FRAC:g} x the window, DC "
+              f"rises {HOLD_SETTLE_FRAC:g} x the window after RESET_B rose and stays high for "
+              f"the window (edges {HOLD_EDGE_FRAC:g} x the window, each starting at its "
+              "stated time); Z loaded with "
+              f"{DEFAULT_LOAD_CAP * 1e15:g} fF; window = the longest DC window of the bench "
+              "above.",
+              "- min V(N) = the lowest V(N) while DC is high (from the start of its rising "
+              "edge to the start of its falling edge); Z trip = V(N) at which Z crosses "
+              "50% VDD in a DC sweep of N forced on a second copy of the cell (RESET_B high, DC "
+              "and the inputs low); margin = min V(N) - Z trip; pass iff margin > 0 and Z stays "
+              "below 50% VDD.", "",
               "| cell | VDD (V) | window (ns) | min V(N) (V) | Z trip (V) | margin (mV) | "
               "result |", "|---|---|---|---|---|---|---|"]
         for lab, cr in h["cells"].items():

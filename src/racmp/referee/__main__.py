@@ -27,7 +27,8 @@ def _lib_rows(path: str, work: str, netlist_dir: str, jobs: int, reduced: bool) 
     return libcheck.compare(sim) + libcheck.area_rows(path)
 
 
-FIGURES = {"cells": "fig_cells", "compare": "fig_compare", "blocks": "fig_blocks"}
+FIGURES = {"cells": "fig_cells", "compare": "fig_compare", "blocks": "fig_blocks",
+           "hold": "fig_hold"}
 
 
 def _fig_rows(name: str, reduced: bool, work: str, reports: str) -> list[Row]:

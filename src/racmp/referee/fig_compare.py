@@ -1,8 +1,7 @@
 """The comparator figures of reports/study.md and reports/comparators.md, re-measured.
 
 The referee builds its own 4-bit comparator benches from the extracted cells
-(build/ext/<cell>.c.spice: racmp__xor2_1, racmp__or4_1, racmp__dor4fb_1, racmp__dor4wk_1,
-racmp__pgen_1, racmp__buf_1) and re-implements the method each report states, read from the
+(build/ext/<cell>.c.spice: the cells of COMPARATORS and racmp__buf_1) and re-implements the method each report states, read from the
 report's own text: the numbers of the method (fractions of the period and of the window, edge
 fractions, flag levels, the bisection bracket and its resolution, the COMP load) are parsed from
 the report, so a report that changes its method changes the referee's bench with it, and a report
@@ -53,20 +52,23 @@ reports/study.md ('What was run'), as read here
     generator's own input edge is > 50 ps at 1.8 V).
 
 reports/comparators.md ('Checks run'), as read here
-  - ideal sources drive the comparator inputs directly (the report names no drivers); edges 10 ps.
-  - period = the row's 'period (ns)'; CLK 50 % rise at 20 %, fall at 90 % of each cycle; COMP
-    loaded with the stated capacitance; max time step T/400.
+  - ideal sources drive the comparator inputs and CLK directly; every edge a linear 0-100 % ramp
+    of the stated fraction of the period, starting at the stated time (inputs at the cycle
+    start, CLK at the stated rise and fall fractions).
+  - period = the row's 'period (ns)'; COMP loaded with the stated capacitance; max time step
+    T/400.
   - reset = RESET_B low (50 % crossings), window = DC high after RESET_B rose (from the later of
     the RESET_B and DC rises to the DC fall), per cycle; the report's 'min-max' over its cycles
     must contain every cycle value of the referee (its bench runs a subset of the report's cycles:
     every single-bit difference entered through A and through B from (0,0) and from (15,15) and
     left back, and the four-bit difference (15,0)), widened by the tolerance.
-  - 'detect (ns)' and 'static delay (ns)' are not defined in the report.  Read with the report's
-    own pass criteria: detect = window start -> COMP reaches 90 % VDD, the worst (largest) over
-    the difference cycles (the window starts at the DC rise here, which comes after the RESET_B
-    rise: the same as reports/study.md's 'detection = DC rise -> Z 90 % VDD'); static delay = input change (source 50 %) -> COMP reaches 90 % VDD
-    (difference entered from an equal pair) or 10 % VDD (equal pair entered from a difference),
-    the worst over those cycles.
+  - detect = window start (the later of the RESET_B and DC 50 % rises) -> COMP crossing the
+    stated level; static delay = the input edge's 50 % point -> COMP crossing the stated level
+    (in the cycles where COMP changes); both read from the report's definitions (levels and
+    reference points), each the worst over the cycles.  The row's 'worst cycle' (A,B) -> (A,B)
+    is appended to the referee's subset, so its run holds the report's worst cycle: the
+    referee's worst over its cycles is compared with the figure (full run), and its value at the
+    stated cycle alone (reduced run, CI).
 
 check(reduced, work, reports_dir) runs the benches (measure) and compares (compare); the tests
 simulate once and compare damaged copies of the reports against the same measurement.
@@ -85,15 +87,26 @@ from racmp.referee.mdread import ReportError
 from racmp.referee.rows import ROOT, Row, limits
 from racmp.referee.spice import Deck, SpiceError, pwl, ramp_events
 
-XOR, BUF, PGEN = "racmp__xor2_1", "racmp__buf_1", "racmp__pgen_1"
-ORCELL = {"a": "racmp__or4_1", "b": "racmp__dor4fb_1", "c": "racmp__dor4wk_1"}
-DYNAMIC = {"a": False, "b": True, "c": True}
+BUF = "racmp__buf_1"
+# The comparators as the reports name them: the row name of reports/comparators.md, the
+# per-bit XOR cell, the OR4 / DOR4 cell and the pulse generator (None: static).  (a)-(c) at
+# drive 1 are also the study's; (d) is 4 x stxor2 + stor4; the '(_2 cells)' rows are (b), (c)
+# built from the drive-2 cells (xor2, DOR4 and pulse generator).
+COMPARATORS = {
+    "a": ("racmp_cmp4_a", "racmp__xor2_1", "racmp__or4_1", None),
+    "b": ("racmp_cmp4_b", "racmp__xor2_1", "racmp__dor4fb_1", "racmp__pgen_1"),
+    "c": ("racmp_cmp4_c", "racmp__xor2_1", "racmp__dor4wk_1", "racmp__pgen_1"),
+    "d": ("racmp_cmp4_d", "racmp__stxor2_1", "racmp__stor4_1", None),
+    "b_2": ("racmp_cmp4_b (_2 cells)", "racmp__xor2_2", "racmp__dor4fb_2", "racmp__pgen_2"),
+    "c_2": ("racmp_cmp4_c (_2 cells)", "racmp__xor2_2", "racmp__dor4wk_2", "racmp__pgen_2"),
+}
+CMP4 = {k: v[0] for k, v in COMPARATORS.items()}
+DYNAMIC = {k: v[3] is not None for k, v in COMPARATORS.items()}
 NAME = {"a": "(a) static", "b": "(b) DOR4 feedback keeper", "c": "(c) DOR4 two-inverter keeper"}
-CMP4 = {"a": "racmp_cmp4_a", "b": "racmp_cmp4_b", "c": "racmp_cmp4_c"}
-MODEL = {"tt": ("tt", 25.0)}
+MODEL = {"tt": ("tt", 25.0), "ss": ("ss", 25.0)}
 CLK_EDGE = 10e-12          # ideal CLK ramp (s)
 NETLISTS = ROOT / "build" / "ext"
-MAX_PARALLEL = 2           # benches run as separate ngspice processes, at most this many at once
+MAX_PARALLEL = 4           # benches run as separate ngspice processes, at most this many at once
 # The referee's integration (Gear, reltol 1e-4, chgtol 1e-18) with ngspice's default current
 # tolerance abstol = 1 pA: at 10 fA the Newton iteration on an ideal source's branch current (a
 # static buffer input, ~0 A) failed to converge at clock edges of the three-comparator benches
@@ -240,6 +253,9 @@ class CmpMethod:
     clk_fall: float
     high: float              # 0.9 (pass level)
     low: float               # 0.1
+    edge: float              # every source edge, fraction of the period (0-100 %)
+    detect_level: float      # detect: window start -> COMP crossing this fraction of VDD
+    static_level: float      # static delay: input 50 % -> COMP crossing this fraction of VDD
 
 
 def cmp_method(path: Path) -> CmpMethod:
@@ -254,14 +270,24 @@ def cmp_method(path: Path) -> CmpMethod:
     _find(r"window \(DC high after RESET_B rose\)", t, path, "window definition")
     m = _find(r"must be >= " + num + r"% VDD for a difference and <= " + num + r"% VDD", t, path,
               "static pass levels")
-    return CmpMethod(cc, cr, cf_, float(m.group(1)) / 100, float(m.group(2)) / 100)
+    hi, lo = float(m.group(1)) / 100, float(m.group(2)) / 100
+    e = _find(r"every edge is a linear 0-100 % ramp lasting " + num + r" % of the period, "
+              r"starting at the stated time", t, path, "source edge")
+    dl = _find(r"detect = window start \(the later of the RESET_B and DC 50% rises\) to COMP "
+               r"crossing " + num + r"% VDD; the worst", t, path, "detect definition")
+    sl = _find(r"static delay = 50% point of the input edge to COMP crossing " + num +
+               r"% VDD; the worst", t, path, "static delay definition")
+    _find(r"bit i of A and B goes to XOR i, whose output drives the i-th input A, B, C, D", t,
+          path, "bit order")
+    return CmpMethod(cc, cr, cf_, hi, lo, float(e.group(1)) / 100, float(dl.group(1)) / 100,
+                     float(sl.group(1)) / 100)
 
 
 def cmp_figures(path: Path) -> dict:
     """{(quantity, cmp, corner, vdd): ((lo, hi) | value, line)} plus ('period', ...)."""
     report = mdread.read(path)
     cols = ("comparator", "corner", "VDD (V)", "period (ns)", "reset (ns)", "window (ns)",
-            "detect (ns)", "static delay (ns)")
+            "detect (ns)", "static delay (ns)", "worst cycle")
     out = {}
     for row in report.section("Results").table(must=cols).rows:
         k = next((k for k, n in CMP4.items() if row["comparator"] == n), None)
@@ -279,6 +305,14 @@ def cmp_figures(path: Path) -> dict:
             for q, col in (("detect", "detect (ns)"), ("static delay", "static delay (ns)")):
                 if row[col] != "-":
                     out[(q,) + key] = (float(row[col]) * 1e-9, ln)
+            if row["worst cycle"] != "-":
+                m = re.fullmatch(r"\((\d+),(\d+)\) -> \((\d+),(\d+)\)", row["worst cycle"])
+                if not m:
+                    raise ValueError
+                a0, b0, a1, b1 = (int(x) for x in m.groups())
+                if max(a0, b0, a1, b1) > 15:
+                    raise ValueError
+                out[("worst",) + key] = (((a0, b0), (a1, b1)), ln)
         except ValueError:
             raise ReportError(f"{path} line {ln}: unreadable number in {row['comparator']}") from None
     return out
@@ -318,8 +352,9 @@ def _comparator(deck: Deck, tag: str, k: str, a_src: list[str], b_src: list[str]
             else:
                 node = src[i]
             pins.append(node)
+    _, xor, orcell, pgen = COMPARATORS[k]
     for i in range(4):
-        deck.instance(f"Xxor{i}_{tag}", XOR,
+        deck.instance(f"Xxor{i}_{tag}", xor,
                       {"A": pins[i], "B": pins[4 + i], "X": f"c{i}_{tag}", "VGND": gnd,
                        "VNB": gnd, "VPB": sup, "VPWR": sup}, NETLISTS)
     conn = {"A": f"c0_{tag}", "B": f"c1_{tag}", "C": f"c2_{tag}", "D": f"c3_{tag}",
@@ -328,12 +363,12 @@ def _comparator(deck: Deck, tag: str, k: str, a_src: list[str], b_src: list[str]
         conn["Z"] = f"comp_{tag}"
         conn.update(DC=f"dc_{tag}", RESET_B=f"rb_{tag}")
         deck.add(f"V_pg_{tag} vpg_{tag} 0 dc {vdd:.6g}")
-        deck.instance(f"Xpg_{tag}", PGEN,
+        deck.instance(f"Xpg_{tag}", pgen,
                       {"CLK": clk, "DC": f"dc_{tag}", "RESET_B": f"rb_{tag}", "VGND": gnd,
                        "VNB": gnd, "VPB": f"vpg_{tag}", "VPWR": f"vpg_{tag}"}, NETLISTS)
     else:
         conn["X"] = f"comp_{tag}"
-    deck.instance(f"Xor_{tag}", ORCELL[k], conn, NETLISTS)
+    deck.instance(f"Xor_{tag}", orcell, conn, NETLISTS)
     deck.add(f"C_{tag} comp_{tag} 0 {c_comp:.6g}")
 
 
@@ -628,23 +663,32 @@ class CmpResult:
     window: dict = field(default_factory=dict)
     detect: dict = field(default_factory=dict)
     static_delay: dict = field(default_factory=dict)
+    at_stated: dict = field(default_factory=dict)  # cmp -> detect / static delay at the stated cycle
     complete: bool = True    # the whole vector subset ran (worst-over-cycles figures are valid)
     seconds: float = 0.0
 
 
 def _cmp_bench(m: CmpMethod, corner: str, vdd: float, period: float, cmps: list[str],
-               n_cycles: int | None, work: Path) -> CmpResult:
+               n_cycles: int | None, worst: dict, work: Path) -> CmpResult:
+    """The comparators `cmps` side by side on the referee's subset (its first n_cycles, or all),
+    followed by each comparator's stated worst transition (worst: cmp -> ((A,B), (A,B)))."""
     t0 = time.time()
     model, temp = MODEL[corner]
     vec = cmp_vectors()
     if n_cycles:
         vec = vec[:n_cycles]
-    d = Deck(model, temp, f"referee comparators {corner} {vdd} V", OPTIONS)
-    d.add(f"Vclk clk 0 pulse(0 {vdd:.6g} {_fmt(m.clk_rise * period - CLK_EDGE / 2)} "
-          f"{_fmt(CLK_EDGE)} {_fmt(CLK_EDGE)} {_fmt((m.clk_fall - m.clk_rise) * period - CLK_EDGE)}"
-          f" {_fmt(period)})")
+    stated_cycle = {}
     for k in cmps:
-        a_src, b_src = _bit_sources(d, f"i{k}", vec, period, CLK_EDGE, vdd)
+        if k in worst:
+            vec += list(worst[k])
+            stated_cycle[k] = len(vec) - 1
+    edge = m.edge * period
+    d = Deck(model, temp, f"referee comparators {corner} {vdd} V", OPTIONS)
+    d.add(f"Vclk clk 0 pulse(0 {vdd:.6g} {_fmt(m.clk_rise * period)} {_fmt(edge)} {_fmt(edge)} "
+          f"{_fmt((m.clk_fall - m.clk_rise) * period - edge)} {_fmt(period)})")
+    for k in cmps:
+        # each edge starts at the cycle start: its 50 % point half an edge later
+        a_src, b_src = _bit_sources(d, f"i{k}", vec, period, edge, vdd, t0=edge / 2)
         _comparator(d, k, k, a_src, b_src, False, vdd, m.c_comp)
     hv = vdd / 2
     tstop = len(vec) * period
@@ -659,18 +703,18 @@ def _cmp_bench(m: CmpMethod, corner: str, vdd: float, period: float, cmps: list[
                 d.when((k, "dcr", c), f"v(dc_{k})", hv, "rise", tclk, c1, 1)
                 d.when((k, "dcf", c), f"v(dc_{k})", hv, "fall", tclk, c1, 1)
                 if vec[c][0] != vec[c][1]:
-                    d.when((k, "det", c), f"v(comp_{k})", m.high * vdd, "rise", tclk,
+                    d.when((k, "det", c), f"v(comp_{k})", m.detect_level * vdd, "rise", tclk,
                            min(c1 + m.clk_rise * period, tstop), 1)
             else:
                 eq, prev_eq = vec[c][0] == vec[c][1], vec[c - 1][0] == vec[c - 1][1]
                 if eq != prev_eq:
-                    lvl, edge = (m.low * vdd, "fall") if eq else (m.high * vdd, "rise")
-                    d.when((k, "sd", c), f"v(comp_{k})", lvl, edge, c0, c1, 1)
+                    d.when((k, "sd", c), f"v(comp_{k})", m.static_level * vdd,
+                           "fall" if eq else "rise", c0, c1, 1)
     res = d.run(work)
     out = CmpResult(corner, vdd, period, complete=n_cycles is None)
     for k in cmps:
         if DYNAMIC[k]:
-            rs, ws, de = [], [], []
+            rs, ws, de = [], [], {}
             for c in range(1, len(vec)):
                 rbf, rbr = res[(k, "rbf", c)], res[(k, "rbr", c)]
                 dcr, dcf = res[(k, "dcr", c)], res[(k, "dcf", c)]
@@ -678,11 +722,15 @@ def _cmp_bench(m: CmpMethod, corner: str, vdd: float, period: float, cmps: list[
                 rs.append(rbr - rbf)
                 ws.append(dcf - start)
                 if (k, "det", c) in res:
-                    de.append(res[(k, "det", c)] - start)
-            out.reset[k], out.window[k], out.detect[k] = rs, ws, de
+                    de[c] = res[(k, "det", c)] - start
+            out.reset[k], out.window[k], out.detect[k] = rs, ws, list(de.values())
+            per_cycle = de
         else:
-            out.static_delay[k] = [res[key] - key[2] * period for key in res if key[1] == "sd"
-                                   and key[0] == k]
+            per_cycle = {key[2]: res[key] - key[2] * period - edge / 2 for key in res
+                         if key[1] == "sd" and key[0] == k}
+            out.static_delay[k] = list(per_cycle.values())
+        if k in stated_cycle:
+            out.at_stated[k] = per_cycle.get(stated_cycle[k], math.nan)
     out.seconds = time.time() - t0
     return out
 
@@ -693,29 +741,34 @@ def _cmp_bench(m: CmpMethod, corner: str, vdd: float, period: float, cmps: list[
 class Plan:
     glitch: dict             # (corner, vdd) -> [(cmp, pol)]
     energy: dict             # (corner, vdd) -> [cmp]
-    cmp: dict                # (corner, vdd) -> ([cmp], n_cycles | None)
+    cmp: list                # [(corner, vdd, [cmp], n_cycles | None)], one bench each
 
 
 def plan(reduced: bool) -> Plan:
     if reduced:
         # CI: the headline glitch of (a) and (b) at each supply (the worse polarity of the
-        # report's ranking), the energy of (a), and the pulse generator's reset and window over
-        # the first cycles (the worst-over-cycles figures need the whole vector subset)
+        # report's ranking), the energy of (a), the pulse generator's reset and window over
+        # the first cycles, and (a)'s static delay and (b)'s detect at their stated worst cycles
+        # (the worst-over-cycles figures need the whole vector subset)
         return Plan(glitch={("tt", 1.8): [("a", "neg"), ("b", "neg")],
                             ("tt", 0.5): [("a", "pos"), ("b", "pos")]},
                     energy={("tt", 1.8): ["a"], ("tt", 0.5): ["a"]},
-                    cmp={("tt", 1.8): (["b"], 6), ("tt", 0.5): (["b"], 6)})
+                    cmp=[("tt", 1.8, ["a", "b"], 6), ("tt", 0.5, ["a", "b"], 6)])
     allg = [(k, p) for k in "abc" for p in ("pos", "neg")]
+    # every row of reports/comparators.md: the static and the pseudo-dynamic comparators in
+    # separate benches (one transient's step is set by the fastest edge of all it holds)
+    cmp = [(corner, vdd, group, None) for corner in ("tt", "ss") for vdd in (1.8, 0.5)
+           for group in (["a", "d"], ["b", "c"], ["b_2", "c_2"])]
     return Plan(glitch={("tt", 1.8): allg, ("tt", 0.5): allg},
                 energy={("tt", 1.8): ["a", "b", "c"], ("tt", 0.5): ["a", "b", "c"]},
-                cmp={("tt", 1.8): (["a", "b", "c"], None), ("tt", 0.5): (["a", "b", "c"], None)})
+                cmp=cmp)
 
 
 @dataclass
 class Measured:
     glitch: dict = field(default_factory=dict)    # (corner, vdd) -> GlitchResult
     energy: dict = field(default_factory=dict)    # (corner, vdd) -> EnergyResult
-    cmp: dict = field(default_factory=dict)       # (corner, vdd) -> CmpResult
+    cmp: dict = field(default_factory=dict)       # (corner, vdd, group) -> CmpResult
 
 
 def _vtag(vdd: float) -> str:
@@ -747,23 +800,27 @@ def measure(reduced: bool, work: Path, reports_dir: Path = ROOT / "reports") -> 
         # the study chains (glitch, then energy at the calibrated period) are the longest: first
         for corner, vdd in p.glitch:
             jobs[pool.submit(_study_chain, sm, p, corner, vdd, work)] = ("study", corner, vdd)
-        for (corner, vdd), (cmps, ncyc) in p.cmp.items():
+        for corner, vdd, cmps, ncyc in p.cmp:
             per = {cfig[("period", k, corner, vdd)][0] for k in cmps
                    if ("period", k, corner, vdd) in cfig}
             if len(per) != 1:
                 raise ReportError(f"{reports_dir / 'comparators.md'}: {corner} {vdd} V rows state "
                                   f"periods {sorted(per)} for {cmps}; the bench needs one")
-            jobs[pool.submit(_cmp_bench, cm, corner, vdd, per.pop(), cmps, ncyc,
-                             work / f"cmp_{corner}_{_vtag(vdd)}")] = ("cmp", corner, vdd)
+            worst = {k: cfig[("worst", k, corner, vdd)][0] for k in cmps
+                     if ("worst", k, corner, vdd) in cfig}
+            group = "_".join(cmps)
+            jobs[pool.submit(_cmp_bench, cm, corner, vdd, per.pop(), cmps, ncyc, worst,
+                             work / f"cmp_{corner}_{_vtag(vdd)}_{group}")] = \
+                ("cmp", corner, vdd, group)
         for fut in cf.as_completed(jobs):
-            kind, corner, vdd = jobs[fut]
+            kind, corner, vdd, *group = jobs[fut]
             r = fut.result()
             if kind == "study":
                 out.glitch[(corner, vdd)] = r[0]
                 if r[1] is not None:
                     out.energy[(corner, vdd)] = r[1]
             else:
-                out.cmp[(corner, vdd)] = r
+                out.cmp[(corner, vdd, group[0])] = r
     return out
 
 
@@ -805,7 +862,8 @@ def compare(meas: Measured, reports_dir: Path = ROOT / "reports") -> list[Row]:
             rows.append(Row(STUDY, entry, stated * 1e15, val * 1e15, "fJ", ls["energy_rel"],
                             note=f"referee cycles {lo * 1e15:.4g}-{hi * 1e15:.4g} fJ, "
                                  f"T {e.period * 1e9:.4g} ns; line {line}"))
-    for (corner, vdd), c in sorted(meas.cmp.items(), key=lambda x: (x[0][0], -x[0][1])):
+    for (corner, vdd, _), c in sorted(meas.cmp.items(),
+                                      key=lambda x: (x[0][0], -x[0][1], x[0][2])):
         for k in sorted(set(c.reset) | set(c.static_delay)):
             for q, vals, tol in (("reset", c.reset.get(k), lc["reset_rel"]),
                                  ("window", c.window.get(k), lc["window_rel"])):
@@ -820,9 +878,21 @@ def compare(meas: Measured, reports_dir: Path = ROOT / "reports") -> list[Row]:
                 rows.append(_range_row(CMPREP, entry, st[0][0], st[0][1], vals, tol, 1e-9, "ns"))
             for q, vals, tol in (("detect", c.detect.get(k), lc["detect_rel"]),
                                  ("static delay", c.static_delay.get(k), lc["static_delay_rel"])):
-                if vals is None or not c.complete:
+                if vals is None:
                     continue
                 st = cfig.get((q, k, corner, vdd))
+                wc = cfig.get(("worst", k, corner, vdd))
+                entry = f"{CMP4[k]} {corner} {vdd:g} V: {q} (ns) at the stated worst cycle"
+                if wc is None:
+                    rows.append(Row(CMPREP, entry, st[0] * 1e9 if st else math.nan, math.nan,
+                                    "ns", tol, note="report states no worst cycle"))
+                else:
+                    (a0, b0), (a1, b1) = wc[0]
+                    rows.append(Row(CMPREP, entry, st[0] * 1e9 if st else math.nan,
+                                    c.at_stated.get(k, math.nan) * 1e9, "ns", tol,
+                                    note=f"cycle ({a0},{b0}) -> ({a1},{b1}); line {wc[1]}"))
+                if not c.complete:
+                    continue
                 entry = f"{CMP4[k]} {corner} {vdd:g} V: {q} (ns), worst over cycles"
                 good = [v for v in vals if math.isfinite(v)]
                 meas_v = max(good) if good and len(good) == len(vals) else math.nan

@@ -197,6 +197,13 @@ class Deck:
         nm = self._name(key)
         self.control += [f"meas dc {nm} find {vec} at={at:.9g}", f"print {nm}"]
 
+    def dc_when(self, key, vec: str, level: float, edge: str = "CROSS", which: int = 1):
+        """After a `dc` sweep: the swept source's value at the `which`-th crossing (RISE, FALL
+        or CROSS) of `level` by `vec` (ngspice interpolates between the sweep points)."""
+        self.save(vec)
+        nm = self._name(key)
+        self.control += [f"meas dc {nm} when {vec}={level:.9g} {edge}={which}", f"print {nm}"]
+
     def tran(self, tstep: float, tstop: float, tmax: float | None = None):
         self.control.append(f"tran {tstep:.9e} {tstop:.9e}" + (f" 0 {tmax:.9e}" if tmax else ""))
 

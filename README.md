@@ -76,7 +76,14 @@ that reports/referee.md is current. Every figure that misses its target is a row
 and what was fixed after it: internal power windows that closed before the supply current
 settled (Liberty power 10-25 % low at small loads; now the window ends on a settling criterion),
 the Schmitt VT ramp that was not quasi-static at 0.5 V (VT- 2-7 mV low), the vs_kit energy's
-leakage estimate (3.5-7.5 %); still open: UNMET.md.
+leakage estimate (3.5-7.5 %), and comparators.md's 'detect' and 'static delay': undefined in
+the report, read at the first time point past the level (up to one step late) from the start
+of the input ramp, at ngspice's default reltol (the pulse generator's reset wandered 96-105 ns
+between identical cycles at tt 0.5 V). The report now defines both (input 50 % -> COMP 50 %;
+window start -> COMP 90 %), states its source edges and names each figure's worst cycle, which
+the referee runs too; its crossings are interpolated and its runs use reltol 1e-4 (reset
+101.1-101.4 ns); the referee covers every row of it (a-d, the _2 cells, tt and ss) and its
+keeper-hold table (src/racmp/referee/fig_hold.py). Still open: UNMET.md.
 
 ## Known limits (measured, see reports/cells.md and UNMET.md)
 - Tie cells meet "within 1% of the rail with a 1 uA load" at 1.8 V (tt, ss) but not at 0.5 V: an lvt
