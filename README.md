@@ -66,7 +66,7 @@ into parallel sessions the same run took 54 min 15 s (bench 41 min).
 
 ## The referee and the unmet figures
 `src/racmp/referee/` re-measures what the library and the reports state, with code that shares
-nothing with the code that made them (a test inspects its imports). `make referee` (about 15 min
+nothing with the code that made them (a test inspects its imports). `make referee` (about 21 min
 on 8 cores) covers every cell and corner of lib/ and the headline figures of study.md,
 comparators.md, schmitt.md, vs_kit.md, blocks.md and cells.md, and writes reports/referee.md
 with the hashes of the files it checked; CI runs a reduced set (12 cells of every family at every

@@ -17,11 +17,5 @@ the referee's numbers are in reports/referee.md.
 | U7 | `reports/study.md :: (b) DOR4 feedback keeper tt 1.8 V diff vectors: energy per comparison` | within 5 % | stated 102 fJ, referee 93.4 fJ (+9.2 %), same cause | tests/cases/test_referee_compare.py (full) | 2026-12-17 |
 | U8 | `reports/study.md :: (b) DOR4 feedback keeper tt 1.8 V equal vectors: energy per comparison` | within 5 % | stated 31.1 fJ, referee 29.2 fJ (+6.7 %), same cause | tests/cases/test_referee_compare.py (full) | 2026-12-17 |
 | U9 | `reports/study.md :: (c) DOR4 two-inverter keeper tt 1.8 V equal vectors: energy per comparison` | within 5 % | stated 31.3 fJ, referee 29.4 fJ (+6.5 %), same cause | tests/cases/test_referee_compare.py (full) | 2026-12-17 |
-| U10 | `reports/comparators.md :: racmp_cmp4_a tt 1.8 V: static delay` | within 8 % | stated 0.88 ns, referee 0.81 ns; the report defines neither 'static delay' nor its input edges | tests/cases/test_referee_compare.py (full) | 2026-12-17 |
-| U11 | `reports/comparators.md :: racmp_cmp4_a tt 0.5 V: static delay` | within 8 % | stated 73.7 ns, referee 55.7 ns, same cause | tests/cases/test_referee_compare.py (full) | 2026-12-17 |
-| U12 | `reports/comparators.md :: racmp_cmp4_b tt 1.8 V: detect` | within 8 % | stated 0.669 ns, referee 0.58 ns; 'detect' (window start to COMP 90 %, worst cycle) depends on the undefined input edges | tests/cases/test_referee_compare.py (full) | 2026-12-17 |
-| U13 | `reports/comparators.md :: racmp_cmp4_b tt 0.5 V: detect` | within 8 % | stated 70.8 ns, referee 50.5 ns, same cause | tests/cases/test_referee_compare.py (full) | 2026-12-17 |
-| U14 | `reports/comparators.md :: racmp_cmp4_c tt 1.8 V: detect` | within 8 % | stated 0.648 ns, referee 0.565 ns, same cause | tests/cases/test_referee_compare.py (full) | 2026-12-17 |
-| U15 | `reports/comparators.md :: racmp_cmp4_c tt 0.5 V: detect` | within 8 % | stated 74.4 ns, referee 60.7 ns, same cause | tests/cases/test_referee_compare.py (full) | 2026-12-17 |
 | U16 | `reports/blocks.md :: block b racmp__ss_025C_0v50.lib n3 -> COMP setup met as the circuit clocks it` | setup met with the SDC clock (1000 ns) | COMP never rises: RESET_B is low ~100 ns after CLK rises and returns ~100 ns after CLK falls, so the DC window never opens within CLK's 500 ns high phase; STA's ideal clock skips the pulse generator and reports +290 ns slack | tests/cases/test_referee_blocks.py (full) | 2026-12-17 |
 | U17 | `reports/blocks.md :: block c racmp__ss_025C_0v50.lib n1 -> COMP setup met as the circuit clocks it` | setup met with the SDC clock | COMP does not rise within the period (same cause; STA reports +234 ns) | tests/cases/test_referee_blocks.py (full) | 2026-12-17 |
