@@ -50,3 +50,11 @@ def func_results(flow):
         p = ROOT / f"build/func/{corner}.json"
         out[corner] = json.loads(p.read_text()) if p.exists() else None
     return out
+
+
+def pytest_collection_modifyitems(config, items):
+    """The Liberty regeneration runs in the background from the start of the session (`flow`);
+    the one test that waits for it goes last, so that every other test runs beside it instead of
+    after it."""
+    last = [it for it in items if it.name == "test_liberty_regenerates_identically"]
+    items[:] = [it for it in items if it not in last] + last
