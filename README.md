@@ -56,13 +56,15 @@ topology still flags an error, a short glitch included, at a 0.5 V supply.
 
 ## CI time
 `make test` prints the 30 slowest tests (per-stage times). Measured on a clean clone on this
-8-core machine: 36 min 48 s in all (283 passed, 9 strict xfails; 2026-12-16, commit 5806533; an
-earlier run with other jobs beside it took 46 min 23 s). Largest stages of that earlier run: comparator
-bench (quick vectors, 6 comparators x tt/ss x 1.8/0.5 V, one ngspice session per comparator and
-supply in parallel) 21 min; blocks (four OpenROAD runs, sign-off, block b post-route simulation)
-12 min; the Liberty regeneration, started in the background by the session fixture, waited on
-for 7 min after the other tests; Schmitt hysteresis 2 min. Before the comparator bench was split
-into parallel sessions the same run took 54 min 15 s (bench 41 min).
+8-core machine, empty HOME, nothing else running: 63 min 13 s (420 passed, 6 skipped, 9 strict
+xfails; 2026-12-17, commit 0a0920f), over the 60 min target. The wall is the Liberty
+regeneration that the session fixture starts in the background (4 corners, one ngspice session
+each, two OpenMP threads per session): 56 min in that run (`make lib` alone: 35 min), because
+every other test runs beside it; the test that waits for it runs last. Beside it: the comparator
+bench (quick vectors, 6 comparators x tt/ss x 1.8/0.5 V, one single-threaded ngspice session per
+comparator and supply, reltol 1e-4) 12 min, Schmitt hysteresis 7 min, blocks 5 min, the referee's
+reduced checks 6 min. The comparator bench took 21 min at reltol 1e-3 with two threads per
+session.
 
 ## The referee and the unmet figures
 `src/racmp/referee/` re-measures what the library and the reports state, with code that shares
