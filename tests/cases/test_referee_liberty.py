@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from racmp.referee import libcheck, libread
+from racmp.referee import libcheck, libread, mdread
 from racmp.referee.rows import is_listed, unmet_figures
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -129,17 +129,11 @@ def _stale_unmet_rows(unmet_path, referee_md) -> list[str]:
     """Referee figures of UNMET.md (`<file> :: <entry start>`) that match no failing row of
     the full referee report: a figure met again must leave the list."""
     failing: dict[str, list[str]] = {}
-    section = None
-    for ln in Path(referee_md).read_text().splitlines():
-        m = re.match(r"^## `([^`]+)`", ln)
-        if m:
-            section = m.group(1)
-            continue
-        if ln.startswith("## "):
-            section = None
-        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
-        if section and ln.startswith("|") and any(c.startswith("FAIL") for c in cells):
-            failing.setdefault(section, []).append(cells[0])
+    for sec in mdread.read(referee_md).sections(r"`([^`]+)`"):
+        for tab in sec.tables():
+            if "entry" in tab.head and "pass" in tab.head:
+                failing.setdefault(sec.match.group(1), []).extend(
+                    r["entry"] for r in tab.rows if r["pass"].startswith("FAIL"))
     stale = []
     for f in unmet_figures(unmet_path):
         if " :: " not in f:

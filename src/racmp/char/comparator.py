@@ -340,11 +340,11 @@ def _dedupe_subckts(text: str) -> str:
 
 def build_deck(variants: list[Variant], seq: list[tuple[int, int]], corner: str,
                vdds: list[float], periods: dict[float, float], outdir: Path, temp: float,
-               load_cap: float, netlist_dir: Path | str, kind: str, pdk_root: str,
-               reltol: float = RELTOL) -> tuple[str, dict]:
+               load_cap: float, netlist_dir: Path | str, kind: str, pdk_root: str
+               ) -> tuple[str, dict]:
     lib = f"{pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice"
     d = [f"* racmp comparator check, corner {corner}", f".lib \"{lib}\" {corner}",
-         f".temp {temp}", f".option nomod reltol={reltol:g}", f"VDD vdd 0 dc {vdds[0]:g}"]
+         f".temp {temp}", f".option nomod reltol={RELTOL:g}", f"VDD vdd 0 dc {vdds[0]:g}"]
     info: dict = {}
     subs = []
     for v in variants:
@@ -667,8 +667,7 @@ def run_corner(corner: str, vdds: list[float], *, variants: list[Variant] | None
                verilog_dir: Path | str = ROOT / "verilog", out_dir: Path | str = "build/cmp",
                temp: float = 25.0, load_cap: float = DEFAULT_LOAD_CAP,
                periods: dict[float, float] | None = None, vectors: str = "full",
-               pdk_root: str | None = None, write_json: bool = True,
-               reltol: float = RELTOL) -> dict:
+               pdk_root: str | None = None, write_json: bool = True) -> dict:
     """All `variants` (default: DEFAULT_LABELS) at one corner, every supply, one ngspice session
     per variant and supply.  Returns the result dict (also `<out_dir>/<corner>.json`)."""
     t0 = time.time()
@@ -689,7 +688,7 @@ def run_corner(corner: str, vdds: list[float], *, variants: list[Variant] | None
         "cycle": {"clk_rise": CLK_RISE, "clk_fall": CLK_FALL, "edge": EDGE_FRAC,
                   "static_sample": SAMPLE_FRAC},
         "criteria": {"high": HIGH_FRAC, "low": LOW_FRAC}, "load_cap": load_cap,
-        "reltol": reltol,
+        "reltol": RELTOL,
         "netlist_dir": str(netlist_dir), "kind": kind, "comparators": {}, "errors": [],
         "pass": False}
     exps = {}
@@ -706,7 +705,7 @@ def run_corner(corner: str, vdds: list[float], *, variants: list[Variant] | None
         pw = work / f"{v.label}_{j}"
         pw.mkdir(parents=True)
         deck, info = build_deck([v], seq, corner, [vdd], {vdd: periods[vdd]}, pw.resolve(), temp,
-                                load_cap, netlist_dir, kind, pdk_root, reltol)
+                                load_cap, netlist_dir, kind, pdk_root)
         (pw / "deck.sp").write_text(deck)
         spinit = Path(pdk_root) / "sky130A/libs.tech/combined/spinit"
         if spinit.exists():
