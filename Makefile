@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 VENV := build/venv
 PY := $(VENV)/bin/python
-JOBS ?= 8
+JOBS ?= $(shell nproc)
 GDS_DIR ?= build/gds
 CELLS ?=
 export PYTHONPATH := $(CURDIR)/src

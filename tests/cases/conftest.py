@@ -18,9 +18,9 @@ def flow():
         p = subprocess.run(["make", "-s", "-C", str(ROOT), target], capture_output=True, text=True, env=env)
         runs[target] = p
         print(p.stdout[-4000:], p.stderr[-4000:])
-    # The Liberty regeneration (test_liberty) is the longest single step (~15 min: 4 corners,
-    # one ngspice session each): it starts here, as soon as the extracted netlists exist, and
-    # runs beside the other tests; test_liberty waits for it.
+    # The Liberty regeneration (test_liberty: 108 (cell, corner) jobs on a pool of as many
+    # workers as cores, ~5 min alone on 8) starts here, as soon as the extracted netlists exist,
+    # and runs beside the other tests; test_liberty waits for it.
     out = ROOT / "build/test_lib"
     if out.exists():
         import shutil

@@ -1,8 +1,10 @@
-"""Liberty views (issue 4): the committed lib/*.lib regenerate identically; one arc per cell
-re-simulates within 10 % of its interpolated table; a copy with one delay table halved is caught
-by that same check; OpenSTA reads every file and times a path through every combinational cell."""
+"""Liberty views: the committed lib/*.lib regenerate identically; one arc per cell re-simulates
+within 10 % of its interpolated table; a copy with one delay table halved is caught by that same
+check; OpenSTA reads every file and times a path through every combinational cell; the energy
+window's residual check and the writer's consistent max_capacitance, at their limits."""
 import math
 import re
+import tomllib
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -12,12 +14,15 @@ import pytest
 
 from racmp.cells import CELLS
 from racmp.char import accuracy
+from racmp.char import grid as G
 from racmp.char import liberty as L
+from racmp.char import measure as M
 from racmp.char.libparse import Table, read_liberty, timing_tables
 
 ROOT = Path(__file__).resolve().parents[2]
 LIB_DIR = ROOT / "lib"
-CORNERS = list(L.DEFAULT_CORNERS)
+CORNERS = list(G.DEFAULT_CORNERS)
+LIMITS = tomllib.loads((ROOT / "spec/limits.toml").read_text())["char"]
 TOL = 0.10
 
 
@@ -41,8 +46,8 @@ def resim(built, tmp_path_factory):
 
     def one(corner):
         lib = read_liberty(lib_path(corner))
-        checks = accuracy.plan(L.CORNERS[corner], lib, L.all_cells())
-        accuracy.resimulate(L.CORNERS[corner], checks, netlist_dir=ROOT / "build/ext", work=work)
+        checks = accuracy.plan(G.CORNERS[corner], lib, L.all_cells())
+        accuracy.resimulate(G.CORNERS[corner], checks, netlist_dir=ROOT / "build/ext", work=work)
         return checks
     with ThreadPoolExecutor(max_workers=len(CORNERS)) as ex:
         return dict(zip(CORNERS, ex.map(one, CORNERS)))
@@ -72,7 +77,7 @@ def test_liberty_regenerates_identically(built, flow):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_one_arc_per_cell_resimulates_within_10_percent(resim, corner):
     checks = resim[corner]
-    timed = {c for c in CELLS if CELLS[c].kind in L.STATIC_KINDS + L.DYNAMIC_KINDS}
+    timed = {c for c in CELLS if CELLS[c].kind in ("logic", "dynamic")}
     assert {ch.cell for ch in checks} >= {c for c in timed
                                            if _has_timing(lib_path(corner), c)}
     rows = accuracy.compare(read_liberty(lib_path(corner)), checks, TOL)
@@ -103,7 +108,7 @@ def halve_first_delay_table(text: str, cell: str, table: str) -> str:
 @pytest.mark.parametrize("corner", CORNERS[:1])
 def test_halved_delay_table_is_caught(resim, corner, tmp_path):
     checks = resim[corner]
-    ch = next(c for c in checks if CELLS[c.cell].kind in L.STATIC_KINDS)
+    ch = next(c for c in checks if CELLS[c.cell].kind == "logic")
     table = f"cell_{ch.arc.edges[0]}"
     damaged = tmp_path / lib_path(corner).name
     damaged.write_text(halve_first_delay_table(lib_path(corner).read_text(), ch.cell, table))
@@ -121,7 +126,7 @@ def test_halved_delay_table_is_caught(resim, corner, tmp_path):
 
 
 def comb_cells():
-    return [c for c in sorted(CELLS) if CELLS[c].kind in L.STATIC_KINDS]
+    return [c for c in sorted(CELLS) if CELLS[c].kind == "logic"]
 
 
 def sta_netlist(cells) -> str:
@@ -148,11 +153,11 @@ def test_opensta_reads_and_times_every_combinational_cell(corner, tmp_path):
     cells = comb_cells()
     net = tmp_path / "top.v"
     net.write_text(sta_netlist(cells))
-    c = L.CORNERS[corner]
+    c = G.CORNERS[corner]
     tcl = [f"read_liberty {lib}", "puts RACMP_LIB_READ", f"read_verilog {net}",
            "link_design racmp_sta_top",
            f"set_input_transition {c.slews[3]} [all_inputs]",
-           f"set_load {L.loads('x_1')[3]} [all_outputs]"]
+           f"set_load {G.loads('x_1')[3]} [all_outputs]"]
     for cell in cells:
         for o in CELLS[cell].outputs:
             tcl.append(f"puts \"RACMP_PATH {cell}\"")
@@ -187,36 +192,70 @@ def _window(i_of_t, w, n=4001, i_leak=1e-9):
     return t, i_leak + i_of_t(t), i_leak
 
 
-def test_energy_window_settling_estimates_what_is_still_to_come():
-    """The settling check of an energy window (TAIL_TOL): a single exponential's remainder is
-    estimated exactly; a slow part under a fast one, a 1/t subthreshold tail and a current that
-    has not started to decay are not settled; a settled window with its leftover ringing is."""
+def _residual(i_of_t, w=1e-6):
+    t, ip, il = _window(i_of_t, w)
+    return M.window_charge(t, ip, il, 0.0, w)
+
+
+def test_energy_window_residual_bounds_what_the_window_leaves_out():
+    """The residual (end current x window / the edge's charge) is at least the remainder of every
+    exponential tail with a time constant up to the window; a current that has not started to
+    decay is never settled; the trapezoidal rule's alternating leftover around the leakage is."""
     import numpy as np
     w, q0 = 1e-6, 1e-15                       # 1 us window, 1 fC edge
-
-    def check(i_of_t):
-        t, ip, il = _window(i_of_t, w)
-        return L.window_charge(t, ip, il, 0.0, w)
-
-    # exponential, tau = w / 4: remainder q0 e^-4, estimated exactly by the geometric sum ...
-    tau = w / 4
-    q, tail = check(lambda t: q0 / tau * np.exp(-t / tau))
-    true = np.exp(-4) / (1 - np.exp(-4))          # remainder / the window's charge
-    assert math.isclose(q, q0 * (1 - np.exp(-4)), rel_tol=1e-4)
-    assert tail >= true * 0.99 and tail > L.TAIL_TOL          # ... and not settled (1.9 %)
-    # tau = w / 20: remainder e^-20, settled
-    tau = w / 20
-    assert check(lambda t: q0 / tau * np.exp(-t / tau))[1] <= L.TAIL_TOL
-    # a fast part (tau w/50) with 2 % of the charge in a slow one (tau 2 w): 1.2 % still to come
-    f, s = w / 50, 2 * w
-    q, tail = check(lambda t: 0.98 * q0 / f * np.exp(-t / f) + 0.02 * q0 / s * np.exp(-t / s))
-    assert tail > L.TAIL_TOL
-    # a 1/t tail (subthreshold charging): each doubling of the time adds 1 % of the edge
-    q1 = 0.01 / np.log(2) * q0
-    assert check(lambda t: q0 / (w / 100) * np.exp(-t / (w / 100)) + q1 / (t + w / 1000))[1] > L.TAIL_TOL
-    # a current that has not started to decay (a node still slewing) is never settled
-    assert check(lambda t: np.full_like(t, q0 / w))[1] > 1
-    # settled, with the alternating leftover of the trapezoidal rule around the leakage
-    tau = w / 40
+    for k in (1, 2, 4, 8, 16):                # tau = w / k
+        tau = w / k
+        q, res = _residual(lambda t: q0 / tau * np.exp(-t / tau))
+        assert math.isclose(q, q0 * (1 - np.exp(-k)), rel_tol=1e-4)
+        assert res >= np.exp(-k) / (1 - np.exp(-k)), k       # the remainder, as a fraction
+    # a fast edge with 5 % of its charge in a part of time constant w / 2: 0.7 % left, caught
+    f, s = w / 50, w / 2
+    assert _residual(lambda t: 0.95 * q0 / f * np.exp(-t / f)
+                     + 0.05 * q0 / s * np.exp(-t / s))[1] >= 0.05 * np.exp(-2)
+    assert _residual(lambda t: np.full_like(t, q0 / w))[1] > 0.9
     ring = lambda t: 1e-12 * np.where(np.arange(t.size) % 2, 1.0, -1.0)  # noqa: E731
-    assert check(lambda t: q0 / tau * np.exp(-t / tau) + ring(t))[1] <= L.TAIL_TOL
+    assert _residual(lambda t: q0 / (w / 40) * np.exp(-t / (w / 40)) + ring(t))[1] < 1e-3
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_energy_residual_limit_edges(side):
+    """A fast edge with a 1/t subthreshold tail a / (t + t0), whose residual is, analytically,
+    8 a ln((w + t0) / (7 w / 8 + t0)) / (q0 + a ln((w + t0) / t0)): just past the spec's limit
+    the window is not settled, just inside it is."""
+    import numpy as np
+    w, q0 = 1e-6, 1e-15
+    lim = LIMITS["energy_residual_frac"]
+    target = lim * (1 + 0.05 * side)
+    t0 = w / 1000
+    fast = w / 100
+    a = target * q0 / (8 * np.log((w + t0) / (7 * w / 8 + t0)) - target * np.log((w + t0) / t0))
+    i_of_t = lambda t: q0 / fast * np.exp(-t / fast) + a / (t + t0)  # noqa: E731
+    t, ip, il = _window(i_of_t, w, n=200001)
+    q, res = M.window_charge(t, ip, il, 0.0, w)
+    assert math.isclose(res, target, rel_tol=0.01)
+    m, ok, _ = M.measure_edge(t, np.linspace(0, 1, t.size), ip, 1.0, 0.0, 0.0, w, True, 0.0, il)
+    assert m["settled"] == (side < 0), (res, lim)
+
+
+def _rows(*vals):
+    return [list(v) for v in vals]
+
+
+def test_consistent_max_capacitance_at_its_limit():
+    """The writer's max_capacitance: the largest load up to which every transition row (at the
+    largest slew) stays at most max_transition; the worst row decides, in either order; a row
+    above the limit at the smallest load is no capacitance at all."""
+    loads = [0.001, 0.002, 0.005, 0.01]
+    mt = 1.0
+    a, b = [0.2, 0.4, 0.8, 1.6], [0.3, 0.5, 1.2, 2.0]
+    c = L.consistent_max_capacitance(_rows(a, b), loads, mt)
+    c2 = L.consistent_max_capacitance(_rows(b, a), loads, mt)
+    assert c == c2
+    # b reaches 1.0 at 0.002 + (0.5 / 0.7) x 0.003 = 0.00414286; a only at 0.005 + 0.2 / 0.8 x 0.005
+    assert 0.004142 <= c <= 0.0041429
+    assert float(L.num(c)) == c
+    interp = lambda r, x: float(__import__("numpy").interp(x, loads, r))  # noqa: E731
+    assert max(interp(a, c), interp(b, c)) <= mt
+    assert max(interp(a, c * 1.001), interp(b, c * 1.001)) > mt        # just past: too far
+    assert L.consistent_max_capacitance(_rows(a), loads, 5.0) == loads[-1]
+    assert math.isnan(L.consistent_max_capacitance(_rows(a, [1.1, 1.2, 1.3, 1.4]), loads, mt))

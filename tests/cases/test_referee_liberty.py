@@ -14,6 +14,8 @@ from pathlib import Path
 import pytest
 
 from racmp.referee import libcheck, libread, mdread
+
+from lib_copies import group_span
 from racmp.referee.rows import is_listed, unmet_figures
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -85,7 +87,7 @@ def _rows(sim, path=None):
 ENTRY_TYPES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
                "fall_power", "rise_capacitance", "fall_capacitance", " capacitance",
                "leakage_power when", "cell_leakage_power", "timing_sense", "function",
-               "related_pin", "max_transition", "max_capacitance")
+               "related_pin", "max_transition", "max_capacitance", "simulated transition at")
 
 
 @pytest.mark.parametrize("name", [p.name for p in LIBS])
@@ -160,19 +162,9 @@ def test_unmet_referee_rows_still_fail():
 
 # --------------------------------------------------------------------------- damaged copies
 
-def _group_span(lines, start):
-    """Lines [start, end] of the group opening at line index `start` (braces balanced)."""
-    depth = 0
-    for k in range(start, len(lines)):
-        depth += lines[k].count("{") - lines[k].count("}")
-        if depth == 0 and "{" in "".join(lines[start:k + 1]):
-            return start, k
-    raise AssertionError("unbalanced group")
-
-
 def _cell_span(lines, cell):
     k = next(i for i, ln in enumerate(lines) if ln.strip() == f'cell ("{cell}") {{')
-    return _group_span(lines, k)
+    return group_span(lines, k)
 
 
 def _tables_in(lines, a, b, kind):
@@ -180,7 +172,7 @@ def _tables_in(lines, a, b, kind):
     out = []
     for k in range(a, b + 1):
         if lines[k].strip().startswith(f"{kind} ("):
-            out.append(_group_span(lines, k))
+            out.append(group_span(lines, k))
     return out
 
 
@@ -293,15 +285,33 @@ def test_halved_transition_table_is_caught(sims, tmp_path):
 
 
 def test_min_for_max_limit_is_caught(sims, tmp_path):
-    """max_capacitance set to the smallest load of the tables instead of the largest."""
+    """max_capacitance set to the largest load of the tables (the end of the table, where it should
+    be the load at which the transition at the largest table slew reaches max_transition) at the
+    simulated output pin where the two differ most: that pin's consistency row fails."""
     name = _pick(sims, 1.8)
+    lib = sims[name].lib
+    rel = TOL["transition_at_limits_rel"]
+    dmt = float(lib.node.get("default_max_transition"))
+    cands = []
+    for cname in lib.simulated:
+        cell = lib.cells[cname]
+        for o in cell.outputs:
+            trans = [t for a in cell.arcs if a.out == o for k, t in a.tables.items()
+                     if k in ("rise_transition", "fall_transition")]
+            if trans:
+                mt = float(cell.node.one("pin", o).get("max_transition", dmt))
+                end = min(max(t.y) for t in trans)
+                cands.append((max(t(max(t.x), end) for t in trans) / mt, cname, o, end))
+    ratio, cname, o, end = max(cands)
+    assert ratio > (1 + rel) * 1.01, "no simulated output pin whose tables end past max_transition"
     lines = (ROOT / "lib" / name).read_text().splitlines()
-    a, b = _cell_span(lines, CELL)
-    k = next(k for k in range(a, b + 1) if "max_capacitance" in lines[k])
-    t = next(iter(libcheck.load_library(ROOT / "lib" / name).cells[CELL].arcs[0].tables.values()))
-    lines[k] = re.sub(r":\s*[^;]+;", f": {min(t.y)};", lines[k])
+    a, b = _cell_span(lines, cname)
+    p = next(k for k in range(a, b + 1) if lines[k].strip() == f'pin ("{o}") {{')
+    q = next(k for k in range(p, b + 1) if lines[k].strip().startswith("max_capacitance"))
+    lines[q] = re.sub(r":\s*[^;]+;", f": {end!r};", lines[q])
     rows = _rows(sims[name], _write(tmp_path, name, lines))
-    assert _failing(rows, CELL, "max_capacitance")
+    assert [r for r in _failing(rows, cname, "<= max_transition")
+            if r.entry.startswith(f"{cname} pin {o} ")]
 
 
 # --------------------------------------------------------------------------- each limit's edges
@@ -382,6 +392,41 @@ def _cap_edge(sims, tmp_path, k):
 def test_capacitance_tolerance_edges(sims, tmp_path, side):
     assert not _cap_edge(sims, tmp_path, side * 1.05).ok
     assert _cap_edge(sims, tmp_path, side * 0.95).ok
+
+
+def _limit_edge(sims, tmp_path, k):
+    """The output pin of the cell gets the max_transition at which its simulated transition at
+    (largest table slew, max_capacitance) is the limit x (1 + (1 + k) x timing_offgrid_rel); that
+    row of the comparison."""
+    name = _pick(sims, 1.8)
+    sim = sims[name]
+    row = next(r for r in _rows(sim) if r.entry.startswith(f"{CELL} pin ")
+               and "simulated transition at" in r.entry)
+    pin = row.entry.split()[2]
+    mt = row.measured / (1 + (1 + k) * TOL["timing_offgrid_rel"])
+    lines = (ROOT / "lib" / name).read_text().splitlines()
+    a, b = _cell_span(lines, CELL)
+    p, q = group_span(lines, next(i for i in range(a, b + 1)
+                                   if lines[i].strip() == f'pin ("{pin}") {{'))
+    depth, at = 0, None
+    for i in range(p, q + 1):          # the pin's own max_transition, not a nested group's line
+        if depth == 1 and lines[i].strip().startswith("max_transition"):
+            at = i
+        depth += lines[i].count("{") - lines[i].count("}")
+    if at is None:
+        lines.insert(p + 1, f"      max_transition : {mt!r};")
+    else:
+        lines[at] = re.sub(r":\s*[^;]+;", f": {mt!r};", lines[at])
+    new = next(r for r in _rows(sim, _write(tmp_path, name, lines)) if r.entry == row.entry)
+    assert math.isclose(new.stated, mt, rel_tol=1e-12)
+    return new
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+def test_simulated_transition_at_limits_edges(sims, tmp_path, side):
+    """One-sided: a simulated transition past max_transition x (1 + tolerance) fails (by 5 % of
+    the tolerance), one within it passes."""
+    assert _limit_edge(sims, tmp_path, side * 0.05).ok == (side < 0)
 
 
 def _power_edge(sims, tmp_path, k):

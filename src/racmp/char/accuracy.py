@@ -1,6 +1,7 @@
 """Re-simulation check of a Liberty file: one arc per cell at an input slew and load that are not
-on the table grid, simulated in a fresh ngspice session with the characterization's own bench,
-against the table value interpolated bilinearly (as STA does).
+on the table grid, simulated by a characterization job of its own (racmp.char.job: the same pilot,
+windows and measures as the Liberty run), against the table value interpolated bilinearly (as
+STA does).
 
 usage: python -m racmp.char.accuracy [--corners ...] [--lib-dir lib] [--tol 0.10]
 
@@ -22,15 +23,16 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import dynamic
-from . import liberty as L
-from .bench import Bench
+from .arcs import Arc, static_arcs, truth_rows
+from .grid import C_UNIT, CORNERS, DEFAULT_CORNERS, Corner, drive
+from .job import measure_points
 from .libparse import read_liberty, timing_tables
 
 
 @dataclass
 class Check:
     cell: str
-    arc: L.Arc
+    arc: Arc
     slew: float              # ns
     load: float              # pF
     loadmult: float
@@ -42,21 +44,21 @@ def _between(values, i):
     return math.sqrt(values[i] * values[i + 1])
 
 
-def plan(corner: L.Corner, lib, cells: list[str]) -> list[Check]:
+def plan(corner: Corner, lib, cells: list[str]) -> list[Check]:
     from ..cells import CELLS
     checks = []
     k = 0
     for c in cells:
         spec = CELLS[c]
-        if spec.kind in L.STATIC_KINDS:
-            arc = L.static_arcs(spec, L.truth_rows(c, spec))[0]
-        elif spec.kind in L.DYNAMIC_KINDS:
+        if spec.kind == "logic":
+            arc = static_arcs(spec, truth_rows(c, spec))[0]
+        elif spec.kind == "dynamic":
             fam = dynamic.family(spec)
             if fam == "dor4":
-                arc = L.Arc(c, "A", "Z", (), "positive_unate", "DC&RESET_B&!B&!C&!D",
-                            "combinational", ("rise",))
+                arc = Arc(c, "A", "Z", (), "positive_unate", "DC&RESET_B&!B&!C&!D",
+                          "combinational", ("rise",))
             else:
-                arc = L.Arc(c, "CLK", "DC", (), "non_unate", "", "combinational", ("rise", "fall"))
+                arc = Arc(c, "CLK", "DC", (), "non_unate", "", "combinational", ("rise", "fall"))
         else:
             continue
         try:
@@ -69,64 +71,36 @@ def plan(corner: L.Corner, lib, cells: list[str]) -> list[Check]:
         li = min(1 + (2 * k) % 4, nl - 2)
         slew = _between(list(t.index_1), si)
         load = _between(list(t.index_2), li)
-        checks.append(Check(c, arc, slew, load, load / (L.C_UNIT * 1e12 * L.drive(c))))
+        checks.append(Check(c, arc, slew, load, load / (C_UNIT * 1e12 * drive(c))))
         k += 1
     return checks
 
 
-def resimulate(corner: L.Corner, checks: list[Check], *, netlist_dir="build/ext", work="build/accuracy"):
-    """All checks in one ngspice session (one transient: every DUT has its own slew and load)."""
+def resimulate(corner: Corner, checks: list[Check], *, netlist_dir="build/ext", work="build/accuracy"):
+    """Each check's cell in a characterization job of its own (racmp.char.job.measure_points:
+    the same pilot, windows and measures as the Liberty run), at the check's off-grid point."""
     from ..cells import CELLS
-    vdd = corner.vdd
-    bench = Bench(corner.model, vdd, corner.temp, title=f"racmp accuracy {corner.name}",
-                  options=L.spice_options())
-    ports = L.add_cell_subckts(bench, sorted({ch.cell for ch in checks}), netlist_dir)
-    has_dyn = any(CELLS[ch.cell].kind in L.DYNAMIC_KINDS for ch in checks)
-    ds = dynamic.DynamicSet(corner)
-    static, glob = [], {"tstop": 0.0, "tmax": math.inf}
-    for n, ch in enumerate(checks):
-        is_pgen = CELLS[ch.cell].kind in L.DYNAMIC_KINDS and dynamic.family(CELLS[ch.cell]) == "pgen"
-        p = L.point_timing(corner, ch.slew, ch.loadmult, prefix=has_dyn, pgen=is_pgen)
-        L.finish_point(p)
-        glob["tstop"] = max(glob["tstop"], p["tstop"])
-        glob["tmax"] = min(glob["tmax"], p["tmax"])
-        if CELLS[ch.cell].kind in L.STATIC_KINDS:
-            dut = L.add_arc_dut(bench, f"d{n}", ch.arc, ports[ch.cell], CELLS[ch.cell], vdd,
-                                L.C_UNIT * L.drive(ch.cell) * ch.loadmult, point=p)
-            static.append((ch, dut, p))
+    for ch in checks:
+        (p, ws), = measure_points(ch.cell, corner, [(ch.slew, ch.loadmult)],
+                                  netlist_dir=netlist_dir, work=work)
+        errors = [e for w in ws for e in w.errors]
+        if CELLS[ch.cell].kind == "logic":
+            for w in ws:
+                if w.dut == "d0":
+                    ch.measured[f"cell_{w.label}"] = w.data["delay"]
+                    ch.measured[f"{w.label}_transition"] = w.data["tran"]
+        elif dynamic.family(CELLS[ch.cell]) == "dor4":
+            w = next(w for w in ws if w.dut == "y0" and w.label == "rise")
+            ch.measured["cell_rise"] = w.data["delay"]
+            ch.measured["rise_transition"] = w.data["tran"]
         else:
-            kind = ch.arc.pin
-            ds.add(bench, ch.cell, CELLS[ch.cell], ports[ch.cell], kinds=[kind], point=p)
-    if not L.REFERENCE_STEPS:
-        glob["tmax"] = glob["tstop"] / 50
-    glob.update(tstep=glob["tmax"], s=corner.s * 1e-9, loadmult=1.0, tr=0.0, t0=0.0, t1=0.0)
-    _, raws, _ = bench.run(Path(work) / corner.name, [glob])
-    raw = raws[0]
-    for ch, dut, p in static:
-        m = L.measure_static(raw, dut, {**p, "tstop": p["tstop"]}, vdd,
-                             L.C_UNIT * L.drive(ch.cell) * ch.loadmult)
-        for e in ("rise", "fall"):
-            ch.measured[f"cell_{e}"] = m[e]["delay"]
-            ch.measured[f"{e}_transition"] = m[e]["tran"]
-        if not m["ok"]:
-            ch.error = m["why"]
-    if ds.duts:
-        bad = ds.measure(raw, glob, 0, 0)
-        by_cell = {cell: d for d, cell, kind, pin in ds.duts}
-        for ch in checks:
-            if ch.cell not in by_cell:
-                continue
-            m = ds.meas[(by_cell[ch.cell], 0, 0)]
-            if dynamic.family(CELLS[ch.cell]) == "dor4":
-                ch.measured["cell_rise"] = m["rise"]["delay"]
-                ch.measured["rise_transition"] = m["rise"]["tran"]
-            else:
-                for e in ("rise", "fall"):
-                    ch.measured[f"cell_{e}"] = m[("DC", e)]["delay"]
-                    ch.measured[f"{e}_transition"] = m[("DC", e)]["tran"]
-                if not m["valid"]:
-                    ch.error = "pulse incomplete"
-            ch.error = ch.error or "; ".join(b for b in bad if b.startswith(ch.cell))
+            m = next(w for w in ws if w.label == "clk_rise").data
+            for e in ("rise", "fall"):
+                ch.measured[f"cell_{e}"] = m[("DC", e)]["delay"]
+                ch.measured[f"{e}_transition"] = m[("DC", e)]["tran"]
+            if not m["valid"]:
+                errors.append("pulse incomplete")
+        ch.error = "; ".join(errors)
     return checks
 
 
@@ -149,16 +123,17 @@ def compare(lib, checks: list[Check], tol: float = 0.10) -> list[dict]:
 
 def check_corner(name: str, lib_path, cells=None, *, netlist_dir="build/ext",
                  work="build/accuracy", tol=0.10):
+    from ..cells import CELLS
     lib = read_liberty(lib_path)
-    cells = cells or L.all_cells()
-    checks = plan(L.CORNERS[name], lib, cells)
-    resimulate(L.CORNERS[name], checks, netlist_dir=netlist_dir, work=work)
+    cells = cells or sorted(CELLS)
+    checks = plan(CORNERS[name], lib, cells)
+    resimulate(CORNERS[name], checks, netlist_dir=netlist_dir, work=work)
     return checks, compare(lib, checks, tol)
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m racmp.char.accuracy", description=__doc__.split("\n\n")[0])
-    ap.add_argument("--corners", default=",".join(L.DEFAULT_CORNERS))
+    ap.add_argument("--corners", default=",".join(DEFAULT_CORNERS))
     ap.add_argument("--lib-dir", default="lib")
     ap.add_argument("--netlist-dir", default="build/ext")
     ap.add_argument("--work", default="build/accuracy")

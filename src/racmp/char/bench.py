@@ -1,16 +1,26 @@
-"""A generic ngspice bench: ONE session, models loaded once, many analyses.
+"""The simulator layer: the kit's models, subcircuit readers, binary rawfiles, and ngspice
+sessions (`Session`: `ngspice -p`, commands through a pipe, models and netlist loaded ONCE).
 
-The characterizer (liberty.py), its accuracy test and the kit comparison (vs_kit.py) all describe
+The characterizer (racmp.char.job), its accuracy test and the kit comparison (vs_kit.py) describe
 what they want as a `Bench`: subcircuits, instances, ammeters (0 V sources whose current is saved),
 PWL stimulus sources and load capacitors whose values are functions of a "point", DC sources for
-operating-point states.  `Bench.run` writes one deck whose `.control` block
+operating-point states.  `Bench.open(work)` starts a session on its netlist; each
+`BenchSession.batch(points, ops, dc_sweeps)`
 
   * for every op state: `alter` the DC sources, `op`, `write op_<k>.raw`;
   * for every point: `alter @src[pwl] = [...]` and `alter cap = value`, `tran`, `write pt_<k>.raw`;
   * optionally one `dc` sweep of a source per entry of `dc_sweeps`;
 
-and returns the parsed binary rawfiles as numpy arrays (`Raw`).  The session echoes a progress line
-per point, streamed to the caller's `progress` callback.
+and returns the parsed binary rawfiles as numpy arrays (`Raw`); a later batch can depend on what
+an earlier one measured (the characterizer's pilot runs set its windows).  `Bench.run` is one
+batch in a session of its own.  Every session runs with `set num_threads=1` (one core).
+
+Models: `model_header(section)` includes, from the kit's combined library where it lies, the
+section's parameters and its continuous models (fets, bjts, diodes, resistors, capacitors) and
+leaves out its "legacy discrete models (RF, vpp caps, SONOS, and SRAM)" (the kit's words), which
+no racmp or sky130_fd_sc_hd cell uses and which take 8-11 s of every ngspice start (measured;
+0.2 s without them).  tests/cases/test_bench.py shows the two give the same operating points and
+transients for every device our cells and the kit's cells use.
 """
 from __future__ import annotations
 
@@ -18,6 +28,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -26,6 +37,7 @@ from typing import Callable
 import numpy as np
 
 MODEL_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
+SPINIT = "sky130A/libs.tech/combined/spinit"
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -163,6 +175,165 @@ def read_raw(path: Path | str) -> Raw:
     return Raw(names, data.copy())
 
 
+# --------------------------------------------------------------------------- models
+
+def model_header(section: str, full: bool = False) -> list[str]:
+    """Deck lines that load the kit's models of `section` (tt, ss, ff, ...): its `.param` lines
+    and its `.include`s of continuous/ (absolute paths into the kit).  `full`: the kit's whole
+    `.lib` section instead (legacy discrete models too; slow, for the equivalence test)."""
+    lib = Path(pdk_root()) / MODEL_LIB
+    if full:
+        return [f".lib \"{lib}\" {section}"]
+    if not lib.exists():
+        raise FileNotFoundError(f"{lib} missing: is PDK_ROOT ({pdk_root()}) the kit's root?")
+    out, inside, found = [], False, False
+    for ln in lib.read_text().splitlines():
+        f = ln.split()
+        if f[:2] == [".lib", section]:
+            inside = found = True
+        elif inside and f[:1] == [".endl"]:
+            break
+        elif inside and f[:1] == [".param"]:
+            out.append(ln.strip())
+        elif inside and f[:1] == [".include"] and len(f) == 2:
+            if f[1].startswith("continuous/"):
+                out.append(f".include \"{lib.parent / f[1]}\"")
+    if not found or not any("models_fet" in ln for ln in out):
+        raise RuntimeError(f"{lib}: no section '.lib {section}' with continuous fet models")
+    return out
+
+
+def spiceinit(work: Path) -> None:
+    """The kit's ngspice start-up file (HSPICE compatibility, no model checks) in `work`, and
+    one thread per session."""
+    src = Path(pdk_root()) / SPINIT
+    text = src.read_text() if src.exists() else ""
+    (Path(work) / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+
+
+# --------------------------------------------------------------------------- sessions
+
+ERROR_RX = re.compile(r"^\s*(error|.*\berror\b:)|too many args|no such vector|"
+                      r"timestep too small|singular matrix|^\s*(alter|tran|op|dc|write|save|meas\w*):",
+                      re.I)
+
+
+class SessionError(RuntimeError):
+    pass
+
+
+class Session:
+    """An interactive ngspice session (`ngspice -p`, commands through a pipe) on `deck`: the models
+    and the netlist are loaded ONCE, then Python decides batch by batch what to simulate next.
+    Each command batch ends with `echo RACMP_SYNC_<n>`; the reply is read up to that marker."""
+
+    def __init__(self, deck: str, work: Path | str, *, log_name: str = "ngspice.log",
+                 progress: Callable[[str], None] | None = None):
+        self.work = Path(work)
+        if self.work.exists():
+            shutil.rmtree(self.work)
+        self.work.mkdir(parents=True)
+        (self.work / "deck.sp").write_text(deck)
+        spiceinit(self.work)
+        self.log = open(self.work / log_name, "w")
+        self.progress = progress
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        self.proc = subprocess.Popen(["ngspice", "-p"], cwd=self.work, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                     bufsize=1, env=env)
+        self.n = 0
+        self.runs = 0
+        self.sim_s = 0.0
+        t0 = time.time()
+        out = self.cmd("set noaskquit\nset filetype=binary\nset num_threads=1\nsource deck.sp")
+        self.load_s = time.time() - t0
+        if not any("Circuit:" in ln for ln in out):
+            self.close()
+            raise SessionError(f"ngspice did not load {self.work}/deck.sp:\n{''.join(out[-20:])}")
+
+    def cmd(self, text: str, check: bool = True) -> list[str]:
+        self.n += 1
+        mark = f"RACMP_SYNC_{self.n}"
+        self.log.write(text + "\n")
+        # written from a thread of its own: a batch larger than the pipe's buffer would otherwise
+        # block on stdin while ngspice blocks on the stdout nobody reads yet
+        failed = []
+
+        def feed():
+            try:
+                self.proc.stdin.write(text + f"\necho {mark}\n")
+                self.proc.stdin.flush()
+            except (BrokenPipeError, OSError) as e:
+                failed.append(e)
+        writer = threading.Thread(target=feed, daemon=True)
+        writer.start()
+        out = []
+        while True:
+            ln = self.proc.stdout.readline()
+            if not ln:
+                self.log.write("".join(out))
+                raise SessionError(f"ngspice in {self.work} ended unexpectedly"
+                                   f"{' (' + str(failed[0]) + ')' if failed else ''}; last output:\n"
+                                   + "".join(out[-25:]))
+            if ln.strip() == mark:
+                break
+            out.append(ln)
+            if self.progress and ln.startswith(("RACMP_POINT", "RACMP_DC")):
+                self.progress(ln.strip())
+        writer.join()
+        self.log.write("".join(out))
+        self.log.flush()
+        if check:
+            bad = [ln for ln in out if ERROR_RX.search(ln) and "warning" not in ln.lower()]
+            if bad:
+                raise SessionError(f"ngspice in {self.work}: {''.join(bad[:5])}")
+        return out
+
+    def tran(self, name: str, tstop: float, tmax: float, setup: list[str], saves: list[str],
+             tstep: float | None = None) -> Raw:
+        """`setup` commands (alter ...), then one transient; returns the saved vectors."""
+        raw = self.work / f"{name}.raw"
+        if raw.exists():
+            raw.unlink()
+        t0 = time.time()
+        cmds = list(setup) + ["save " + " ".join(dict.fromkeys(saves)),
+                              f"tran {fmt(tstep or tmax)} {fmt(tstop)} 0 {fmt(tmax)}",
+                              f"write {raw.name}", "destroy all"]
+        self.cmd("\n".join(cmds))
+        self.sim_s += time.time() - t0
+        self.runs += 1
+        if not raw.exists():
+            raise SessionError(f"ngspice in {self.work}: transient {name} wrote no {raw.name}")
+        r = read_raw(raw)
+        raw.unlink()
+        return r
+
+    def close(self):
+        try:
+            if self.proc.poll() is None:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.flush()
+                self.proc.wait(timeout=60)
+        except (BrokenPipeError, subprocess.TimeoutExpired):
+            self.proc.kill()
+            self.proc.wait()
+        if not self.log.closed:
+            self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+
+def pwl_alter(src: str, pts: list[tuple[float, float]]) -> str:
+    """`alter` of a PWL source (ngspice ignores an alter of more than ~1000 numbers)."""
+    if len(pts) > 480:
+        raise ValueError(f"{src}: {len(pts)} PWL points; alter takes < 500")
+    return f"alter @{src.lower()}[pwl] = [ {' '.join(fmt(x) for tv in pts for x in tv)} ]"
+
+
 # --------------------------------------------------------------------------- the bench
 
 def fmt(x: float) -> str:
@@ -179,9 +350,10 @@ class Bench:
     subckts: dict = field(default_factory=dict)   # cell -> text
     lines: list = field(default_factory=list)
     saves: list = field(default_factory=list)
-    pwl: dict = field(default_factory=dict)       # source -> fn(point) -> [(t, V)]
-    caps: dict = field(default_factory=dict)      # capacitor -> fn(point) -> F
+    pwl: dict = field(default_factory=dict)       # source -> (node, fn(point) -> [(t, V)])
+    caps: dict = field(default_factory=dict)      # capacitor -> (node, fn(point) -> F)
     dcs: dict = field(default_factory=dict)       # DC source -> default volts
+    full_models: bool = False                     # the kit's whole .lib section (test only)
 
     def add_subckt(self, cell: str, text: str):
         self.subckts.setdefault(cell, text)
@@ -196,7 +368,7 @@ class Bench:
 
     def source(self, name: str, node: str, wave: Callable[[dict], list[tuple[float, float]]]):
         """PWL source `V<name>` on `node`, re-shaped per point by `wave(point)`."""
-        self.pwl[name] = (node, wave)   # note: `alter` takes < 1000 numbers (< 500 PWL points)
+        self.pwl[name] = (node, wave)
         self.saves.append(f"v({node})")
 
     def dc(self, name: str, node: str, volts: float = 0.0, save: bool = False):
@@ -214,111 +386,85 @@ class Bench:
         self.saves.extend(vecs)
 
     # ----------------------------------------------------------------- deck
-    def deck(self, points: list[dict], ops: list[dict], dc_sweeps: list[dict]) -> str:
-        lib = Path(pdk_root()) / MODEL_LIB
-        d = [f"* {self.title}", f".lib \"{lib}\" {self.corner}", f".temp {fmt(self.temp)}",
-             f".option nomod {self.options}".strip(), f"Vvdd vdd 0 dc {fmt(self.vdd)}"]
+    def netlist(self) -> str:
+        """The deck without analyses: models, subcircuits, sources (PWL at 0 V until altered)."""
+        d = [f"* {self.title}", *model_header(self.corner, self.full_models),
+             f".temp {fmt(self.temp)}", f".option nomod {self.options}".strip(),
+             f"Vvdd vdd 0 dc {fmt(self.vdd)}"]
         d += [self.subckts[c] for c in sorted(self.subckts)]
-        first = points[0] if points else {}
-        for name, (node, wave) in sorted(self.pwl.items()):
-            pts = wave(first) if points else [(0.0, 0.0), (1.0, 0.0)]
-            d.append(f"V{name} {node} 0 pwl({' '.join(fmt(x) for tv in pts for x in tv)})")
+        for name, (node, _) in sorted(self.pwl.items()):
+            d.append(f"V{name} {node} 0 pwl(0 0 1 0)")
         d += self.lines
-        c = [".control", "set noaskquit", "set filetype=binary",
-             "save " + " ".join(dict.fromkeys(self.saves))]
+        return "\n".join(d + [".end"]) + "\n"
+
+    def commands(self, points: list[dict], ops: list[dict], dc_sweeps: list[dict],
+                 tag: str = "") -> list[str]:
+        # names in lower case: an interactive session does not fold the case of its commands
+        c = ["save " + " ".join(dict.fromkeys(v.lower() for v in self.saves))]
         for k, op in enumerate(ops):
             for name, volts in sorted(op.items()):
                 if name in self.pwl:       # a PWL source held at a constant for the op
-                    c.append(f"alter @v{name}[pwl] = [ 0 {fmt(volts)} 1 {fmt(volts)} ]")
+                    c.append(pwl_alter(f"v{name}", [(0, volts), (1, volts)]))
                 else:
-                    c.append(f"alter v{name} dc = {fmt(volts)}")
-            c += ["op", f"write op_{k}.raw", "destroy all"]
+                    c.append(f"alter v{name.lower()} dc = {fmt(volts)}")
+            c += ["op", f"write {tag}op_{k}.raw", "destroy all"]
         if ops:      # back to the defaults for the transients
             for name, volts in sorted(self.dcs.items()):
-                c.append(f"alter v{name} dc = {fmt(volts)}")
+                c.append(f"alter v{name.lower()} dc = {fmt(volts)}")
         for k, p in enumerate(points):
             for name, (node, wave) in sorted(self.pwl.items()):
-                pts = wave(p)
-                c.append(f"alter @v{name}[pwl] = [ {' '.join(fmt(x) for tv in pts for x in tv)} ]")
+                c.append(pwl_alter(f"v{name}", wave(p)))
             for name, (node, fn) in sorted(self.caps.items()):
-                c.append(f"alter c{name} = {fmt(fn(p))}")
+                c.append(f"alter c{name.lower()} = {fmt(fn(p))}")
             c.append(f"tran {fmt(p['tstep'])} {fmt(p['tstop'])} 0 {fmt(p['tmax'])}")
-            c += [f"write pt_{k}.raw", "destroy all", f"echo RACMP_POINT {k + 1} {len(points)}"]
+            c += [f"write {tag}pt_{k}.raw", "destroy all", f"echo RACMP_POINT {k + 1} {len(points)}"]
         for k, s in enumerate(dc_sweeps):
             for name, volts in sorted(s.get("set", {}).items()):
-                c.append(f"alter v{name} dc = {fmt(volts)}")
-            c += [f"dc v{s['src']} {fmt(s['start'])} {fmt(s['stop'])} {fmt(s['step'])}",
-                  f"write dc_{k}.raw", "destroy all", f"echo RACMP_DC {k + 1} {len(dc_sweeps)}"]
-        c += ["quit", ".endc", ".end"]
-        return "\n".join(d + c) + "\n"
+                c.append(f"alter v{name.lower()} dc = {fmt(volts)}")
+            c += [f"dc v{s['src'].lower()} {fmt(s['start'])} {fmt(s['stop'])} {fmt(s['step'])}",
+                  f"write {tag}dc_{k}.raw", "destroy all", f"echo RACMP_DC {k + 1} {len(dc_sweeps)}"]
+        return c
 
     # ----------------------------------------------------------------- run
+    def open(self, work: Path | str, progress: Callable[[str], None] | None = None) -> "BenchSession":
+        """A session on this bench's netlist in `work` (emptied first)."""
+        return BenchSession(self, Session(self.netlist(), work, progress=progress))
+
     def run(self, work: Path | str, points: list[dict] = (), ops: list[dict] = (),
             dc_sweeps: list[dict] = (), progress: Callable[[str], None] | None = None):
-        """Run the session in `work` (emptied first). Returns (ops, points, dc sweeps) as Raw lists."""
+        """One batch in a session of its own. Returns (ops, points, dc sweeps) as Raw lists."""
+        with self.open(work, progress) as s:
+            return s.batch(points, ops, dc_sweeps)
+
+
+class BenchSession:
+    def __init__(self, bench: Bench, session: Session):
+        self.bench, self.session, self.n = bench, session, 0
+
+    def batch(self, points=(), ops=(), dc_sweeps=()):
         points, ops, dc_sweeps = list(points), list(ops), list(dc_sweeps)
-        work = Path(work)
-        if work.exists():
-            shutil.rmtree(work)
-        work.mkdir(parents=True)
-        (work / "deck.sp").write_text(self.deck(points, ops, dc_sweeps))
-        spinit = Path(pdk_root()) / "sky130A/libs.tech/combined/spinit"
-        if spinit.exists():
-            shutil.copy(spinit, work / ".spiceinit")
-        t0 = time.time()
-        env = dict(os.environ, OMP_NUM_THREADS="1")
-        log = []
-        with subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=work, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, env=env) as proc:
-            for line in proc.stdout:
-                log.append(line)
-                if progress and line.startswith(("RACMP_POINT", "RACMP_DC")):
-                    f = line.split()
-                    progress(f"{f[0][6:].lower()} {f[1]}/{f[2]} ({time.time() - t0:.0f} s)")
-        (work / "ngspice.log").write_text("".join(log))
-        tail = "".join(log[-25:])
-        names = ([f"op_{k}.raw" for k in range(len(ops))] + [f"pt_{k}.raw" for k in range(len(points))]
-                 + [f"dc_{k}.raw" for k in range(len(dc_sweeps))])
+        tag = f"b{self.n}_"
+        self.n += 1
+        work = self.session.work
+        self.session.cmd("\n".join(self.bench.commands(points, ops, dc_sweeps, tag)))
+        names = ([f"{tag}op_{k}.raw" for k in range(len(ops))]
+                 + [f"{tag}pt_{k}.raw" for k in range(len(points))]
+                 + [f"{tag}dc_{k}.raw" for k in range(len(dc_sweeps))])
         missing = [n for n in names if not (work / n).exists()]
-        if proc.returncode != 0 or missing:
-            raise RuntimeError(f"ngspice in {work} failed (rc={proc.returncode}, missing "
-                               f"{missing[:3]}{'...' if len(missing) > 3 else ''}); log tail:\n{tail}")
-        errs = [ln for ln in log if re.match(r"^\s*error", ln, flags=re.I)
-                or re.match(r"^\s*(alter|tran|op|dc|write|save|meas\w*):", ln)
-                or "too many args" in ln]
-        if errs:
-            raise RuntimeError(f"ngspice in {work} reported errors: {''.join(errs[:5])}")
-        return ([read_raw(work / f"op_{k}.raw") for k in range(len(ops))],
-                [read_raw(work / f"pt_{k}.raw") for k in range(len(points))],
-                [read_raw(work / f"dc_{k}.raw") for k in range(len(dc_sweeps))])
+        if missing:
+            raise SessionError(f"ngspice in {work} wrote no {missing[:3]}"
+                               f"{'...' if len(missing) > 3 else ''}")
+        raws = [read_raw(work / n) for n in names]
+        for n in names:
+            (work / n).unlink()
+        a, b = len(ops), len(ops) + len(points)
+        return raws[:a], raws[a:b], raws[b:]
 
+    def close(self):
+        self.session.close()
 
-# --------------------------------------------------------------------------- waveform measures
+    def __enter__(self):
+        return self
 
-def crossing(t: np.ndarray, y: np.ndarray, level: float, rising: bool, after: float,
-             before: float = np.inf, last: bool = False) -> float:
-    """Time of the first (or last) crossing of `level` in the given direction in (after, before);
-    nan if none."""
-    m = (t >= after) & (t <= before)
-    idx = np.nonzero(m)[0]
-    if idx.size < 2:
-        return float("nan")
-    i0, i1 = idx[0], idx[-1]
-    yy = y[i0:i1 + 1] - level
-    if rising:
-        hit = np.nonzero((yy[:-1] < 0) & (yy[1:] >= 0))[0]
-    else:
-        hit = np.nonzero((yy[:-1] > 0) & (yy[1:] <= 0))[0]
-    if hit.size == 0:
-        return float("nan")
-    j = i0 + (hit[-1] if last else hit[0])
-    y0, y1 = y[j] - level, y[j + 1] - level
-    return float(t[j] + (t[j + 1] - t[j]) * (-y0) / (y1 - y0))
-
-
-def integrate(t: np.ndarray, y: np.ndarray, a: float, b: float) -> float:
-    """Trapezoid integral of y over [a, b] (linear interpolation at the ends)."""
-    m = (t > a) & (t < b)
-    tt = np.concatenate(([a], t[m], [b]))
-    yy = np.concatenate(([np.interp(a, t, y)], y[m], [np.interp(b, t, y)]))
-    return float(np.sum((yy[1:] + yy[:-1]) * np.diff(tt)) / 2)
+    def __exit__(self, *exc):
+        self.close()

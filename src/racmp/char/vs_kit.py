@@ -57,8 +57,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import liberty as L
-from .bench import Bench, cell_netlist, crossing, integrate, kit_netlists, pdk_root
+from .arcs import static_arcs, truth_rows
+from .bench import Bench, cell_netlist, kit_netlists, pdk_root
+from .grid import CORNERS
+from .job import CHGTOL, TRTOL, cell_area
+from .measure import crossing, integrate
 
 TYPES = ("inv", "buf", "xor2", "or4")
 DRIVES = (1, 2)
@@ -67,7 +70,7 @@ SWEEP = (1.8, 0.05, -0.01)
 WINDOW = 100         # x the slow inv_1 edge at fan-out 8 of the corner: each FO4 edge's window
                      # (x10 below 1 V: the kit's cells take microseconds at 0.5 V)
 ENERGY_TAIL_TOL = 0.005   # settled window: its second half carries <= 0.5 % of the energy per
-                          # transition (3-digit figures; the Liberty's TAIL_TOL is the same)
+                          # transition (3-digit figures)
 
 
 def ours(t, d):
@@ -126,13 +129,13 @@ class Pair:
             return
         try:
             self.our_ports, self.our_text = cell_netlist(self.ours, netlist_dir)
-            self.area_ours = L.cell_area(self.ours, gds_dir)
+            self.area_ours = cell_area(self.ours, gds_dir)
         except FileNotFoundError as e:
             self.missing = str(e)
             return
-        rows = L.truth_rows(self.ours, self.spec)
+        rows = truth_rows(self.ours, self.spec)
         self.rows = rows
-        self.arc = L.static_arcs(self.spec, rows)[0]
+        self.arc = static_arcs(self.spec, rows)[0]
 
 
 def _b(name, node, level):
@@ -205,10 +208,10 @@ class Builder:
 
 def session(corner_name, pairs, *, fo4, leak, sweep, work):
     """One ngspice session: FO4 transient, leakage ops, VDD sweep, as asked."""
-    corner = L.CORNERS[corner_name]
+    corner = CORNERS[corner_name]
     vdd = corner.vdd
     bench = Bench(corner.model, vdd, corner.temp, title=f"racmp vs kit {corner_name}",
-                  options=L.spice_options())
+                  options=f"chgtol={CHGTOL:g} trtol={TRTOL}")
     kits = kit_netlists([p.kit for p in pairs])
     bld = Builder(bench, vdd)
     s = corner.s * 1e-9
@@ -358,7 +361,7 @@ def report(pairs, res, areas, wall) -> str:
     wins = {c: next((r["window"] for r in res[c].values() if "window" in r), None)
             for c in ("tt_025C_1v80", "tt_025C_0v50")}
     def label(c):
-        corner = L.CORNERS[c]
+        corner = CORNERS[c]
         return f"{corner.model} {corner.vdd:g} V"
     windows = ", ".join((f"{w * 1e9:.3g} ns" if w < 1e-6 else f"{w * 1e6:.3g} us")
                         + f" at {label(c)}" for c, w in wins.items() if w is not None)

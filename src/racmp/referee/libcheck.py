@@ -8,6 +8,9 @@ ONE ngspice deck with
     grid), at an off-grid point (geometric mean of two neighbouring index values on both axes)
     and at the grid centre (pin capacitance, which the library states at its grid centre); each
     probe has its own supply source, its own input sources and its own load;
+  * per output pin one "limit" probe, in a session of its own: the arc and edge whose transition
+    table is the worst at (the largest table slew, max_capacitance), simulated there, against the
+    pin's max_transition (the same rule is checked on the tables alone by `limit_rows`);
   * per cell one more copy with DC input sources for the operating points: every input state
     (leakage per `when`, cell_leakage_power, the simulated truth table, which gives `function`,
     related_pin and timing_sense of the static cells);
@@ -222,13 +225,14 @@ class Window:
 class Probe:
     name: str
     arc: Arc
-    role: str                    # grid | off | centre | late_a (DOR4 DC arc history)
+    role: str                    # grid | off | centre | limit | late_a / fresh (DOR4 histories)
     slew: float                  # ns
     load: float                  # pF
     waves: dict                  # pin -> PWL points (s, V)
     windows: list
     tstop: float
     res: dict = field(default_factory=dict)
+    edge: str = ""               # limit probes: the output edge (rise / fall) they check
 
 
 def _ramp(lib: Library, slew_ns: float, rise: bool) -> float:
@@ -553,7 +557,7 @@ def simulate_cell(lib: Library, cell: Cell, *, netlist_dir, work, roles) -> tupl
     wanted = []             # (arc, role, slew, load, name)
     for arc in cell.arcs:
         pts = {"grid": grid_point(arc), "off": offgrid_point(arc), "centre": centre_point(arc)}
-        for role in roles:
+        for role in (r for r in roles if r != "limit"):
             s, c = pts[role]
             wanted.append((arc, role, s, c, f"a{arc.index}{role[0]}"))
         if cell.family == "dor4" and arc.pin == "DC":
@@ -600,11 +604,57 @@ def simulate_cell(lib: Library, cell: Cell, *, netlist_dir, work, roles) -> tupl
         probes = [p for p in probes if p.name not in {q.name for q in built}] + built
         pending = [(pr.arc, pr.role, pr.slew, pr.load, pr.name) for pr in built
                    if pr.role == "grid" and not all(r["settled"] for r in records[pr.name])]
+    if "limit" in roles:
+        probes, records = _simulate_limits(lib, cell, netlist_dir, work, probes, records)
     return probes, records, ops
 
 
+def limit_point(cell: Cell, out: str):
+    """(arc, edge, slew, load) of the `limit` probe of output pin `out`: the arc and output edge
+    whose transition table is the worst at (its largest slew, the pin's max_capacitance), as the
+    consistency row of the pin reads it; None when the pin states no usable max_capacitance or has
+    no transition table (its limit rows fail without a simulation)."""
+    cap, _ = _number(cell.node.one("pin", out), "max_capacitance")
+    if cap is None or cap <= 0:
+        return None
+    best = None
+    for a in cell.arcs:
+        if a.out != out:
+            continue
+        for k in ("rise_transition", "fall_transition"):
+            t = a.tables.get(k)
+            v = t(max(t.x), cap) if t is not None else math.nan
+            if math.isfinite(v) and (best is None or v > best[0]):
+                best = (v, a, k.split("_")[0], max(t.x))
+    return None if best is None else (best[1], best[2], best[3], cap)
+
+
+def _simulate_limits(lib: Library, cell: Cell, netlist_dir, work, probes, records):
+    """One session of its own for the cell's `limit` probes (one per output pin, at the largest
+    table slew and max_capacitance: the slowest point of the pin, whose long windows would
+    otherwise set the time step of every other probe)."""
+    pts = [pt for o in cell.outputs if (pt := limit_point(cell, o)) is not None]
+    if not pts:
+        return probes, records
+    deck = S.Deck(lib.model, lib.temp, f"racmp referee {lib.node.name} {cell.name} limits")
+    tl = timeline(lib, [(a, s, c, 1) for a, _, s, c in pts])
+    tstop = tl.tstop * 1.001
+    deck.tran(tstop / 4000, tstop, tstop / 2000)      # before the meas lines that read it
+    built = []
+    for a, edge, s, c in pts:
+        pr = make_probe(lib, cell, a, "limit", s, c, f"a{a.index}l", tl)
+        pr.edge = edge
+        built.append(pr)
+        add_probe(deck, lib, cell, pr, netlist_dir)
+    res = deck.run(Path(work) / lib.node.name / cell.name / "limits")
+    for pr in built:
+        records[pr.name] = measure_probe(lib, pr, res)
+    return probes + built, records
+
+
 def simulate(lib_path, *, netlist_dir=ROOT / "build/ext", work=ROOT / "build/referee/lib",
-             cells: list | None = None, roles=("grid", "off", "centre"), jobs: int = 1) -> Simulated:
+             cells: list | None = None, roles=("grid", "off", "centre", "limit"),
+             jobs: int = 1) -> Simulated:
     """Every cell of the library (or `cells`), one ngspice session per cell (models loaded once
     in it), `jobs` sessions at a time.  One deck per cell rather than one per library: in a
     single transient every probe takes the time step of every other probe's edges, so the work
@@ -674,6 +724,9 @@ def compare(sim: Simulated, lib_path=None, tol: dict | None = None) -> list[Row]
             for pr in by_arc.get(sarc.index, []):
                 recs = sim.records[pr.name]
                 at = f"@ ({pr.slew:.4g} ns, {pr.load:.4g} pF)"
+                if pr.role == "limit":
+                    _limit_probe_row(row, lib, cell, arc, pr, recs, tol)
+                    continue
                 if pr.role in ("late_a", "fresh"):
                     hist_delay = recs[0]
                     continue
@@ -753,7 +806,7 @@ def compare(sim: Simulated, lib_path=None, tol: dict | None = None) -> list[Row]
                     note="no arc from this pin was simulated", ok=False)
         # ---- leakage, function, related pins
         _op_rows(row, cell, sim, tol, vdd)
-        _limit_rows(row, cell)
+        _limit_rows(row, lib, cell, tol)
     return rows
 
 
@@ -895,20 +948,153 @@ def _op_rows(row, cell, sim, tol, vdd):
                 ok=f is None and dont)
 
 
-def _limit_rows(row, cell):
-    """max_transition / max_capacitance equal the range the pin's tables cover (no STA
-    extrapolation beyond what was simulated)."""
-    for pins, side, attr, axis, unit, what in (
-            (cell.inputs, "pin", "max_transition", "x", "ns", "slew"),
-            (cell.outputs, "out", "max_capacitance", "y", "pF", "load")):
-        for p in pins:
-            arcs = [a for a in cell.arcs if getattr(a, side) == p]
-            pn = cell.node.one("pin", p)
-            if not arcs or pn.get(attr) is None:
-                continue
-            cover = min(max(getattr(t, axis)) for a in arcs for t in a.tables.values())
-            row(f"{cell.name} pin {p} {attr} = largest {what} of its tables", pn.num(attr), cover,
-                unit, 1e-6)
+def _number(node: L.Node, key: str) -> tuple[float | None, str]:
+    """(value, "") of a simple attribute; (None, why) when it is absent or not a finite number."""
+    text = node.get(key)
+    if text is None:
+        return None, f"no {key}"
+    try:
+        v = float(text)
+    except ValueError:
+        return None, f"{key} {text!r} is not a number"
+    if not math.isfinite(v):
+        return None, f"{key} {text!r} is not a finite number"
+    return v, ""
+
+
+def _input_limit_rows(row, cell: Cell):
+    """An input pin's max_transition = the largest slew of its tables (no STA extrapolation beyond
+    the input transitions that were simulated)."""
+    for p in cell.inputs:
+        arcs = [a for a in cell.arcs if a.pin == p]
+        pn = cell.node.one("pin", p)
+        if not arcs or pn.get("max_transition") is None:
+            continue
+        cover = min(max(t.x) for a in arcs for t in a.tables.values())
+        mt, why = _number(pn, "max_transition")
+        row(f"{cell.name} pin {p} max_transition = largest slew of its tables",
+            math.nan if mt is None else mt, cover, "ns", 1e-6, note=why)
+
+
+def _arc_name(a: Arc) -> str:
+    return f"{a.pin}->{a.out}" + (f" when {a.when_text}" if a.when_text else "")
+
+
+def _max_transition(lib: Library, pn: L.Node) -> tuple[float | None, str, str]:
+    """(value or None, why not, where from) of the max_transition an output pin states: its own
+    attribute, else the library's default_max_transition."""
+    if pn.get("max_transition") is not None:
+        mt, why = _number(pn, "max_transition")
+        return mt, why, "the pin's max_transition"
+    mt, why = _number(lib.node, "default_max_transition")
+    return mt, (f"no max_transition on the pin and {why}" if mt is None else ""), \
+        "default_max_transition"
+
+
+def _limit_probe_row(row, lib: Library, cell: Cell, arc: Arc, pr: Probe, recs: list, tol: dict):
+    """The simulated output transition at (largest table slew, max_capacitance), the edge whose
+    table is the worst there, against the pin's max_transition: at most x (1 + timing_offgrid_rel)
+    (the point is off the grid whenever the rule set max_capacitance).  The library under
+    comparison must state the load that was simulated."""
+    pn = cell.node.one("pin", arc.out)
+    entry = (f"{cell.name} pin {arc.out} simulated transition at (largest table slew, "
+             f"max_capacitance) <= max_transition")
+    t = tol["timing_offgrid_rel"]
+    mt, why, src = _max_transition(lib, pn)
+    cap, cap_why = _number(pn, "max_capacitance")
+    trans = [r["tran"] * 1e9 for r in recs if r["edge"] == pr.edge and math.isfinite(r["tran"])]
+    meas = max(trans) if trans else math.nan
+    what = (f"{_arc_name(arc)} {pr.edge}_transition simulated at ({pr.slew:.4g} ns, "
+            f"{pr.load:.6g} pF)")
+    if mt is None or cap is None or not trans:
+        why = "; ".join(x for x in (why, cap_why, "" if trans else f"no output {pr.edge} edge")
+                        if x)
+        row(entry, math.nan if mt is None else mt, meas, "ns", t, note=f"{what}; {why}", ok=False)
+    elif not math.isclose(cap, pr.load, rel_tol=1e-9):
+        row(entry, mt, meas, "ns", t, ok=False,
+            note=f"{what}; the file states max_capacitance {cap:.6g} pF, not the simulated load")
+    else:
+        row(entry, mt, meas, "ns", t, ok=meas <= mt * (1 + t), note=f"{what}; limit: {src}")
+
+
+def _output_limit_rows(row, lib: Library, cell: Cell, rel: float):
+    """Two rows per output pin with timing arcs.
+
+    Range: 0 < max_capacitance <= the largest load (index_2) of every table of the pin (timing and
+    internal_power), so that STA never extrapolates a table to a load the library allows.
+
+    Consistency: an output driven within every limit the library states (its input at the largest
+    slew of the tables, its load at max_capacitance) must not itself break max_transition, or STA
+    flags a slew violation at a pin the library called legal.  For every transition table of the
+    pin (rise_transition, fall_transition of every timing group) T = the table read as STA reads it
+    (bilinear, libread.Lut) at (its largest index_1, max_capacitance); the worst T (the maximum over
+    the tables) <= max_transition x (1 + rel), max_transition being the pin's own attribute or else
+    the library's default_max_transition.  Missing or unreadable values fail the rows."""
+    for o in cell.outputs:
+        arcs = [a for a in cell.arcs if a.out == o]
+        if not arcs:
+            continue
+        pn = cell.node.one("pin", o)
+        name = f"{cell.name} pin {o}"
+        cap, cap_why = _number(pn, "max_capacitance")
+        # every table of the pin: the timing groups' and the internal_power groups'
+        tables = [(f"{_arc_name(a)} {k}", t) for a in arcs for k, t in a.tables.items()]
+        for ip in pn.all("internal_power"):
+            for g in ip.groups:
+                if g.kind in ("rise_power", "fall_power"):
+                    tables.append((f"internal_power {ip.get('related_pin')} {g.kind}",
+                                   L.lut(g, lib.node)))
+        lo_what, cover = min(((w, max(t.y)) for w, t in tables), key=lambda wt: wt[1])
+        if cap is None:
+            row(f"{name} max_capacitance within its tables' loads (0, largest index_2]", math.nan,
+                cover, "pF", 0, note=cap_why, ok=False)
+        else:
+            inside = 0 < cap <= cover
+            row(f"{name} max_capacitance within its tables' loads (0, largest index_2]", cap, cover,
+                "pF", 0, note="" if inside else (f"above the largest load of {lo_what}" if cap > 0
+                                                  else "not positive"), ok=inside)
+        mt, mt_why, src = _max_transition(lib, pn)
+        entry = f"{name} transition at (largest table slew, max_capacitance) <= max_transition"
+        trans = [(f"{_arc_name(a)} {k}", t) for a in arcs for k, t in a.tables.items()
+                 if k in ("rise_transition", "fall_transition")]
+        if mt is None or cap is None or not trans:
+            why = "; ".join(s for s in (mt_why, cap_why, "" if trans else
+                                        "no rise_transition / fall_transition table") if s)
+            row(entry, mt if mt is not None else math.nan, math.nan, "ns", rel, note=why, ok=False)
+            continue
+        at = [(t(max(t.x), cap), w, max(t.x)) for w, t in trans]
+        unread = [w for v, w, _ in at if not math.isfinite(v)]
+        if unread:
+            row(entry, mt, math.nan, "ns", rel, ok=False,
+                note=f"{unread[0]}: not a finite number at ({cap:.6g} pF)")
+            continue
+        # the maximum over the tables: the edge and arc that reach max_transition first
+        worst, what, x = max(at)
+        row(entry, mt, worst, "ns", rel, ok=worst <= mt * (1 + rel),
+            note=f"worst: {what} at ({x:.4g} ns, {cap:.6g} pF); limit: {src}"
+                 + ("" if cap <= cover else "; extrapolated past the table"))
+
+
+def _limit_rows(row, lib: Library, cell: Cell, tol: dict):
+    _input_limit_rows(row, cell)
+    _output_limit_rows(row, lib, cell, tol["transition_at_limits_rel"])
+
+
+def limit_rows(lib_path, tol: dict | None = None) -> list[Row]:
+    """The library's limits for every cell, no simulation needed: inputs' max_transition, outputs'
+    max_capacitance range and the transition at (largest table slew, max_capacitance) against
+    max_transition (the rows `compare` adds for the simulated cells)."""
+    tol = tol or limits("liberty")
+    lib = load_library(lib_path)
+    rep = _lib_rel(lib.path)
+    rows: list[Row] = []
+
+    def row(entry, stated, measured, unit, t, absolute=False, note="", ok=None):
+        rows.append(Row(rep, entry, stated, measured, unit, t, absolute, note, ok))
+
+    for _, cell in sorted(lib.cells.items()):
+        _limit_rows(row, lib, cell, tol)
+    return rows
 
 
 def area_rows(lib_path, lef_path=ROOT / "lef/racmp.lef") -> list[Row]:

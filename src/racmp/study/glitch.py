@@ -1,6 +1,6 @@
 """The study bench of one corner: calibration, truth table, glitch runs (one ngspice session).
 
-Everything here runs inside ONE interactive ngspice session per corner (racmp.study.session):
+Everything here runs inside ONE interactive ngspice session per corner (racmp.char.bench.Session):
 the models and the bench netlist (racmp.study.netlists: comparators a, b, c, d and the kit row,
 each input through its own racmp__buf_1) are loaded once; each run `alter`s the supply and the
 PWL sources and runs one transient.
@@ -45,7 +45,7 @@ from ..char.comparator import (CLK_FALL, CLK_RISE, EDGE_FRAC, _intervals, evalua
                                evaluate_static, verilog_expectations)
 from ..char.functional import HIGH_FRAC, LOW_FRAC
 from .netlists import SHARED_SIGS
-from .session import Session, pwl_alter
+from ..char.bench import Session, pwl_alter
 
 PERIOD_PER_PGEN = 10.0      # T >= 10 x (CLK rise -> DC fall): CLK high (0.7 T) is 7x the need
 GLITCH_EDGE_FRAC = 1 / 250  # glitch source edges: window / 250 (the paper: 1 ps in 250 ps)

@@ -46,7 +46,7 @@ from ..char.comparator import (CLK_FALL, CLK_RISE, _intervals, default_period,
 from ..char.functional import DEFAULT_LOAD_CAP, HIGH_FRAC, read_subckt
 from .glitch import PERIOD_PER_PGEN, T_MAX, first_cross, ladder_up
 from .netlists import SPICE_OPTIONS, find_netlist
-from .session import Session, pwl_alter
+from ..char.bench import Session, pwl_alter
 
 DOR4_CELLS = {"dor4fb": "racmp__dor4fb_1", "dor4wk": "racmp__dor4wk_1"}
 PGEN = "racmp__pgen_1"

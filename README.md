@@ -22,8 +22,9 @@ topology still flags an error, a short glitch included, at a 0.5 V supply.
       -> make cmp        the 4-bit comparators (a) static, (b) DOR4 + feedback keeper, (c) DOR4 +
                          two-inverter keeper, (d) Schmitt, built from the extracted cells, all 256
                          (A,B) pairs vs verilog/racmp_cmp4_*.v -> reports/comparators.md
-      -> make lib        Liberty lib/racmp__{tt,ss}_025C_{1v80,0v50}.lib from our own ngspice runs;
-                         reports/liberty.md states what was written and the run's measured time
+      -> make lib        Liberty lib/racmp__{tt,ss}_025C_{1v80,0v50}.lib from our own ngspice runs,
+                         one job per (cell, corner) on a pool of JOBS workers (default: nproc);
+                         reports/liberty.md states what was written and the runs' measured times
       -> make lef        lef/racmp.lef (pins = drawn li1 pin shapes)
       -> make accuracy   one arc per cell re-simulated off-grid vs the Liberty (10 %)
       -> make referee    the independent referee (src/racmp/referee: its own Liberty reader, deck
@@ -114,20 +115,31 @@ keeper-hold table (src/racmp/referee/fig_hold.py). Still open: UNMET.md.
 - Dynamic-cell leakage in the Liberty: the DOR4 "keep" state (DC and RESET_B high, inputs low) is
   measured in its own transient (20000 S long, Gear integration) and must be settled (last two
   tenths within 1 %), since the weak keeper makes it a bistable op.
-- Internal power in the Liberty (racmp.char.liberty, TAIL_TOL): an edge's supply energy counts above
-  the op leakage of the cell's final input state, over a window that ends only when the charge
-  still to come (estimated from the window's last half and last eighths) is at most 0.5 % of the
-  edge's charge. The first session uses 4x the 1x windows; a DUT whose window has not settled runs
-  again with 4x longer windows (up to 4096x). Nodes charged through a transistor's source (stack
-  nodes, Schmitt feedback nodes, the DOR4 foot) end in subthreshold with a ~1/t current that lasts
-  100-300 us (stnand2_1, measured): at 0.5 V the windows grow to 1024x; at 1.8 V the charge per
-  doubling of the time is small and an edge can be accepted with ~1 % of its charge still to come.
-  `make lib` 35 min (first sessions 950-1140 s per corner, the 0.5 V corners' retries another
-  900-1090 s; other jobs on the machine).
+- Characterization (racmp.char: `job.py` one (cell, corner) job = one ngspice session of its own,
+  one thread, models loaded once; `liberty.py` the pool of -j workers, default the cores the
+  process may use, and the writer; `static.py` / `dynamic.py` the cell families behind one
+  interface, `dut.py`; `measure.py` the edge and energy measures; `bench.py` the simulator layer).
+  A job runs its op states, then pilot transients at three grid corners (the cell's own time
+  constant tau, linear in slew and load, and the window its internal nodes need), then the 7 x 7
+  grid with windows of max(25 tau, t_supply) after each edge; every window is checked (output at
+  its rail, energy residual, at least 10 taus: limits in spec/limits.toml [char]) and a failing
+  one is an error naming cell, arc, corner and point; nothing is retried.  Internal power: the
+  supply charge over that window above the final state's op leakage; the window is settled when
+  its end current x its length is at most 3 % of the edge's charge.  Nodes charged through a
+  transistor's source (stack nodes, Schmitt feedback nodes, the DOR4 foot) end in a subthreshold
+  ~1/t current lasting 100-300 us at 0.5 V that adds 1-2.5 % of the edge's charge per e-fold of
+  time (stnand2_1, xor2_2, measured): the tables leave that tail out past the window (the Liberty
+  header says so).  The pulse generator is on the same 7 x 7 grid (its tables cover the largest
+  sub-grid where its pulses swing 10-90 %).  An output's max_capacitance is the largest load at
+  which its transition tables, at their largest input slew, stay at most its max_transition (0
+  contradictions at every corner; checked by the referee's limit rows and a simulation at that
+  point).  Models: the kit's continuous models only (racmp.char.bench.model_header; the legacy
+  discrete RF/SONOS/SRAM models took 8-11 s of every ngspice start), shown equal to the kit's
+  whole library by tests/cases/test_bench.py; the referee loads the whole library.
 - DOR4 arc histories (each cell's Liberty comment and datasheet): DC -> Z takes, point by point,
-  the slower of A high through the precharge (foot node charged) and A rising 4 S before DC (2.5-8.4 %
-  faster at 0.5 V, 0.3-1.8 % at 1.8 V); RESET_B -> Z assumes the reset 0.3 x the 1x window after DC
-  fell (N floating low; a later reset is faster).
+  the slower of A high through the precharge (foot node charged) and A rising 4 S before DC (the
+  Liberty comment states by how much, per corner); RESET_B -> Z assumes the reset 0.3 x the
+  point's window after DC fell (N floating low; a later reset is faster).
 - The independent referee (shared/hooks/referee) runs netgen on tap and fill cells, whose schematics
   have no devices; netgen answers "not checked" there. Our sign-off checks instead that their
   extraction holds no device.
