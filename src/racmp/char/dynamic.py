@@ -176,7 +176,6 @@ class Dor4Family(Family):
                     errs.append("Z did not stay high after the input fell")
                 cin = (input_cap(t, isrc, vdd, t0, t1), input_cap(t, isrc, vdd, t1, end))
             t_in = a + tr / 2
-            extra = 0.0 if rise else p["load"] * vdd
             m, ok, fin = measure_edge(t, z, ip, vdd, t_in, a, b, rise, p["load"], lk)
             m["cin_rise"], m["cin_fall"] = cin
             edge = "rise" if rise else "fall"
@@ -188,7 +187,8 @@ class Dor4Family(Family):
             w = Window(d, edge, f"{kind}->Z {edge}", tau=output_settle_time(t, [z], vdd, t_in, a, b),
                        data=m, errors=[f"{kind}->Z {edge}: {e}" for e in errs])
             if pilot:
-                w.residuals = residual_curve(t, ip, lk, a, b, extra)
+                q_load = p["load"] * vdd
+                w.residuals = residual_curve(t, ip, lk, a, b, q_load if rise else 0.0, q_load)
             out.append(w)
             if kind in DOR4_DATA or kind.startswith("DC"):
                 # the input's (DC's) fall: Z holds, no arc; its time constant is Z's settling
@@ -292,8 +292,8 @@ class PgenFamily(Family):
         m = {"cin_rise": input_cap(t, isrc, vdd, a, b), "cin_fall": input_cap(t, isrc, vdd, b, end)}
         # after the rising CLK edge both outputs pulse: two loads charged from the supply, two
         # dumped to ground
-        q_up, res_up = window_charge(t, ip, self.leak[True], a, b, 2 * load * vdd)
-        q_dn, res_dn = window_charge(t, ip, self.leak[False], b, end)
+        q_up, res_up = window_charge(t, ip, self.leak[True], a, b, 2 * load * vdd, 2 * load * vdd)
+        q_dn, res_dn = window_charge(t, ip, self.leak[False], b, end, 0.0, 2 * load * vdd)
         e_up = vdd * q_up - 2 * load * vdd * vdd
         e_dn = vdd * q_dn
         errs = []
@@ -338,8 +338,8 @@ class PgenFamily(Family):
         w_dn = Window("y0", "clk_fall", "CLK fall (outputs at rest)",
                       tau=output_settle_time(t, list(ys.values()), vdd, b + tr / 2, b, end))
         if pilot:
-            w_up.residuals = residual_curve(t, ip, self.leak[True], a, b, 2 * load * vdd)
-            w_dn.residuals = residual_curve(t, ip, self.leak[False], b, end)
+            w_up.residuals = residual_curve(t, ip, self.leak[True], a, b, 2 * load * vdd, 2 * load * vdd)
+            w_dn.residuals = residual_curve(t, ip, self.leak[False], b, end, 0.0, 2 * load * vdd)
         return [w_up, w_dn]
 
     def fill(self, r, grid, centre):

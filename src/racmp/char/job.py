@@ -38,12 +38,17 @@ from .measure import _LIMITS, TAIL_FRAC
 
 K_WINDOW = 25          # window = this x the cell's time constant at the point (at least)
 K_MIN = _LIMITS["window_min_taus"]   # a window must hold this many of the taus measured in it
-STEPS_PER_WINDOW = 50  # largest time step = (ramp + K_WINDOW x tau) / this
+STEPS_PER_WINDOW = 50  # largest time step = (ramp + K_WINDOW x tau) / this, or the window / STEPS_LONG
+# A window longer than K_WINDOW taus (an internal node's tail) takes steps up to W / STEPS_LONG
+# once the edge is over: the energy of xor2_1 at ss 1.8 V (smallest slew, 1 fF, 160 ns window)
+# moves <= 0.1 % from a step of 0.18 ns (its 25-tau window / 50) to W / 200, 1 % at W / 100
+# (measured); delays do not move (the truncation-error control resolves the edges).
+STEPS_LONG = 200
 PILOT_POINTS = ((0, 0), (len(SLEW_GRID) - 1, 0), (0, len(LOAD_GRID) - 1))
 PILOT_SPAN = 64        # first pilot window = this x the corner's a-priori window
 PILOT_STEPS = 200      # largest time step of a pilot window = the window / this
 PILOT_MIN = 4          # the first pilot's window must hold this many of the taus it measures
-PILOT_SUPPLY = 16      # second pilot window = this x K_WINDOW x the point's tau
+PILOT_SUPPLY = 256     # second pilot window = this x K_WINDOW x the point's tau
 PILOT_TAIL = 2 / 3     # the pilot chooses energy windows at this x the residual limit
 # The a-priori window after a ramp (the pilot's unit): SETTLE x the slower inv_1 edge at the load
 # plus DELAY x S (the internal stages of multi-stage cells).
@@ -143,8 +148,9 @@ class TimeModel:
     def point(self, fam, slew_ns: float, loadmult: float, si=None, li=None) -> dict:
         tr = slew_ns * 1e-9 / 0.8
         k = K_WINDOW * self.tau(slew_ns, loadmult)
-        return make_point(fam, slew_ns, loadmult, max(k, self.t_supply), (tr + k) / STEPS_PER_WINDOW,
-                          si, li)
+        settle = max(k, self.t_supply)
+        return make_point(fam, slew_ns, loadmult, settle,
+                          max((tr + k) / STEPS_PER_WINDOW, (tr + settle) / STEPS_LONG), si, li)
 
 
 def pilot_model(fam, session) -> TimeModel:
@@ -176,16 +182,18 @@ def pilot_model(fam, session) -> TimeModel:
         for w in fam.measure(raw, p, pilot=True):
             if not w.residuals:
                 continue
-            # the series from the first length that holds K_WINDOW taus: a window settled there
-            # needs nothing beyond K_WINDOW x tau; one settled only later sets t_supply
+            # the series from the first length that holds K_WINDOW taus: the window is the first
+            # length from which on every longer one in the pilot is settled (to PILOT_TAIL x the
+            # limit); one settled already at the first length needs nothing beyond K_WINDOW taus
             spans = [(span, res) for span, res in w.residuals if span >= K_WINDOW * w.tau]
-            ok = [span for span, res in spans if res <= PILOT_TAIL * TAIL_FRAC]
-            if not ok:
-                raise CharError(f"{w.arc or w.dut + ' ' + w.label}: supply current not settled within the pilot "
-                                f"window ({p['W'] * 1e9:.4g} ns at slew {p['slew']:g} ns, load "
-                                f"{p['load'] * 1e12:.4g} pF); lengthen PILOT_SUPPLY")
-            if ok[0] > spans[0][0]:
-                t_sup = max(t_sup, ok[0])
+            last_bad = max((k for k, (_, res) in enumerate(spans) if not res <= PILOT_TAIL * TAIL_FRAC),
+                           default=-1)
+            if last_bad == len(spans) - 1:
+                raise CharError(f"{w.arc or w.dut + ' ' + w.label}: supply current not settled within "
+                                f"the pilot window ({p['W'] * 1e9:.4g} ns at slew {p['slew']:g} ns, "
+                                f"load {p['load'] * 1e12:.4g} pF); lengthen PILOT_SUPPLY")
+            if last_bad >= 0:
+                t_sup = max(t_sup, spans[last_bad + 1][0])
     s0, s1 = corner.slews[0], corner.slews[-1]
     l0, l1 = LOAD_GRID[0], LOAD_GRID[-1]
     return TimeModel(taus[0], max(0.0, (taus[1] - taus[0]) / (s1 - s0)),

@@ -6,13 +6,14 @@ input edge, minus the op leakage of the final input state over the same window, 
 rising output also has C_load VDD^2 removed (the energy stored in the load).  The window is fixed
 before the run (racmp.char.job: a count of the cell's own time constants), and checked after it:
 the mean supply current above leakage over the window's last eighth, times the window length (the
-charge one more window would add at that current) must be at most TAIL_FRAC of the edge's charge
-(the range of its cumulative supply charge, plus C_load VDD for a falling output, whose load
-charge goes to ground).  That bounds what the window leaves out: all of a decaying exponential
-tail with a time constant up to the window (its remainder is i_end x tau), and, for the
-subthreshold 1/t tail of a node charged through a transistor's source (stack nodes, the Schmitt
-feedback nodes, the DOR4 foot; 100-300 us long at 0.5 V), the charge of its next e-fold of time.
-A point that fails the check is an error (racmp.char.job), never a retry with a longer window.
+charge one more window would add at that current) must be at most TAIL_FRAC of the entry's own
+scale: its internal charge, or the load's charge C_load VDD where the internal energy is smaller
+than C_load VDD^2 (a falling output's internal energy is a small difference).  That bounds what
+the window leaves out: all of a decaying exponential tail with a time constant up to the window
+(its remainder is i_end x tau), and, for the subthreshold 1/t tail of a node charged through a
+transistor's source (stack nodes, the Schmitt feedback nodes, the DOR4 foot; 100-300 us long at
+0.5 V), the charge of its next e-fold of time.  A point that fails the check is an error
+(racmp.char.job), never a retry with a longer window.
 """
 from __future__ import annotations
 
@@ -93,10 +94,13 @@ def _span(t, a: float, b: float) -> tuple[int, int]:
     return i0, i1
 
 
-def window_charge(t, ip, i_leak: float, a: float, b: float, extra: float = 0.0) -> tuple[float, float]:
+def window_charge(t, ip, i_leak: float, a: float, b: float, q_load: float = 0.0,
+                  q_floor: float = 0.0) -> tuple[float, float]:
     """Supply charge (C) above `i_leak` over [a, b], and the residual: the charge one more window
-    would add at the mean current of the window's last eighth, as a fraction of the edge's charge
-    (the range of the cumulative charge plus `extra`).  Settled when the residual <= TAIL_FRAC.
+    would add at the mean current of the window's last eighth, as a fraction of the entry's own
+    scale, max(|charge - q_load|, q_floor): the internal charge (the load's charge q_load drawn on
+    a rising output removed) or, for a near-zero internal energy, the load's charge C VDD (the
+    entry is then read against its C VDD^2).  Settled when the residual <= TAIL_FRAC.
     Charges are sums over the simulator's own time steps, where the trapezoidal rule conserves
     charge: in idle stretches its current alternates around the true value (+-0.5 uA seen), so a
     current interpolated between two time points is no measure of anything; the window's
@@ -108,7 +112,7 @@ def window_charge(t, ip, i_leak: float, a: float, b: float, extra: float = 0.0) 
     x = ip[i0:i1 + 1] - i_leak
     qc = np.concatenate(([0.0], np.cumsum((x[1:] + x[:-1]) * np.diff(tt) / 2)))
     total = float(qc[-1])
-    scale = float(qc.max() - qc.min()) + extra
+    scale = max(abs(total - q_load), q_floor)
     k = min(int(np.argmin(np.abs(tt - (tt[0] + 7 / 8 * (tt[-1] - tt[0]))))), len(tt) - 2)
     resid = abs(total - float(qc[k])) / (tt[-1] - tt[k]) * (tt[-1] - tt[0])
     if scale <= 0:
@@ -116,14 +120,14 @@ def window_charge(t, ip, i_leak: float, a: float, b: float, extra: float = 0.0) 
     return total, resid / scale
 
 
-def residual_curve(t, ip, i_leak: float, a: float, b: float, extra: float = 0.0,
-                   steps: int = 41) -> list[tuple[float, float]]:
+def residual_curve(t, ip, i_leak: float, a: float, b: float, q_load: float = 0.0,
+                   q_floor: float = 0.0, steps: int = 61) -> list[tuple[float, float]]:
     """[(T, residual of the window [a, a + T])] for T = (b - a) x 2^(-k/2), k = 0 .. steps - 1,
     shortest first: what the pilot runs choose the energy windows from (racmp.char.job)."""
     out = []
     for k in range(steps):
         span = (b - a) * 2.0 ** (-k / 2)
-        out.append((span, window_charge(t, ip, i_leak, a, a + span, extra)[1]))
+        out.append((span, window_charge(t, ip, i_leak, a, a + span, q_load, q_floor)[1]))
     return out[::-1]
 
 
@@ -166,7 +170,7 @@ def measure_edge(t, y, ip, vdd: float, t_in: float, a: float, b: float, out_rise
     if i_leak is not None:
         # the load's charge C V is part of the edge: drawn from the supply on a rising output,
         # dumped to ground on a falling one
-        q, resid = window_charge(t, ip, i_leak, a, b, 0.0 if out_rise else load_f * vdd)
+        q, resid = window_charge(t, ip, i_leak, a, b, load_f * vdd if out_rise else 0.0, load_f * vdd)
         e = vdd * q
         m.update(energy=(e - (load_f * vdd * vdd if out_rise else 0.0)) * 1e12,
                  supply_energy=e * 1e12, resid=resid, settled=resid <= TAIL_FRAC)

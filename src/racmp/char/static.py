@@ -83,7 +83,6 @@ class StaticFamily(Family):
                 out_rise = in_rise == pos
                 edge = "rise" if out_rise else "fall"
                 leak = self.leak_after(arc, in_rise)
-                extra = 0.0 if out_rise else p["load"] * self.vdd
                 t_in = a + p["tr"] / 2
                 m, ok, final = measure_edge(t, y, ip, self.vdd, t_in, a, b, out_rise, p["load"], leak)
                 m["cin"] = input_cap(t, isrc, self.vdd, a, b)
@@ -96,7 +95,8 @@ class StaticFamily(Family):
                     w.errors.append(f"{where}: supply current not settled at the window's end "
                                     f"(residual {m['resid']:.2%} of the edge's charge)")
                 if pilot:
-                    w.residuals = residual_curve(t, ip, leak, a, b, extra)
+                    q_load = p["load"] * self.vdd
+                    w.residuals = residual_curve(t, ip, leak, a, b, q_load if out_rise else 0.0, q_load)
                 out.append(w)
         return out
 
