@@ -103,9 +103,14 @@ report: venv
 	-$(MAKE) referee
 	$(PY) -m racmp.report
 
+# the background Liberty regeneration (tests/cases/conftest.py) is no pytest test: its own
+# summary line (jobs, workers, wall time) is printed after the test durations
 test: venv
 	@cat UNMET.md
-	$(PY) -m pytest -q --durations=30 tests/cases
+	@$(PY) -m pytest -q --durations=30 tests/cases; rc=$$?; \
+	  echo "Liberty regeneration beside the tests (build/test_lib.log):"; \
+	  grep -h "^characterization:" build/test_lib.log || echo "  no summary line: the regeneration did not finish"; \
+	  exit $$rc
 
 clean:
 	rm -rf build/gds build/signoff build/check build/ext build/func build/hyst build/cmp build/char build/blocks

@@ -316,23 +316,25 @@ def cores() -> int:
         return os.cpu_count() or 1
 
 
+CODE = ("src", "Makefile", "spec", "pyproject.toml")    # what a characterization run depends on
+
+
 def commit() -> str:
-    """The checkout's commit, '+modified' when tracked files differ from it (the run then is not
-    of that commit alone)."""
+    """The last commit that changed the characterization's code (CODE), '+modified' when the
+    checkout's CODE differs from it (the run is then of no commit)."""
     import subprocess
     root = Path(__file__).resolve().parents[3]
     try:
-        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True,
-                              text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "src",
-                                "Makefile", "spec", "pyproject.toml"], cwd=root, capture_output=True,
-                               text=True, check=True).stdout.strip()
+        head = subprocess.run(["git", "log", "-1", "--format=%h", "--abbrev=12", "--", *CODE],
+                              cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", *CODE],
+                               cwd=root, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown (no git checkout)"
-    return head + ("+modified" if dirty else "")
+    return (head or "unknown") + ("+modified" if dirty else "")
 
 
-RUNS_HEAD = "| cores | workers | commit | command | wall time | jobs' time (s) |"
+RUNS_HEAD = "| cores | workers | code commit | command | wall time | jobs' time (s) |"
 
 
 def previous_runs(path: Path, this_commit: str, workers: int) -> list[str]:
@@ -367,8 +369,8 @@ def run_report(results: dict, wall: float, jobs: int, out_dir, command: str,
              "are wall-clock times on this machine (they vary with its load); the Liberty files",
              "themselves carry no time or date and regenerate byte for byte.  One ngspice session",
              "(one thread) per (cell, corner) job, on a pool of worker processes.  Runs of the",
-             "same commit with other worker counts stay in the table below; a run of another commit",
-             "(or of a modified checkout) replaces them.", "",
+             "same code (the last commit that changed src/, Makefile, spec/ or pyproject.toml) with",
+             "other worker counts stay in the table below; a run of other code replaces them.", "",
              RUNS_HEAD, "|---|---|---|---|---|---|", *runs, "",
              f"This run: {cores()} cores available, {jobs} workers, load average "
              f"{os.getloadavg()[0]:.1f} at its end.", "",

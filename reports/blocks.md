@@ -13,12 +13,12 @@ fill removed) read over schematics/<cell>.spice.
 
 | block | result | die (um) | cell area (um2) | util. | cells (logic) | tap / fill | wire (um) | vias | route viol. | Magic DRC | KLayout DRC | LVS | run time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| a | pass | 36.8 x 35.36 | 382.0 | 41% | 24 | 35 / 233 | 405.6 | 119 | 0 | 0 | 0 | match | 14.41 |
-| b | pass | 41.4 x 40.8 | 512.0 | 40% | 27 | 41 / 317 | 597.8 | 157 | 0 | 0 | 0 | match | 84.5 |
-| c | pass | 41.4 x 40.8 | 528.0 | 42% | 26 | 41 / 307 | 671.2 | 164 | 0 | 0 | 0 | match | 15.08 |
-| d | pass | 50.6 x 48.96 | 885.0 | 45% | 25 | 59 / 445 | 633.4 | 112 | 0 | 0 | 0 | match | 18.36 |
+| a | pass | 36.8 x 35.36 | 382.0 | 41% | 24 | 35 / 233 | 405.6 | 119 | 0 | 0 | 0 | match | 12.08 |
+| b | pass | 41.4 x 40.8 | 512.0 | 40% | 27 | 41 / 317 | 597.8 | 157 | 0 | 0 | 0 | match | 96.28 |
+| c | pass | 41.4 x 40.8 | 528.0 | 42% | 26 | 41 / 307 | 671.2 | 164 | 0 | 0 | 0 | match | 12.58 |
+| d | pass | 50.6 x 48.96 | 885.0 | 45% | 25 | 59 / 445 | 633.4 | 112 | 0 | 0 | 0 | match | 16.07 |
 
-Wall time of the whole run (blocks in parallel): 114.0 s.
+Wall time of the whole run (blocks in parallel): 145.0 s.
 
 ## Timing (OpenSTA, routed netlist + OpenRCX SPEF)
 
@@ -27,22 +27,22 @@ Each Liberty file is used at its own supply with the SDC of the block; the clock
 
 | block | Liberty | period (ns) | worst path (start -> end) | arrival (ns) | slack (ns) | hold slack (ns) |
 |---|---|---|---|---|---|---|
-| a | racmp__ss_025C_0v50.lib | 1000 | B[11] -> COMP | 186.209 | 813.791 | 114.213 |
-| a | racmp__ss_025C_1v80.lib | 10 | B[15] -> COMP | 1.769 | 8.231 | 0.808 |
-| a | racmp__tt_025C_0v50.lib | 1000 | B[11] -> COMP | 75.244 | 924.756 | 41.4 |
-| a | racmp__tt_025C_1v80.lib | 10 | B[15] -> COMP | 1.487 | 8.513 | 0.672 |
-| b | racmp__ss_025C_0v50.lib | 1000 | n3 -> COMP | 710.382 | 289.618 | 109.351 |
-| b | racmp__ss_025C_1v80.lib | 10 | n3 -> COMP | 5.841 | 4.159 | 0.378 |
-| b | racmp__tt_025C_0v50.lib | 1000 | n3 -> COMP | 579.567 | 420.433 | 42.158 |
+| a | racmp__ss_025C_0v50.lib | 1000 | B[11] -> COMP | 186.389 | 813.611 | 114.23 |
+| a | racmp__ss_025C_1v80.lib | 10 | B[15] -> COMP | 1.771 | 8.229 | 0.81 |
+| a | racmp__tt_025C_0v50.lib | 1000 | B[11] -> COMP | 75.284 | 924.716 | 41.397 |
+| a | racmp__tt_025C_1v80.lib | 10 | B[15] -> COMP | 1.488 | 8.512 | 0.674 |
+| b | racmp__ss_025C_0v50.lib | 1000 | n3 -> COMP | 710.433 | 289.567 | 109.31 |
+| b | racmp__ss_025C_1v80.lib | 10 | n3 -> COMP | 5.842 | 4.158 | 0.378 |
+| b | racmp__tt_025C_0v50.lib | 1000 | n3 -> COMP | 579.6 | 420.4 | 42.106 |
 | b | racmp__tt_025C_1v80.lib | 10 | n3 -> COMP | 5.69 | 4.31 | 0.313 |
-| c | racmp__ss_025C_0v50.lib | 1000 | n1 -> COMP | 765.781 | 234.219 | 135.815 |
+| c | racmp__ss_025C_0v50.lib | 1000 | n1 -> COMP | 765.781 | 234.219 | 135.74 |
 | c | racmp__ss_025C_1v80.lib | 10 | n1 -> COMP | 5.838 | 4.162 | 0.386 |
-| c | racmp__tt_025C_0v50.lib | 1000 | n1 -> COMP | 600.438 | 399.562 | 51.465 |
+| c | racmp__tt_025C_0v50.lib | 1000 | n1 -> COMP | 600.406 | 399.594 | 51.432 |
 | c | racmp__tt_025C_1v80.lib | 10 | n1 -> COMP | 5.694 | 4.306 | 0.321 |
-| d | racmp__ss_025C_0v50.lib | 1000 | A[10] -> COMP | 898.253 | 101.747 | 519.319 |
-| d | racmp__ss_025C_1v80.lib | 10 | B[10] -> COMP | 4.57 | 5.43 | 3.255 |
-| d | racmp__tt_025C_0v50.lib | 1000 | A[10] -> COMP | 360.242 | 639.758 | 198.665 |
-| d | racmp__tt_025C_1v80.lib | 10 | B[8] -> COMP | 3.902 | 6.098 | 2.703 |
+| d | racmp__ss_025C_0v50.lib | 1000 | A[10] -> COMP | 901.371 | 98.629 | 519.845 |
+| d | racmp__ss_025C_1v80.lib | 10 | B[10] -> COMP | 4.577 | 5.423 | 3.257 |
+| d | racmp__tt_025C_0v50.lib | 1000 | A[10] -> COMP | 361.639 | 638.361 | 199.001 |
+| d | racmp__tt_025C_1v80.lib | 10 | B[10] -> COMP | 3.907 | 6.093 | 2.705 |
 
 ## Post-route simulation
 
@@ -53,17 +53,17 @@ CLK high from T/4 to 3T/4; COMP is sampled at 0.95 T and must be below 20 % or a
 
 | block | supply (V) | cycle T (ns) | vectors | wrong | result | ngspice (s) |
 |---|---|---|---|---|---|---|
-| b | 1.8 | 10 | 33 | 0 | pass | 66.4 |
-| b | 0.5 | 500 | 33 | 0 | pass | 64.2 |
+| b | 1.8 | 10 | 33 | 0 | pass | 79.1 |
+| b | 0.5 | 500 | 33 | 0 | pass | 81.7 |
 
 ## Run time per stage (s)
 
 | block | OpenROAD (place+route+RCX) | STA | merge | DRC | LVS | simulation | total |
 |---|---|---|---|---|---|---|---|
-| a | 3.65 | 0.3 | 0.41 | 9.26 | 0.76 | — | 14.41 |
-| b | 9.18 | 0.17 | 0.03 | 6.92 | 0.76 | 67.4 | 84.5 |
-| c | 5.99 | 0.17 | 0.05 | 8.13 | 0.7 | — | 15.08 |
-| d | 10.98 | 0.18 | 0.04 | 6.31 | 0.82 | — | 18.36 |
+| a | 3.29 | 0.17 | 0.2 | 7.46 | 0.92 | — | 12.08 |
+| b | 6.45 | 0.13 | 0.04 | 6.15 | 0.82 | 82.64 | 96.28 |
+| c | 4.56 | 0.15 | 0.04 | 7.12 | 0.68 | — | 12.58 |
+| d | 8.68 | 0.11 | 0.04 | 6.46 | 0.76 | — | 16.07 |
 
 ## Cell coverage
 

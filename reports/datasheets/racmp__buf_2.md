@@ -31,10 +31,10 @@ Arcs at the table centre (input slew, output load as stated):
 
 | corner | arc | when | type | slew ns | load fF | rise ns | fall ns | rise tran ns | fall tran ns |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A -> X | - | combinational | 0.125 | 10 | 0.158 | 0.182 | 0.105 | 0.0809 |
-| ss_025C_1v80 | A -> X | - | combinational | 0.15 | 10 | 0.189 | 0.218 | 0.124 | 0.0926 |
-| tt_025C_0v50 | A -> X | - | combinational | 7.5 | 10 | 15.5 | 12.5 | 5.18 | 12.6 |
-| ss_025C_0v50 | A -> X | - | combinational | 20 | 10 | 42.1 | 32.3 | 11.2 | 30.4 |
+| tt_025C_1v80 | A -> X | - | combinational | 0.125 | 10 | 0.158 | 0.182 | 0.105 | 0.0811 |
+| ss_025C_1v80 | A -> X | - | combinational | 0.15 | 10 | 0.189 | 0.218 | 0.124 | 0.0928 |
+| tt_025C_0v50 | A -> X | - | combinational | 7.5 | 10 | 15.5 | 12.5 | 5.19 | 12.7 |
+| ss_025C_0v50 | A -> X | - | combinational | 20 | 10 | 42 | 32.4 | 11.3 | 30.6 |
 
 Internal energy per output edge at the table centre (pJ; mean over the `when` states; the load's C V^2 excluded, see the Liberty header):
 
@@ -42,5 +42,5 @@ Internal energy per output edge at the table centre (pJ; mean over the `when` st
 |---|---|---|---|
 | tt_025C_1v80 | A -> X | 0.0167 | 0.0311 |
 | ss_025C_1v80 | A -> X | 0.016 | 0.0297 |
-| tt_025C_0v50 | A -> X | 0.000843 | 0.00158 |
+| tt_025C_0v50 | A -> X | 0.000842 | 0.00158 |
 | ss_025C_0v50 | A -> X | 0.000795 | 0.0015 |

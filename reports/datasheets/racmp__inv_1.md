@@ -29,16 +29,16 @@ Arcs at the table centre (input slew, output load as stated):
 
 | corner | arc | when | type | slew ns | load fF | rise ns | fall ns | rise tran ns | fall tran ns |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A -> Y | - | combinational | 0.125 | 5 | 0.0826 | 0.0756 | 0.112 | 0.0723 |
-| ss_025C_1v80 | A -> Y | - | combinational | 0.15 | 5 | 0.103 | 0.0903 | 0.133 | 0.0852 |
-| tt_025C_0v50 | A -> Y | - | combinational | 7.5 | 5 | 2.97 | 12.4 | 3.15 | 13.3 |
-| ss_025C_0v50 | A -> Y | - | combinational | 20 | 5 | 10.2 | 31.1 | 7.06 | 32.3 |
+| tt_025C_1v80 | A -> Y | - | combinational | 0.125 | 5 | 0.0827 | 0.0756 | 0.112 | 0.0724 |
+| ss_025C_1v80 | A -> Y | - | combinational | 0.15 | 5 | 0.103 | 0.0901 | 0.134 | 0.0855 |
+| tt_025C_0v50 | A -> Y | - | combinational | 7.5 | 5 | 2.95 | 12.4 | 3.18 | 13.4 |
+| ss_025C_0v50 | A -> Y | - | combinational | 20 | 5 | 10.2 | 31.3 | 7.12 | 33 |
 
 Internal energy per output edge at the table centre (pJ; mean over the `when` states; the load's C V^2 excluded, see the Liberty header):
 
 | corner | arc | rise_power | fall_power |
 |---|---|---|---|
-| tt_025C_1v80 | A -> Y | 0.0119 | -0.00411 |
-| ss_025C_1v80 | A -> Y | 0.0114 | -0.00391 |
-| tt_025C_0v50 | A -> Y | 0.000635 | -0.000193 |
+| tt_025C_1v80 | A -> Y | 0.0119 | -0.00409 |
+| ss_025C_1v80 | A -> Y | 0.0114 | -0.0039 |
+| tt_025C_0v50 | A -> Y | 0.000635 | -0.000194 |
 | ss_025C_0v50 | A -> Y | 0.00058 | -0.000117 |

@@ -29,16 +29,16 @@ Arcs at the table centre (input slew, output load as stated):
 
 | corner | arc | when | type | slew ns | load fF | rise ns | fall ns | rise tran ns | fall tran ns |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A -> Y | - | combinational | 0.125 | 10 | 0.0802 | 0.0734 | 0.107 | 0.0691 |
-| ss_025C_1v80 | A -> Y | - | combinational | 0.15 | 10 | 0.0993 | 0.0875 | 0.127 | 0.0814 |
-| tt_025C_0v50 | A -> Y | - | combinational | 7.5 | 10 | 2.88 | 11.9 | 3.09 | 12.4 |
-| ss_025C_0v50 | A -> Y | - | combinational | 20 | 10 | 10 | 29.8 | 6.92 | 30 |
+| tt_025C_1v80 | A -> Y | - | combinational | 0.125 | 10 | 0.0802 | 0.0734 | 0.108 | 0.0694 |
+| ss_025C_1v80 | A -> Y | - | combinational | 0.15 | 10 | 0.0993 | 0.0874 | 0.128 | 0.0818 |
+| tt_025C_0v50 | A -> Y | - | combinational | 7.5 | 10 | 2.88 | 11.9 | 3.11 | 12.5 |
+| ss_025C_0v50 | A -> Y | - | combinational | 20 | 10 | 9.97 | 29.8 | 6.98 | 30.2 |
 
 Internal energy per output edge at the table centre (pJ; mean over the `when` states; the load's C V^2 excluded, see the Liberty header):
 
 | corner | arc | rise_power | fall_power |
 |---|---|---|---|
-| tt_025C_1v80 | A -> Y | 0.0226 | -0.0097 |
-| ss_025C_1v80 | A -> Y | 0.0216 | -0.00939 |
-| tt_025C_0v50 | A -> Y | 0.00118 | -0.000511 |
-| ss_025C_0v50 | A -> Y | 0.00106 | -0.000363 |
+| tt_025C_1v80 | A -> Y | 0.0226 | -0.00968 |
+| ss_025C_1v80 | A -> Y | 0.0216 | -0.00937 |
+| tt_025C_0v50 | A -> Y | 0.00118 | -0.000512 |
+| ss_025C_0v50 | A -> Y | 0.00106 | -0.000364 |

@@ -37,22 +37,22 @@ Arcs at the table centre (input slew, output load as stated):
 
 | corner | arc | when | type | slew ns | load fF | rise ns | fall ns | rise tran ns | fall tran ns |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A -> X | - | combinational | 0.125 | 5 | 0.174 | 0.305 | 0.11 | 0.154 |
-| tt_025C_1v80 | B -> X | - | combinational | 0.125 | 5 | 0.205 | 0.379 | 0.116 | 0.156 |
-| tt_025C_1v80 | C -> X | - | combinational | 0.125 | 5 | 0.222 | 0.43 | 0.124 | 0.156 |
-| tt_025C_1v80 | D -> X | - | combinational | 0.125 | 5 | 0.227 | 0.454 | 0.13 | 0.156 |
-| ss_025C_1v80 | A -> X | - | combinational | 0.15 | 5 | 0.215 | 0.364 | 0.132 | 0.172 |
-| ss_025C_1v80 | B -> X | - | combinational | 0.15 | 5 | 0.252 | 0.451 | 0.138 | 0.175 |
-| ss_025C_1v80 | C -> X | - | combinational | 0.15 | 5 | 0.274 | 0.509 | 0.147 | 0.175 |
-| ss_025C_1v80 | D -> X | - | combinational | 0.15 | 5 | 0.282 | 0.538 | 0.154 | 0.175 |
-| tt_025C_0v50 | A -> X | - | combinational | 7.5 | 5 | 14.2 | 17.3 | 4.53 | 14.1 |
-| tt_025C_0v50 | B -> X | - | combinational | 7.5 | 5 | 16.6 | 18.2 | 4.96 | 14.1 |
-| tt_025C_0v50 | C -> X | - | combinational | 7.5 | 5 | 18.8 | 18.7 | 5.38 | 14.1 |
-| tt_025C_0v50 | D -> X | - | combinational | 7.5 | 5 | 20.8 | 19.1 | 5.8 | 14.1 |
-| ss_025C_0v50 | A -> X | - | combinational | 20 | 5 | 39.9 | 45.1 | 10.6 | 33.9 |
-| ss_025C_0v50 | B -> X | - | combinational | 20 | 5 | 43.9 | 47.8 | 11.1 | 33.9 |
-| ss_025C_0v50 | C -> X | - | combinational | 20 | 5 | 47.2 | 49.2 | 11.5 | 33.9 |
-| ss_025C_0v50 | D -> X | - | combinational | 20 | 5 | 50.6 | 50.6 | 11.9 | 33.9 |
+| tt_025C_1v80 | A -> X | - | combinational | 0.125 | 5 | 0.174 | 0.305 | 0.111 | 0.155 |
+| tt_025C_1v80 | B -> X | - | combinational | 0.125 | 5 | 0.205 | 0.379 | 0.116 | 0.157 |
+| tt_025C_1v80 | C -> X | - | combinational | 0.125 | 5 | 0.222 | 0.43 | 0.124 | 0.157 |
+| tt_025C_1v80 | D -> X | - | combinational | 0.125 | 5 | 0.227 | 0.455 | 0.131 | 0.157 |
+| ss_025C_1v80 | A -> X | - | combinational | 0.15 | 5 | 0.215 | 0.364 | 0.133 | 0.173 |
+| ss_025C_1v80 | B -> X | - | combinational | 0.15 | 5 | 0.252 | 0.451 | 0.138 | 0.176 |
+| ss_025C_1v80 | C -> X | - | combinational | 0.15 | 5 | 0.274 | 0.51 | 0.147 | 0.175 |
+| ss_025C_1v80 | D -> X | - | combinational | 0.15 | 5 | 0.282 | 0.538 | 0.155 | 0.176 |
+| tt_025C_0v50 | A -> X | - | combinational | 7.5 | 5 | 14.2 | 17.3 | 4.53 | 14.2 |
+| tt_025C_0v50 | B -> X | - | combinational | 7.5 | 5 | 16.6 | 18.2 | 4.99 | 14.2 |
+| tt_025C_0v50 | C -> X | - | combinational | 7.5 | 5 | 18.8 | 18.7 | 5.38 | 14.2 |
+| tt_025C_0v50 | D -> X | - | combinational | 7.5 | 5 | 20.8 | 19.1 | 5.79 | 14.2 |
+| ss_025C_0v50 | A -> X | - | combinational | 20 | 5 | 39.9 | 45.1 | 10.7 | 34.1 |
+| ss_025C_0v50 | B -> X | - | combinational | 20 | 5 | 43.9 | 47.8 | 11.1 | 34 |
+| ss_025C_0v50 | C -> X | - | combinational | 20 | 5 | 47.2 | 49.3 | 11.6 | 34 |
+| ss_025C_0v50 | D -> X | - | combinational | 20 | 5 | 50.6 | 50.5 | 11.9 | 33.9 |
 
 Internal energy per output edge at the table centre (pJ; mean over the `when` states; the load's C V^2 excluded, see the Liberty header):
 
@@ -63,7 +63,7 @@ Internal energy per output edge at the table centre (pJ; mean over the `when` st
 | tt_025C_1v80 | C -> X | 0.0141 | 0.0367 |
 | tt_025C_1v80 | D -> X | 0.0156 | 0.0427 |
 | ss_025C_1v80 | A -> X | 0.00867 | 0.0242 |
-| ss_025C_1v80 | B -> X | 0.0113 | 0.0289 |
+| ss_025C_1v80 | B -> X | 0.0114 | 0.0289 |
 | ss_025C_1v80 | C -> X | 0.0137 | 0.0337 |
 | ss_025C_1v80 | D -> X | 0.0151 | 0.0392 |
 | tt_025C_0v50 | A -> X | 0.000458 | 0.00132 |
@@ -72,5 +72,5 @@ Internal energy per output edge at the table centre (pJ; mean over the `when` st
 | tt_025C_0v50 | D -> X | 0.000915 | 0.0017 |
 | ss_025C_0v50 | A -> X | 0.000467 | 0.00127 |
 | ss_025C_0v50 | B -> X | 0.000623 | 0.00132 |
-| ss_025C_0v50 | C -> X | 0.000765 | 0.00136 |
-| ss_025C_0v50 | D -> X | 0.000876 | 0.00146 |
+| ss_025C_0v50 | C -> X | 0.000767 | 0.00136 |
+| ss_025C_0v50 | D -> X | 0.000875 | 0.00146 |
