@@ -69,8 +69,10 @@ session.
 
 ## The referee and the unmet figures
 `src/racmp/referee/` re-measures what the library and the reports state, with code that shares
-nothing with the code that made them (a test inspects its imports). `make referee` (about 21 min
-on 8 cores) covers every cell and corner of lib/ and the headline figures of study.md,
+nothing with the code that made them (a test inspects its imports). `make referee` (22 min on 6
+cores, `taskset -c 2-7`, 2026-12-17: 4548 rows, 0 failing outside UNMET.md) covers every cell and
+corner of lib/ (with one simulated output transition at (largest slew, max_capacitance) per
+output pin) and the headline figures of study.md,
 comparators.md, schmitt.md, vs_kit.md, blocks.md and cells.md, and writes reports/referee.md
 with the hashes of the files it checked; CI runs a reduced set (12 cells of every family at every
 corner, one point per report) and damaged copies of a Liberty file and of each report, and checks
@@ -133,7 +135,9 @@ keeper-hold table (src/racmp/referee/fig_hold.py). Still open: UNMET.md.
   sub-grid where its pulses swing 10-90 %).  An output's max_capacitance is the largest load at
   which its transition tables, at their largest input slew, stay at most its max_transition (0
   contradictions at every corner; checked by the referee's limit rows and a simulation at that
-  point).  Models: the kit's continuous models only (racmp.char.bench.model_header; the legacy
+  point).  `make lib` on code commit 3d6cccc (reports/liberty.md): 149 s on 8 workers with the
+  machine otherwise idle, 689 s under `taskset -c 0,1` (2 workers) while `make referee` ran on the
+  other six cores; the files are byte-identical between the two.  Models: the kit's continuous models only (racmp.char.bench.model_header; the legacy
   discrete RF/SONOS/SRAM models took 8-11 s of every ngspice start), shown equal to the kit's
   whole library by tests/cases/test_bench.py; the referee loads the whole library.
 - DOR4 arc histories (each cell's Liberty comment and datasheet): DC -> Z takes, point by point,

@@ -10,8 +10,6 @@ the referee's numbers are in reports/referee.md.
 |---|---|---|---|---|---|
 | U1 | tie cells at 0.5 V: racmp__tiehi_1/_2, racmp__tielo_1/_2, 1 uA load, tt and ss | output within 1 % of its rail | 8.6-742 % off (reports/cells.md): an lvt device at Vgs = 0.5 V carries ~0.29 uA/um (tt) | tests/cases/test_cells.py (strict xfail) | 2026-12-16 |
 | U2 | planted fault "keeper gate cut from Z" caught by the keeper-hold leakage test (ff 125 C) | caught | not caught: T1's off-current (~13 nA) holds N without a keeper; the low-input noise test catches it | tests/cases/test_planted_faults.py (strict xfail) | 2026-12-16 |
-| U3 | `lib/racmp__tt_025C_1v80.lib :: racmp__pgen_2 CLK->RESET_B cell_fall @` | off-grid re-simulation within 10 % of the table | 0.141 ns in the table's interpolation, 0.166 ns simulated (-15 %): the pulse generator's tables are 4 x 4 (every other point of the 7 x 7 grid) | tests/cases/test_referee_liberty.py | 2026-12-17 |
-| U4 | `lib/racmp__ss_025C_1v80.lib :: racmp__pgen_2 CLK->RESET_B cell_fall @` | off-grid re-simulation within 10 % of the table | 0.173 ns interpolated, 0.203 ns simulated (-15 %), same cause | tests/cases/test_referee_liberty.py | 2026-12-17 |
 | U5 | `reports/study.md :: (b) DOR4 feedback keeper tt 0.5 V neg: minimum detectable glitch` | within 6 % of the referee | stated 14.1 ns, referee 13.3 ns (+6.2 %); the study ran on the layouts of 2482d37 (README) | tests/cases/test_referee_compare.py (full: make referee) | 2026-12-17 |
 | U6 | `reports/study.md :: (a) static tt 1.8 V diff vectors: energy per comparison` | within 5 % | stated 73.7 fJ, referee 68.4 fJ (+7.7 %); the report's vector set does not pin down the mix of rising and falling changes (cycles range 47-150 fJ) | tests/cases/test_referee_compare.py | 2026-12-17 |
 | U7 | `reports/study.md :: (b) DOR4 feedback keeper tt 1.8 V diff vectors: energy per comparison` | within 5 % | stated 102 fJ, referee 93.4 fJ (+9.2 %), same cause | tests/cases/test_referee_compare.py (full) | 2026-12-17 |
