@@ -97,3 +97,35 @@ def test_unknown_cell_or_corner_is_refused(tmp_path):
                             str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
         assert r.returncode == 2 and "unknown" in r.stderr, r.stderr
         assert not list(tmp_path.glob("*.lib"))
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_output_settle_limit_edges(side):
+    """An output edge that ends just inside the spec's band around its rail is measured; one
+    that ends just outside it is not (no delay read from an unfinished edge)."""
+    import numpy as np
+    band = LIMITS["output_settle_frac"]
+    t = np.linspace(0.0, 1e-9, 2001)
+    final = 1.0 - band * (1 + 0.05 * side)
+    y = np.clip((t - 1e-10) / 2e-10, 0.0, 1.0) * final
+    m, ok, end = M.measure_edge(t, y, np.zeros_like(t), 1.0, 1e-10, 0.0, 1e-9, True, 0.0)
+    assert np.isfinite(m["delay"])
+    assert ok == (side < 0), (end, band)
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_window_time_constant_limit_edges(side):
+    """A window just longer than the spec's window_min_taus time constants passes the check; one
+    just shorter is an error naming the cell, corner, point and arc."""
+    from types import SimpleNamespace
+    from racmp.char.dut import Window
+    k = LIMITS["window_min_taus"]
+    fam = SimpleNamespace(cell="racmp__inv_1", corner=TT18)
+    p = {"slew": 0.25, "load": 5e-15, "W": 1e-8}
+    w = Window("d0", "rise", "A->Y rise", tau=p["W"] / (k * (1 - 0.01 * side)))
+    errs = J.check_windows(fam, p, [w])
+    if side < 0:
+        assert not errs
+    else:
+        assert len(errs) == 1 and all(s in errs[0] for s in ("racmp__inv_1", "tt_025C_1v80",
+                                                             "slew 0.25 ns", "A->Y rise"))

@@ -56,16 +56,14 @@ topology still flags an error, a short glitch included, at a 0.5 V supply.
 - Tests in `tests/cases/` (the project's own), files from elsewhere in `tests/fixtures/`.
 
 ## CI time
-`make test` prints the 30 slowest tests (per-stage times). Measured on a clean clone on this
-8-core machine, empty HOME, nothing else running: 63 min 13 s (420 passed, 6 skipped, 9 strict
-xfails; 2026-12-17, commit 0a0920f), over the 60 min target. The wall is the Liberty
-regeneration that the session fixture starts in the background (4 corners, one ngspice session
-each, two OpenMP threads per session): 56 min in that run (`make lib` alone: 35 min), because
-every other test runs beside it; the test that waits for it runs last. Beside it: the comparator
-bench (quick vectors, 6 comparators x tt/ss x 1.8/0.5 V, one single-threaded ngspice session per
-comparator and supply, reltol 1e-4) 12 min, Schmitt hysteresis 7 min, blocks 5 min, the referee's
-reduced checks 6 min. The comparator bench took 21 min at reltol 1e-3 with two threads per
-session.
+`make test` prints the 30 slowest tests (per-stage times) and, after them, the summary line of
+the Liberty regeneration that conftest starts in the background (it is no pytest test). Measured
+on a clean clone of c406c84 on this 8-core machine, empty HOME, CI=true, nothing else running:
+24 min 14 s (463 passed, 6 skipped, 9 strict xfails; 2026-12-17). The regeneration took 220 s
+beside the tests (108 jobs on 8 workers); the longest stages are now the blocks (342 s, the
+setup of test_block_signed_off), the comparator bench (333 s), Schmitt hysteresis (240 s) and
+the referee's reduced Liberty set (130 s). Before the job characterizer: 63 min 13 s (0a0920f),
+the regeneration (4 corners, one session each) 56 min of it.
 
 ## The referee and the unmet figures
 `src/racmp/referee/` re-measures what the library and the reports state, with code that shares
