@@ -129,3 +129,60 @@ def test_window_time_constant_limit_edges(side):
     else:
         assert len(errs) == 1 and all(s in errs[0] for s in ("racmp__inv_1", "tt_025C_1v80",
                                                              "slew 0.25 ns", "A->Y rise"))
+
+
+def _w(tau=0.0, residuals=(), arc="A->Y rise"):
+    from racmp.char.dut import Window
+    return Window("d0", "rise", arc, tau=tau, residuals=list(residuals))
+
+
+def test_longest_tau_is_the_largest_in_either_order():
+    a, b = _w(tau=1e-9), _w(tau=3e-9)
+    assert J.longest_tau([a, b]) == J.longest_tau([b, a]) == 3e-9
+    assert J.longest_tau([]) == 0.0
+
+
+def test_supply_window_starts_after_the_last_unsettled_length():
+    """One unsettled length among settled ones decides, wherever it stands; a window settled at
+    its first length needs nothing; one unsettled at the pilot's longest length is an error."""
+    lim = J.PILOT_TAIL * LIMITS["energy_residual_frac"]
+    tau = 1e-9
+    lens = [J.K_WINDOW * tau * 2 ** (k / 2) for k in range(6)]
+    good, bad = lim * 0.9, lim * 1.1
+    assert J.supply_window(_w(tau, [(x, good) for x in lens]), "") == 0.0
+    early = [(x, bad if k == 0 else good) for k, x in enumerate(lens)]
+    late = [(x, bad if k == 3 else good) for k, x in enumerate(lens)]
+    assert J.supply_window(_w(tau, early), "") == lens[1]
+    assert J.supply_window(_w(tau, late), "") == lens[4]
+    both = [(x, bad if k in (0, 3) else good) for k, x in enumerate(lens)]
+    assert J.supply_window(_w(tau, both), "") == lens[4]        # the later of two, not the earlier
+    # lengths shorter than K_WINDOW taus do not count, settled or not
+    assert J.supply_window(_w(tau, [(lens[0] / 4, bad)] + [(x, good) for x in lens]), "") == 0.0
+    with pytest.raises(J.CharError, match="A->Y rise: supply current not settled"):
+        J.supply_window(_w(tau, [(x, good if k < 5 else bad) for k, x in enumerate(lens)]), "")
+
+
+def test_time_model_slopes_never_go_below_zero_in_either_direction():
+    base = J.fit_time_model(TT18, [1e-9, 3e-9, 2e-9], 0.0)
+    assert base.tau(TT18.slews[-1], G.LOAD_GRID[0]) == pytest.approx(3e-9)
+    assert base.tau(TT18.slews[0], G.LOAD_GRID[-1]) == pytest.approx(2e-9)
+    # a tau that falls with slew (or load) keeps the smallest point's tau, not less
+    fall = J.fit_time_model(TT18, [3e-9, 1e-9, 2e-9], 0.0)
+    assert fall.per_slew == 0.0 and fall.tau(TT18.slews[-1], G.LOAD_GRID[0]) == pytest.approx(3e-9)
+    fall = J.fit_time_model(TT18, [3e-9, 4e-9, 1e-9], 0.0)
+    assert fall.per_load == 0.0 and fall.tau(TT18.slews[0], G.LOAD_GRID[-1]) == pytest.approx(3e-9)
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+@pytest.mark.parametrize("bad_at", [0, 2])
+def test_one_short_window_among_good_ones(side, bad_at):
+    """Three windows at one point, only one of them near the limit: just inside, no error; just
+    past, exactly one error, naming that window's arc."""
+    from types import SimpleNamespace
+    k = LIMITS["window_min_taus"]
+    fam = SimpleNamespace(cell="racmp__xor2_1", corner=TT18)
+    p = {"slew": 0.25, "load": 5e-15, "W": 1e-8}
+    ws = [_w(tau=p["W"] / (2 * k), arc=f"arc{i}") for i in range(3)]
+    ws[bad_at].tau = p["W"] / (k * (1 - 0.01 * side))
+    errs = J.check_windows(fam, p, ws)
+    assert len(errs) == (side > 0) and all(f"arc{bad_at}:" in e for e in errs)

@@ -64,6 +64,11 @@ class Window:
     errors: list = field(default_factory=list)   # why this window is not usable
 
 
+def grid_shape(grid: dict) -> tuple[int, int]:
+    """(slews, loads) of a grid of measurements keyed (si, li)."""
+    return 1 + max(si for si, _ in grid), 1 + max(li for _, li in grid)
+
+
 class Family:
     """The interface of a cell family (see the module doc)."""
     prefix = 0.05               # S: the first measured edge starts here
@@ -85,7 +90,8 @@ class Family:
         raise NotImplementedError
 
     def fill(self, result, grid: dict, centre: tuple) -> None:
-        """Arcs, tables, pin capacitance, leakage and notes of `result` from {(si, li): [Window]}."""
+        """Arcs, tables, pin capacitance, leakage and notes of `result` from {(si, li): [Window]}
+        (result.windows holds each grid point's window length)."""
         raise NotImplementedError
 
     def extra_sessions(self, result, work, netlist_dir) -> None:

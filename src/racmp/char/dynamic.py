@@ -45,7 +45,7 @@ from __future__ import annotations
 import numpy as np
 
 from .arcs import Arc, state_expr
-from .dut import Family, Window, dut_nodes, node, ramp_wave
+from .dut import Family, Window, dut_nodes, grid_shape, node, ramp_wave
 from .grid import C_UNIT, drive
 from .measure import (SETTLE_TOL, crossing, input_cap, mean_current, measure_edge,
                       output_settle_time, residual_curve, window_charge, TAIL_FRAC)
@@ -78,7 +78,6 @@ class Dor4Family(Family):
         self.leak: dict = {}        # DUT -> op current of its energy windows' final state (A)
         self.leak_pre = float("nan")
         self.keep = float("nan")    # keeper-state leakage (W), extra_sessions
-        self.w_centre = float("nan")
 
     def duts(self):
         return [(f"y{k}", kind) for k, kind in enumerate(DOR4_KINDS)]
@@ -153,8 +152,6 @@ class Dor4Family(Family):
         vdd, t = self.vdd, raw["time"]
         tt = self.times(p)
         t0, t1, end, tr = tt["t0"], tt["t1"], tt["end"], p["tr"]
-        if p.get("si") is not None and (p["si"], p["li"]) == (3, 3):
-            self.w_centre = p["W"]
         out = []
         for d, kind in self.duts():
             pin = KIND_PIN.get(kind, kind)
@@ -197,8 +194,7 @@ class Dor4Family(Family):
         return out
 
     def fill(self, r, grid, centre):
-        n1 = 1 + max(si for si, _ in grid)
-        n2 = 1 + max(li for _, li in grid)
+        n1, n2 = grid_shape(grid)
         late = next(d for d, k in self.duts() if k == "DC_late")
 
         def get(d, edge, q):
@@ -226,7 +222,7 @@ class Dor4Family(Family):
                 r.notes.append(
                     "RESET_B -> Z history: Z high from a DC pulse (A high), DC high 0.7 W then "
                     "low 0.3 W before RESET_B falls, N floating low meanwhile (W = the point's "
-                    f"window, {self.w_centre * 1e9:.3g} ns at the table centre); the longer N "
+                    f"window, {r.windows[centre]['W'] * 1e9:.3g} ns at the table centre); the longer N "
                     "floats before the reset, the faster Z falls.")
             r.arcs.append(arc)
             r.tables[arc] = tab
@@ -346,8 +342,7 @@ class PgenFamily(Family):
         r.leakage = list(self.leakage)
         r.clock_pins = ("CLK",)
         r.dont_use = True
-        n1 = 1 + max(si for si, _ in grid)
-        n2 = 1 + max(li for _, li in grid)
+        n1, n2 = grid_shape(grid)
         meas = {g: next(w.data for w in ws if w.label == "clk_rise") for g, ws in grid.items()}
         valid = np.array([[meas[(si, li)]["valid"] for li in range(n2)] for si in range(n1)])
         ns, nl = largest_rectangle(valid)

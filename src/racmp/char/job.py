@@ -20,7 +20,8 @@ and netlist loaded once, one thread), in its own run folder.
           output: xor2_2, the Schmitt feedback nodes, the stack node of a NAND), 0 if none.
 3. The grid (7 x 7): each point's window after each measured edge is
      W = ramp + max(K_WINDOW x tau(slew, load), t_supply)
-   and its largest time step (ramp + K_WINDOW x tau) / STEPS_PER_WINDOW.  Both edges of every
+   and its largest time step the larger of (ramp + K_WINDOW x tau) / STEPS_PER_WINDOW and
+   W / STEPS_LONG.  Both edges of every
    DUT of the cell fall in one transient per point, which lasts 2 W (after the family's prefix).
 4. Every window of every point is checked: output at its rail at the window's end, every
    crossing found, the energy residual at most TAIL_FRAC, and W at least K_MIN x the window's
@@ -153,6 +154,35 @@ class TimeModel:
                           max((tr + k) / STEPS_PER_WINDOW, (tr + settle) / STEPS_LONG), si, li)
 
 
+def longest_tau(ws) -> float:
+    """The largest time constant of a point's windows (0 if none)."""
+    return max([w.tau for w in ws] + [0.0])
+
+
+def supply_window(w, where: str) -> float:
+    """The energy window a pilot window `w` needs beyond K_WINDOW x its tau: on its residual
+    series from the first length that holds K_WINDOW taus, the first length from which on every
+    longer one is settled (to PILOT_TAIL x the limit); 0 when the first length is settled already.
+    A window never settled within the pilot is an error."""
+    spans = [(span, res) for span, res in w.residuals if span >= K_WINDOW * w.tau]
+    last_bad = max((k for k, (_, res) in enumerate(spans) if not res <= PILOT_TAIL * TAIL_FRAC),
+                   default=-1)
+    if last_bad == len(spans) - 1:
+        raise CharError(f"{w.arc or w.dut + ' ' + w.label}: supply current not settled within the "
+                        f"pilot window ({where}); lengthen PILOT_SUPPLY")
+    return spans[last_bad + 1][0] if last_bad >= 0 else 0.0
+
+
+def fit_time_model(corner: Corner, taus: list[float], t_supply: float) -> TimeModel:
+    """tau linear in slew and load through the taus of PILOT_POINTS (smallest point first); a
+    tau that falls with slew or load (delays can, at slow ramps) gets a slope of 0: the model
+    never predicts less than the smallest point's tau."""
+    s0, s1 = corner.slews[0], corner.slews[-1]
+    l0, l1 = LOAD_GRID[0], LOAD_GRID[-1]
+    return TimeModel(taus[0], max(0.0, (taus[1] - taus[0]) / (s1 - s0)),
+                     max(0.0, (taus[2] - taus[0]) / (l1 - l0)), s0, l0, t_supply)
+
+
 def pilot_model(fam, session) -> TimeModel:
     """The cell's TimeModel from two pilot batches at PILOT_POINTS: (1) windows of PILOT_SPAN x
     the corner's a-priori window give each point's tau; (2) windows of PILOT_SUPPLY x K_WINDOW x
@@ -168,7 +198,7 @@ def pilot_model(fam, session) -> TimeModel:
     for p, raw in zip(first, session.batch(first)[1]):
         ws = fam.measure(raw, p)
         bad = [e for w in ws for e in w.errors if "not settled" not in e]
-        tau = max([w.tau for w in ws] + [0.0])
+        tau = longest_tau(ws)
         if bad or tau * PILOT_MIN > p["W"]:
             raise CharError(f"pilot at slew {p['slew']:g} ns, load {p['load'] * 1e12:.4g} pF: "
                             + ("; ".join(bad[:3]) or f"time constant {tau * 1e9:.4g} ns is more than "
@@ -179,25 +209,18 @@ def pilot_model(fam, session) -> TimeModel:
               for p, tau in zip(first, taus)]
     t_sup = 0.0
     for p, raw in zip(second, session.batch(second)[1]):
-        for w in fam.measure(raw, p, pilot=True):
-            if not w.residuals:
-                continue
-            # the series from the first length that holds K_WINDOW taus: the window is the first
-            # length from which on every longer one in the pilot is settled (to PILOT_TAIL x the
-            # limit); one settled already at the first length needs nothing beyond K_WINDOW taus
-            spans = [(span, res) for span, res in w.residuals if span >= K_WINDOW * w.tau]
-            last_bad = max((k for k, (_, res) in enumerate(spans) if not res <= PILOT_TAIL * TAIL_FRAC),
-                           default=-1)
-            if last_bad == len(spans) - 1:
-                raise CharError(f"{w.arc or w.dut + ' ' + w.label}: supply current not settled within "
-                                f"the pilot window ({p['W'] * 1e9:.4g} ns at slew {p['slew']:g} ns, "
-                                f"load {p['load'] * 1e12:.4g} pF); lengthen PILOT_SUPPLY")
-            if last_bad >= 0:
-                t_sup = max(t_sup, spans[last_bad + 1][0])
-    s0, s1 = corner.slews[0], corner.slews[-1]
-    l0, l1 = LOAD_GRID[0], LOAD_GRID[-1]
-    return TimeModel(taus[0], max(0.0, (taus[1] - taus[0]) / (s1 - s0)),
-                     max(0.0, (taus[2] - taus[0]) / (l1 - l0)), s0, l0, t_sup)
+        where = f"{p['W'] * 1e9:.4g} ns at slew {p['slew']:g} ns, load {p['load'] * 1e12:.4g} pF"
+        t_sup = max([t_sup] + [supply_window(w, where) for w in fam.measure(raw, p, pilot=True)
+                               if w.residuals])
+    return fit_time_model(corner, taus, t_sup)
+
+
+def _prepare(fam, session):
+    """Op states read back into the family, then (for a family with arcs) its TimeModel."""
+    ops = fam.op_states()
+    if ops:
+        fam.read_ops(session.batch(ops=ops)[0])
+    return pilot_model(fam, session) if fam.timed else None
 
 
 def open_bench(fam, netlist_dir, options: str = ""):
@@ -244,13 +267,9 @@ def _run_job(fam, r: CellResult, work: Path, netlist_dir) -> None:
     corner = fam.corner
     bench = open_bench(fam, netlist_dir)
     with bench.open(work / "session") as s:
-        ops = fam.op_states()
-        if ops:
-            op_raws, _, _ = s.batch(ops=ops)
-            fam.read_ops(op_raws)
+        model = _prepare(fam, s)
         grid = {}
-        if fam.timed:
-            model = pilot_model(fam, s)
+        if model is not None:
             pts = [model.point(fam, corner.slews[si], LOAD_GRID[li], si, li)
                    for si in range(len(SLEW_GRID)) for li in range(len(LOAD_GRID))]
             _, raws, _ = s.batch(pts)
@@ -259,7 +278,7 @@ def _run_job(fam, r: CellResult, work: Path, netlist_dir) -> None:
                 ws = fam.measure(raw, p)
                 errors += check_windows(fam, p, ws)
                 grid[(p["si"], p["li"])] = ws
-                r.windows[(p["si"], p["li"])] = {"W": p["W"], "tau": max([w.tau for w in ws] + [0])}
+                r.windows[(p["si"], p["li"])] = {"W": p["W"], "tau": longest_tau(ws)}
             if errors:
                 raise CharError(f"{len(errors)} window(s) failed; " + "; ".join(errors[:4]))
     fam.extra_sessions(r, work / "extra", netlist_dir)
@@ -273,10 +292,7 @@ def measure_points(cell: str, corner: Corner, points: list[tuple[float, float]],
     fam = make_family(cell, corner)
     bench = open_bench(fam, netlist_dir)
     with bench.open(Path(work) / corner.name / cell) as s:
-        ops = fam.op_states()
-        if ops:
-            fam.read_ops(s.batch(ops=ops)[0])
-        model = pilot_model(fam, s)
+        model = _prepare(fam, s)
         pts = [model.point(fam, slew, m) for slew, m in points]
         _, raws, _ = s.batch(pts)
         return [(p, fam.measure(raw, p)) for p, raw in zip(pts, raws)]

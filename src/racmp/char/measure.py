@@ -64,9 +64,9 @@ def crossing(t: np.ndarray, y: np.ndarray, level: float, rising: bool, after: fl
 
 
 def _cumulative(t, y, a: float, b: float):
-    """(times, cumulative trapezoid integral of y) over [a, b], ends interpolated.  Taken at the
-    simulator's own time points, where the trapezoidal rule conserves charge (its current
-    alternates around the true value in idle stretches)."""
+    """(times, cumulative trapezoid integral of y) over [a, b], the ends interpolated: for
+    integrals between PWL breakpoints (input charge, mean currents), where the ends are time
+    points anyway; window_charge sums strictly between time points."""
     m = (t > a) & (t < b)
     tt = np.concatenate(([a], t[m], [b]))
     yy = np.concatenate(([np.interp(a, t, y)], y[m], [np.interp(b, t, y)]))

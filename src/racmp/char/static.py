@@ -14,7 +14,7 @@ from __future__ import annotations
 import numpy as np
 
 from .arcs import checked_functions, state_expr, static_arcs, truth_rows
-from .dut import Family, Window, dut_nodes, node, ramp_wave
+from .dut import Family, Window, dut_nodes, grid_shape, node, ramp_wave
 from .measure import input_cap, measure_edge, output_settle_time, residual_curve
 
 
@@ -103,8 +103,7 @@ class StaticFamily(Family):
     def fill(self, r, grid, centre):
         r.function = dict(self.function)
         r.leakage = list(self.leakage)
-        n1 = 1 + max(si for si, _ in grid)
-        n2 = 1 + max(li for _, li in grid)
+        n1, n2 = grid_shape(grid)
         caps: dict = {}
         for d, arc in self.duts():
             by = {g: {w.label: w.data for w in ws if w.dut == d} for g, ws in grid.items()}
