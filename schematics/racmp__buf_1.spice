@@ -3,6 +3,6 @@
 .subckt racmp__buf_1 A VGND VNB VPB VPWR X
 XMN0 XB A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 XMP0 XB A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.64 l=0.35
-XMN1 X XB VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35
-XMP1 X XB VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.94 l=0.35
+XMN1 X XB VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.35
+XMP1 X XB VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.675 l=0.35
 .ends

@@ -5,15 +5,15 @@ XMN_0 Z N VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 XMN_1 Z N VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 XKN1 K N VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 XKN2 N K VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2
-XT2 F DC VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35
-XT4 N A F VNB sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35
-XT5 N B F VNB sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35
-XT6 N C F VNB sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35
-XT7 N D F VNB sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35
-XT3 F DC VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35
-XMP_0 Z N VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.94 l=0.75
-XMP_1 Z N VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.94 l=0.75
-XKP1 K N VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.94 l=0.35
-XT1 N RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.94 l=0.5
+XT2 F DC VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.35
+XT4 N A F VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.35
+XT5 N B F VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.35
+XT6 N C F VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.35
+XT7 N D F VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.35
+XT3 F DC VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.35
+XMP_0 Z N VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.675 l=0.75
+XMP_1 Z N VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.675 l=0.75
+XKP1 K N VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.675 l=0.35
+XT1 N RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.675 l=0.5
 XKP2 N K VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35
 .ends

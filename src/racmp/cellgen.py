@@ -4,14 +4,14 @@ router (route.py) wire li1/met1. Pins are the li1 shapes of each signal net.
 """
 from . import tech as T
 from . import template as TP
-from .devices import diff_contact_column, poly_contact, rect, snap, snap_up
+from .devices import diff_contact_column, poly_contact, rect, snap, snap_down, snap_up
 from .place import Finger, place
 from .route import ChannelRouter, RouteError
 
 LANE_PITCH = snap_up(T.LI_WIDTH + T.LI_SPACE)        # 0.345: li1 in neighbouring lanes is legal
 DIFF_COL_HALF = T.LICON / 2 + T.DIFF_LICON_ENC       # diffusion half-width at a contact column
 EDGE_MARGIN = 0.28   # first diffusion column to the cell edge: diff 0.135 from the edge (difftap.3
-#                      across an abutment) and gates >= 0.27 from it (lvtn.9 vs a kit hvt FET)
+#                      across an abutment); gates keep template.GATE_SIDE_MIN from it
 
 
 class CellError(ValueError):
@@ -28,20 +28,16 @@ def half_step(col):
     return max(LANE_PITCH, snap_up(need))
 
 
-def p_top(vt):
-    """Top of p diffusion for a device with threshold implant vt (template.P_DIFF_Y1_OTHER_VT)."""
-    return TP.P_DIFF_Y1 if vt == TP.LIB_VT else TP.P_DIFF_Y1_OTHER_VT
-
-
 def diff_extent(row, w, vt=TP.LIB_VT):
-    """(y0, y1) of a diffusion of height w in row 'n' or 'p' for devices of implant vt."""
+    """(y0, y1) of a diffusion of height w in row 'n' or 'p'. Every implant's gates sit inside the
+    same edge profile (template), so the rows do not depend on vt."""
     if row == "n":
         return TP.N_DIFF_Y0, snap(TP.N_DIFF_Y0 + w)
-    return snap(p_top(vt) - w), p_top(vt)
+    return snap(TP.P_DIFF_Y1 - w), TP.P_DIFF_Y1
 
 
 def max_finger_w(row, vt=TP.LIB_VT):
-    return (TP.N_DIFF_TOP_MAX - TP.N_DIFF_Y0) if row == "n" else (p_top(vt) - TP.P_DIFF_BOT_MIN)
+    return round((TP.N_DIFF_TOP_MAX - TP.N_DIFF_Y0) if row == "n" else (TP.P_DIFF_Y1 - TP.P_DIFF_BOT_MIN), 4)
 
 
 def _bbox(polys):
@@ -58,9 +54,8 @@ def _rect_distance(a, b):
 
 def vt_region(row, gate):
     """The implant region over one gate (x0, y0, x1, y1) of a device whose implant is not the
-    cell's base: the gate enclosed by VT_GATE_ENC. It stays inside the cell, lvtn.9 (0.38) from
-    the top and bottom edges (template.P_DIFF_Y1_OTHER_VT), so whatever cell sits in the row
-    above or below, its lvtn can reach the shared edge."""
+    cell's base: the gate enclosed by VT_GATE_ENC. Like the base implant it stays inside the edge
+    profile (template), LVTN_HVTP_SPACE from the top and side edges."""
     x0, y0, x1, y1 = gate
     e = T.VT_GATE_ENC
     return (x0 - e, y0 - e, x1 + e, y1 + e)
@@ -70,8 +65,8 @@ def draw_vt_layers(name, cell, width, gates):
     """Threshold implants drawn per region from the devices' models.
 
     gates: [(vt layer, row, (x0, y0, x1, y1))]. The cell's base implant (the library's lvtn when
-    any device uses it) covers the cell outline minus every other implant's region grown by
-    VT_SPACE; slivers narrower than the minimum width (lvtn.1a/hvtp.1, 0.38) are removed. Each
+    any device uses it) covers the edge profile (template.vt_profile) minus every other implant's
+    region grown by LVTN_HVTP_SPACE (lvtn.9); slivers narrower than the minimum width (lvtn.1a/hvtp.1, 0.38) are removed. Each
     other implant is drawn over its gates (enclosure VT_GATE_ENC), regions of one layer closer
     than VT_SPACE merged. Raises CellError when a gate loses its enclosure or devices of
     different implants are closer than lvtn.9."""
@@ -102,8 +97,8 @@ def draw_vt_layers(name, cell, width, gates):
                 cell.add(gdstk.Polygon(_snap_pts(p.points), layer=vt[0], datatype=vt[1]))
     if base is None:
         return
-    keep_out = gdstk.offset(holes, T.VT_SPACE, join="miter", use_union=True)
-    base_polys = gdstk.boolean(mk([(0, 0, width, T.CELL_HEIGHT)]), keep_out, "not")
+    keep_out = gdstk.offset(holes, T.LVTN_HVTP_SPACE, join="miter", use_union=True)
+    base_polys = gdstk.boolean(TP.vt_profile(width), keep_out, "not")
     base_polys = clean(base_polys, -h)
     for v, _, g in gates:
         if v == base:
@@ -135,24 +130,19 @@ def build_logic_cell(name, devs, inputs, outputs, stages=()):
     for c in range(k):
         rg.append(snap(rd[-1] + hs[c]))
         rd.append(snap(rg[-1] + hs[c]))
-    vts = {d.vt for d in devs}
-    mixed = len(vts) > 1
-    # margins to the cell edges: diffusion EDGE_MARGIN from the edge; a region of an implant other
-    # than the cell's base stays VT_SPACE from the edge (a neighbour's same implant, e.g. the kit's
-    # hvtp drawn to its cell edge, is then hvtp.2 away, and its lvt gates lvtn.9 away)
+    # margins to the cell edges: diffusion EDGE_MARGIN from the edge; every gate GATE_SIDE_MIN
+    # from it, so that its implant (enclosure VT_GATE_ENC) stays inside the edge profile
     left, right = EDGE_MARGIN, EDGE_MARGIN
-    if mixed:
-        base = TP.LIB_VT if TP.LIB_VT in vts else None
-        for c, col in enumerate(pl.cols):
-            for r in ("n", "p"):
-                f = col[r]
-                if isinstance(f, Finger) and (base is None or f.vt != base):
-                    half = f.l / 2 + T.VT_GATE_ENC
-                    left = max(left, T.VT_SPACE + half - rg[c])
-                    right = max(right, T.VT_SPACE + half - (span - rg[c]))
+    for c, col in enumerate(pl.cols):
+        for r in ("n", "p"):
+            f = col[r]
+            if isinstance(f, Finger):
+                left = max(left, TP.GATE_SIDE_MIN + f.l / 2 - rg[c])
+                right = max(right, TP.GATE_SIDE_MIN + f.l / 2 - (span - rg[c]))
+    left, right = snap_up(left), snap_up(right)
     sites = TP.sites_for(span + left + right)
-    cell, width = TP.frame(name, sites, vt=None if mixed else next(iter(vts)))
-    x0 = snap(left + (width - span - left - right) / 2)
+    cell, width = TP.frame(name, sites, vt=None)    # implants: draw_vt_layers, from the gates
+    x0 = snap(left + snap_down((width - span - left - right) / 2))
     xd = [snap(x0 + v) for v in rd]
     xg = [snap(x0 + v) for v in rg]
     lane_x = [v for pair in zip(xd, xg + [None]) for v in pair if v is not None]   # d0 g0 d1 g1 ... dk
@@ -235,8 +225,7 @@ def build_logic_cell(name, devs, inputs, outputs, stages=()):
         shapes, (ly0, ly1) = poly_contact(xg[c], TP.POLY_CONTACT_Y, max(f.l for f in (n, p) if isinstance(f, Finger)))
         cell.add(*shapes)
         router.add(net, 2 * c + 1, ly0, ly1)
-    if mixed:
-        draw_vt_layers(name, cell, width, gates)
+    draw_vt_layers(name, cell, width, gates)
 
     missing = ports - {t.net for t in router.terms}
     if missing:

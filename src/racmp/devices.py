@@ -18,6 +18,10 @@ def snap_up(v):
     return round(math.ceil(v / T.GRID - 1e-9) * T.GRID, 4)
 
 
+def snap_down(v):
+    return round(math.floor(v / T.GRID + 1e-9) * T.GRID, 4)
+
+
 def rect(layer, x0, y0, x1, y1):
     """A rectangle on a (layer, datatype) pair, corners snapped to the grid."""
     x0, x1 = sorted((snap(x0), snap(x1)))

@@ -69,7 +69,16 @@ MET1_MCON_END = 0.06         # m1.5: on one pair of sides
 MET1_AREA_MIN = 0.083        # m1.6
 VT_GATE_ENC = 0.18           # lvtn.4b / hvtp.4: threshold implant enclosure of the gate
 VT_SPACE = 0.38              # lvtn.2 / hvtp.2
-LVT_HVT_FET_SPACE = 0.74     # lvtn.9 (Magic): an lvt FET to an hvt FET
+VT_WIDTH = 0.38              # lvtn.1a / hvtp.1
+LVTN_HVTP_SPACE = 0.38       # lvtn.9 (rule table): lvtn to hvtp, no overlap
+LVT_HVT_FET_SPACE = 0.74     # lvtn.9 (Magic drc(full)): an lvt FET to an hvt FET
+# What a sky130_fd_sc_hd row cell puts next to a rail it shares with us (read off the kit's GDS,
+# every 2.72 um row cell but the lpflow isowell level shifters, which do not sit in plain rows):
+KIT_HVTP_Y0 = 1.25           # hvtp over the cell's full width from y=1.25 to its VPWR edge
+KIT_HVT_GATE_EDGE = 0.235    # least distance of an hvt pfet gate to the cell's VPWR edge
+KIT_HVT_GATE_SIDE = 0.395    # least distance of an hvt pfet gate to the cell's left/right edge
+KIT_FET_VGND_EDGE = 0.235    # least distance of an nfet gate (standard vt) to the VGND edge
+LVTN_FET_SPACE = 0.36        # lvtn.3a (Magic drc(full)): an lvt FET to a FET of another vt
 
 # ---- devices ---------------------------------------------------------------------------------
 DEVICES = {

@@ -14,18 +14,32 @@ from .devices import cut, rect, snap
 
 LIB_VT = T.LVTN                       # the library's logic devices are lvt
 
+# Threshold-implant edge profile, the same for every cell: the base implant (lvtn) lies inside
+#   a band along the row, LVT_BOTTOM..LVT_SIDE_TOP, reaching both side edges, and
+#   the cell's interior, LVT_SIDE from the side edges, from LVT_BOTTOM up to LVT_TOP.
+# - Across VPWR, lvtn stays lvtn.9 (0.38, no overlap) below the edge, where a kit cell draws hvtp up
+#   to its edge (tech.KIT_HVTP_Y0); the lvtn of two rows never meets there, so no neck can form.
+# - Beside a kit cell, lvtn stays lvtn.9 from the kit's hvtp, which starts at y=1.25 at its side.
+# - Across VGND, lvtn stays VT_SPACE/2 from the edge: two rows' lvtn are lvtn.2 apart, and a cell
+#   without lvtn (a kit cell) on the diagonal never leaves two lvtn corners touching.
+# - Beside one of our cells, the bands of the two merge into one band along the row.
+LVT_TOP = round(T.CELL_HEIGHT - T.LVTN_HVTP_SPACE, 4)           # 2.34
+LVT_BOTTOM = round(T.VT_SPACE / 2, 4)                            # 0.19
+LVT_SIDE = T.LVTN_HVTP_SPACE                                     # 0.38
+LVT_SIDE_TOP = round(T.KIT_HVTP_Y0 - T.LVTN_HVTP_SPACE, 4)       # 0.87
+# A gate's poly lies this far from the cell's side edges (its implant inside the profile)
+GATE_SIDE_MIN = round(LVT_SIDE + T.VT_GATE_ENC, 4)               # 0.56
+
 # Vertical plan of a logic cell (um). n diffusion sits on N_DIFF_Y0, p diffusion hangs from
-# P_DIFF_Y1; the band between holds the poly contacts.
-N_DIFF_Y0 = 0.29                      # li1 of a non-rail strip then clears the li1 rail by li.3
+# P_DIFF_Y1 (both keep their gates VT_GATE_ENC inside the profile); the band between holds the
+# poly contacts. Another implant's region (hvtp over a keeper) is drawn over its gates with the
+# same enclosure, so it stops LVTN_HVTP_SPACE below the top edge too (hvtp.2 to a kit cell's hvtp).
+# Magic's lvtn.9 (0.74, lvt FET to hvt FET) to a kit hvt pfet across VPWR is then
+# (CELL_HEIGHT - P_DIFF_Y1) + KIT_HVT_GATE_EDGE = 0.795.
+N_DIFF_Y0 = round(LVT_BOTTOM + T.VT_GATE_ENC, 4)                # 0.37
 N_DIFF_TOP_MAX = 0.89                 # poly licon row must stay licon.14 (0.19) above it
-P_DIFF_Y1 = 2.44                      # li1 over the top cut clears the VPWR li1 rail by li.3
+P_DIFF_Y1 = round(LVT_TOP - T.VT_GATE_ENC, 4)                   # 2.16
 P_DIFF_BOT_MIN = T.NWELL_Y0 + T.NWELL_PDIFF_ENC   # 1.485
-# A p device whose threshold implant is not the library's (lvtn) hangs lower, so that its implant
-# (gate + VT_GATE_ENC) stays lvtn.9 (0.38) below the cell top: the row above may be any cell, its
-# lvtn reaching the shared edge (an hvtp run out to the edge left lvtn necks and 0.37 um gaps
-# against the neighbours' lvtn in routed blocks). lvtn.9 of Magic (0.74, lvt FET to hvt FET in a
-# mirrored row above, gates from 2*2.72 - 2.44) is then kept with margin.
-P_DIFF_Y1_OTHER_VT = round(T.CELL_HEIGHT - T.VT_SPACE - T.VT_GATE_ENC, 4)   # 2.16
 POLY_CONTACT_Y = 1.165                # licon 1.08..1.25: licon.14 0.19 to ndiff, licon.9 0.235 to pdiff
 MET1_TRACKS = (0.495, 0.865, 1.235, 1.605, 1.975)   # clear of the met1 rails by m1.2
 # The block router's horizontal met1 tracks in a row (offset 0.17, pitch 0.34; the same in a
@@ -65,7 +79,8 @@ def frame(name, sites, implants=True, vt=T.LVTN, body_labels=True, li1_rails=Tru
     if implants:
         c.add(rect(T.NSDM, 0, -T.NWELL_OVER, w, NSDM_TOP), rect(T.PSDM, 0, PSDM_BOT, w, h + T.NWELL_OVER))
     if vt is not None:
-        c.add(rect(vt, 0, 0, w, h))
+        for p in vt_profile(w):
+            c.add(gdstk.Polygon(p.points, layer=vt[0], datatype=vt[1]))
     for y, net in ((0.0, "VGND"), (h, "VPWR")):
         if li1_rails:
             c.add(rect(T.LI1, 0, y - T.RAIL_LI1_WIDTH / 2, w, y + T.RAIL_LI1_WIDTH / 2))
@@ -83,6 +98,17 @@ def frame(name, sites, implants=True, vt=T.LVTN, body_labels=True, li1_rails=Tru
     c.add(gdstk.Label("VNB", (x, 0.0), layer=T.PWELL_LABEL[0], texttype=T.PWELL_LABEL[1]))
     c.add(cut(T.PWELL_PIN, x, 0.0, T.MCON_SIZE))
     return c, w
+
+
+def vt_profile(width):
+    """The base implant's region of a cell `width` wide: the edge profile above, as gdstk
+    polygons (the interior part only where it is lvtn.1a wide; a 1- or 2-site tap or filler keeps
+    the band alone)."""
+    band = gdstk.rectangle((0, LVT_BOTTOM), (width, LVT_SIDE_TOP))
+    if width - 2 * LVT_SIDE < T.VT_WIDTH - 1e-9:
+        return [band]
+    inner = gdstk.rectangle((LVT_SIDE, LVT_BOTTOM), (round(width - LVT_SIDE, 4), LVT_TOP))
+    return gdstk.boolean(band, inner, "or")
 
 
 def add_pin(cell, net, li_rects):

@@ -29,8 +29,9 @@ def run_magic(script, workdir, name, timeout=600):
     return p.stdout
 
 
-def magic_drc(gds, top, workdir):
-    """Magic drc(full), euclidean. Returns (count, ["rule text (n boxes)", ...])."""
+def magic_drc(gds, top, workdir, boxes=None):
+    """Magic drc(full), euclidean. Returns (count, ["rule text (n boxes)", ...]).
+    A list passed as `boxes` receives (rule text, x0, y0, x1, y1) of every error box, in um."""
     gds = Path(gds).resolve()
     script = f"""
 gds read {gds}
@@ -42,7 +43,11 @@ drc euclidean on
 drc check
 drc catchup
 puts "RACMP_COUNT [drc list count total]"
-foreach {{why boxes}} [drc listall why] {{ puts "RACMP_RULE $why ([llength $boxes] boxes)" }}
+set s [cif scale out]
+foreach {{why boxes}} [drc listall why] {{
+    puts "RACMP_RULE $why ([llength $boxes] boxes)"
+    foreach b $boxes {{ puts "RACMP_BOX [expr {{[lindex $b 0] * $s}}] [expr {{[lindex $b 1] * $s}}] [expr {{[lindex $b 2] * $s}}] [expr {{[lindex $b 3] * $s}}] $why" }}
+}}
 puts "RACMP_END"
 """
     out = run_magic(script, workdir, f"drc_{top}")
@@ -52,6 +57,9 @@ puts "RACMP_END"
             count = int(line.split()[1])
         elif line.startswith("RACMP_RULE "):
             rules.append(line[len("RACMP_RULE "):])
+        elif line.startswith("RACMP_BOX ") and boxes is not None:
+            f = line.split(" ", 5)
+            boxes.append((f[5], *(round(float(v), 3) for v in f[1:5])))
     if count is None or "RACMP_END" not in out:
         raise ToolError(f"magic DRC of {top} in {gds} gave no count; see {workdir}/drc_{top}.log")
     if f'Reading "{top}"' not in out:
@@ -104,3 +112,44 @@ def read_lyrdb(path):
     for item in db.each_item():
         names[db.category_by_id(item.category_id()).name().strip("'")] += 1
     return sum(names.values()), [f"{k} x{n}" for k, n in sorted(names.items())]
+
+
+def vt_layer_check(gds, top, workdir):
+    """lvtn.9 of the rule table (lvtn to hvtp: no overlap, 0.38 um apart), on the drawn layers.
+    Neither Magic (which checks lvt FET to hvt FET, 0.74) nor the kit's KLayout deck checks it.
+    Returns (count, ["rule xN", ...], [(rule, x0, y0, x1, y1), ...]); writes <workdir>/<top>.vt.txt."""
+    import klayout.db as kdb
+
+    from .. import tech as T
+    gds = Path(gds)
+    if not gds.exists():
+        raise ToolError(f"lvtn.9 check: no file {gds}")
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(top)
+    if cell is None:
+        raise ToolError(f"lvtn.9 check: no cell {top} in {gds}")
+    dbu = layout.dbu
+
+    def region(layer):
+        return kdb.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+
+    lvtn, hvtp = region(T.LVTN), region(T.HVTP)
+    found = []
+    # overlap or touching (a separation check does not see shapes that touch)
+    for poly in (lvtn.sized(1) & hvtp).each():
+        b = poly.bbox()
+        found.append(("lvtn.9 lvtn overlaps or touches hvtp", b.left * dbu, b.bottom * dbu, b.right * dbu,
+                      b.top * dbu))
+    space = round(T.LVTN_HVTP_SPACE / dbu)
+    for ep in lvtn.separation_check(hvtp, space, False, kdb.Metrics.Euclidian).each():
+        b = ep.bbox()
+        found.append((f"lvtn.9 lvtn to hvtp < {T.LVTN_HVTP_SPACE} um", b.left * dbu, b.bottom * dbu,
+                      b.right * dbu, b.top * dbu))
+    found = [(r, *(round(v, 3) for v in xy)) for r, *xy in found]
+    rules = Counter(r for r, *_ in found)
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / f"{top}.vt.txt").write_text("".join(f"{r}: {x0} {y0} {x1} {y1}\n" for r, x0, y0, x1, y1 in found)
+                                           or "no lvtn.9 errors\n")
+    return len(found), [f"{k} x{n}" for k, n in sorted(rules.items())], found

@@ -3,7 +3,11 @@
 python -m racmp.verify.signoff --gds-dir build/gds --schem-dir schematics \
     [--cells a,b] [--work build/signoff] [--ext build/ext] [-j 8]
 
-Writes <work>/<cell>.json, prints one line per failing check, exits 1 on any failure.
+Per cell (fixtures.py): Magic drc(full) on the row, the array and the kit rows; the kit's KLayout
+deck on the lone cell and those three; the rule table's lvtn.9 (drc.vt_layer_check) on the three;
+extraction and LVS. Once per run: the library rows of all cells of the run, under the same three
+checks, each error box charged to the cells it touches. Writes <work>/<cell>.json and
+<work>/library_rows.json, prints one line per failing check, exits 1 on any failure.
 """
 import argparse
 import json
@@ -14,6 +18,9 @@ from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 from . import drc, extract, fixtures, lvs
+
+
+FIXTURES = ("row", "array", "kit_rows")
 
 
 def _check(results, name, fn):
@@ -46,21 +53,24 @@ def signoff_cell(cell, gds_dir, schem_dir, work, ext_dir, tap=fixtures.TAP, kit_
         def build():
             placements["row"] = fixtures.build_row(gds_dir, cell, wd, tap=tap)
             placements["array"] = fixtures.build_array(gds_dir, cell, wd, tap=tap, kit_cell=kit_cell)
+            placements["kit_rows"] = fixtures.build_kit_rows(gds_dir, cell, wd, tap=tap)
             return {"ok": True, **{k: str(v[0]) for k, v in placements.items()}}
 
         _check(checks, "fixtures", build)
 
         def klayout():
-            files = [(gds, cell)] + [placements[k] for k in ("row", "array") if k in placements]
+            kinds = [k for k in FIXTURES if k in placements]
+            files = [(gds, cell)] + [placements[k] for k in kinds]
             found = drc.klayout_drc(files, wd / "klayout")
-            names = ["cell", "row", "array"]
-            return {n: _drc_result(*found[str(f)], f) for n, (f, _) in zip(names, files)}
+            return {n: _drc_result(*found[str(f)], f) for n, (f, _) in zip(["cell"] + kinds, files)}
 
         with ThreadPoolExecutor(1) as side:  # KLayout runs while Magic works
             kl = side.submit(_check, checks, "klayout_drc", klayout)
             for kind, (path, top) in placements.items():
                 _check(checks, f"magic_drc_{kind}",
                        lambda p=path, t=top: _drc_result(*drc.magic_drc(p, t, wd / "magic"), p))
+                _check(checks, f"vt_drc_{kind}",
+                       lambda p=path, t=top: _drc_result(*drc.vt_layer_check(p, t, wd / "vt")[:2], p))
             kl.result()
         if "klayout_drc" in checks and "error" not in checks["klayout_drc"]:
             for name, r in checks.pop("klayout_drc").items():
@@ -86,6 +96,56 @@ def signoff_cell(cell, gds_dir, schem_dir, work, ext_dir, tap=fixtures.TAP, kit_
     res["seconds"] = round(time.time() - t0, 2)
     Path(work).mkdir(parents=True, exist_ok=True)
     (Path(work) / f"{cell}.json").write_text(json.dumps(res, indent=1))
+    return res
+
+
+def charge(boxes, placed, margin=0.01):
+    """{cell: [rule, ...]}: each error box charged to every placed cell whose outline (grown by
+    `margin`) it touches. placed: [(cell, x0, y0, x1, y1)] as fixtures.build_library_rows."""
+    out = {}
+    for rule, bx0, by0, bx1, by1 in boxes:
+        for name, x0, y0, x1, y1 in placed:
+            if bx0 <= x1 + margin and bx1 >= x0 - margin and by0 <= y1 + margin and by1 >= y0 - margin:
+                out.setdefault(name, []).append(rule)
+    return out
+
+
+def library_rows(gds_dir, cells, work):
+    """The library rows of `cells` under Magic, the kit's KLayout deck and lvtn.9; the result
+    (also <work>/library_rows.json) holds each check's count and the errors charged per cell."""
+    wd = Path(work) / "library_rows"
+    res = {"cell": "library_rows", "cells": sorted(cells), "checks": {}}
+    checks = res["checks"]
+    built = {}
+
+    def build():
+        path, top, placed = fixtures.build_library_rows(gds_dir, cells, wd)
+        built.update(path=path, top=top, placed=placed)
+        return {"ok": True, "file": str(path), "rows": fixtures.LIBRARY_ROWS, "seed": fixtures.LIBRARY_SEED,
+                "instances": len(placed)}
+
+    _check(checks, "fixtures", build)
+    if built:
+        path, top, placed = built["path"], built["top"], built["placed"]
+
+        def magic():
+            boxes = []
+            n, rules = drc.magic_drc(path, top, wd / "magic", boxes=boxes)
+            return {**_drc_result(n, rules, path), "by_cell": charge(boxes, placed)}
+
+        def klayout():
+            n, rules = drc.klayout_drc([(path, top)], wd / "klayout")[str(path)]
+            return _drc_result(n, rules, path)
+
+        def vt():
+            n, rules, boxes = drc.vt_layer_check(path, top, wd / "vt")
+            return {**_drc_result(n, rules, path), "by_cell": charge(boxes, placed)}
+
+        for name, fn in (("magic_drc", magic), ("klayout_drc", klayout), ("vt_drc", vt)):
+            _check(checks, name, fn)
+    res["ok"] = all(c["ok"] for c in checks.values())
+    Path(work).mkdir(parents=True, exist_ok=True)
+    (Path(work) / "library_rows.json").write_text(json.dumps(res, indent=1))
     return res
 
 
@@ -125,6 +185,8 @@ def main(argv=None):
         return 2
     bad = 0
     with ProcessPoolExecutor(max_workers=a.jobs) as pool:
+        have = [c for c in cells if (Path(a.gds_dir) / f"{c}.gds").exists()]
+        rows = pool.submit(library_rows, a.gds_dir, have, a.work) if have else None
         futures = [pool.submit(signoff_cell, c, a.gds_dir, a.schem_dir, a.work, a.ext, a.tap, a.kit_cell)
                    for c in cells]
         for fut in futures:
@@ -135,8 +197,13 @@ def main(argv=None):
                 print(line, flush=True)
             if not lines:
                 print(f"PASS {res['cell']} ({res['seconds']} s)", flush=True)
+        if rows is not None:
+            res = rows.result()
+            for line in failure_lines(res):
+                print(line, flush=True)
+            print(f"{'PASS' if res['ok'] else 'FAIL'} library rows ({len(have)} cells)", flush=True)
     print(f"{len(cells) - bad}/{len(cells)} cells pass; reports in {a.work}")
-    return 1 if bad else 0
+    return 1 if bad or (rows is not None and not rows.result()["ok"]) else 0
 
 
 if __name__ == "__main__":
