@@ -149,8 +149,13 @@ def datasheet(cell, libs, sizes, table, signoff_dir, func, cmp, picture=None, no
         checks = so["checks"]
         dtext, dok = report.drc_text(checks)
         lvs = checks.get("lvs") or checks.get("devices") or {}
+        rtext, rok = report.drc_text(checks, report.ROWS_KEYS)
+        ltext, lok = report.library_text(cell, report._load(os.path.join(signoff_dir, "library_rows.json")))
         L.append(f"- Sign-off: DRC Magic row/array, KLayout cell/row/array: {dtext} "
-                 f"({'clean' if dok else 'FAIL'}); LVS {'match' if lvs.get('ok') else 'FAIL or not run'}")
+                 f"({'clean' if dok else 'FAIL'}); beside sky130_fd_sc_hd rows (kit rows Magic/KLayout, "
+                 f"rule-table lvtn.9 row/array/kit rows): {rtext} ({'clean' if rok else 'FAIL'}); "
+                 f"in the library rows (errors charged to this cell, Magic/KLayout/lvtn.9): {ltext} "
+                 f"({'clean' if lok else 'FAIL'}); LVS {'match' if lvs.get('ok') else 'FAIL or not run'}")
     L.append(f"- Layout: ![{cell} layout]({picture})" if picture else
              f"- Layout: no picture (no GDS of {cell}: run `make gds`)")
     ftext, fok = report.func_text(spec, func, cell, cmp)

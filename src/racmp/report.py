@@ -16,6 +16,9 @@ from .tech import CELL_HEIGHT
 CORNERS = ("tt", "ss")
 VDDS = ("1.8", "0.5")
 DRC_KEYS = ("magic_drc_row", "magic_drc_array", "klayout_drc_cell", "klayout_drc_row", "klayout_drc_array")
+# the placements beside sky130_fd_sc_hd rows and the rule-table lvtn.9 on the drawn layers
+ROWS_KEYS = ("magic_drc_kit_rows", "klayout_drc_kit_rows", "vt_drc_row", "vt_drc_array", "vt_drc_kit_rows")
+LIBRARY_CHECKS = ("magic_drc", "klayout_drc", "vt_drc")
 
 
 def _load(path):
@@ -33,12 +36,40 @@ def _cell_width(signoff):
     return cell_width(next(c for c in lib.cells if c.name == signoff["cell"]))
 
 
-def drc_text(checks):
+def drc_text(checks, keys=DRC_KEYS):
     parts = []
-    for k in DRC_KEYS:
+    for k in keys:
         r = checks.get(k)
         parts.append("not run" if r is None else str(r.get("count", "err")))
-    return " / ".join(parts), all(checks.get(k, {}).get("ok") for k in DRC_KEYS)
+    return " / ".join(parts), all(checks.get(k, {}).get("ok") for k in keys)
+
+
+def library_text(cell, library):
+    """Errors of the library rows (build/signoff/library_rows.json) charged to `cell`, per check
+    (Magic / KLayout / lvtn.9); 'not run' when the rows or a check are missing or the cell was
+    not in them."""
+    checks = (library or {}).get("checks", {})
+    if not library or cell not in library.get("cells", []) or \
+            any("by_cell" not in checks.get(k, {}) for k in LIBRARY_CHECKS):
+        return "not run", False
+    n = [len(checks[k]["by_cell"].get(cell, [])) for k in LIBRARY_CHECKS]
+    return " / ".join(map(str, n)), not any(n)
+
+
+def library_failures(library):
+    """Failures of the library rows that no cell's column shows: a check that did not run, or
+    errors charged to no cell."""
+    if library is None:
+        return ["library rows: not run (no build/signoff/library_rows.json)"]
+    out = []
+    for k, c in library.get("checks", {}).items():
+        if "error" in c:
+            out.append(f"library rows {k}: {c['error']}")
+        elif c.get("uncharged"):
+            out.append(f"library rows {k}: {len(c['uncharged'])} errors on no cell")
+    missing = [k for k in ("fixtures",) + LIBRARY_CHECKS if k not in library.get("checks", {})]
+    out += [f"library rows {k}: not run" for k in missing]
+    return out
 
 
 def dynamic_labels(cell):
@@ -93,18 +124,22 @@ def build_report(signoff_dir="build/signoff", func_dir="build/func", cmp_dir="bu
     func = {c: _load(os.path.join(func_dir, f"{c}.json")) for c in CORNERS}
     cmp = {c: _load(os.path.join(cmp_dir, f"{c}.json")) for c in CORNERS}
     head = ["cell", "width um", "area um2", "devices", "DRC Magic row/array, KLayout cell/row/array",
+            "kit rows Magic/KLayout, lvtn.9 row/array/kit rows", "library rows Magic/KLayout/lvtn.9",
             "LVS"] + [f"{c} {v} V" for c in CORNERS for v in VDDS]
+    library = _load(os.path.join(signoff_dir, "library_rows.json"))
     rows, failures = [], []
     for name, spec in CELLS.items():
         so = _load(os.path.join(signoff_dir, f"{name}.json"))
         if so is None:
-            rows.append([name, "", "", "", "not run", "not run"] + ["not run"] * 4)
+            rows.append([name, "", "", "", "not run", "not run", "not run", "not run"] + ["not run"] * 4)
             failures.append(f"{name}: sign-off not run")
             continue
         checks = so["checks"]
         w = _cell_width(so)
         ndev = sum(d.nf for d in table.get(name, []))
         dtext, dok = drc_text(checks)
+        rtext, rok = drc_text(checks, ROWS_KEYS)
+        ltext, lbok = library_text(name, library)
         lvs = checks.get("lvs")
         if spec.kind in ("tap", "fill"):
             dev = checks.get("devices", {})
@@ -115,8 +150,10 @@ def build_report(signoff_dir="build/signoff", func_dir="build/func", cmp_dir="bu
             lvs_text = "match" if lok else f"FAIL: {lvs.get('reason', lvs.get('error', '')) if lvs else 'not run'}"
         ftext, fok = func_text(spec, func, name, cmp)
         rows.append([name, f"{w:.2f}", f"{w * CELL_HEIGHT:.3f}", str(ndev), dtext if dok else f"FAIL {dtext}",
+                     rtext if rok else f"FAIL {rtext}", ltext if lbok else f"FAIL {ltext}",
                      lvs_text] + ftext)
-        for what, ok in (("DRC", dok), ("LVS", lok), ("extracted simulation", fok)):
+        for what, ok in (("DRC", dok), ("DRC beside kit rows", rok), ("DRC in the library rows", lbok),
+                         ("LVS", lok), ("extracted simulation", fok)):
             if not ok:
                 failures.append(f"{name}: {what}")
     lines = ["# racmp cells: sign-off", "",
@@ -125,6 +162,15 @@ def build_report(signoff_dir="build/signoff", func_dir="build/func", cmp_dir="bu
              "- DRC: error counts of Magic `drc(full)` (tap|cell|tap row; 3x3 array, alternate rows mirrored, "
              "taps between cells, sky130_fd_sc_hd__inv_1 abutting each row) and of the kit's KLayout deck "
              "sky130A_mr.drc (feol, beol, offgrid) on the lone cell, the row and the array.",
+             "- Kit rows: the tap|cell|tap row, mirrored, twice between three rows of sky130_fd_sc_hd "
+             "inverters (hvt pfet gates 0.235 um from their VPWR edge, at two x offsets) with kit taps and "
+             "fills: the cell shares VPWR and VGND with kit cells. Magic `drc(full)` and the KLayout deck "
+             "count errors on it; 'lvtn.9' counts the rule table's lvtn.9 (lvtn to hvtp 0.38 um, no overlap) "
+             "on the drawn layers of the row, the array and the kit rows, which neither deck checks "
+             "(racmp.verify.drc.vt_layer_check).",
+             "- Library rows: every cell of the library in 4 rows (fixed-seed shuffles, rows alternately "
+             "mirrored, a tap every 14 um), one placement for the whole library; each error box is charged "
+             "to the cells it touches, and the column gives this cell's charged errors per check.",
              "- LVS: netgen against schematics/<cell>.spice (written from sizing/devices.csv).",
              "- tt/ss x 1.8/0.5 V: ngspice on the Magic-extracted netlist with C parasitics, every input "
              "vector against the Verilog model, outputs >= 90% / <= 10% of VDD (5 fF load). Tie cells: DC, "
@@ -134,6 +180,7 @@ def build_report(signoff_dir="build/signoff", func_dir="build/func", cmp_dir="bu
              "",
              "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     lines += ["| " + " | ".join(r) + " |" for r in rows]
+    failures += library_failures(library)
     lines += ["", f"Failing: {len(failures)}" + (":" if failures else "")]
     lines += [f"- {f}" for f in failures]
     return "\n".join(lines) + "\n", failures

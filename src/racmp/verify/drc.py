@@ -69,11 +69,12 @@ puts "RACMP_END"
     return count, rules
 
 
-def klayout_drc(gds_list, workdir, threads=1, timeout=600):
+def klayout_drc(gds_list, workdir, threads=1, timeout=600, boxes=None):
     """Run the kit deck sky130A_mr.drc on each file, all in parallel.
 
     `gds_list` holds paths or (path, top) pairs; returns
-    {str(path): (count, ["rule xN", ...])}.
+    {str(path): (count, ["rule xN", ...])}. A dict passed as `boxes` receives
+    {str(path): [(rule, x0, y0, x1, y1), ...]} (um) of every item.
     """
     deck = tech() / "klayout/drc/sky130A_mr.drc"
     workdir = Path(workdir).resolve()   # the deck resolves a relative report path against the GDS
@@ -98,19 +99,31 @@ def klayout_drc(gds_list, workdir, threads=1, timeout=600):
         log.close()
         if rc != 0 or not report.exists():
             raise ToolError(f"klayout DRC of {key} failed (rc={rc}); see {log.name}")
-        results[key] = read_lyrdb(report)
+        results[key] = read_lyrdb(report, None if boxes is None else boxes.setdefault(key, []))
     return results
 
 
-def read_lyrdb(path):
-    """(item count, ["rule xN", ...]) from a KLayout report database."""
+def read_lyrdb(path, boxes=None):
+    """(item count, ["rule xN", ...]) from a KLayout report database; a list passed as `boxes`
+    receives (rule, x0, y0, x1, y1) in um of each item's values."""
+    import klayout.db  # noqa: F401 - the geometry types of the items' values
     import klayout.rdb as rdb
 
     db = rdb.ReportDatabase("")
     db.load(str(path))
     names = Counter()
     for item in db.each_item():
-        names[db.category_by_id(item.category_id()).name().strip("'")] += 1
+        rule = db.category_by_id(item.category_id()).name().strip("'")
+        names[rule] += 1
+        if boxes is None:
+            continue
+        for v in item.each_value():
+            shape = (v.edge_pair() if v.is_edge_pair() else v.polygon() if v.is_polygon()
+                     else v.box() if v.is_box() else v.edge() if v.is_edge() else None)
+            if shape is None:
+                raise ToolError(f"{path}: an item of {rule} has no geometry")
+            b = shape.bbox()
+            boxes.append((rule, round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3)))
     return sum(names.values()), [f"{k} x{n}" for k, n in sorted(names.items())]
 
 

@@ -31,9 +31,12 @@ SITE = 0.46
 # hvt FET) then measures straight across the shared rail.
 KIT_ROW_CELLS = tuple(f"sky130_fd_sc_hd__inv_{n}" for n in (16, 12, 8, 6, 4, 2))
 KIT_FILL = "sky130_fd_sc_hd__fill_1"
-# The two kit rows across our VPWR rails start at these offsets (sites left of x=0): the joints
-# between inverters of one (kit tap, inverter edges) fall inside inverters of the other.
+# The two kit rows across our VPWR rails start at these offsets (sites left of x=0), half an
+# inv_16 apart: the joints between inverters of one (kit tap, inverter edges) fall inside
+# inverters of the other. Each kit row runs KIT_ROW_PAST sites (an inv_16 and its tap) past the
+# right end of our row, so that the kit fill at its end faces none of our cells.
 KIT_ROW_SHIFTS = (0, 8, 0)
+KIT_ROW_PAST = 17
 # Library rows: at most this much cell width between two taps (Magic LU.2/LU.3: every diffusion
 # within 15 um of a tap of its well)
 TAP_EVERY = 14.0
@@ -160,7 +163,7 @@ def build_kit_rows(gds_dir, cell, workdir, tap=TAP):
     width = sum(cell_width(p) for p in ours)
     for r, shift in enumerate(KIT_ROW_SHIFTS):
         x0 = -shift * SITE
-        x1 = x0 + math.ceil((width - x0) / SITE - 1e-6) * SITE
+        x1 = x0 + (math.ceil((width - x0) / SITE - 1e-6) + KIT_ROW_PAST) * SITE
         kit_row(col, top, 2 * r * ROW_H, x0, x1)
         if r < len(KIT_ROW_SHIFTS) - 1:
             _place_row(top, ours, 2 * r * ROW_H + ROW_H, mirrored=True)

@@ -110,6 +110,11 @@ def charge(boxes, placed, margin=0.01):
     return out
 
 
+def _charged(boxes, placed):
+    """by_cell (charge) and the boxes that touch no placed cell (counted, never dropped)."""
+    return {"by_cell": charge(boxes, placed), "uncharged": [b for b in boxes if not charge([b], placed)]}
+
+
 def library_rows(gds_dir, cells, work):
     """The library rows of `cells` under Magic, the kit's KLayout deck and lvtn.9; the result
     (also <work>/library_rows.json) holds each check's count and the errors charged per cell."""
@@ -131,15 +136,16 @@ def library_rows(gds_dir, cells, work):
         def magic():
             boxes = []
             n, rules = drc.magic_drc(path, top, wd / "magic", boxes=boxes)
-            return {**_drc_result(n, rules, path), "by_cell": charge(boxes, placed)}
+            return {**_drc_result(n, rules, path), **_charged(boxes, placed)}
 
         def klayout():
-            n, rules = drc.klayout_drc([(path, top)], wd / "klayout")[str(path)]
-            return _drc_result(n, rules, path)
+            boxes = {}
+            n, rules = drc.klayout_drc([(path, top)], wd / "klayout", boxes=boxes)[str(path)]
+            return {**_drc_result(n, rules, path), **_charged(boxes[str(path)], placed)}
 
         def vt():
             n, rules, boxes = drc.vt_layer_check(path, top, wd / "vt")
-            return {**_drc_result(n, rules, path), "by_cell": charge(boxes, placed)}
+            return {**_drc_result(n, rules, path), **_charged(boxes, placed)}
 
         for name, fn in (("magic_drc", magic), ("klayout_drc", klayout), ("vt_drc", vt)):
             _check(checks, name, fn)

@@ -15,8 +15,11 @@ topology still flags an error, a short glitch included, at a 0.5 V supply.
     sizing/devices.csv + src/racmp/cells (pins, function)
       -> make views      schematics/<cell>.spice (LVS reference, from the table), verilog/<cell>.v
       -> make gds        build/gds/<cell>.gds
-      -> make signoff    Magic drc(full) + kit KLayout deck (tap row, mirrored 3x3 array abutting
-                         sky130_fd_sc_hd__inv_1), netgen LVS, Magic extraction -> build/signoff, build/ext
+      -> make signoff    Magic drc(full) + kit KLayout deck + the rule table's lvtn.9 on drawn layers
+                         (tap row; mirrored 3x3 array abutting sky130_fd_sc_hd__inv_1; kit rows: the
+                         row mirrored between rows of kit inverters, sharing VPWR and VGND with them;
+                         library rows: all cells, 4 fixed-seed shuffled rows), netgen LVS, Magic
+                         extraction -> build/signoff, build/ext
       -> make func       ngspice on the extracted netlists (C parasitics), tt and ss, 1.8 V and 0.5 V,
                          every input vector against the Verilog model (one session per corner)
       -> make cmp        the 4-bit comparators (a) static, (b) DOR4 + feedback keeper, (c) DOR4 +
@@ -51,7 +54,25 @@ topology still flags an error, a short glitch included, at a 0.5 V supply.
   columns; `route.py` the li1/met1 channel router (a rail contact that cannot run straight to its rail is
   routed like a signal); `cellgen.py` draws a cell (optionally in placement stages, CellSpec.stages);
   `cells/` the registry.
-- `src/racmp/verify/` DRC, LVS, extraction, fixtures; `src/racmp/char/functional.py` the extracted
+- Threshold implants (template.py, one edge profile for every cell): the kit draws hvtp over the
+  full width of its cells from y = 1.25 um to the VPWR edge, and puts hvt pfet gates 0.235 um from
+  that edge (tech.KIT_*, read off the kit's GDS; tests/cases/test_rows.py checks them). Our lvtn
+  therefore stays 0.38 um (the rule table's lvtn.9, lvtn to hvtp, no overlap) below VPWR and, above
+  y = 0.87, from the side edges, and 0.19 um above VGND (two mirrored rows' lvtn then lvtn.2 apart;
+  a kit cell on the diagonal leaves no touching corners). Gates sit 0.18 inside it: p diffusion
+  hangs from y = 2.16 (Magic's lvtn.9, lvt FET to hvt FET 0.74 um, is then met by 0.795 um against
+  any kit cell across VPWR), n diffusion sits on y = 0.37, gates are 0.56 um from the side edges;
+  an hvt keeper's hvtp obeys the same profile. The tallest fingers are 0.52 um (n) and 0.675 um
+  (p), down from 0.60 and 0.94: every device that was at the tallest finger was resized to the new
+  one (sizing/devices.csv). Before this profile (up to 2062c7e) lvt p gates came 0.515 um from a kit
+  hvt gate across VPWR (Magic lvtn.9 errors in routed blocks with kit cells), lvtn touched the
+  kit's hvtp beside and across the rail, and two cells' lvtn met across VPWR in a 0.335 um neck.
+  Cell widths that changed (um, before -> now): inv_1 1.38 -> 1.84 (+33 %), buf_2, tiehi_2,
+  tielo_2 2.76 -> 3.22 (+17 %), or4_1 4.14 -> 4.60 (+11 %), stinv_1 4.14 -> 4.60 (+11 %), stnor2_1
+  5.52 -> 5.98 (+8 %), dor4fb_1 8.28 -> 8.74 (+6 %), dor4wk_1 11.04 -> 11.50 (+4 %), dor4wk_2
+  11.96 -> 12.42 (+4 %), stxor2_1 and stor4_1 12.88 -> 13.34 (+4 %), pgen_1 18.86 -> 19.32 (+2 %);
+  the other 15 cells kept their width (lef/racmp.lef at 2062c7e and now).
+- `src/racmp/verify/` DRC, LVS, extraction, fixtures (row, array, kit rows, library rows); `src/racmp/char/functional.py` the extracted
   truth-table bench; `src/racmp/report.py` the cells report.
 - Tests in `tests/cases/` (the project's own), files from elsewhere in `tests/fixtures/`.
 

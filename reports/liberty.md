@@ -9,14 +9,13 @@ other worker counts stay in the table below; a run of other code replaces them.
 
 | cores | workers | code commit | command | wall time | jobs' time (s) |
 |---|---|---|---|---|---|
-| 2 | 2 | `3d6cccc58c03` | `python -m racmp.char.liberty --out-dir lib --work build/char -j 2 --report reports/liberty.md` | **689 s (11.5 min)** | 1377 |
-| 8 | 8 | `3d6cccc58c03` | `python -m racmp.char.liberty --out-dir lib --work build/char -j 8 --report reports/liberty.md` | **149 s (2.5 min)** | 1192 |
+| 8 | 3 | `4dbe5132686e` | `python -m racmp.char.liberty --out-dir lib --work build/char -j 3 --report reports/liberty.md` | **432 s (7.2 min)** | 1294 |
 
-This run: 8 cores available, 8 workers, load average 7.6 at its end.
+This run: 8 cores available, 3 workers, load average 7.1 at its end.
 
 | file | cells | timing arcs | leakage states | jobs' time (s) | longest job (s) | failed cells |
 |---|---|---|---|---|---|---|
-| `lib/racmp__tt_025C_1v80.lib` | 27 | 61 | 94 | 295 | 53 (racmp__dor4wk_2) | none |
-| `lib/racmp__ss_025C_1v80.lib` | 27 | 61 | 94 | 322 | 54 (racmp__dor4wk_2) | none |
-| `lib/racmp__tt_025C_0v50.lib` | 27 | 61 | 94 | 284 | 42 (racmp__dor4wk_2) | none |
-| `lib/racmp__ss_025C_0v50.lib` | 27 | 61 | 94 | 291 | 49 (racmp__dor4wk_2) | none |
+| `lib/racmp__tt_025C_1v80.lib` | 27 | 61 | 94 | 351 | 61 (racmp__dor4wk_2) | none |
+| `lib/racmp__ss_025C_1v80.lib` | 27 | 61 | 94 | 331 | 55 (racmp__dor4wk_2) | none |
+| `lib/racmp__tt_025C_0v50.lib` | 27 | 61 | 94 | 309 | 48 (racmp__dor4wk_2) | none |
+| `lib/racmp__ss_025C_0v50.lib` | 27 | 61 | 94 | 302 | 44 (racmp__dor4wk_2) | none |
