@@ -548,3 +548,38 @@ def test_profile_vgnd_past_the_limit(tmp_path):
     _, _, placed = fixtures.build_library_rows(d, cells, tmp_path / "placement")
     for box in lyrdb_boxes(reports[0]):
         assert bad_cell in signoff.charge([box], placed), box
+
+
+# ---- 10. missing or garbled inputs of the library rows are failures --------------------------------
+
+def test_library_rows_missing_and_garbled_input(tmp_path):
+    d = tmp_path / "lib"
+    d.mkdir()
+    for n in (fixtures.TAP, "racmp__inv_1"):
+        shutil.copy(GDS_DIR / f"{n}.gds", d)
+    res = signoff.library_rows(d, ["racmp__inv_1", "racmp__nosuch_1"], tmp_path / "work")
+    assert res["ok"] is False and "racmp__nosuch_1" in res["checks"]["fixtures"]["error"], res
+    assert set(res["checks"]) == {"fixtures"}          # no check ran on a placement never built
+    (d / "racmp__inv_1.gds").write_bytes(b"not a GDS stream")
+    res = signoff.library_rows(d, ["racmp__inv_1"], tmp_path / "work2")
+    assert res["ok"] is False and "error" in res["checks"]["fixtures"], res
+    assert json.loads((tmp_path / "work2" / "library_rows.json").read_text())["ok"] is False
+
+
+def test_report_library_columns():
+    from racmp import report
+    assert report.library_text("racmp__inv_1", None) == ("not run", False)
+    assert report.library_failures(None) == ["library rows: not run (no build/signoff/library_rows.json)"]
+    ok = {"cells": ["racmp__inv_1", "racmp__or4_1"], "checks": {
+        "fixtures": {"ok": True},
+        "magic_drc": {"ok": True, "count": 0, "by_cell": {}, "uncharged": []},
+        "klayout_drc": {"ok": False, "count": 2, "by_cell": {"racmp__or4_1": ["lvtn.2", "lvtn.2"]},
+                        "uncharged": []},
+        "vt_drc": {"ok": False, "count": 1, "by_cell": {}, "uncharged": [("lvtn.9", 0, 0, 1, 1)]}}}
+    assert report.library_text("racmp__inv_1", ok) == ("0 / 0 / 0", True)
+    assert report.library_text("racmp__or4_1", ok) == ("0 / 2 / 0", False)
+    assert report.library_text("racmp__buf_1", ok) == ("not run", False)     # not in the rows
+    assert report.library_failures(ok) == ["library rows vt_drc: 1 errors on no cell"]
+    del ok["checks"]["vt_drc"]
+    assert report.library_text("racmp__inv_1", ok) == ("not run", False)
+    assert report.library_failures(ok) == ["library rows vt_drc: not run"]

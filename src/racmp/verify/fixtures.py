@@ -60,7 +60,12 @@ class _Collector:
         key = (str(gds), top)
         if key in self._cache:
             return self._cache[key]
-        lib = gdstk.read_gds(str(gds))
+        if not Path(gds).is_file():
+            raise ValueError(f"no GDS file {gds} (cell {top})")
+        try:
+            lib = gdstk.read_gds(str(gds))
+        except (OSError, RuntimeError) as e:
+            raise ValueError(f"{gds}: not a readable GDS file (cell {top}): {e}") from None
         cells = {c.name: c for c in lib.cells}
         if top not in cells:
             raise ValueError(f"{gds}: no cell {top}")
