@@ -8,9 +8,9 @@ import pytest
 from conftest import ROOT
 
 BAD = {
-    "negative W": ("racmp__inv_1,MN,sky130_fd_pr__nfet_01v8_lvt,Y,A,VGND,0.60,", "racmp__inv_1,MN,sky130_fd_pr__nfet_01v8_lvt,Y,A,VGND,-0.60,", "W=-0.6 must be positive"),
+    "negative W": ("racmp__inv_1,MN,sky130_fd_pr__nfet_01v8_lvt,Y,A,VGND,0.52,", "racmp__inv_1,MN,sky130_fd_pr__nfet_01v8_lvt,Y,A,VGND,-0.52,", "W=-0.52 must be positive"),
     "unknown device": ("racmp__inv_1,MN,sky130_fd_pr__nfet_01v8_lvt,", "racmp__inv_1,MN,sky130_fd_pr__nfet_99v9_lvt,", "unknown device 'sky130_fd_pr__nfet_99v9_lvt'"),
-    "short L": ("racmp__inv_1,MN,sky130_fd_pr__nfet_01v8_lvt,Y,A,VGND,0.60,0.35", "racmp__inv_1,MN,sky130_fd_pr__nfet_01v8_lvt,Y,A,VGND,0.60,0.15", "L=0.15 below 0.35 um, the minimum for lvt logic devices"),
+    "short L": ("racmp__inv_1,MN,sky130_fd_pr__nfet_01v8_lvt,Y,A,VGND,0.52,0.35", "racmp__inv_1,MN,sky130_fd_pr__nfet_01v8_lvt,Y,A,VGND,0.52,0.15", "L=0.15 below 0.35 um, the minimum for lvt logic devices"),
 }
 
 
@@ -37,7 +37,9 @@ def test_failed_build_keeps_earlier_output(flow, tmp_path):
     out.mkdir()
     shutil.copy(ROOT / "build/gds/racmp__inv_1.gds", out)
     table = tmp_path / "devices.csv"
-    table.write_text((ROOT / "sizing/devices.csv").read_text().replace(",Y,A,VGND,0.60,0.35", ",Y,A,VGND,0.60,0.15", 1))
+    text = (ROOT / "sizing/devices.csv").read_text()
+    assert ",Y,A,VGND,0.52,0.35" in text        # the damage below must change the table
+    table.write_text(text.replace(",Y,A,VGND,0.52,0.35", ",Y,A,VGND,0.52,0.15", 1))
     before = (out / "racmp__inv_1.gds").read_bytes()
     subprocess.run([sys.executable, "-m", "racmp.build", "gds", "--table", str(table), "--out", str(out),
                     "--cells", "racmp__inv_1"], capture_output=True, text=True)

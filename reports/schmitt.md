@@ -17,30 +17,30 @@ One ngspice session per corner; each (cell, swept input) of our cells (Schmitt c
 
 Why so slow: a Schmitt cell leaves its vanishing branch late, by a lag that falls only as (ramp time)^(-2/3) (slow passage through the fold; worst row, stxor2_1 A ss 0.5 V VT-: 245.2 mV at 4 ms, 251.1 at 100 ms, 251.7 at 1 s), so a 2x slower ramp moves a VT by only 37 % of its remaining lag. Error of a VT: <= 0.17 mV of lag left at 1 s (0.05 mV at 1.8 V, 10 ms), and ngspice may switch up to one time step early (runs with 2-7x finer steps move every VT by <= 0.20 mV at 1.8 V, <= 0.13 mV at 0.5 V, tt and ss): within 0.4 mV of the quasi-static value.
 
-Quasi-static check, in every run (the same session re-runs every supply with the ramps 2x slower, same input step): every VT of our cells must move by at most 0.50 mV, or the run fails. Largest move: 0.20 mV (racmp__stor4_1:C tt 1.8 V vt_minus).
+Quasi-static check, in every run (the same session re-runs every supply with the ramps 2x slower, same input step): every VT of our cells must move by at most 0.50 mV, or the run fails. Largest move: 0.24 mV (racmp__stor4_1:B tt 1.8 V vt_plus).
 
 ## Hysteresis (VT+ / VT- / window, mV)
 
 | cell | input (others) | tt 1.8 V | tt 0.5 V | ss 1.8 V | ss 0.5 V |
 |---|---|---|---|---|---|
-| racmp__stinv_1 | A (-) | 1102 / 771 / **331** (18%) | 383 / 287 / **96** (19%) | 1101 / 759 / **342** (19%) | 365 / 263 / **102** (20%) |
-| racmp__stnand2_1 | A (B=1) | 1165 / 723 / **441** (25%) | 381 / 278 / **103** (21%) | 1158 / 706 / **452** (25%) | 359 / 248 / **110** (22%) |
-| racmp__stnand2_1 | B (A=1) | 1118 / 724 / **394** (22%) | 379 / 278 / **101** (20%) | 1112 / 707 / **406** (23%) | 357 / 248 / **109** (22%) |
-| racmp__stnor2_1 | A (B=0) | 1173 / 724 / **449** (25%) | 385 / 285 / **99** (20%) | 1178 / 712 / **466** (26%) | 369 / 264 / **105** (21%) |
-| racmp__stnor2_1 | B (A=0) | 1173 / 753 / **420** (23%) | 385 / 287 / **98** (20%) | 1178 / 746 / **432** (24%) | 369 / 265 / **104** (21%) |
+| racmp__stinv_1 | A (-) | 1123 / 731 / **391** (22%) | 379 / 280 / **99** (20%) | 1125 / 716 / **408** (23%) | 360 / 252 / **108** (22%) |
+| racmp__stnand2_1 | A (B=1) | 1195 / 730 / **464** (26%) | 382 / 279 / **103** (21%) | 1190 / 712 / **478** (27%) | 361 / 250 / **111** (22%) |
+| racmp__stnand2_1 | B (A=1) | 1148 / 731 / **417** (23%) | 380 / 279 / **101** (20%) | 1144 / 712 / **431** (24%) | 360 / 250 / **110** (22%) |
+| racmp__stnor2_1 | A (B=0) | 1164 / 671 / **493** (27%) | 379 / 277 / **102** (20%) | 1169 / 658 / **512** (28%) | 362 / 251 / **111** (22%) |
+| racmp__stnor2_1 | B (A=0) | 1164 / 703 / **461** (26%) | 379 / 279 / **101** (20%) | 1169 / 695 / **474** (26%) | 362 / 253 / **109** (22%) |
 | racmp__stxor2_1 | A (B=0) | 1167 / 733 / **434** (24%) | 379 / 279 / **100** (20%) | 1170 / 716 / **454** (25%) | 361 / 252 / **109** (22%) |
 | racmp__stxor2_1 | B (A=0) | 1167 / 733 / **434** (24%) | 379 / 279 / **100** (20%) | 1170 / 716 / **454** (25%) | 361 / 252 / **109** (22%) |
-| racmp__stor4_1 | A (B=0 C=0 D=0) | 1173 / 724 / **449** (25%) | 385 / 285 / **99** (20%) | 1178 / 712 / **466** (26%) | 369 / 264 / **105** (21%) |
-| racmp__stor4_1 | B (A=0 C=0 D=0) | 1173 / 753 / **420** (23%) | 385 / 287 / **98** (20%) | 1178 / 746 / **432** (24%) | 369 / 265 / **104** (21%) |
-| racmp__stor4_1 | C (A=0 B=0 D=0) | 1173 / 724 / **449** (25%) | 385 / 285 / **99** (20%) | 1178 / 712 / **466** (26%) | 369 / 264 / **105** (21%) |
-| racmp__stor4_1 | D (A=0 B=0 C=0) | 1173 / 753 / **420** (23%) | 385 / 287 / **98** (20%) | 1178 / 747 / **432** (24%) | 369 / 265 / **104** (21%) |
-| racmp__inv_1 (no Schmitt) | A (-) | 893 / 893 / **0** (0%) | 382 / 382 / **0** (0%) | 885 / 885 / **0** (0%) | 348 / 348 / **0** (0%) |
-| racmp__xor2_1 (no Schmitt) | A (B=0) | 847 / 847 / **0** (0%) | 366 / 366 / **0** (0%) | 846 / 846 / **0** (0%) | 333 / 333 / **0** (0%) |
-| racmp__xor2_1 (no Schmitt) | B (A=0) | 882 / 882 / **0** (0%) | 366 / 366 / **0** (0%) | 876 / 876 / **0** (0%) | 333 / 333 / **0** (0%) |
-| racmp__or4_1 (no Schmitt) | A (B=0 C=0 D=0) | 835 / 835 / **0** (0%) | 372 / 372 / **0** (0%) | 841 / 841 / **0** (0%) | 344 / 344 / **0** (0%) |
-| racmp__or4_1 (no Schmitt) | B (A=0 C=0 D=0) | 856 / 856 / **0** (0%) | 373 / 373 / **0** (0%) | 859 / 859 / **0** (0%) | 344 / 344 / **0** (0%) |
-| racmp__or4_1 (no Schmitt) | C (A=0 B=0 D=0) | 880 / 880 / **0** (0%) | 373 / 373 / **0** (0%) | 882 / 882 / **0** (0%) | 344 / 344 / **0** (0%) |
-| racmp__or4_1 (no Schmitt) | D (A=0 B=0 C=0) | 908 / 908 / **0** (0%) | 373 / 373 / **0** (0%) | 910 / 910 / **0** (0%) | 344 / 344 / **0** (0%) |
+| racmp__stor4_1 | A (B=0 C=0 D=0) | 1164 / 671 / **493** (27%) | 379 / 277 / **103** (21%) | 1169 / 658 / **512** (28%) | 362 / 251 / **111** (22%) |
+| racmp__stor4_1 | B (A=0 C=0 D=0) | 1164 / 703 / **461** (26%) | 379 / 278 / **101** (20%) | 1169 / 695 / **474** (26%) | 362 / 252 / **109** (22%) |
+| racmp__stor4_1 | C (A=0 B=0 D=0) | 1164 / 671 / **493** (27%) | 379 / 277 / **103** (21%) | 1169 / 657 / **512** (28%) | 362 / 251 / **111** (22%) |
+| racmp__stor4_1 | D (A=0 B=0 C=0) | 1164 / 703 / **461** (26%) | 379 / 278 / **101** (20%) | 1169 / 695 / **474** (26%) | 362 / 253 / **109** (22%) |
+| racmp__inv_1 (no Schmitt) | A (-) | 873 / 873 / **0** (0%) | 378 / 378 / **0** (0%) | 867 / 867 / **0** (0%) | 341 / 341 / **0** (0%) |
+| racmp__xor2_1 (no Schmitt) | A (B=0) | 849 / 849 / **0** (0%) | 367 / 367 / **0** (0%) | 848 / 848 / **0** (0%) | 334 / 334 / **0** (0%) |
+| racmp__xor2_1 (no Schmitt) | B (A=0) | 884 / 884 / **0** (0%) | 367 / 367 / **0** (0%) | 878 / 878 / **0** (0%) | 334 / 334 / **0** (0%) |
+| racmp__or4_1 (no Schmitt) | A (B=0 C=0 D=0) | 796 / 796 / **0** (0%) | 367 / 367 / **0** (0%) | 803 / 803 / **0** (0%) | 336 / 336 / **0** (0%) |
+| racmp__or4_1 (no Schmitt) | B (A=0 C=0 D=0) | 814 / 814 / **0** (0%) | 367 / 367 / **0** (0%) | 819 / 819 / **0** (0%) | 336 / 336 / **0** (0%) |
+| racmp__or4_1 (no Schmitt) | C (A=0 B=0 D=0) | 837 / 837 / **0** (0%) | 367 / 367 / **0** (0%) | 840 / 840 / **0** (0%) | 336 / 336 / **0** (0%) |
+| racmp__or4_1 (no Schmitt) | D (A=0 B=0 C=0) | 861 / 861 / **0** (0%) | 367 / 367 / **0** (0%) | 866 / 866 / **0** (0%) | 335 / 335 / **0** (0%) |
 
 ## Noise margins at 0.5 V (mV)
 
@@ -48,22 +48,22 @@ Unity-gain definition per branch: VIL on the rising-input branch, VIH on the fal
 
 | cell | corner | VTC | VIL | VIH | NML | NMH | min(NML, NMH) | NML+NMH | out at 0 / VDD |
 |---|---|---|---|---|---|---|---|---|---|
-| racmp__stinv_1 | tt | ramp | 376 | 294 | 369 | 192 | 192 | 561 | 500 / 0 |
-| racmp__stinv_1 | ss | ramp | 358 | 269 | 350 | 221 | 221 | 572 | 500 / 0 |
-| racmp__stnand2_1 | tt | ramp | 374 | 285 | 366 | 199 | 199 | 565 | 500 / 0 |
-| racmp__stnand2_1 | ss | ramp | 352 | 254 | 344 | 235 | 235 | 579 | 500 / 0 |
-| racmp__stnor2_1 | tt | ramp | 378 | 292 | 369 | 194 | 194 | 563 | 500 / 0 |
-| racmp__stnor2_1 | ss | ramp | 363 | 270 | 355 | 220 | 220 | 575 | 500 / 0 |
+| racmp__stinv_1 | tt | ramp | 372 | 286 | 364 | 199 | 199 | 562 | 500 / 0 |
+| racmp__stinv_1 | ss | ramp | 354 | 258 | 346 | 232 | 232 | 577 | 500 / 0 |
+| racmp__stnand2_1 | tt | ramp | 375 | 285 | 366 | 199 | 199 | 565 | 500 / 0 |
+| racmp__stnand2_1 | ss | ramp | 355 | 256 | 347 | 233 | 233 | 580 | 500 / 0 |
+| racmp__stnor2_1 | tt | ramp | 372 | 283 | 364 | 201 | 201 | 565 | 500 / 0 |
+| racmp__stnor2_1 | ss | ramp | 356 | 257 | 347 | 233 | 233 | 580 | 500 / 0 |
 | racmp__stxor2_1 | tt | ramp | 378 | 280 | 377 | 220 | 220 | 597 | 1 / 500 |
 | racmp__stxor2_1 | ss | ramp | 360 | 252 | 360 | 247 | 247 | 607 | 0 / 500 |
-| racmp__stor4_1 | tt | ramp | 384 | 286 | 382 | 214 | 214 | 596 | 1 / 500 |
-| racmp__stor4_1 | ss | ramp | 368 | 264 | 368 | 235 | 235 | 604 | 0 / 500 |
-| racmp__inv_1 | tt | ramp | 344 | 410 | 328 | 73 | 73 | 400 | 500 / 0 |
-| racmp__inv_1 | ss | ramp | 312 | 374 | 297 | 110 | 110 | 407 | 500 / 0 |
-| racmp__xor2_1 | tt | ramp | 358 | 374 | 354 | 125 | 125 | 479 | 0 / 500 |
-| racmp__xor2_1 | ss | ramp | 328 | 340 | 325 | 159 | 159 | 484 | 0 / 500 |
-| racmp__or4_1 | tt | ramp | 364 | 380 | 361 | 119 | 119 | 480 | 0 / 500 |
-| racmp__or4_1 | ss | ramp | 338 | 350 | 336 | 149 | 149 | 485 | 0 / 500 |
+| racmp__stor4_1 | tt | ramp | 378 | 278 | 377 | 222 | 222 | 600 | 1 / 500 |
+| racmp__stor4_1 | ss | ramp | 362 | 252 | 361 | 248 | 248 | 610 | 0 / 500 |
+| racmp__inv_1 | tt | ramp | 340 | 406 | 323 | 75 | 75 | 399 | 500 / 0 |
+| racmp__inv_1 | ss | ramp | 304 | 368 | 289 | 117 | 117 | 406 | 500 / 0 |
+| racmp__xor2_1 | tt | ramp | 358 | 374 | 355 | 124 | 124 | 479 | 0 / 500 |
+| racmp__xor2_1 | ss | ramp | 328 | 340 | 326 | 159 | 159 | 485 | 0 / 500 |
+| racmp__or4_1 | tt | ramp | 359 | 374 | 355 | 124 | 124 | 479 | 0 / 500 |
+| racmp__or4_1 | ss | ramp | 330 | 342 | 328 | 157 | 157 | 485 | 0 / 500 |
 | sky130_fd_sc_hd__inv_1 | tt | .dc | 176 | 242 | 159 | 243 | 159 | 402 | 500 / 0 |
 | sky130_fd_sc_hd__inv_1 | ss | .dc | 154 | 230 | 135 | 252 | 135 | 387 | 500 / 0 |
 | sky130_fd_sc_hd__xor2_1 | tt | .dc | 204 | 214 | 202 | 284 | 202 | 486 | 0 / 500 |
@@ -75,8 +75,8 @@ Unity-gain definition per branch: VIL on the rising-input branch, VIH on the fal
 
 | cell | width um | Magic DRC row/array | KLayout DRC cell/row/array | LVS | truth table tt/ss x 1.8/0.5 V |
 |---|---|---|---|---|---|
-| racmp__stinv_1 | 4.14 | 0/0 | 0/0/0 | match | ok ok ok ok |
+| racmp__stinv_1 | 4.60 | 0/0 | 0/0/0 | match | ok ok ok ok |
 | racmp__stnand2_1 | 6.44 | 0/0 | 0/0/0 | match | ok ok ok ok |
-| racmp__stnor2_1 | 5.52 | 0/0 | 0/0/0 | match | ok ok ok ok |
-| racmp__stxor2_1 | 12.88 | 0/0 | 0/0/0 | match | ok ok ok ok |
-| racmp__stor4_1 | 12.88 | 0/0 | 0/0/0 | match | ok ok ok ok |
+| racmp__stnor2_1 | 5.98 | 0/0 | 0/0/0 | match | ok ok ok ok |
+| racmp__stxor2_1 | 13.34 | 0/0 | 0/0/0 | match | ok ok ok ok |
+| racmp__stor4_1 | 13.34 | 0/0 | 0/0/0 | match | ok ok ok ok |
