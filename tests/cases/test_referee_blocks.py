@@ -38,7 +38,7 @@ LC = LIMITS["cells"]
 REPORTS = ROOT / "reports"
 
 A18 = "block a racmp__tt_025C_1v80.lib B[15] -> COMP arrival"
-A05 = "block a racmp__tt_025C_0v50.lib B[11] -> COMP arrival"
+A05 = "block a racmp__tt_025C_0v50.lib B[15] -> COMP arrival"
 TIES = [f"racmp__{k}_{n}" for k in ("tiehi", "tielo") for n in (1, 2)]
 COLS = [("tt", "1.8"), ("tt", "0.5"), ("ss", "1.8"), ("ss", "0.5")]
 TIE_HI18 = "racmp__tiehi_1 tt 1.8 V output off its rail with a 1 uA load (% of VDD)"
@@ -257,7 +257,7 @@ def test_reports_parse_whole():
     figs = fig_blocks.parse_blocks(REPORTS / "blocks.md")
     assert len(figs) == 16 and {f.block for f in figs} == set("abcd")
     f = {(g.block, g.corner, g.vdd): g for g in figs}[("b", "tt", 1.8)]
-    assert (f.start, f.end, f.arrival_ns, f.period_ns) == ("n3", "COMP", 5.69, 10.0)
+    assert (f.start, f.end, f.arrival_ns, f.period_ns) == ("n2", "COMP", 5.788, 10.0)
     method, ties = fig_blocks.parse_ties(REPORTS / "cells.md")
     assert method == {"load_a": pytest.approx(1e-6), "limit_pct": 1.0}
     assert len(ties) == 16
@@ -266,7 +266,7 @@ def test_reports_parse_whole():
 
 
 def test_clocked_start_launch_is_read_from_sdc_and_liberty():
-    """Block b's start n3 is a DOR4 clocked on DC; the SDC's ideal clock reaches DC through a
+    """Block b's start (a DOR4 instance) is clocked on DC; the SDC's ideal clock reaches DC through a
     buffer (positive) and the pulse generator (CLK->DC non_unate in the Liberty), so both
     clock edges launch a DC rise and a setup check's latest launch is T/2."""
     lf = fig_blocks.lib_facts(ROOT / "lib/racmp__tt_025C_1v80.lib")

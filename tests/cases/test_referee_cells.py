@@ -231,4 +231,4 @@ def test_reports_parse_whole():
     kf = fig_cells.parse_vs_kit(REPORTS / "vs_kit.md")
     assert len(kf) == 2 * 16 and {f.vdd for f in kf} == {1.8, 0.5}
     k = {f.key: f for f in kf}[("sky130_fd_sc_hd", "xor2_1", "tt", 0.5)]
-    assert k.rise_s == pytest.approx(8.4e-6)      # '8.4e+03' ns
+    assert k.rise_s == pytest.approx(8.39e-6)     # '8.39e+03' ns

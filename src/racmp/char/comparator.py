@@ -864,6 +864,10 @@ def swap_nets(netlist: Path | str, cell: str, a: str, b: str, out: Path | str) -
 
 HOLD_SETTLE_FRAC = 0.1      # reset length and DC delay, fraction of the window
 HOLD_EDGE_FRAC = 0.002      # RESET_B / DC edges, fraction of the window
+# Largest time step: a fraction of an edge. The B-source edges set no breakpoints, and a step as
+# long as the DC edge put a 3 mV numerical dip in N as DC rose (ff 125 C 1.8 V, min V(N) 1.797 V;
+# 1.79995 V at edge/4 and 1.79999 V at edge/100).
+HOLD_STEPS_PER_EDGE = 4
 
 
 def longest_window(results_dir: Path | str = "build/cmp") -> dict:
@@ -963,7 +967,7 @@ def keeper_hold(cells: dict[str, tuple[Path | str, str]], *, corner: str = "ff",
               f"dc VNF 0 {v:g} {v / 1000:g}",
               f"wrdata {work.resolve()}/trip_{idx}.txt " +
               " ".join(f"v(zt_{lab.lower()})" for lab in cells), "destroy all",
-              f"tran {w / 2000:g} {(w_on + 1) * w:g} 0 {w / 500:g}",
+              f"tran {w / 2000:g} {(w_on + 1) * w:g} 0 {HOLD_EDGE_FRAC * w / HOLD_STEPS_PER_EDGE:g}",
               f"wrdata {work.resolve()}/hold_{idx}.txt " + " ".join(saves), "destroy all"]
     c += ["quit", ".endc", ".end"]
     (work / "deck.sp").write_text("\n".join(d + c) + "\n")

@@ -60,7 +60,7 @@ All inputs low, DC high after a reset for the window; N must stay above the Z tr
 
 | cell | VDD (V) | window (ns) | min V(N) (V) | Z trip (V) | margin (mV) | result |
 |---|---|---|---|---|---|---|
-| racmp__dor4fb_1 | 1.8 | 436 | 1.797 | 0.781 | 1016 | pass |
+| racmp__dor4fb_1 | 1.8 | 436 | 1.800 | 0.781 | 1019 | pass |
 | racmp__dor4fb_1 | 0.5 | 436 | 0.499 | 0.363 | 137 | pass |
-| racmp__dor4wk_1 | 1.8 | 436 | 1.797 | 0.781 | 1016 | pass |
+| racmp__dor4wk_1 | 1.8 | 436 | 1.800 | 0.781 | 1019 | pass |
 | racmp__dor4wk_1 | 0.5 | 436 | 0.499 | 0.363 | 137 | pass |
