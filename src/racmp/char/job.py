@@ -39,11 +39,17 @@ from .measure import _LIMITS, TAIL_FRAC
 
 K_WINDOW = 25          # window = this x the cell's time constant at the point (at least)
 K_MIN = _LIMITS["window_min_taus"]   # a window must hold this many of the taus measured in it
-STEPS_PER_WINDOW = 50  # largest time step = (ramp + K_WINDOW x tau) / this, or the window / STEPS_LONG
+# Largest time step = (ramp + K_WINDOW x tau) / STEPS_PER_WINDOW, or the window / STEPS_LONG.
+# A transition is read between samples: at 50 steps per window a slow, heavily loaded edge had
+# 8-9 samples between its 10 % and 90 % points and its 90 % crossing, interpolated across the
+# edge's curved top, came out late (dor4wk_1 DC->Z rise at ss 0.5 V, 40 ns, 0.05 pF: 309.7 ns
+# against 296.8 ns at a 64x finer step, +4.3 %); at 200 it reads 301.5 ns (+1.6 %). Delays
+# moved by at most 0.5 % (measured on that cell's whole grid).
+STEPS_PER_WINDOW = 200
 # A window longer than K_WINDOW taus (an internal node's tail) takes steps up to W / STEPS_LONG
 # once the edge is over: the energy of xor2_1 at ss 1.8 V (smallest slew, 1 fF, 160 ns window)
 # moves <= 0.1 % from a step of 0.18 ns (its 25-tau window / 50) to W / 200, 1 % at W / 100
-# (measured); delays do not move (the truncation-error control resolves the edges).
+# (measured).
 STEPS_LONG = 200
 PILOT_POINTS = ((0, 0), (len(SLEW_GRID) - 1, 0), (0, len(LOAD_GRID) - 1))
 PILOT_SPAN = 64        # first pilot window = this x the corner's a-priori window

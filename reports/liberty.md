@@ -9,13 +9,13 @@ other worker counts stay in the table below; a run of other code replaces them.
 
 | cores | workers | code commit | command | wall time | jobs' time (s) |
 |---|---|---|---|---|---|
-| 8 | 3 | `4dbe5132686e` | `python -m racmp.char.liberty --out-dir lib --work build/char -j 3 --report reports/liberty.md` | **432 s (7.2 min)** | 1294 |
+| 8 | 4 | `5efe0a352db7+modified` | `python -m racmp.char.liberty --out-dir lib --work build/char -j 4 --report reports/liberty.md` | **420 s (7.0 min)** | 1674 |
 
-This run: 8 cores available, 3 workers, load average 7.1 at its end.
+This run: 8 cores available, 4 workers, load average 6.0 at its end.
 
 | file | cells | timing arcs | leakage states | jobs' time (s) | longest job (s) | failed cells |
 |---|---|---|---|---|---|---|
-| `lib/racmp__tt_025C_1v80.lib` | 27 | 61 | 94 | 351 | 61 (racmp__dor4wk_2) | none |
-| `lib/racmp__ss_025C_1v80.lib` | 27 | 61 | 94 | 331 | 55 (racmp__dor4wk_2) | none |
-| `lib/racmp__tt_025C_0v50.lib` | 27 | 61 | 94 | 309 | 48 (racmp__dor4wk_2) | none |
-| `lib/racmp__ss_025C_0v50.lib` | 27 | 61 | 94 | 302 | 44 (racmp__dor4wk_2) | none |
+| `lib/racmp__tt_025C_1v80.lib` | 27 | 61 | 94 | 443 | 74 (racmp__dor4wk_2) | none |
+| `lib/racmp__ss_025C_1v80.lib` | 27 | 61 | 94 | 456 | 70 (racmp__dor4wk_1) | none |
+| `lib/racmp__tt_025C_0v50.lib` | 27 | 61 | 94 | 386 | 61 (racmp__dor4wk_2) | none |
+| `lib/racmp__ss_025C_0v50.lib` | 27 | 61 | 94 | 389 | 62 (racmp__dor4wk_2) | none |
