@@ -142,7 +142,8 @@ keeper-hold table (src/racmp/referee/fig_hold.py). Still open: UNMET.md.
   interface, `dut.py`; `measure.py` the edge and energy measures; `bench.py` the simulator layer).
   A job runs its op states, then pilot transients at three grid corners (the cell's own time
   constant tau, linear in slew and load, and the window its internal nodes need), then the 7 x 7
-  grid with windows of max(25 tau, t_supply) after each edge; every window is checked (output at
+  grid with windows of max(25 tau, t_supply) after each edge, at time steps of at most
+  (ramp + 25 tau) / 200 (at / 50 a slow 0.05 pF edge read its transition 4 % long); every window is checked (output at
   its rail, energy residual, at least 10 taus: limits in spec/limits.toml [char]) and a failing
   one is an error naming cell, arc, corner and point; nothing is retried.  Internal power: the
   supply charge over that window above the final state's op leakage; the window is settled when
@@ -156,7 +157,9 @@ keeper-hold table (src/racmp/referee/fig_hold.py). Still open: UNMET.md.
   contradictions at every corner; checked by the referee's limit rows and a simulation at that
   point).  `make lib` on code commit 3d6cccc (reports/liberty.md): 149 s on 8 workers with the
   machine otherwise idle, 689 s under `taskset -c 0,1` (2 workers) while `make referee` ran on the
-  other six cores; the files are byte-identical between the two.  Models: the kit's continuous models only (racmp.char.bench.model_header; the legacy
+  other six cores; the files are byte-identical between the two.  With 200 steps per window
+  (reports/liberty.md: 5efe0a3 with that change, committed as b090496): 420 s on 4 workers
+  while `make study` ran beside it.  Models: the kit's continuous models only (racmp.char.bench.model_header; the legacy
   discrete RF/SONOS/SRAM models took 8-11 s of every ngspice start), shown equal to the kit's
   whole library by tests/cases/test_bench.py; the referee loads the whole library.
 - DOR4 arc histories (each cell's Liberty comment and datasheet): DC -> Z takes, point by point,
