@@ -13,12 +13,12 @@ fill removed) read over schematics/<cell>.spice.
 
 | block | result | die (um) | cell area (um2) | util. | cells (logic) | tap / fill | wire (um) | vias | route viol. | Magic DRC | KLayout DRC | LVS | run time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| a | pass | 36.8 x 35.36 | 388.0 | 41% | 24 | 35 / 231 | 461.1 | 120 | 0 | 0 | 0 | match | 10.78 |
-| b | pass | 41.4 x 40.8 | 522.0 | 41% | 27 | 41 / 308 | 640.2 | 166 | 0 | 0 | 0 | match | 74.05 |
-| c | pass | 41.4 x 40.8 | 538.0 | 42% | 26 | 41 / 303 | 669.9 | 161 | 0 | 0 | 0 | match | 12.14 |
-| d | pass | 50.6 x 48.96 | 915.0 | 47% | 25 | 59 / 435 | 709.7 | 131 | 0 | 0 | 0 | match | 14.78 |
+| a | pass | 36.8 x 35.36 | 388.0 | 41% | 24 | 35 / 231 | 461.1 | 120 | 0 | 0 | 0 | match | 14.24 |
+| b | pass | 41.4 x 40.8 | 522.0 | 41% | 27 | 41 / 308 | 640.2 | 166 | 0 | 0 | 0 | match | 392.26 |
+| c | pass | 41.4 x 40.8 | 538.0 | 42% | 26 | 41 / 303 | 669.9 | 161 | 0 | 0 | 0 | match | 24.14 |
+| d | pass | 50.6 x 48.96 | 915.0 | 47% | 25 | 59 / 435 | 709.7 | 131 | 0 | 0 | 0 | match | 27.15 |
 
-Wall time of the whole run (blocks in parallel): 99.5 s.
+Wall time of the whole run (blocks in parallel): 460.7 s.
 
 ## Timing (OpenSTA, routed netlist + OpenRCX SPEF)
 
@@ -27,21 +27,21 @@ Each Liberty file is used at its own supply with the SDC of the block; the clock
 
 | block | Liberty | period (ns) | worst path (start -> end) | arrival (ns) | slack (ns) | hold slack (ns) |
 |---|---|---|---|---|---|---|
-| a | racmp__ss_025C_0v50.lib | 1000 | B[15] -> COMP | 202.836 | 797.164 | 112.183 |
+| a | racmp__ss_025C_0v50.lib | 1000 | B[15] -> COMP | 202.848 | 797.152 | 112.183 |
 | a | racmp__ss_025C_1v80.lib | 10 | B[15] -> COMP | 1.888 | 8.112 | 0.881 |
-| a | racmp__tt_025C_0v50.lib | 1000 | B[15] -> COMP | 76.266 | 923.734 | 39.677 |
+| a | racmp__tt_025C_0v50.lib | 1000 | B[15] -> COMP | 76.268 | 923.733 | 39.677 |
 | a | racmp__tt_025C_1v80.lib | 10 | B[15] -> COMP | 1.553 | 8.447 | 0.719 |
 | b | racmp__ss_025C_0v50.lib | 1000 | n2 -> COMP | 723.983 | 276.017 | 112.458 |
 | b | racmp__ss_025C_1v80.lib | 10 | n2 -> COMP | 5.993 | 4.007 | 0.445 |
 | b | racmp__tt_025C_0v50.lib | 1000 | n2 -> COMP | 578.379 | 421.621 | 40.989 |
 | b | racmp__tt_025C_1v80.lib | 10 | n2 -> COMP | 5.788 | 4.212 | 0.356 |
-| c | racmp__ss_025C_0v50.lib | 1000 | n2 -> COMP | 778.401 | 221.599 | 138.808 |
-| c | racmp__ss_025C_1v80.lib | 10 | n2 -> COMP | 5.974 | 4.026 | 0.441 |
-| c | racmp__tt_025C_0v50.lib | 1000 | n2 -> COMP | 599.512 | 400.488 | 50.387 |
+| c | racmp__ss_025C_0v50.lib | 1000 | n2 -> COMP | 778.425 | 221.575 | 138.813 |
+| c | racmp__ss_025C_1v80.lib | 10 | n2 -> COMP | 5.975 | 4.025 | 0.441 |
+| c | racmp__tt_025C_0v50.lib | 1000 | n2 -> COMP | 599.502 | 400.499 | 50.392 |
 | c | racmp__tt_025C_1v80.lib | 10 | n2 -> COMP | 5.783 | 4.217 | 0.356 |
-| d | racmp__ss_025C_0v50.lib | 1000 | B[12] -> COMP | 961.831 | 38.169 | 505.164 |
+| d | racmp__ss_025C_0v50.lib | 1000 | B[12] -> COMP | 961.868 | 38.132 | 505.176 |
 | d | racmp__ss_025C_1v80.lib | 10 | B[0] -> COMP | 5.37 | 4.63 | 3.329 |
-| d | racmp__tt_025C_0v50.lib | 1000 | B[12] -> COMP | 368.284 | 631.716 | 190.266 |
+| d | racmp__tt_025C_0v50.lib | 1000 | B[12] -> COMP | 368.313 | 631.687 | 190.258 |
 | d | racmp__tt_025C_1v80.lib | 10 | B[0] -> COMP | 4.51 | 5.49 | 2.735 |
 
 ## Post-route simulation
@@ -53,17 +53,17 @@ CLK high from T/4 to 3T/4; COMP is sampled at 0.95 T and must be below 20 % or a
 
 | block | supply (V) | cycle T (ns) | vectors | wrong | result | ngspice (s) |
 |---|---|---|---|---|---|---|
-| b | 1.8 | 10 | 33 | 0 | pass | 60.4 |
-| b | 0.5 | 500 | 33 | 0 | pass | 56.7 |
+| b | 1.8 | 10 | 33 | 0 | pass | 365.3 |
+| b | 0.5 | 500 | 33 | 0 | pass | 344.1 |
 
 ## Run time per stage (s)
 
 | block | OpenROAD (place+route+RCX) | STA | merge | DRC | LVS | simulation | total |
 |---|---|---|---|---|---|---|---|
-| a | 3.75 | 0.16 | 0.27 | 5.85 | 0.72 | — | 10.78 |
-| b | 6.05 | 0.17 | 0.02 | 5.7 | 0.74 | 61.31 | 74.05 |
-| c | 5.34 | 0.23 | 0.03 | 5.8 | 0.69 | — | 12.14 |
-| d | 7.75 | 0.16 | 0.04 | 6.0 | 0.78 | — | 14.78 |
+| a | 4.74 | 0.25 | 0.33 | 7.42 | 1.46 | — | 14.24 |
+| b | 8.04 | 0.23 | 0.08 | 13.25 | 2.6 | 368.0 | 392.26 |
+| c | 7.8 | 0.21 | 0.05 | 13.86 | 2.17 | — | 24.14 |
+| d | 10.33 | 0.21 | 0.04 | 14.72 | 1.8 | — | 27.15 |
 
 ## Cell coverage
 

@@ -31,10 +31,10 @@ Arcs at the table centre (input slew, output load as stated):
 
 | corner | arc | when | type | slew ns | load fF | rise ns | fall ns | rise tran ns | fall tran ns |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A -> X | - | combinational | 0.125 | 5 | 0.159 | 0.158 | 0.134 | 0.0846 |
+| tt_025C_1v80 | A -> X | - | combinational | 0.125 | 5 | 0.159 | 0.158 | 0.134 | 0.0842 |
 | ss_025C_1v80 | A -> X | - | combinational | 0.15 | 5 | 0.198 | 0.194 | 0.165 | 0.1 |
-| tt_025C_0v50 | A -> X | - | combinational | 7.5 | 5 | 11.6 | 12.5 | 3.57 | 13.6 |
-| ss_025C_0v50 | A -> X | - | combinational | 20 | 5 | 32.3 | 33.6 | 8.72 | 34.1 |
+| tt_025C_0v50 | A -> X | - | combinational | 7.5 | 5 | 11.6 | 12.4 | 3.57 | 13.6 |
+| ss_025C_0v50 | A -> X | - | combinational | 20 | 5 | 32.3 | 33.5 | 8.72 | 34.1 |
 
 Internal energy per output edge at the table centre (pJ; mean over the `when` states; the load's C V^2 excluded, see the Liberty header):
 

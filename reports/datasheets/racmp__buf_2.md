@@ -31,10 +31,10 @@ Arcs at the table centre (input slew, output load as stated):
 
 | corner | arc | when | type | slew ns | load fF | rise ns | fall ns | rise tran ns | fall tran ns |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A -> X | - | combinational | 0.125 | 10 | 0.17 | 0.196 | 0.131 | 0.0929 |
+| tt_025C_1v80 | A -> X | - | combinational | 0.125 | 10 | 0.17 | 0.196 | 0.131 | 0.0934 |
 | ss_025C_1v80 | A -> X | - | combinational | 0.15 | 10 | 0.207 | 0.24 | 0.161 | 0.109 |
-| tt_025C_0v50 | A -> X | - | combinational | 7.5 | 10 | 14.7 | 12.8 | 4.98 | 13 |
-| ss_025C_0v50 | A -> X | - | combinational | 20 | 10 | 40.8 | 34.1 | 11.4 | 32.4 |
+| tt_025C_0v50 | A -> X | - | combinational | 7.5 | 10 | 14.7 | 12.8 | 4.98 | 12.9 |
+| ss_025C_0v50 | A -> X | - | combinational | 20 | 10 | 40.8 | 34.1 | 11.4 | 32.3 |
 
 Internal energy per output edge at the table centre (pJ; mean over the `when` states; the load's C V^2 excluded, see the Liberty header):
 
@@ -43,4 +43,4 @@ Internal energy per output edge at the table centre (pJ; mean over the `when` st
 | tt_025C_1v80 | A -> X | 0.0131 | 0.0256 |
 | ss_025C_1v80 | A -> X | 0.0126 | 0.0244 |
 | tt_025C_0v50 | A -> X | 0.000677 | 0.00133 |
-| ss_025C_0v50 | A -> X | 0.000645 | 0.00127 |
+| ss_025C_0v50 | A -> X | 0.000645 | 0.00128 |

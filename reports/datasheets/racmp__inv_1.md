@@ -30,15 +30,15 @@ Arcs at the table centre (input slew, output load as stated):
 | corner | arc | when | type | slew ns | load fF | rise ns | fall ns | rise tran ns | fall tran ns |
 |---|---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | A -> Y | - | combinational | 0.125 | 5 | 0.0971 | 0.0803 | 0.14 | 0.0811 |
-| ss_025C_1v80 | A -> Y | - | combinational | 0.15 | 5 | 0.123 | 0.0972 | 0.171 | 0.0969 |
-| tt_025C_0v50 | A -> Y | - | combinational | 7.5 | 5 | 3.3 | 12.4 | 3.43 | 13.6 |
-| ss_025C_0v50 | A -> Y | - | combinational | 20 | 5 | 11.3 | 32.1 | 7.97 | 34.1 |
+| ss_025C_1v80 | A -> Y | - | combinational | 0.15 | 5 | 0.122 | 0.0972 | 0.171 | 0.0969 |
+| tt_025C_0v50 | A -> Y | - | combinational | 7.5 | 5 | 3.3 | 12.4 | 3.44 | 13.6 |
+| ss_025C_0v50 | A -> Y | - | combinational | 20 | 5 | 11.3 | 31.9 | 7.88 | 34.1 |
 
 Internal energy per output edge at the table centre (pJ; mean over the `when` states; the load's C V^2 excluded, see the Liberty header):
 
 | corner | arc | rise_power | fall_power |
 |---|---|---|---|
 | tt_025C_1v80 | A -> Y | 0.00953 | -0.00292 |
-| ss_025C_1v80 | A -> Y | 0.00915 | -0.00276 |
+| ss_025C_1v80 | A -> Y | 0.00916 | -0.00276 |
 | tt_025C_0v50 | A -> Y | 0.000532 | -0.000148 |
 | ss_025C_0v50 | A -> Y | 0.000491 | -8.85e-05 |

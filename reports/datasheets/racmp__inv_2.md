@@ -30,9 +30,9 @@ Arcs at the table centre (input slew, output load as stated):
 | corner | arc | when | type | slew ns | load fF | rise ns | fall ns | rise tran ns | fall tran ns |
 |---|---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | A -> Y | - | combinational | 0.125 | 10 | 0.0942 | 0.0783 | 0.134 | 0.0777 |
-| ss_025C_1v80 | A -> Y | - | combinational | 0.15 | 10 | 0.119 | 0.0947 | 0.163 | 0.0928 |
-| tt_025C_0v50 | A -> Y | - | combinational | 7.5 | 10 | 3.21 | 12 | 3.39 | 12.8 |
-| ss_025C_0v50 | A -> Y | - | combinational | 20 | 10 | 11.1 | 30.7 | 7.67 | 31.9 |
+| ss_025C_1v80 | A -> Y | - | combinational | 0.15 | 10 | 0.119 | 0.0947 | 0.162 | 0.0925 |
+| tt_025C_0v50 | A -> Y | - | combinational | 7.5 | 10 | 3.23 | 12 | 3.38 | 12.7 |
+| ss_025C_0v50 | A -> Y | - | combinational | 20 | 10 | 11.1 | 30.7 | 7.64 | 31.9 |
 
 Internal energy per output edge at the table centre (pJ; mean over the `when` states; the load's C V^2 excluded, see the Liberty header):
 

@@ -37,7 +37,7 @@ Arcs at the table centre (input slew, output load as stated):
 
 | corner | arc | when | type | slew ns | load fF | rise ns | fall ns | rise tran ns | fall tran ns |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A -> X | - | combinational | 0.125 | 10 | 0.205 | 0.473 | 0.14 | 0.22 |
+| tt_025C_1v80 | A -> X | - | combinational | 0.125 | 10 | 0.205 | 0.473 | 0.14 | 0.219 |
 | tt_025C_1v80 | B -> X | - | combinational | 0.125 | 10 | 0.227 | 0.548 | 0.145 | 0.22 |
 | tt_025C_1v80 | C -> X | - | combinational | 0.125 | 10 | 0.239 | 0.599 | 0.15 | 0.219 |
 | tt_025C_1v80 | D -> X | - | combinational | 0.125 | 10 | 0.243 | 0.624 | 0.156 | 0.22 |
@@ -52,7 +52,7 @@ Arcs at the table centre (input slew, output load as stated):
 | ss_025C_0v50 | A -> X | - | combinational | 20 | 10 | 47 | 58.8 | 13.9 | 36.1 |
 | ss_025C_0v50 | B -> X | - | combinational | 20 | 10 | 49.7 | 61.7 | 14.2 | 36.1 |
 | ss_025C_0v50 | C -> X | - | combinational | 20 | 10 | 52.1 | 63.3 | 14.5 | 36.1 |
-| ss_025C_0v50 | D -> X | - | combinational | 20 | 10 | 54.6 | 64.8 | 14.9 | 36.1 |
+| ss_025C_0v50 | D -> X | - | combinational | 20 | 10 | 54.6 | 64.8 | 14.9 | 36 |
 
 Internal energy per output edge at the table centre (pJ; mean over the `when` states; the load's C V^2 excluded, see the Liberty header):
 

@@ -33,9 +33,9 @@ Arcs at the table centre (input slew, output load as stated):
 
 | corner | arc | when | type | slew ns | load fF | rise ns | fall ns | rise tran ns | fall tran ns |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | A -> Y | - | combinational | 0.125 | 5 | 0.295 | 0.211 | 0.383 | 0.189 |
-| ss_025C_1v80 | A -> Y | - | combinational | 0.15 | 5 | 0.366 | 0.25 | 0.468 | 0.226 |
-| tt_025C_0v50 | A -> Y | - | combinational | 7.5 | 5 | 7.5 | 39 | 5.63 | 38.3 |
+| tt_025C_1v80 | A -> Y | - | combinational | 0.125 | 5 | 0.295 | 0.211 | 0.385 | 0.189 |
+| ss_025C_1v80 | A -> Y | - | combinational | 0.15 | 5 | 0.366 | 0.25 | 0.469 | 0.226 |
+| tt_025C_0v50 | A -> Y | - | combinational | 7.5 | 5 | 7.51 | 39 | 5.63 | 38.3 |
 | ss_025C_0v50 | A -> Y | - | combinational | 20 | 5 | 23.3 | 97 | 17.7 | 95.8 |
 
 Internal energy per output edge at the table centre (pJ; mean over the `when` states; the load's C V^2 excluded, see the Liberty header):

@@ -58,13 +58,13 @@ Arcs at the table centre (input slew, output load as stated):
 | ss_025C_1v80 | B -> X | !A | combinational | 0.15 | 5 | 0.641 | 0.639 | 0.442 | 0.285 |
 | ss_025C_1v80 | B -> X | A | combinational | 0.15 | 5 | 0.785 | 0.701 | 0.369 | 0.18 |
 | tt_025C_0v50 | A -> X | !B | combinational | 7.5 | 5 | 42.3 | 36.2 | 12.1 | 36.4 |
-| tt_025C_0v50 | A -> X | B | combinational | 7.5 | 5 | 22.9 | 53.1 | 6.5 | 16.2 |
+| tt_025C_0v50 | A -> X | B | combinational | 7.5 | 5 | 22.9 | 53.1 | 6.51 | 16.2 |
 | tt_025C_0v50 | B -> X | !A | combinational | 7.5 | 5 | 44 | 39 | 11.5 | 36.4 |
 | tt_025C_0v50 | B -> X | A | combinational | 7.5 | 5 | 23 | 54.7 | 6.36 | 15.9 |
-| ss_025C_0v50 | A -> X | !B | combinational | 20 | 5 | 125 | 91.2 | 27.3 | 84.9 |
+| ss_025C_0v50 | A -> X | !B | combinational | 20 | 5 | 125 | 91.2 | 27.3 | 84.7 |
 | ss_025C_0v50 | A -> X | B | combinational | 20 | 5 | 67.7 | 149 | 17.2 | 40.5 |
 | ss_025C_0v50 | B -> X | !A | combinational | 20 | 5 | 128 | 97.6 | 26.2 | 84.8 |
-| ss_025C_0v50 | B -> X | A | combinational | 20 | 5 | 65.5 | 152 | 16.6 | 40 |
+| ss_025C_0v50 | B -> X | A | combinational | 20 | 5 | 65.5 | 152 | 16.7 | 40 |
 
 Internal energy per output edge at the table centre (pJ; mean over the `when` states; the load's C V^2 excluded, see the Liberty header):
 
