@@ -125,11 +125,17 @@ keeper-hold table (src/racmp/referee/fig_hold.py). Still open: UNMET.md.
   devices MN5/MP7 went from L 2.0 to 2.8 (cell 17.48 -> 18.86 um). Block (c) uses
   pgen_1, block (b) pgen_2: every cell of the library is placed in a routed block, and all four
   blocks (a)-(d) route and sign off (reports/blocks.md).
-- reports/study.md (the full `make study`, ~3 h) was measured on the layouts of commit 2482d37.
-  Since then the in-cell router keeps pin landings (790bf7a: cells re-routed, same devices) and
-  pgen_1's rows were reordered and its window devices lengthened (MN5/MP7 L 2.0 -> 2.8): its
-  numbers are from those earlier extractions
-  until `make study` is run again. The reduced study in the tests runs on the current ones.
+- reports/study.md (the full `make study`) was measured on the layouts of 4dbe513 (the threshold-
+  implant edge profile; same cells through 5cfb8ea): 157.6 min wall on this 8-core machine
+  (2026-12-17, at most 4 ngspice processes, beside `make lib`, `make cmp` and a CI run). Against
+  the study on the layouts of 2482d37 (0.60/0.94 um fingers): the minimum detectable glitch at
+  tt 1.8 V moved from 197-275 ps to 255-277 ps for (a)-(c), at tt 0.5 V from 10.8-16.9 ns to
+  10.6-16.4 ns; (d) Schmitt now works down to 0.4375 V (was 0.5625 V; it now flags glitches at
+  0.5 V); energy per comparison at tt 1.8 V fell (e.g. (a) different vectors 73.7 -> 64.1 fJ).
+  Its keeper-hold table was measured with the hold bench's earlier time step (window / 500),
+  which at 1.8 V is 4.4 ps there (a 2.21 ns window), fine enough; comparators.md's 436 ns window
+  needed the quarter-edge step (src/racmp/char/comparator.py HOLD_STEPS_PER_EDGE). The dor4wk
+  keeper-hold FAIL at 0.4 V (ff 125 C, below the 0.5 V target) stood before this change too.
 - DOR4 keeper-cut planted fault: the leakage hold test at ff 125 C does not catch it (T1's
   off-current, ~13 nA, holds N up ~40x above the inputs' leakage without any keeper); the
   low-input noise test catches it at 1.8 V. The hold-test case is a strict xfail.
