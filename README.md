@@ -79,17 +79,17 @@ topology still flags an error, a short glitch included, at a 0.5 V supply.
 ## CI time
 `make test` prints the 30 slowest tests (per-stage times) and, after them, the summary line of
 the Liberty regeneration that conftest starts in the background (it is no pytest test). Measured
-on a clean clone of c406c84 on this 8-core machine, empty HOME, CI=true, nothing else running:
-24 min 14 s (463 passed, 6 skipped, 9 strict xfails; 2026-12-17). The regeneration took 220 s
-beside the tests (108 jobs on 8 workers); the longest stages are now the blocks (342 s, the
-setup of test_block_signed_off), the comparator bench (333 s), Schmitt hysteresis (240 s) and
-the referee's reduced Liberty set (130 s). Before the job characterizer: 63 min 13 s (0a0920f),
-the regeneration (4 corners, one session each) 56 min of it.
+on a clean clone of 3729136 on this 8-core machine, empty HOME, nothing else running: 33 min 52 s
+(501 passed, 6 skipped, 9 strict xfails; 2026-12-17). The regeneration took 299 s beside the
+tests (108 jobs on 8 workers, 200 steps per window); the longest stages are the blocks (513 s,
+the setup of test_block_signed_off), the comparator bench (391 s) and Schmitt hysteresis
+(385 s). On c406c84 (before the edge profile and the finer characterizer step) the same run took
+24 min 14 s; before the job characterizer (0a0920f) 63 min 13 s.
 
 ## The referee and the unmet figures
 `src/racmp/referee/` re-measures what the library and the reports state, with code that shares
-nothing with the code that made them (a test inspects its imports). `make referee` (22 min on 6
-cores, `taskset -c 2-7`, 2026-12-17: 4548 rows, 0 failing outside UNMET.md) covers every cell and
+nothing with the code that made them (a test inspects its imports). `make referee` (1052 s on 8
+cores, on 3729136's files, 2026-12-17: 4548 rows, 0 failing outside UNMET.md) covers every cell and
 corner of lib/ (with one simulated output transition at (largest slew, max_capacitance) per
 output pin) and the headline figures of study.md,
 comparators.md, schmitt.md, vs_kit.md, blocks.md and cells.md, and writes reports/referee.md
