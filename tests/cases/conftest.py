@@ -7,6 +7,9 @@ from pathlib import Path
 
 import pytest
 
+# a gate whose tool or input is missing fails (gate_plugin.py: the `needs` marker, skip -> failure)
+from gate_plugin import pytest_configure, pytest_runtest_makereport, pytest_runtest_setup  # noqa: F401
+
 ROOT = Path(__file__).resolve().parents[2]
 
 

@@ -18,10 +18,6 @@ OUT = ROOT / "build/blocks"
 TOPOS = list(blocks.BLOCKS)
 
 
-def _registered(topo):
-    return all(c in CELLS for c in blocks.BLOCKS[topo]().cells())
-
-
 @pytest.mark.parametrize("topo", TOPOS)
 def test_committed_netlist_is_regenerated(topo):
     assert blocks.netlist_path(topo).read_text() == blocks.BLOCKS[topo]().text()
@@ -36,8 +32,6 @@ def test_block_files_exist(topo):
 
 @pytest.mark.parametrize("topo", TOPOS)
 def test_block_uses_registered_cells(topo):
-    if topo == "d" and not any("__st" in c for c in CELLS):
-        pytest.skip("the Schmitt-trigger cells of issue 5 are not registered yet")
     unknown = [c for c in blocks.BLOCKS[topo]().cells() if c not in CELLS]
     assert not unknown, f"block {topo} uses cells that are not in the registry: {unknown}"
 
@@ -65,8 +59,7 @@ def test_def_wire_stats(tmp_path):
 # ---------------------------------------------------------------------------------------------
 # the flow itself (what `make blocks` runs), on the cells `make signoff` built
 # ---------------------------------------------------------------------------------------------
-needs_tools = pytest.mark.skipif(not all(shutil.which(t) for t in ("openroad", "sta", "magic", "netgen", "klayout")),
-                                 reason="needs openroad, sta, magic, netgen, klayout")
+needs_tools = pytest.mark.needs("openroad", "sta", "magic", "netgen", "klayout", "ngspice", pdk=True)
 
 
 @pytest.fixture(scope="session")
@@ -85,8 +78,6 @@ SIGNOFF_CASES = list(TOPOS)
 @needs_tools
 @pytest.mark.parametrize("topo", SIGNOFF_CASES)
 def test_block_signed_off(block_results, topo):
-    if topo == "d" and not _registered("d"):
-        pytest.skip("the Schmitt-trigger cells of issue 5 are not registered yet")
     r = block_results.get(topo)
     assert r is not None, f"block {topo} was not run"
     assert "error" not in r, r["error"]

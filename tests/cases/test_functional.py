@@ -15,9 +15,7 @@ import pytest
 
 from racmp.char import functional as fn
 
-pytestmark = pytest.mark.skipif(
-    not (os.environ.get("PDK_ROOT") and shutil.which("ngspice") and shutil.which("iverilog")),
-    reason="needs PDK_ROOT, ngspice and iverilog")
+pytestmark = pytest.mark.needs("ngspice", "iverilog", "vvp", pdk=True)
 
 KIT = "sky130_fd_sc_hd"
 PWR = "`ifdef USE_POWER_PINS\n  input VPWR; input VGND; input VPB; input VNB;\n`endif\n"

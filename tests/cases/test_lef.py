@@ -37,7 +37,7 @@ def test_pin_moved_off_its_shape_is_caught(flow, tmp_path):
     assert any("racmp__inv_1: LEF pin A" in p and "not a drawn li1 pin shape" in p for p in problems), problems
 
 
-@pytest.mark.skipif(not shutil.which("openroad"), reason="needs openroad")
+@pytest.mark.needs("openroad", pdk=True)
 def test_openroad_reads_lef(tmp_path):
     tlef = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
     script = tmp_path / "read.tcl"

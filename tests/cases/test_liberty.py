@@ -146,7 +146,7 @@ def sta_netlist(cells) -> str:
             + "\n".join(decl + body) + "\nendmodule\n")
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) not installed")
+@pytest.mark.needs("sta")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_opensta_reads_and_times_every_combinational_cell(corner, tmp_path):
     lib = lib_path(corner)

@@ -29,8 +29,7 @@ from racmp.referee.rows import is_listed, unmet_figures
 from conftest import ROOT
 from report_copies import copy_reports, edit_table_cell, others_unchanged
 
-pytestmark = pytest.mark.skipif(not (os.environ.get("PDK_ROOT") and shutil.which("ngspice")),
-                                reason="needs PDK_ROOT and ngspice")
+pytestmark = pytest.mark.needs("ngspice", pdk=True)
 
 LIMITS = tomllib.loads((ROOT / "spec/limits.toml").read_text())["referee"]
 LB = LIMITS["blocks"]
@@ -54,7 +53,8 @@ def _spef_dir():
     if fig_blocks.spef_path("a", fig_blocks.SPEF_DIR).exists():
         return fig_blocks.SPEF_DIR
     if not shutil.which("openroad"):
-        pytest.skip("no SPEF under build/blocks/a and no openroad to route block a")
+        pytest.fail("no SPEF under build/blocks/a and no openroad on PATH to route block a",
+                    pytrace=False)
     from racmp import blocks
     out = ROOT / "build/referee/fig_blocks/ci_route"
     rc, log, _ = blocks.run_openroad("a", blocks.BLOCKS_DIR / "a", out / "a",

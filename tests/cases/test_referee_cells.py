@@ -24,8 +24,7 @@ from racmp.referee.rows import is_listed, unmet_figures
 from conftest import ROOT
 from report_copies import copy_reports, edit_table_cell, first_word, others_unchanged
 
-pytestmark = pytest.mark.skipif(not (os.environ.get("PDK_ROOT") and shutil.which("ngspice")),
-                                reason="needs PDK_ROOT and ngspice")
+pytestmark = pytest.mark.needs("ngspice", pdk=True)
 
 LIMITS = tomllib.loads((ROOT / "spec/limits.toml").read_text())["referee"]
 ST = LIMITS["schmitt"]

@@ -14,8 +14,7 @@ from racmp.char import hysteresis as H
 
 from conftest import ROOT
 
-pytestmark = pytest.mark.skipif(not (os.environ.get("PDK_ROOT") and shutil.which("ngspice")),
-                                reason="needs PDK_ROOT and ngspice")
+pytestmark = pytest.mark.needs("ngspice", pdk=True)
 
 NAMES = [s.name for s in schmitt.SPECS]
 STINV = "racmp__stinv_1"

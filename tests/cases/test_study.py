@@ -1,5 +1,6 @@
 """The study of issue 6 (src/racmp/study), a reduced but real run on the extracted netlists in
-build/ext (made by `make signoff`; the tests skip if they are missing, they never build them):
+build/ext, made by the session fixture `flow` (`make signoff`, conftest.py); a netlist still
+missing after it, or a missing PDK_ROOT or ngspice, fails the tests that need it:
 
   one session at tt, 1.8 V: comparators a and b, plus two copies of b made at test time
     b_slow              racmp__dor4fb_1 with 20 fF added on node N (a slower detector);
@@ -14,6 +15,7 @@ import json
 import math
 import os
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -27,9 +29,18 @@ from racmp.study.glitch import DYN_MAX_FRAC, GLITCH_EDGE_FRAC, covering_vectors,
 DOR4 = "racmp__dor4fb_1"
 NEEDED = ["racmp__buf_1", "racmp__xor2_1", "racmp__or4_1", DOR4, "racmp__dor4wk_1",
           "racmp__pgen_1"]
-have = all(N.find_netlist(c) for c in NEEDED) and bool(os.environ.get("PDK_ROOT"))
-needs_ext = pytest.mark.skipif(not have, reason="build/ext netlists missing (make signoff)")
 SLOW_CAP = 20e-15
+STUDY_LIMITS = tomllib.loads((ROOT / "spec/limits.toml").read_text())["study"]
+
+
+@pytest.fixture(scope="module")
+def ext_netlists(flow):
+    """The extracted netlists the study reads, after `make signoff` (the `flow` fixture) ran;
+    one that is still missing fails the test and is named."""
+    missing = [c for c in NEEDED if not N.find_netlist(c)]
+    if missing:
+        pytest.fail(f"extracted netlists missing after make signoff: {', '.join(missing)} "
+                    f"(looked in {', '.join(str(d) for d in N.NETLIST_DIRS)})", pytrace=False)
 
 
 # ----------------------------------------------------------------------------- no simulation
@@ -58,8 +69,8 @@ def test_missing_cells_are_not_run(tmp_path):
     assert isinstance(r, str) and r.startswith("not run")
 
 
-@needs_ext
-def test_kit_row_read_from_pdk():
+@pytest.mark.needs("ngspice", pdk=True)
+def test_kit_row_read_from_pdk(ext_netlists):
     k = N.kit_comparator()
     assert k.files["xor"].startswith(os.environ["PDK_ROOT"])
     assert ".subckt sky130_fd_sc_hd__xor2_1" in k.text and ".subckt sky130_fd_sc_hd__or4_1" in k.text
@@ -72,9 +83,7 @@ def test_kit_row_read_from_pdk():
 # ----------------------------------------------------------------------------- the reduced run
 
 @pytest.fixture(scope="module")
-def study(tmp_path_factory):
-    if not have:
-        pytest.skip("build/ext netlists missing (make signoff)")
+def study(ext_netlists, tmp_path_factory):
     from racmp.study.__main__ import run_study
     out = tmp_path_factory.mktemp("study")
     net = N.find_netlist(DOR4)
@@ -96,6 +105,7 @@ def _mg(res, lab, pol):
     return res["corners"]["tt"]["min_glitch"]["1.8"][pol]["labels"][lab]
 
 
+@pytest.mark.needs("ngspice", pdk=True)
 def test_supply_point(study):
     res, _ = study
     p = res["corners"]["tt"]["points"]["1.8"]
@@ -112,6 +122,7 @@ def test_supply_point(study):
     assert not bad["works"] and not bad["truth_table"]["pass"], bad["why"]
 
 
+@pytest.mark.needs("ngspice", pdk=True)
 def test_min_glitch_found_and_stated_at_pin(study):
     res, _ = study
     W = res["corners"]["tt"]["points"]["1.8"]["calib"]["window"]
@@ -128,9 +139,12 @@ def test_min_glitch_found_and_stated_at_pin(study):
                 assert r["at_min"]["pin_in_window"]
                 assert r["at_min"]["comp_max_frac"] >= 0.9
             else:
+                # flagged = COMP past the capture threshold of the spec, not below it
+                assert r["at_min"]["comp_max_frac"] >= STUDY_LIMITS["static_flag_frac"], r["at_min"]
                 assert r["at_min"]["above_half_s"] > 0
 
 
+@pytest.mark.needs("ngspice", pdk=True)
 def test_slower_detector_needs_wider_glitch(study):
     res, _ = study
     for pol in ("pos", "neg"):
@@ -140,6 +154,7 @@ def test_slower_detector_needs_wider_glitch(study):
             pol, fast["min_width_src_s"], slow["min_width_src_s"])
 
 
+@pytest.mark.needs("ngspice", pdk=True)
 def test_margins(study):
     res, _ = study
     m = res["margins"]["ss"]["vdds"]["0.5"]
@@ -157,6 +172,7 @@ def test_margins(study):
         assert hold[cell]["pass"], hold[cell]
 
 
+@pytest.mark.needs("ngspice", pdk=True)
 def test_report(study, tmp_path):
     from racmp.study.report import write_report
     res, out = study
@@ -166,3 +182,16 @@ def test_report(study, tmp_path):
               "### Keeper hold (leakage), ff 125 C", "(b) DOR4 feedback keeper"):
         assert s in text, s
     assert json.loads((out / "study.json").read_text())["plan"]["mode"] == "test"
+
+
+def test_study_limits_missing_or_garbled(tmp_path):
+    from racmp.study.glitch import study_limits
+    assert study_limits()["static_flag_frac"] == STUDY_LIMITS["static_flag_frac"]
+    with pytest.raises(RuntimeError, match="nokit.toml"):
+        study_limits(tmp_path / "nokit.toml")
+    for text in ("[study]\nstatic_flag_frac = \n", "[char]\nx = 1\n", "[study]\nstatic_flag_frac = 1.2\n",
+                 "[study]\nstatic_flag_frac = 0\n"):
+        p = tmp_path / "limits.toml"
+        p.write_text(text)
+        with pytest.raises(RuntimeError, match="limits.toml"):
+            study_limits(p)

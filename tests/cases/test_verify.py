@@ -10,9 +10,7 @@ import pytest
 from racmp.verify import drc, extract, fixtures, lvs, signoff
 
 INV = "sky130_fd_sc_hd__inv_1"
-pytestmark = pytest.mark.skipif(
-    not os.environ.get("PDK_ROOT") or not all(shutil.which(t) for t in ("magic", "klayout", "netgen")),
-    reason="needs PDK_ROOT, magic, klayout, netgen")
+pytestmark = pytest.mark.needs("magic", "klayout", "netgen", pdk=True)
 
 
 def kit_cell(name):

@@ -37,7 +37,9 @@ Flagged:
 from __future__ import annotations
 
 import math
+import tomllib
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -57,6 +59,22 @@ BISECT_RATIO = 1.03         # bisection stops when hi / lo <= 1.03
 STEPS_PER_PERIOD = 50       # max time step of the truth-table runs: T / 50 (gear)
 GLITCH_STEPS = 400          # max time step of the glitch runs: T / 400
 T_MAX = 1e-3                # no period beyond 1 ms
+
+
+def study_limits(path: Path = Path(__file__).resolve().parents[3] / "spec" / "limits.toml") -> dict:
+    """The study's verdict thresholds ([study] of spec/limits.toml)."""
+    try:
+        with open(path, "rb") as f:
+            lim = tomllib.load(f)["study"]
+        v = float(lim["static_flag_frac"])
+    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as e:
+        raise RuntimeError(f"{path}: no usable [study] static_flag_frac ({type(e).__name__}: {e})") from None
+    if not 0 < v < 1:
+        raise RuntimeError(f"{path}: [study] static_flag_frac = {v} is not a fraction of VDD in (0, 1)")
+    return {"static_flag_frac": v}
+
+
+STATIC_FLAG_FRAC = study_limits()["static_flag_frac"]   # static COMP flags past this x VDD
 
 
 def ladder_up(x: float) -> float:
@@ -371,10 +389,11 @@ class CornerBench:
                 base_ok = bool(pre.size and pre.max() <= LOW_FRAC * vdd)
                 post = y[t >= t_l - e]
                 mx = float(post.max())
-                iv = _intervals(t, y, 0.5 * vdd, high=True)
+                flag = STATIC_FLAG_FRAC * vdd
+                iv = _intervals(t, y, flag, high=True)
                 r.update(comp_max_frac=mx / vdd, valid=base_ok,
-                         flagged=bool(base_ok and mx >= 0.5 * vdd),
-                         t_flag_s=first_cross(t, y, 0.5 * vdd, True, t_l - e),
+                         flagged=bool(base_ok and mx >= flag),
+                         t_flag_s=first_cross(t, y, flag, True, t_l - e),
                          above_half_s=float(sum(b - a for a, b in iv if b > t_l - e)),
                          comp_end_frac=float(y[-1] / vdd))
                 if not base_ok:
