@@ -98,7 +98,7 @@ report: venv
 	-$(MAKE) accuracy
 	-$(MAKE) vs_kit
 	-$(MAKE) blocks
-	$(MAKE) kitlike
+	-$(MAKE) kitlike
 	$(MAKE) datasheets
 	-$(MAKE) referee
 	$(PY) -m racmp.report

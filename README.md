@@ -172,6 +172,18 @@ keeper-hold table (src/racmp/referee/fig_hold.py). Still open: UNMET.md.
   the slower of A high through the precharge (foot node charged) and A rising 4 S before DC (the
   Liberty comment states by how much, per corner); RESET_B -> Z assumes the reset 0.3 x the
   point's window after DC fell (N floating low; a later reset is faster).
+- Kit-likeness (reports/kitlike.md, `make kitlike`): the requirement's check, a KLayout XOR of diff 65/20,
+  poly 66/20 and met1 68/20 against every sky130_fd_sc_hd cell of the same boundary size (prBoundary
+  235/4, else areaid.standardc 81/4; lower-left corners aligned), finds 4 of the 27 cells equal to kit
+  cells: racmp__fill_1 and racmp__tap_1 (to sky130_fd_sc_hd__fill_1, tap_1, tapvpwrvgnd_1), racmp__fill_2
+  and racmp__tap_2 (to fill_2, tap_2). They have no device (no diff, no poly) and their met1 is the VPWR
+  and VGND rails, whose width and place abutment fixes: on these three layers they cannot differ from the
+  kit's fill and tap cells without breaking abutment. The requirement is not met for them (UNMET.md U19,
+  a strict xfail in tests/cases/test_kitlike.py). They differ on li1 and tap 65/44: the report's second,
+  wider check (diff, tap, poly, li1, met1) finds no equal cell. Until issue 35 the report stated only
+  that wider check ("Cells equal to a kit cell: 0"). `make kitlike` exits 1 while a cell is equal on the
+  three layers (the report is written all the same); CI reruns the XOR on those layers and fails when the
+  report states another result.
 - The independent referee (shared/hooks/referee) runs netgen on tap and fill cells, whose schematics
   have no devices; netgen answers "not checked" there. Our sign-off checks instead that their
   extraction holds no device.

@@ -15,3 +15,4 @@ the referee's numbers are in reports/referee.md.
 | U16 | `reports/blocks.md :: block b racmp__ss_025C_0v50.lib n2 -> COMP setup met as the circuit clocks it` | setup met with the SDC clock (1000 ns) | COMP never rises within the period: the DC window of the pulse generator does not open within CLK's 500 ns high phase (the referee: the clock pin reached 0.189 V at most); STA's ideal clock skips the pulse generator and reports +276 ns slack. The worst path started at n3 before the cells' edge profile (2062c7e), at n2 since | tests/cases/test_referee_blocks.py (full) | 2026-12-17 |
 | U17 | `reports/blocks.md :: block c racmp__ss_025C_0v50.lib n2 -> COMP setup met as the circuit clocks it` | setup met with the SDC clock | COMP does not rise within the period (same cause; STA reports +222 ns). The worst path started at n1 before the edge profile, at n2 since | tests/cases/test_referee_blocks.py (full) | 2026-12-17 |
 | U18 | `reports/blocks.md :: block c racmp__tt_025C_0v50.lib n2 -> COMP setup met as the circuit clocks it` | setup met with the SDC clock | COMP does not rise within the period (same cause, now at tt too: the resized cells (p fingers 0.94 -> 0.675 um) slowed the pulse generator and the DOR4; STA reports +400 ns) | tests/cases/test_referee_blocks.py (full) | 2026-12-17 |
+| U19 | KLayout XOR of diffusion, poly and first metal (diff 65/20, poly 66/20, met1 68/20) against every sky130_fd_sc_hd cell of the same boundary size | no cell equal to a kit cell | 4 of 27 equal (reports/kitlike.md): racmp__fill_1 and racmp__tap_1 (= sky130_fd_sc_hd__fill_1, tap_1, tapvpwrvgnd_1), racmp__fill_2 and racmp__tap_2 (= fill_2, tap_2). They have no device (no diff, no poly) and their met1 is the two rails, fixed by abutment: on these layers they cannot differ from the kit's fill and tap cells without breaking abutment. They differ on li1 and tap 65/44 (the report's wider check: 0 equal) | tests/cases/test_kitlike.py (strict xfail) | 2026-12-18 |
