@@ -25,12 +25,15 @@ $(VENV)/.installed: pyproject.toml
 gds: venv
 	$(PY) -m racmp.build gds --out $(GDS_DIR)
 
-# the committed text views are written from the sizing table and registry (never from layout)
+# the committed text views are written from the sizing table and registry (never from layout);
+# verilog also reads the committed Liberty files lib/racmp__<corner>.lib: the pulse generators'
+# delays (verilog/racmp__pgen_*.v, one set per corner, `define RACMP_CORNER_<corner>) are their
+# Liberty arcs, so lib/ must exist first; `make lib` rewrites them after the Liberty
 views: schematics verilog
 schematics: venv
 	$(PY) -m racmp.build schematics
 verilog: venv
-	$(PY) -m racmp.build verilog
+	$(PY) -m racmp.build verilog --lib-dir lib
 
 signoff: gds
 	$(PY) -m racmp.verify.signoff --gds-dir $(GDS_DIR) --schem-dir schematics --work build/signoff --ext build/ext -j $(JOBS)
@@ -51,6 +54,7 @@ cmp: venv
 # Liberty from our own ngspice runs on the extracted netlists (one session per corner)
 lib: venv
 	$(PY) -m racmp.char.liberty --out-dir lib --work build/char -j $(JOBS) --report reports/liberty.md
+	$(PY) -m racmp.build verilog --lib-dir lib
 
 # one arc per cell re-simulated off the grid against the committed Liberty (10 %)
 accuracy: venv

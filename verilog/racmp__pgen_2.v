@@ -1,4 +1,4 @@
-// racmp__pgen_2: behavioural model written by racmp.views from the cell registry.
+// racmp__pgen_2: behavioural model written by racmp.views from the cell registry and lib/racmp__*.lib.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -17,15 +17,83 @@ module racmp__pgen_2 (
     inout  VPB;
     inout  VPWR;
 `endif
-    // Behavioural model: RESET_B = ~(CLK & ~clk_r), DC = clk_r & ~clk_w, where clk_r and
-    // clk_w are CLK delayed (transport) by the two inverter chains. Delays in ns, extracted
-    // netlist at tt, 1.8 V, 27 C (at 0.5 V they are about 100x longer: see the report).
-    parameter real T_RESET = 1.82;
-    parameter real T_WINDOW = 1.46;
-    reg clk_r, clk_w;
-    always @(CLK) clk_r <= #(T_RESET) CLK;
-    always @(clk_r) clk_w <= #(T_WINDOW) clk_r;
-    assign RESET_B = ~(CLK & ~clk_r);
-    assign DC = clk_r & ~clk_w;
+    // Delays (ns), each one Liberty arc of this cell (all related to the rising CLK edge),
+    // its value at the table centre: grid index 3 of index_1 (input slew) and 3 of index_2
+    // (output load), stated per corner.  Written by racmp.views
+    // (`make verilog`) from lib/racmp__<corner>.lib; `define RACMP_CORNER_<corner> selects
+    // a corner (at most one); with none the model is tt_025C_1v80.  Corners:
+    //   ss_025C_0v50, ss_025C_1v80, tt_025C_0v50, tt_025C_1v80.
+    //   T_RB_FALL  CLK rise -> RESET_B fall (RESET_B cell_fall): the reset pulse starts
+    //   T_RB_RISE  CLK rise -> RESET_B rise (RESET_B cell_rise): the reset pulse ends
+    //   T_DC_RISE  CLK rise -> DC rise (DC cell_rise): the detection window opens
+    //   T_DC_FALL  CLK rise -> DC fall (DC cell_fall): the detection window closes
+    // The model's output edges come these delays after the rising CLK edge (to the 1 ps of its
+    // `timescale).  A Liberty file is one point of the table: for another load or slew override
+    // the parameters per instance, or use the Liberty (STA) for timing.
+`ifdef RACMP_CORNER_ss_025C_0v50
+    // lib/racmp__ss_025C_0v50.lib: input slew 20 ns, load 0.01 pF (DC, RESET_B)
+    parameter real T_RB_FALL = 56.9011;
+    parameter real T_RB_RISE = 562.933;
+    parameter real T_DC_RISE = 582.836;
+    parameter real T_DC_FALL = 1019.61;
+`elsif RACMP_CORNER_ss_025C_1v80
+    // lib/racmp__ss_025C_1v80.lib: input slew 0.15 ns, load 0.01 pF (DC, RESET_B)
+    parameter real T_RB_FALL = 0.138616;
+    parameter real T_RB_RISE = 2.30323;
+    parameter real T_DC_RISE = 2.46568;
+    parameter real T_DC_FALL = 4.17106;
+`elsif RACMP_CORNER_tt_025C_0v50
+    // lib/racmp__tt_025C_0v50.lib: input slew 7.5 ns, load 0.01 pF (DC, RESET_B)
+    parameter real T_RB_FALL = 22.7731;
+    parameter real T_RB_RISE = 141.179;
+    parameter real T_DC_RISE = 145.547;
+    parameter real T_DC_FALL = 249.691;
+`elsif RACMP_CORNER_tt_025C_1v80
+    // lib/racmp__tt_025C_1v80.lib: input slew 0.125 ns, load 0.01 pF (DC, RESET_B)
+    parameter real T_RB_FALL = 0.115391;
+    parameter real T_RB_RISE = 1.82251;
+    parameter real T_DC_RISE = 1.93636;
+    parameter real T_DC_FALL = 3.29813;
+`else
+    // no RACMP_CORNER_* defined: tt_025C_1v80
+    // lib/racmp__tt_025C_1v80.lib: input slew 0.125 ns, load 0.01 pF (DC, RESET_B)
+    parameter real T_RB_FALL = 0.115391;
+    parameter real T_RB_RISE = 1.82251;
+    parameter real T_DC_RISE = 1.93636;
+    parameter real T_DC_FALL = 3.29813;
+`endif
+    localparam integer N_CORNERS = 0
+`ifdef RACMP_CORNER_ss_025C_0v50
+        + 1
+`endif
+`ifdef RACMP_CORNER_ss_025C_1v80
+        + 1
+`endif
+`ifdef RACMP_CORNER_tt_025C_0v50
+        + 1
+`endif
+`ifdef RACMP_CORNER_tt_025C_1v80
+        + 1
+`endif
+        ;
+    initial if (N_CORNERS > 1) begin
+        $display("racmp__pgen_2: %0d RACMP_CORNER_* macros defined; define at most one", N_CORNERS);
+        $finish;
+    end
+    // Behavioural model: each output edge is CLK delayed (transport) by one of the parameters
+    // above: RESET_B = ~(clk_rbf & ~clk_rbr), DC = clk_dcr & ~clk_dcf.  On a rising CLK edge
+    // RESET_B falls at T_RB_FALL and rises at T_RB_RISE, DC rises at T_DC_RISE and falls at
+    // T_DC_FALL; the falling CLK edge makes no output edge when CLK has been high for
+    // T_DC_FALL (as in the cell).  A shorter high phase ends the reset T_RB_FALL and the window
+    // T_DC_RISE after CLK falls (the cell passes falling CLK edges faster: no Liberty arc
+    // gives that delay, the model does not claim it).  Reset pulse (RESET_B low) =
+    // T_RB_RISE - T_RB_FALL; detection window (DC high) = T_DC_FALL - T_DC_RISE.
+    reg clk_rbf, clk_rbr, clk_dcr, clk_dcf;
+    always @(CLK) clk_rbf <= #(T_RB_FALL) CLK;
+    always @(CLK) clk_rbr <= #(T_RB_RISE) CLK;
+    always @(CLK) clk_dcr <= #(T_DC_RISE) CLK;
+    always @(CLK) clk_dcf <= #(T_DC_FALL) CLK;
+    assign RESET_B = ~(clk_rbf & ~clk_rbr);
+    assign DC = clk_dcr & ~clk_dcf;
 endmodule
 `default_nettype wire

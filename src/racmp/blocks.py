@@ -919,7 +919,8 @@ def main(argv=None):
 # Post-route simulation of a routed block (C-extracted merged GDS)
 # ---------------------------------------------------------------------------------------------
 # cycle (ns) per supply: the pulse generator's reset + window scale ~100x from 1.8 V to 0.5 V.
-# CLK is high for T/2 and must stay high for T_RESET + T_WINDOW (tt 1.8 V: 1.5 + 1.2 ns, more
+# CLK is high for T/2 and must stay high until DC falls (the Liberty's CLK -> DC fall, the
+# pulse generator model's T_DC_FALL; reset + window at tt 1.8 V: 1.5 + 1.2 ns, more
 # with the five DOR4s on DC): 5 ns cut the window short and COMP stopped at ~60 % VDD; the
 # STA arrival at COMP is 5.7 ns after CLK at tt 1.8 V, so 10 ns.
 SIM_PERIOD_NS = {1.8: 10.0, 0.5: 500.0}

@@ -1,6 +1,9 @@
 """racmp build: write GDS (build/gds), schematics/ and verilog/ for every cell, or the cells named.
 
 usage: python -m racmp.build gds|schematics|verilog [--out DIR] [--table FILE] [--cells a,b]
+                           [--lib-dir DIR]
+verilog reads the Liberty files DIR/racmp__<corner>.lib (default lib/) for the cells whose models
+carry delays (the pulse generators: racmp.views); the other views read no Liberty file.
 A cell whose sizing rows are bad, or that cannot be placed or routed, is reported (cell, row, rule)
 and gets no output file; the others are still written; the exit status is then 1. Each file is
 written to a temporary name and renamed, so a failed run leaves earlier outputs intact.
@@ -42,6 +45,8 @@ def main(argv=None):
     ap.add_argument("--out")
     ap.add_argument("--table", default=sizing.TABLE)
     ap.add_argument("--cells", default="")
+    ap.add_argument("--lib-dir", default="lib",
+                    help="Liberty files the pulse generators' Verilog delays are read from")
     a = ap.parse_args(argv)
     out = a.out or {"gds": "build/gds", "schematics": "schematics", "verilog": "verilog"}[a.view]
     os.makedirs(out, exist_ok=True)
@@ -78,7 +83,7 @@ def main(argv=None):
                           "(every block met1 track on its li1 is within m1.2 of an in-cell met1 "
                           "wire)", file=sys.stderr)
             else:
-                text = schematic_text(spec, devs) if a.view == "schematics" else verilog_text(spec)
+                text = schematic_text(spec, devs) if a.view == "schematics" else verilog_text(spec, a.lib_dir)
                 ext = "spice" if a.view == "schematics" else "v"
                 write_atomic(os.path.join(out, f"{name}.{ext}"), lambda p: open(p, "w").write(text))
         except ValueError as e:       # CellError, RouteError, PlacementError

@@ -4,7 +4,8 @@ A CellSpec names the pins (inputs, outputs), the Verilog expression of each outp
 verilog/<cell>.v; for cells with no logic it is a constant or empty) and the kind:
   logic - drawn by cellgen from the sizing table;   tie - as logic, DC-tested instead of a table;
   dynamic - drawn by cellgen from the sizing table, but sequential/clocked (the DOR4s, the pulse
-            generator): no combinational truth table; `body` holds its behavioural Verilog;
+            generator): no combinational truth table; `body` holds its behavioural Verilog and
+            `delays` names the Liberty arcs its delay parameters are read from (lib/*.lib);
   tap, fill - physical-only cells drawn by cells.physical.
 """
 from dataclasses import dataclass, field
@@ -21,6 +22,9 @@ class CellSpec:
     power: tuple = ("VGND", "VNB", "VPB", "VPWR")   # a tap ties the bodies: it has VGND, VPWR only
     body: tuple = ()                                # Verilog lines replacing the assigns (dynamic cells)
     stages: tuple = ()                              # groups of device names placed side by side (place.py)
+    # delay parameters of `body`, each taken from one Liberty arc per corner by racmp.views:
+    # (parameter, related pin, output pin, table e.g. cell_rise, what the edge is)
+    delays: tuple = ()
 
     @property
     def pins(self):

@@ -32,6 +32,10 @@ racmp__pgen_*: detection-clock and reset pulse generator. On each rising CLK edg
   edge; RESET_B through one pfet, DC through two smaller ones in series, so the precharge has
   ended when the foot opens (RESET_B leads DC at every corner checked, see the report). CLK must
   stay high for T_RESET + T_WINDOW; a shorter high phase ends the window early.
+  Its Verilog model (verilog/racmp__pgen_<d>.v) carries no typed delay: racmp.views writes, per
+  Liberty file of lib/, the four arcs CLK rise -> RESET_B fall / rise and -> DC rise / fall at
+  the table centre (T_RB_FALL, T_RB_RISE, T_DC_RISE, T_DC_FALL; reset = T_RB_RISE - T_RB_FALL,
+  window = T_DC_FALL - T_DC_RISE), selected by `define RACMP_CORNER_<corner>.
 """
 from . import CellSpec
 
@@ -47,26 +51,35 @@ DOR4_BODY = (
 )
 
 
-def pgen_body(t_reset, t_window):
-    return (
-        "// Behavioural model: RESET_B = ~(CLK & ~clk_r), DC = clk_r & ~clk_w, where clk_r and",
-        "// clk_w are CLK delayed (transport) by the two inverter chains. Delays in ns, extracted",
-        "// netlist at tt, 1.8 V, 27 C (at 0.5 V they are about 100x longer: see the report).",
-        f"parameter real T_RESET = {t_reset};",
-        f"parameter real T_WINDOW = {t_window};",
-        "reg clk_r, clk_w;",
-        "always @(CLK) clk_r <= #(T_RESET) CLK;",
-        "always @(clk_r) clk_w <= #(T_WINDOW) clk_r;",
-        "assign RESET_B = ~(CLK & ~clk_r);",
-        "assign DC = clk_r & ~clk_w;",
-    )
+# The pulse generator's model delays: one parameter per Liberty arc, all related to the rising
+# CLK edge (racmp.char.dynamic measures cell_rise and cell_fall of both outputs from it).  The
+# values are not typed here: racmp.views reads them from lib/*.lib, one set per corner.
+# (parameter, related pin, output pin, Liberty table, what the edge is)
+PGEN_DELAYS = (
+    ("T_RB_FALL", "CLK", "RESET_B", "cell_fall", "the reset pulse starts"),
+    ("T_RB_RISE", "CLK", "RESET_B", "cell_rise", "the reset pulse ends"),
+    ("T_DC_RISE", "CLK", "DC", "cell_rise", "the detection window opens"),
+    ("T_DC_FALL", "CLK", "DC", "cell_fall", "the detection window closes"),
+)
 
+PGEN_BODY = (
+    "// Behavioural model: each output edge is CLK delayed (transport) by one of the parameters",
+    "// above: RESET_B = ~(clk_rbf & ~clk_rbr), DC = clk_dcr & ~clk_dcf.  On a rising CLK edge",
+    "// RESET_B falls at T_RB_FALL and rises at T_RB_RISE, DC rises at T_DC_RISE and falls at",
+    "// T_DC_FALL; the falling CLK edge makes no output edge when CLK has been high for",
+    "// T_DC_FALL (as in the cell).  A shorter high phase ends the reset T_RB_FALL and the window",
+    "// T_DC_RISE after CLK falls (the cell passes falling CLK edges faster: no Liberty arc",
+    "// gives that delay, the model does not claim it).  Reset pulse (RESET_B low) =",
+    "// T_RB_RISE - T_RB_FALL; detection window (DC high) = T_DC_FALL - T_DC_RISE.",
+    "reg clk_rbf, clk_rbr, clk_dcr, clk_dcf;",
+    "always @(CLK) clk_rbf <= #(T_RB_FALL) CLK;",
+    "always @(CLK) clk_rbr <= #(T_RB_RISE) CLK;",
+    "always @(CLK) clk_dcr <= #(T_DC_RISE) CLK;",
+    "always @(CLK) clk_dcf <= #(T_DC_FALL) CLK;",
+    "assign RESET_B = ~(clk_rbf & ~clk_rbr);",
+    "assign DC = clk_dcr & ~clk_dcf;",
+)
 
-# (T_RESET, T_WINDOW) in ns per drive, measured at VDD/2 on the extracted (C) netlists, tt, 1.8 V,
-# loaded by one DOR4 (the comparator bench, reports/comparators.md: drive 1 window 1.76-1.83 ns
-# since its MN5/MP7 are L 2.8). At 0.5 V: tt 95-107/118-135 (drive 1), 124-145/85-117 (drive 2);
-# ss 394-450/417-482 and 517-613/329-454.
-PGEN_TIMES = {1: (1.47, 1.79), 2: (1.82, 1.46)}
 
 SPECS = []
 for drive in (1, 2):
@@ -78,5 +91,5 @@ for drive in (1, 2):
         CellSpec(f"racmp__dor4wk_{drive}", "dynamic", ("A", "B", "C", "D", "DC", "RESET_B"), ("Z",),
                  body=DOR4_BODY),
         CellSpec(f"racmp__pgen_{drive}", "dynamic", ("CLK",), ("DC", "RESET_B"),
-                 body=pgen_body(*PGEN_TIMES[drive])),
+                 body=PGEN_BODY, delays=PGEN_DELAYS),
     ]

@@ -16,7 +16,7 @@ waveform as in racmp.char.functional. (One session per corner holding every comp
 Compare cycle k (period T per supply, times in units of T from the cycle start):
   0      A, B take vector k (edge EDGE_FRAC);
   0.2    CLK rises: the pulse generator makes its reset pulse (RESET_B low) and then its
-         detection window (DC high for its own T_WINDOW);
+         detection window (DC high, CLK -> DC rise to CLK -> DC fall);
   0.9    CLK falls (the pulse generator re-arms); COMP must hold until the next reset.
 The reset pulse and the window are NOT assumed: they are measured on the pulse generator's
 RESET_B and DC (50 % VDD crossings) in every cycle and reported.  Inputs change only while DC
@@ -172,21 +172,34 @@ def _fmt_vec(a: int, b: int) -> str:
 
 # --------------------------------------------------------------------------- Verilog
 
+# The Verilog bench's time base for the pulse generator model (time units after the rising CLK
+# edge at 20 of a 100-unit cycle): reset pulse 20..21, window 21..81, CLK falls at 90.
+PGEN_TIME_BASE = {"T_RB_FALL": 0.0, "T_RB_RISE": 1.0, "T_DC_RISE": 1.0, "T_DC_FALL": 61.0}
+
+
 def verilog_expectations(topo: str, seq: list[tuple[int, int]], workdir: Path,
                          verilog_dir: Path | str = ROOT / "verilog") -> list[dict]:
     """Simulate verilog/<racmp_cmp4_x>.v with Icarus on `seq` and return per cycle the COMP
     samples.  Cycle = 100 time units, inputs change at 0.  Static: {"end"} at 98.  Dynamic
     (CLK high 20..90, reset pulse 20..21, window 21..81): {"reset"} at 20.5, {"window"} at 80
-    (end of the window), {"hold"} at 99.5 (just before the next cycle)."""
+    (end of the window), {"hold"} at 99.5 (just before the next cycle).  The dynamic models
+    take their reset pulse and window from the pulse generator's model they instance
+    (verilog/racmp__pgen_1.v, compiled with them); this bench sets that model's four delays
+    (PGEN_TIME_BASE, defparam) to its own time base: the expectations are per phase, and the
+    electrical bench measures the real pulse and window on RESET_B and DC."""
     t = TOPOLOGIES[topo]
     mod = t["name"]
     vfile = Path(verilog_dir) / f"{mod}.v"
+    sources = [vfile]
     workdir.mkdir(parents=True, exist_ok=True)
     lines = ["`timescale 1ns/1ps", "module racmp_cmp_tb;", "  reg [3:0] A, B;", "  reg CLK;",
              "  wire COMP;", "  integer k;"]
     ports = ".A(A), .B(B), .COMP(COMP)" + (", .CLK(CLK)" if t["dynamic"] else "")
-    params = " #(.TRST(1), .TWIN(60))" if t["dynamic"] else ""
+    params = " #(.DRIVE(1))" if t["dynamic"] else ""
     lines.append(f"  {mod}{params} dut ({ports});")
+    if t["dynamic"]:
+        sources.append(Path(verilog_dir) / "racmp__pgen_1.v")
+        lines += [f"  defparam dut.g.pg.{p} = {v};" for p, v in PGEN_TIME_BASE.items()]
     lines.append("  initial begin")
     lines.append("    CLK = 0;")
     for k, (a, b) in enumerate(seq):
@@ -202,8 +215,8 @@ def verilog_expectations(topo: str, seq: list[tuple[int, int]], workdir: Path,
     tb = workdir / f"{mod}_tb.v"
     tb.write_text("\n".join(lines) + "\n")
     exe = workdir / f"{mod}_tb.vvp"
-    r = subprocess.run(["iverilog", "-g2012", "-o", str(exe), "-s", "racmp_cmp_tb", str(tb),
-                        str(vfile)], capture_output=True, text=True)
+    r = subprocess.run(["iverilog", "-g2012", "-o", str(exe), "-s", "racmp_cmp_tb", str(tb)]
+                       + [str(f) for f in sources], capture_output=True, text=True)
     if r.returncode:
         raise RuntimeError(f"{mod}: iverilog failed:\n{r.stderr}")
     r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True)

@@ -14,6 +14,7 @@ topology still flags an error, a short glitch included, at a 0.5 V supply.
 
     sizing/devices.csv + src/racmp/cells (pins, function)
       -> make views      schematics/<cell>.spice (LVS reference, from the table), verilog/<cell>.v
+                         (the pulse generators' delays read from the committed lib/*.lib)
       -> make gds        build/gds/<cell>.gds
       -> make signoff    Magic drc(full) + kit KLayout deck + the rule table's lvtn.9 on drawn layers
                          (tap row; mirrored 3x3 array abutting sky130_fd_sc_hd__inv_1; kit rows: the
@@ -108,6 +109,19 @@ window start -> COMP 90 %), states its source edges and names each figure's wors
 the referee runs too; its crossings are interpolated and its runs use reltol 1e-4 (reset
 101.1-101.4 ns); the referee covers every row of it (a-d, the _2 cells, tt and ss) and its
 keeper-hold table (src/racmp/referee/fig_hold.py). Still open: UNMET.md.
+
+## Verilog delays of the pulse generators
+verilog/racmp__pgen_{1,2}.v take their four delays from the Liberty: CLK rise -> RESET_B fall
+and rise, CLK rise -> DC rise and fall, each its arc at the table centre (tt 1.8 V: slew
+0.125 ns, load 5 fF x drive), one set per file of lib/. `define RACMP_CORNER_<corner>` (e.g.
+`iverilog -DRACMP_CORNER_ss_025C_0v50`) selects one; with none the model is tt_025C_1v80.
+`make verilog` reads lib/ (committed); `make lib` rewrites these models after the Liberty. The
+values hold at that one load and slew (override the parameters per instance for another, or use
+the Liberty in STA); a CLK high phase shorter than CLK -> DC fall is not characterized. The
+comparator models racmp_cmp4_b/c instance the pulse generator model (parameter DRIVE) and carry
+no delay of their own. tests/cases/test_verilog_delays.py simulates the models at every corner
+against the Liberty arcs (tolerance in spec/limits.toml [verilog]). Before, the models carried
+hand-typed tt 1.8 V, 27 C values (T_RESET 1.47 / 1.82 ns) at every corner.
 
 ## Known limits (measured, see reports/cells.md and UNMET.md)
 - Tie cells meet "within 1% of the rail with a 1 uA load" at 1.8 V (tt, ss) but not at 0.5 V: an lvt
