@@ -17,11 +17,17 @@ from .views import schematic_text, verilog_text
 
 
 def build_gds(spec, devs):
+    """(gdstk.Cell, info); the pin labels are written in the registry's port order (spec.pins),
+    which makes it the layout's port order (template.order_pin_labels)."""
     from .cellgen import build_logic_cell
     from .cells.physical import build_physical_cell
+    from .template import order_pin_labels
     if spec.kind in ("tap", "fill"):
-        return build_physical_cell(spec)
-    return build_logic_cell(spec.name, devs, spec.inputs, spec.outputs, spec.stages)
+        cell, info = build_physical_cell(spec)
+    else:
+        cell, info = build_logic_cell(spec.name, devs, spec.inputs, spec.outputs, spec.stages)
+    order_pin_labels(cell, spec.pins)
+    return cell, info
 
 
 def write_atomic(path, write):

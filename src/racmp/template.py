@@ -111,6 +111,23 @@ def vt_profile(width):
     return gdstk.boolean(band, inner, "or")
 
 
+def order_pin_labels(cell, pins):
+    """Put the cell's labels in the order of `pins` (the registry's port order, CellSpec.pins).
+    The GDS label order is the layout's port order: Magic numbers a layout's ports in the order it
+    reads their labels, so an extraction that does not read the schematic lists the ports so, and
+    the sign-off's LVS compares that list with the schematic's .subckt line (verify.lvs). Raises
+    ValueError naming the cell when a pin has no label or a label names no pin."""
+    texts = [lb.text for lb in cell.labels]
+    missing = [p for p in pins if p not in texts]
+    extra = sorted({t for t in texts if t not in pins})
+    if missing or extra:
+        raise ValueError(f"{cell.name}: pin labels {sorted(set(texts))} do not match the registry's pins "
+                         f"{list(pins)} (missing {missing}, not a pin {extra})")
+    labels = sorted(cell.labels, key=lambda lb: pins.index(lb.text))   # stable: a net's labels keep their order
+    cell.remove(*cell.labels)
+    cell.add(*labels)
+
+
 def add_pin(cell, net, li_rects):
     """Mark the li1 shapes of a signal net as its pin (67/16) and label it (67/5) on the first."""
     for r in li_rects:

@@ -5,8 +5,9 @@ python -m racmp.verify.signoff --gds-dir build/gds --schem-dir schematics \
 
 Per cell (fixtures.py): Magic drc(full) on the row, the array and the kit rows; the kit's KLayout
 deck on the lone cell and those three; the rule table's lvtn.9 (drc.vt_layer_check) on the three;
-extraction and LVS. Once per run: the library rows of all cells of the run, under the same three
-checks, each error box charged to the cells it touches. Writes <work>/<cell>.json and
+extraction and LVS (lvs_checks: netgen, and the schematic's .subckt port order against the
+layout's, i.e. the order of the GDS pin labels). Once per run: the library rows of all cells of
+the run, under the same three checks, each error box charged to the cells it touches. Writes <work>/<cell>.json and
 <work>/library_rows.json, prints one line per failing check, exits 1 on any failure.
 """
 import argparse
@@ -75,28 +76,43 @@ def signoff_cell(cell, gds_dir, schem_dir, work, ext_dir, tap=fixtures.TAP, kit_
         if "klayout_drc" in checks and "error" not in checks["klayout_drc"]:
             for name, r in checks.pop("klayout_drc").items():
                 checks[f"klayout_drc_{name}"] = r
-        netlists = {}
-
-        def ext():
-            netlists.update(extract.extract(gds, cell, schematic, ext_dir, wd / "extract"))
-            return {"ok": True, **{k: str(v) for k, v in netlists.items()}}
-
-        _check(checks, "extract", ext)
-        if "lvs" in netlists:
-            want = extract.device_count(schematic)
-            got = extract.device_count(netlists["lvs"])
-            checks["devices"] = {"ok": got == want, "extracted": got, "schematic": want,
-                                 "file": str(netlists["lvs"])}
-            if want == 0:  # tap/fill: netgen does not check an empty cell
-                checks["lvs"] = {"ok": got == 0, "reason": f"no-device cell, extraction shows {got} devices"}
-            else:
-                _check(checks, "lvs", lambda: dict(zip(("ok", "reason"), lvs.netgen_lvs(
-                    netlists["lvs"], schematic, cell, wd / "lvs"))))
+        checks.update(lvs_checks(cell, gds, schematic, ext_dir, wd))
     res["ok"] = all(c["ok"] for c in checks.values())
     res["seconds"] = round(time.time() - t0, 2)
     Path(work).mkdir(parents=True, exist_ok=True)
     (Path(work) / f"{cell}.json").write_text(json.dumps(res, indent=1))
     return res
+
+
+def lvs_checks(cell, gds, schematic, ext_dir, wd):
+    """Extraction and LVS of one cell (the part of signoff_cell after DRC): {'extract', 'devices',
+    'lvs'} results. LVS is netgen plus the port order of the schematic's .subckt line against the
+    layout's (lvs.netgen_lvs); a cell without devices on both sides (tap, fill) gets the port
+    order and the device count only (netgen does not check an empty cell)."""
+    checks, netlists = {}, {}
+    missing = [str(p) for p in (gds, schematic) if not Path(p).exists()]
+    if missing:
+        return {"inputs": {"ok": False, "error": "missing " + ", ".join(missing)}}
+
+    def ext():
+        netlists.update(extract.extract(gds, cell, schematic, ext_dir, Path(wd) / "extract"))
+        return {"ok": True, **{k: str(v) for k, v in netlists.items()}}
+
+    _check(checks, "extract", ext)
+    if "lvs" in netlists:
+        want = extract.device_count(schematic)
+        got = extract.device_count(netlists["lvs"])
+        checks["devices"] = {"ok": got == want, "extracted": got, "schematic": want,
+                             "file": str(netlists["lvs"])}
+
+        def run():
+            if want == 0 and got == 0:
+                ok, reason = lvs.port_order(netlists["lvs"], schematic, cell)
+                return {"ok": ok, "reason": f"no-device cell; {reason}"}
+            return dict(zip(("ok", "reason"), lvs.netgen_lvs(netlists["lvs"], schematic, cell, Path(wd) / "lvs")))
+
+        _check(checks, "lvs", run)
+    return checks
 
 
 def charge(boxes, placed, margin=0.01):
