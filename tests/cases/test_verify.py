@@ -36,6 +36,16 @@ def kit_schematic(name, path):
     path.write_text(body + "\n")
 
 
+def labels_in_port_order(cell, schematic):
+    """Put the kit cell's labels in the port order of its kit schematic, the convention our
+    generator follows (template.order_pin_labels): the sign-off's LVS takes the GDS label order as
+    the layout's port order. The kit's GDS lists its labels in another order (Y A VPB ...)."""
+    ports = lvs.subckt_ports(schematic, cell.name)
+    labels = sorted(cell.labels, key=lambda lb: ports.index(lb.text) if lb.text in ports else len(ports))
+    cell.remove(*cell.labels)
+    cell.add(*labels)
+
+
 def poly_too_close(cell):
     """Add a poly strip 0.16 um right of the gate poly: 0.05 under poly.2 (0.21)."""
     (x0, y0), (x1, y1) = gdstk.Polygon(
@@ -60,8 +70,9 @@ def lib(tmp_path_factory):
         cell = kit_cell(INV)
         if damage:
             damage(cell)
-        write_gds(cell, root / variant / f"{INV}.gds")
         kit_schematic(INV, root / variant / f"{INV}.spice")
+        labels_in_port_order(cell, root / variant / f"{INV}.spice")
+        write_gds(cell, root / variant / f"{INV}.gds")
     return root
 
 
@@ -109,18 +120,45 @@ def test_lvs_clean_and_missing_licon(lib, tmp_path):
         assert ok == good, reason
 
 
+def test_lvs_kit_label_order_is_a_port_order_error(lib, tmp_path):
+    """The kit's own GDS (labels Y A VPB VNB VGND VPWR) against its schematic (A VGND VNB VPB VPWR
+    Y): netgen matches by name, the port-order comparison fails and names the cell and ports."""
+    d = tmp_path / "kitorder"
+    write_gds(kit_cell(INV), d / f"{INV}.gds")
+    kit_schematic(INV, d / f"{INV}.spice")
+    nets = extract.extract(d / f"{INV}.gds", INV, d / f"{INV}.spice", tmp_path / "ext")
+    assert lvs.subckt_ports(nets["lvs"], INV) == ["Y", "A", "VPB", "VNB", "VGND", "VPWR"]
+    assert lvs.subckt_ports(nets["c"], INV) == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    ok, reason = lvs.netgen_lvs(nets["lvs"], d / f"{INV}.spice", INV, tmp_path / "lvs")
+    assert not ok
+    assert INV in reason and "port order" in reason and "1: A vs Y" in reason, reason
+    assert "netgen" not in reason, reason      # netgen itself matched: only the order differs
+
+
 def test_lvs_verdict_strings():
     assert lvs.verdict("Final result: Circuits match uniquely.\n")[0]
     assert not lvs.verdict("Final result: Circuits match uniquely.\nProperty errors were found.\n")[0]
     assert not lvs.verdict("Final result: Netlists match uniquely with port errors.\n")[0]
     assert not lvs.verdict("Final result: Netlists do not match.\n")[0]
     assert not lvs.verdict("no result")[0]
+    # every form of pin error netgen prints fails, whatever the final line says
+    ok = "Final result: Circuits match uniquely.\n"
+    for bad in ("(no matching pin)                          |EXTRA\n",
+                "A                                          |(no pin, node is A)\n",
+                "A                                          |AA **Mismatch**\n",
+                "Cell pin lists for racmp__inv_1 and racmp__inv_1 altered to match.\n",
+                "Cell pin lists are not equivalent.\n",
+                "Netlists match uniquely with port errors.\n"):
+        assert not lvs.verdict(bad + ok)[0], bad
+    assert lvs.verdict("Cell pin lists are equivalent.\n" + ok)[0]
 
 
 def test_signoff_cli(lib, tmp_path, capsys):
     tap = fixtures.KIT_TAP
-    write_gds(kit_cell(tap), lib / "clean" / f"{tap}.gds")
     kit_schematic(tap, lib / "clean" / f"{tap}.spice")
+    cell = kit_cell(tap)
+    labels_in_port_order(cell, lib / "clean" / f"{tap}.spice")     # kit GDS: VPWR VGND
+    write_gds(cell, lib / "clean" / f"{tap}.gds")
     d = str(lib / "clean")
     rc = signoff.main(["--gds-dir", d, "--schem-dir", d, "--cells", f"{INV},{tap},nosuch",
                        "--work", str(tmp_path / "so"), "--ext", str(tmp_path / "ext"), "-j", "3"])

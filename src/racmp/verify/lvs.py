@@ -72,12 +72,20 @@ def port_order(layout_netlist, schematic, cell):
     if lay == sch:
         return True, f"port order {' '.join(sch)}"
     diff = [f"{k + 1}: {s} vs {l}" for k, (s, l) in enumerate(zip(sch, lay)) if s != l]
+    parts = [f"position {'; '.join(diff)}"] if diff else []
     if len(sch) != len(lay):
-        diff.append(f"{len(sch)} ports vs {len(lay)}; only in schematic {sorted(set(sch) - set(lay))}, "
-                    f"only in layout {sorted(set(lay) - set(sch))}")
+        parts.append(f"{len(sch)} ports in the schematic, {len(lay)} in the layout")
+    for side, ports in (("schematic", sch), ("layout", lay)):
+        twice = sorted({p for p in ports if ports.count(p) > 1})
+        if twice:
+            parts.append(f"listed more than once in the {side}: {' '.join(twice)}")
+    for side, a, b in (("schematic", sch, lay), ("layout", lay, sch)):
+        only = [p for p in a if p not in b]
+        if only:
+            parts.append(f"only in the {side}: {' '.join(only)}")
     return False, (f"{cell}: port order of the schematic ({schematic}) differs from the layout's "
                    f"(pin labels, extracted {layout_netlist}): schematic {' '.join(sch)}; layout "
-                   f"{' '.join(lay)}; position {'; '.join(diff)}")
+                   f"{' '.join(lay)}; {'; '.join(parts)}")
 
 
 def netgen_lvs(layout_spice, schematic, cell, workdir, timeout=600):

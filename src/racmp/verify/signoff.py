@@ -88,11 +88,19 @@ def lvs_checks(cell, gds, schematic, ext_dir, wd):
     """Extraction and LVS of one cell (the part of signoff_cell after DRC): {'extract', 'devices',
     'lvs'} results. LVS is netgen plus the port order of the schematic's .subckt line against the
     layout's (lvs.netgen_lvs); a cell without devices on both sides (tap, fill) gets the port
-    order and the device count only (netgen does not check an empty cell)."""
+    order and the device count only (netgen does not check an empty cell). A missing schematic
+    or GDS is an 'inputs' failure, a schematic that cannot be read or has no `.subckt <cell>` ...
+    `.ends` a 'schematic' failure, each naming the file; nothing is extracted then."""
     checks, netlists = {}, {}
     missing = [str(p) for p in (gds, schematic) if not Path(p).exists()]
     if missing:
         return {"inputs": {"ok": False, "error": "missing " + ", ".join(missing)}}
+    try:
+        ports = lvs.subckt_ports(schematic, cell)
+        want = extract.device_count(schematic)
+    except (drc.ToolError, OSError, UnicodeDecodeError) as exc:
+        return {"schematic": {"ok": False, "error": f"{exc}", "file": str(schematic)}}
+    checks["schematic"] = {"ok": True, "ports": ports, "devices": want, "file": str(schematic)}
 
     def ext():
         netlists.update(extract.extract(gds, cell, schematic, ext_dir, Path(wd) / "extract"))
@@ -100,7 +108,6 @@ def lvs_checks(cell, gds, schematic, ext_dir, wd):
 
     _check(checks, "extract", ext)
     if "lvs" in netlists:
-        want = extract.device_count(schematic)
         got = extract.device_count(netlists["lvs"])
         checks["devices"] = {"ok": got == want, "extracted": got, "schematic": want,
                              "file": str(netlists["lvs"])}
