@@ -142,9 +142,11 @@ def build_report(signoff_dir="build/signoff", func_dir="build/func", cmp_dir="bu
         ltext, lbok = library_text(name, library)
         lvs = checks.get("lvs")
         if spec.kind in ("tap", "fill"):
-            dev = checks.get("devices", {})
-            lvs_text = f"no device extracted: {'pass' if dev.get('ok') else 'FAIL'}"
-            lok = bool(dev.get("ok"))
+            dev = checks.get("devices", {})     # and the port order (lvs), issue 38
+            lok = bool(dev.get("ok")) and bool(lvs and lvs.get("ok"))
+            lvs_text = ("no device extracted: pass" if lok else
+                        f"FAIL: {lvs.get('reason', lvs.get('error', '')) if lvs else 'not run'}" if dev.get("ok")
+                        else "no device extracted: FAIL")
         else:
             lok = bool(lvs and lvs.get("ok"))
             lvs_text = "match" if lok else f"FAIL: {lvs.get('reason', lvs.get('error', '')) if lvs else 'not run'}"
@@ -171,7 +173,10 @@ def build_report(signoff_dir="build/signoff", func_dir="build/func", cmp_dir="bu
              "- Library rows: every cell of the library in 4 rows (fixed-seed shuffles, rows alternately "
              "mirrored, a tap every 14 um), one placement for the whole library; each error box is charged "
              "to the cells it touches, and the column gives this cell's charged errors per check.",
-             "- LVS: netgen against schematics/<cell>.spice (written from sizing/devices.csv).",
+             "- LVS: netgen against schematics/<cell>.spice (written from sizing/devices.csv), and the "
+             "schematic's .subckt port order against the layout's (the order of the GDS pin labels, from a "
+             "Magic extraction that does not read the schematic); tap and fill cells: no device extracted "
+             "and the port order.",
              "- tt/ss x 1.8/0.5 V: ngspice on the Magic-extracted netlist with C parasitics, every input "
              "vector against the Verilog model, outputs >= 90% / <= 10% of VDD (5 fF load). Tie cells: DC, "
              "1 uA load away from the rail, output within 1% of it (the deviation is shown). Dynamic cells "

@@ -7,7 +7,6 @@ interface (a SPICE instance connects by position), so netgen_lvs also compares i
 order of the extracted netlist, which Magic takes from the layout (the order of the GDS pin
 labels, extract.py) when the schematic has not been read: port_order().
 """
-import re
 import subprocess
 from pathlib import Path
 

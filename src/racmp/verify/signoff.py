@@ -7,8 +7,9 @@ Per cell (fixtures.py): Magic drc(full) on the row, the array and the kit rows; 
 deck on the lone cell and those three; the rule table's lvtn.9 (drc.vt_layer_check) on the three;
 extraction and LVS (lvs_checks: netgen, and the schematic's .subckt port order against the
 layout's, i.e. the order of the GDS pin labels). Once per run: the library rows of all cells of
-the run, under the same three checks, each error box charged to the cells it touches. Writes <work>/<cell>.json and
-<work>/library_rows.json, prints one line per failing check, exits 1 on any failure.
+the run, under the same three checks, each error box charged to the cells it touches. Writes
+<work>/<cell>.json and <work>/library_rows.json, prints one line per failing check, exits 1 on
+any failure.
 """
 import argparse
 import json

@@ -174,4 +174,14 @@ keeper-hold table (src/racmp/referee/fig_hold.py). Still open: UNMET.md.
   point's window after DC fell (N floating low; a later reset is faster).
 - The independent referee (shared/hooks/referee) runs netgen on tap and fill cells, whose schematics
   have no devices; netgen answers "not checked" there. Our sign-off checks instead that their
-  extraction holds no device.
+  extraction holds no device, and their port order.
+- LVS port order (issue 38): netgen pairs a cell's pins by name, so the sign-off's LVS also compares
+  the schematic's `.subckt` port order, position by position, with the layout's: the generator
+  writes each cell's GDS pin labels in the registry's port order (CellSpec.pins), Magic numbers the
+  ports in label order, and the `lvs` netlist is extracted before `readspice` of the schematic
+  (which would copy the schematic's order; the `c`/`rc` netlists are still written after it, in
+  schematic order). A mismatch fails LVS naming the cell and the ports; netgen's report fails on
+  any pin error it prints. A GDS whose labels are in another order (the kit's cells) fails this
+  check: the sign-off takes the label order as the layout's port order.
+  tests/cases/test_lvs_ports.py runs ../shared/cases/c-lvs-ports, our own port, size and
+  bad-file copies and a planted schematic-writer bug.
