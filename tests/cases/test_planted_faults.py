@@ -1,17 +1,25 @@
 """Planted faults of issue 3, each applied at test time to a COPY of a built DOR4 (its GDS or its
-extracted netlist; never the source) and each caught by a named check, while the clean copy
-passes the same check in the same run:
+extracted netlist; never the source) and each judged by a named check, while the clean copy
+passes the same check in the same run (kept in its own test, so that a clean failure can not
+hide in an xfail).  Two are caught; keeper_gate_cut is not (listed misses):
 
   dc_reset_swapped      DC and RESET_B pin labels swapped in a GDS copy of racmp__dor4fb_1 and
                         of racmp__dor4wk_1 -> `lvs` (sign-off) fails, and comparator (b) / (c)
                         built on the copy's extracted netlist fails the dynamic bench;
   keeper_gate_cut       the gate of keeper T8 moved off Z (onto VPWR) in a copy of the extracted
-                        netlist -> the low-input noise test (A at 30 % VDD, tt) fails.  The keeper
-                        hold (leakage) test at ff, 125 C, which the issue names, does NOT fail:
-                        T1's off-current holds N up without the keeper.  That test is kept and
-                        marked a strict xfail, so it shows as failing until the design changes;
+                        netlist.  NOT caught by a test at the circuit's own windows (listed
+                        misses, strict xfail, UNMET.md U2):
+                        - the keeper hold (leakage) test at ff 125 C, which the issue names: T1's
+                          off-current holds N up without the keeper;
+                        - the low-input noise test (A at 30 % VDD, tt 25 C) with the window each
+                          supply really has (comparator b's bench: ~1.78 ns at 1.8 V, ~123 ns at
+                          0.5 V): N stays above Z's trip point at both supplies.
+                        The noise test does catch it at tt 1.8 V with the bench's longest window
+                        (ss 0.5 V, ~435 ns), a window that supply never has: a separate test,
+                        named for what it is, shows that;
   t2_foot_contact_cut   the licon of T2's VGND (foot) diffusion deleted in a GDS copy -> `lvs`.
 """
+import json
 import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -110,6 +118,51 @@ def t2_foot_contacts(cell, ext):
     return cols[foot[0]]
 
 
+# ----------------------------------------------------------------------------- windows
+
+def _bench_json(d, corner, comps):
+    (d / f"{corner}.json").write_text(json.dumps({"corner": corner, "comparators": comps}))
+
+
+@pytest.mark.parametrize("order", [(1.70e-9, 1.80e-9), (1.80e-9, 1.70e-9)])
+def test_bench_windows_per_supply_longest_of_the_pair(tmp_path, order):
+    """Each supply gets its own window, the longer of the bench's pair in either order; another
+    corner's or comparator's longer window is not taken."""
+    _bench_json(tmp_path, "tt", {"b": {"vdd": {"1.8": {"window_s": list(order)},
+                                               "0.5": {"window_s": [1.2e-7, 1.23e-7]}}},
+                                 "c": {"vdd": {"1.8": {"window_s": [5e-9, 6e-9]}}}})
+    _bench_json(tmp_path, "ss", {"b": {"vdd": {"1.8": {"window_s": [4e-7, 4.36e-7]}}}})
+    assert cmp.bench_windows(tmp_path, "tt", [1.8, 0.5]) == {1.8: 1.80e-9, 0.5: 1.23e-7}
+
+
+@pytest.mark.parametrize("damage,msg", [
+    ("nofile", r"tt\.json: no comparator bench results for corner tt"),
+    ("garbled", r"tt\.json: not valid JSON"),
+    ("nocomp", r"tt\.json: no comparator 'b'"),
+    ("nosupply", r"comparator 'b' has no measured window at 0\.5 V"),
+    ("nowindow", r"comparator 'b' has no measured window at 1\.8 V \(window_s: None\)"),
+    ("zero", r"comparator 'b' has no measured window at 1\.8 V"),
+])
+def test_bench_windows_bad_input_fails(tmp_path, damage, msg):
+    good = {"b": {"vdd": {"1.8": {"window_s": [1.7e-9, 1.8e-9]},
+                          "0.5": {"window_s": [1.2e-7, 1.23e-7]}}}}
+    if damage == "garbled":
+        (tmp_path / "tt.json").write_text('{"corner": "tt", "compar')
+    elif damage != "nofile":
+        comps = json.loads(json.dumps(good))
+        if damage == "nocomp":
+            comps = {"c": comps["b"]}
+        elif damage == "nosupply":
+            del comps["b"]["vdd"]["0.5"]
+        elif damage == "nowindow":
+            comps["b"]["vdd"]["1.8"] = {"pass": True}
+        elif damage == "zero":
+            comps["b"]["vdd"]["1.8"]["window_s"] = [0.0, 0.0]
+        _bench_json(tmp_path, "tt", comps)
+    with pytest.raises(RuntimeError, match=msg):
+        cmp.bench_windows(tmp_path, "tt", [1.8, 0.5])
+
+
 # ----------------------------------------------------------------------------- faults
 
 @pytest.mark.parametrize("dor4,topo", [("racmp__dor4fb_1", "b"), ("racmp__dor4wk_1", "c")])
@@ -136,16 +189,24 @@ def test_dc_reset_swapped_caught_by_lvs_and_dynamic_bench(flow, tmp_path, dor4, 
                               f"{good['failure_kinds']}\n" + "\n".join(good["failures"][:5]))
 
 
-def test_keeper_hold_clean_dor4_passes(flow, tmp_path):
+@pytest.fixture(scope="module")
+def windows(flow, tmp_path_factory):
+    """The evaluation windows of comparator b (racmp__dor4fb_1 driven by its racmp__pgen_1),
+    measured here by the comparator bench on the extracted netlists ('short' vectors), tt and
+    ss, 1.8 V and 0.5 V: the results dir, tt's window per supply and the longest of all."""
+    d = tmp_path_factory.mktemp("cmp")
+    cmp.run_comparators(["tt", "ss"], [1.8, 0.5], variants=[cmp.Variant("b", "b")],
+                        netlist_dir=ROOT / "build/ext", out_dir=d, vectors="short")
+    return {"dir": d, "tt": cmp.bench_windows(d, "tt", [1.8, 0.5]),
+            "longest": cmp.longest_window(d)}
+
+
+def test_keeper_hold_clean_dor4_passes(windows, tmp_path):
     """The clean DOR4s hold N above Z's trip point across the longest window at ff 125 C (kept
     apart from the xfail below so that a clean-cell failure can not hide in it)."""
     cells = {c: (ROOT / f"build/ext/{c}.c.spice", c) for c in ("racmp__dor4fb_1", "racmp__dor4wk_1")}
-    try:
-        window = cmp.longest_window(ROOT / "build/cmp")["window_s"]
-    except RuntimeError:
-        window = 1e-6
-    res = cmp.keeper_hold(cells, corner="ff", temp=125.0, vdds=[1.8, 0.5], window=window,
-                          out_dir=tmp_path / "hold")
+    res = cmp.keeper_hold(cells, corner="ff", temp=125.0, vdds=[1.8, 0.5],
+                          window=windows["longest"]["window_s"], out_dir=tmp_path / "hold")
     for lab, r in res["cells"].items():
         assert r["pass"], (lab, {v: x.get("failure") for v, x in r["vdd"].items()})
 
@@ -153,21 +214,14 @@ def test_keeper_hold_clean_dor4_passes(flow, tmp_path):
 @pytest.mark.xfail(strict=True, reason=(
     "known limit, measured: with all inputs low at ff 125 C the precharge pfet T1's off-current "
     "(~13 nA) exceeds the four input nfets' leakage (~0.3 nA) ~40x, so N holds itself high with "
-    "or without T8 and the leakage hold test cannot see the cut keeper; the same damaged copy is "
-    "caught by the low-input noise test below"))
-def test_keeper_gate_cut_caught_by_hold_test(flow, tmp_path):
+    "or without T8 and the leakage hold test cannot see the cut keeper (UNMET.md U2)"))
+def test_keeper_gate_cut_caught_by_hold_test(windows, tmp_path):
     net = ROOT / f"build/ext/{CELL}.c.spice"
     cut = cmp.disconnect_keeper_gate(net, CELL, tmp_path / f"{CELL}.keeper_cut.c.spice")
     kd = cmp.keeper_devices(cut, CELL)
     assert len(kd) == 1 and kd[0][2] == "VPWR"            # the copy is damaged as intended
     assert cmp.keeper_devices(net, CELL)[0][2] == "Z"      # the source is not
-    try:
-        window = cmp.longest_window(ROOT / "build/cmp")["window_s"]
-    except RuntimeError:                                   # bench not run yet: measure it
-        r = cmp.run_corner("ss", [0.5], netlist_dir=ROOT / "build/ext",
-                           out_dir=tmp_path / "cmp", vectors="short",
-                           variants=[cmp.Variant("b", "b")])
-        window = cmp.longest_window(tmp_path / "cmp")["window_s"]
+    window = windows["longest"]["window_s"]
     res = cmp.keeper_hold({"clean": (net, CELL), "keeper_cut": (cut, CELL)}, corner="ff",
                           temp=125.0, vdds=[1.8, 0.5], window=window, out_dir=tmp_path / "hold")
     clean, bad = res["cells"]["clean"], res["cells"]["keeper_cut"]
@@ -179,20 +233,59 @@ def test_keeper_gate_cut_caught_by_hold_test(flow, tmp_path):
                              f"{summary})")
 
 
-def test_keeper_gate_cut_caught_by_noise_test(flow, tmp_path):
-    """The same damaged copy against the low-input noise test (issue 6): input A at 30 % VDD
-    through the window, tt 25 C; the keeper must restore N against that pull-down."""
+@pytest.fixture(scope="module")
+def noise_real(windows, tmp_path_factory):
+    """The low-input noise test (issue 6: input A at 30 % VDD through the window, tt 25 C) on
+    the clean racmp__dor4fb_1 and its keeper-cut copy, each supply with its own window (the
+    default of noise_immunity: comparator b's bench at tt, read from the run above)."""
+    out = tmp_path_factory.mktemp("noise_real")
+    net = ROOT / f"build/ext/{CELL}.c.spice"
+    cut = cmp.disconnect_keeper_gate(net, CELL, out / f"{CELL}.keeper_cut.c.spice")
+    assert [d[2] for d in cmp.keeper_devices(cut, CELL)] == ["VPWR"]
+    return cmp.noise_immunity({"clean": (net, CELL), "keeper_cut": (cut, CELL)}, corner="tt",
+                              temp=25.0, vdds=[1.8, 0.5], level=0.3,
+                              results_dir=windows["dir"], out_dir=out)
+
+
+def _fig(r):
+    return {v: f"W {x['window_s'] * 1e9:.4g} ns: min V(N) {x['vmin_n']:.4f} V, Z trip "
+               f"{x['vtrip']:.4f} V, max V(Z) {x['zmax']:.4f} V" for v, x in r["vdd"].items()}
+
+
+def test_noise_test_uses_each_supplys_window_and_clean_passes(windows, noise_real):
+    """Each supply is judged with the window it has (not one window for all), and the clean
+    cell passes there (apart from the xfail below so that a clean failure can not hide)."""
+    assert noise_real["window_s"] == {f"{v:g}": w for v, w in windows["tt"].items()}
+    assert noise_real["window_s"]["1.8"] != noise_real["window_s"]["0.5"]
+    clean = noise_real["cells"]["clean"]
+    assert clean["pass"], _fig(clean)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss, measured (UNMET.md U2): at its own windows (comparator b's bench, tt: 1.78 ns "
+    "at 1.8 V, 123 ns at 0.5 V) the keeper-cut copy's N does not fall to Z's trip point with A "
+    "at 30 % VDD: 1.8 V min V(N) 2.02 V, max V(Z) 0.035 V; 0.5 V margin +218 mV. At 1.8 V N "
+    "leaks below the trip only in a window of 17 ns or more (14 ns: held)"))
+def test_keeper_gate_cut_caught_by_noise_test(noise_real):
+    """The planted fault against the low-input noise test at the windows the circuit has."""
+    bad = noise_real["cells"]["keeper_cut"]
+    assert not bad["pass"], f"noise test at the real windows missed the keeper cut: {_fig(bad)}"
+
+
+def test_keeper_gate_cut_flips_in_noise_test_with_longest_bench_window(windows, tmp_path):
+    """NOT a window the circuit has at 1.8 V: the noise test at tt 1.8 V held for the longest
+    window of the comparator bench (ss 0.5 V, ~435 ns, ~250x the 1.78 ns of tt 1.8 V).  There
+    the keeper-cut copy flips and the clean cell does not: the cut is visible to this bench
+    once N has time to leak away.  (At 0.5 V the cut copy holds even in that window.)"""
     net = ROOT / f"build/ext/{CELL}.c.spice"
     cut = cmp.disconnect_keeper_gate(net, CELL, tmp_path / f"{CELL}.keeper_cut.c.spice")
-    try:
-        window = cmp.longest_window(ROOT / "build/cmp")["window_s"]
-    except RuntimeError:
-        window = 1e-6
+    w = windows["longest"]
+    assert (w["corner"], w["vdd"]) == ("ss", "0.5"), w
     res = cmp.noise_immunity({"clean": (net, CELL), "keeper_cut": (cut, CELL)}, corner="tt",
-                             temp=25.0, vdds=[1.8, 0.5], level=0.3, window=window,
+                             temp=25.0, vdds=[1.8], level=0.3, window=w["window_s"],
                              out_dir=tmp_path / "noise")
-    assert res["cells"]["clean"]["pass"], res["cells"]["clean"]
-    assert not res["cells"]["keeper_cut"]["pass"], res["cells"]["keeper_cut"]
+    assert res["cells"]["clean"]["pass"], _fig(res["cells"]["clean"])
+    assert not res["cells"]["keeper_cut"]["pass"], _fig(res["cells"]["keeper_cut"])
 
 
 def test_t2_foot_contact_cut_caught_by_lvs(flow, tmp_path):

@@ -892,6 +892,38 @@ def longest_window(results_dir: Path | str = "build/cmp") -> dict:
     return best
 
 
+def bench_windows(results_dir: Path | str, corner: str, vdds, comparator: str = "b") -> dict:
+    """The evaluation window the circuit really has: per supply, the longest window the
+    comparator bench measured for `comparator` (default b: racmp__dor4fb_1 driven by its
+    racmp__pgen_1) at this corner, from `<results_dir>/<corner>.json`.  Returns
+    {vdd: window_s}.  A missing file, comparator or supply is an error naming it (never a
+    default window: one window for every supply made a 1.8 V test run with the 0.5 V window)."""
+    f = Path(results_dir) / f"{corner}.json"
+    if not f.exists():
+        raise RuntimeError(f"{f}: no comparator bench results for corner {corner}; run "
+                           f"`python -m racmp.char.comparator check --corners {corner}` first")
+    try:
+        r = json.loads(f.read_text())
+    except ValueError as e:
+        raise RuntimeError(f"{f}: not valid JSON ({e})") from None
+    cr = r.get("comparators", {}).get(comparator)
+    if cr is None:
+        raise RuntimeError(f"{f}: no comparator '{comparator}' in the bench results")
+    out = {}
+    for v in vdds:
+        x = cr.get("vdd", {}).get(f"{float(v):g}") or {}
+        w = x.get("window_s")
+        try:
+            wmax = max(float(a) for a in w)          # [shortest, longest] over the cycles
+        except (TypeError, ValueError):
+            wmax = None
+        if not wmax or not wmax > 0:
+            raise RuntimeError(f"{f}: comparator '{comparator}' has no measured window at "
+                               f"{float(v):g} V (window_s: {w!r})")
+        out[float(v)] = wmax
+    return out
+
+
 def keeper_hold(cells: dict[str, tuple[Path | str, str]], *, corner: str = "ff",
                 temp: float = 125.0, vdds: list[float] = (1.8, 0.5),
                 window: float | dict[float, float] | None = None,
@@ -1030,7 +1062,15 @@ def noise_immunity(cells: dict[str, tuple[Path | str, str]], *, corner: str = "t
                    **kw) -> dict:
     """Low-input noise test of DOR4 cells: as `keeper_hold`, but input A sits at
     level x VDD (below the logic threshold) through the window; N must stay above the Z trip
-    point.  This is the check that depends on the keeper actively restoring N."""
+    point.  This is the check that depends on the keeper actively restoring N.
+
+    Default window: the one each supply really has at this corner (`bench_windows`, from
+    `results_dir`), not the longest of the bench: the cut-keeper copy of racmp__dor4fb_1 holds
+    N at tt 1.8 V through its own 1.78 ns window and loses it only in a window of 17 ns or more
+    (14 ns: held), so a 436 ns window (ss 0.5 V) applied at 1.8 V judges a circuit that never
+    occurs."""
+    if kw.get("window") is None:
+        kw["window"] = bench_windows(kw.get("results_dir", "build/cmp"), corner, vdds)
     return keeper_hold(cells, corner=corner, temp=temp, vdds=vdds, noise_frac=level, **kw)
 
 
