@@ -30,8 +30,11 @@ One interactive ngspice session per corner (tt 25 C, ss 25 C, ff 125 C), models 
             VPWR in a COPY of the extracted netlist (comparator.disconnect_keeper_gate), runs
             beside the clean cells in every test above.  Known limit (measured, see
             tests/cases/test_planted_faults.py): with all inputs low the precharge pfet's
-            off-current holds N up without T8, so the hold test cannot see the cut; the noise
-            test does (its flip amplitude drops), and the report states which test caught it.
+            off-current holds N up without T8, so the hold test cannot see the cut.  The noise
+            test's flip amplitude drops (most at 1.8 V), but at the windows the circuit has it
+            stayed above the 30 % mark in every row of the committed study (reports/study.md,
+            157.6 min run on the layouts of 4dbe513): no test here caught the cut.  The report
+            states, per test, corner, supply and window, whether the cut copy was caught.
 """
 from __future__ import annotations
 

@@ -649,33 +649,81 @@ def margins_section(res):
 
 
 def fault_summary(res):
+    """Which of the study's pass/fail tests catches the planted keeper cut and which do not,
+    one line per test, corner, supply and window (the window each supply has at that corner,
+    measured on the pulse generator; the hold test's two windows as stated), every row of
+    the tables above included: a row the cut copy passes is written as NOT caught."""
     from .margins import FAULT
-    L = []
-    caught = []
-    for kind, h in res.get("hold", {}).items():
-        cr = h["cells"].get(FAULT)
-        if cr:
-            L.append(f"- Hold test ({kind} window): the cut copy "
-                     f"{'FAILS (caught)' if not cr['pass'] else 'passes (NOT caught)'}.")
-            if not cr["pass"]:
-                caught.append(f"hold ({kind})")
+    L = ["Each line: test, corner, supply, window W: the cut copy's result (the clean dor4fb's "
+         "beside it). Caught = the cut copy FAILS a test the clean cell passes.", ""]
+    caught, missed = [], []
+
+    def verdict(bad, good, what):
+        if bad is None:
+            L.append(f"- {what}: the cut copy was not run (NOT judged).")
+            missed.append(what)
+            return
+        ok_clean = good is None or good.get("pass")
+        if not bad.get("pass") and ok_clean:
+            caught.append(what)
+            return "**FAILS (caught)**"
+        missed.append(what)
+        if not bad.get("pass"):
+            return "FAILS, but so does the clean dor4fb (not a catch)"
+        return "passes (NOT caught)"
+
     for c, m in res["margins"].items():
         for v, x in m["vdds"].items():
+            if not (x.get("window") or {}).get("window_s"):
+                L.append(f"- {c} {m['temp']:g} C, {v} V: no margin test run "
+                         f"({(x.get('window') or {}).get('why', 'no window')}; NOT judged).")
+                continue
+            W = ft(x["window"]["window_s"])
+            where = f"{c} {m['temp']:g} C, {v} V, W {W}"
+            pd = x.get("pulldown")
+            if pd is not None:
+                f, cl = pd.get(FAULT), pd.get("dor4fb")
+                what = f"pulldown wins, {where}"
+                r = verdict(f, cl, what)
+                if r:
+                    L.append(f"- {what}: detection {ft(f['detect_s'])} (clean "
+                             f"{ft((cl or {}).get('detect_s'))}): {r}.")
             for sh, n in (x.get("noise") or {}).items():
                 f, cl = n["cells"].get(FAULT), n["cells"].get("dor4fb")
-                if f and cl and f["status"] == "found" and cl["status"] == "found":
-                    d = cl["flip_frac"] - f["flip_frac"]
-                    L.append(f"- Noise '{sh}', {c} {v} V: clean dor4fb flips at "
-                             f"{cl['flip_frac']:.3f} VDD, the cut copy at {f['flip_frac']:.3f} VDD "
-                             f"({d * 100:+.1f} % VDD less immunity); the cut copy "
-                             f"{'fails' if not f['pass'] else 'passes'} the "
-                             f"{NOISE_PASS_FRAC:.0%} mark.")
-                    if not f["pass"]:
-                        caught.append(f"noise {sh} {c} {v} V")
+                what = f"noise '{sh}', {where}"
+                r = verdict(f, cl, what)
+                if not r:
+                    continue
+                if f["status"] == "found":
+                    fig = f"flips at {f['flip_frac']:.3f} VDD"
+                else:
+                    fig = f["status"]
+                if cl and cl.get("status") == "found":
+                    fig += f" (clean {cl['flip_frac']:.3f} VDD"
+                    if f["status"] == "found":
+                        fig += f", {(cl['flip_frac'] - f['flip_frac']) * 100:.1f} % VDD less immunity"
+                    fig += ")"
+                L.append(f"- {what}: {fig}, pass mark no flip at {NOISE_PASS_FRAC:.0%} VDD: {r}.")
+    for kind, h in res.get("hold", {}).items():
+        cr, cl = h["cells"].get(FAULT), h["cells"].get("dor4fb")
+        for v, x in ((cr or {}).get("vdd") or {}).items():
+            what = (f"keeper hold ({kind} window), {h.get('corner', 'ff')} "
+                    f"{h.get('temp', 125.0):g} C, {v} V, W {ft(x.get('window_s'))}")
+            r = verdict(x, ((cl or {}).get("vdd") or {}).get(v), what)
+            if r:
+                L.append(f"- {what}: min V(N) {x['vmin_n']:.3f} V vs Z trip {x['vtrip']:.3f} V: "
+                         f"{r}.")
+        if cr is None:
+            verdict(None, None, f"keeper hold ({kind} window)")
     L.append("")
-    L.append("Caught by: " + (", ".join(caught) if caught else
-                              "**no pass/fail test of this study** (the measured immunity "
-                              "drops, see above)") + ".")
+    if caught:
+        L.append("Caught by: " + "; ".join(caught) + ".")
+        L.append("")
+        L.append(f"Not caught by the other {len(missed)} rows above.")
+    else:
+        L.append(f"Caught by: **no pass/fail test of this study**: all {len(missed)} rows above "
+                 "(pulldown, low-input noise and keeper hold, at every corner, supply and window "
+                 "run) pass the cut copy.")
     return L
 
 
