@@ -136,9 +136,38 @@ keeper-hold table (src/racmp/referee/fig_hold.py). Still open: UNMET.md.
   which at 1.8 V is 4.4 ps there (a 2.21 ns window), fine enough; comparators.md's 436 ns window
   needed the quarter-edge step (src/racmp/char/comparator.py HOLD_STEPS_PER_EDGE). The dor4wk
   keeper-hold FAIL at 0.4 V (ff 125 C, below the 0.5 V target) stood before this change too.
-- DOR4 keeper-cut planted fault: the leakage hold test at ff 125 C does not catch it (T1's
-  off-current, ~13 nA, holds N up ~40x above the inputs' leakage without any keeper); the
-  low-input noise test catches it at 1.8 V. The hold-test case is a strict xfail.
+- DOR4 keeper-cut planted fault (keeper T8's gate moved from Z to VPWR in a copy of
+  racmp__dor4fb_1's C-extracted netlist, `comparator.disconnect_keeper_gate`): NO test at the
+  windows the circuit has catches it, so the acceptance item "the keeper's gate disconnected from
+  Z, so hold fails in the leakage test" is not met (UNMET.md U2, U2b). Measured 2026-12-18 with
+  ngspice on the extracted netlists of 921fd56: RESET_B low 0.1 W, DC high 0.2-1.2 W, Z 5 fF, W =
+  comparator b's window (its bench, 'short' vectors: tt 1.78 ns at 1.8 V, 123 ns at 0.5 V;
+  longest, ss 0.5 V: 435 ns); caught = N below Z's trip point or Z above VDD/2 while DC is high:
+
+  | test | corner | VDD | W | keeper-cut copy | clean dor4fb_1 |
+  |---|---|---|---|---|---|
+  | low-input noise, A at 0.3 VDD | tt 25 C | 1.8 V | 1.78 ns (its own) | min V(N) 2.02 V (trip 0.777 V), max V(Z) 0.035 V: not caught | min V(N) 1.79 V, pass |
+  | low-input noise, A at 0.3 VDD | tt 25 C | 0.5 V | 123 ns (its own) | margin +218 mV: not caught | +218 mV, pass |
+  | low-input noise, A at 0.3 VDD | tt 25 C | 1.8 V | 435 ns (ss 0.5 V's, never at 1.8 V) | N 0 V, Z 1.80 V: caught | max V(Z) 0.001 V, pass |
+  | low-input noise, A at 0.3 VDD | tt 25 C | 0.5 V | 435 ns | margin +217 mV: not caught | pass |
+  | keeper hold, inputs low | ff 125 C | 1.8 / 0.5 V | 435 ns | margin 1017 / 136 mV: not caught (T1's ~13 nA off-current holds N, ~40x the inputs' leakage) | pass |
+
+  At tt 1.8 V the cut copy's N falls below the trip only in a window of 17 ns or more (14 ns:
+  held), ~10x its own. Command: `racmp.char.comparator.noise_immunity({"clean": ..., "cut": ...},
+  corner="tt", vdds=[1.8, 0.5], level=0.3, window=W)` (`keeper_hold` for the last row), as
+  tests/cases/test_planted_faults.py runs them: `test_keeper_gate_cut_caught_by_noise_test` (own
+  windows) and `test_keeper_gate_cut_caught_by_hold_test` are strict xfails (listed misses);
+  `test_keeper_gate_cut_flips_in_noise_test_with_longest_bench_window` shows the 435 ns row, a
+  window 1.8 V never has. `noise_immunity` now takes each supply's own window by default
+  (`bench_windows`; before, the test used the bench's longest at every supply). The study's
+  margin tests (reports/study.md, the 157.6 min run) miss it too: the cut copy passes every
+  pulldown, low-input noise (flips at 0.344-0.455 VDD at 1.8 V against the 0.30 mark, 0.59-0.90
+  VDD at 0.5 and 0.4 V) and keeper-hold row, at their own windows, tt/ss 25 C and ff 125 C, and
+  its section "Planted fault" ends "Caught by: no pass/fail test of this study"; its bullets
+  there name neither the window nor the temperature of each row. The writer (`study/report.py`
+  `fault_summary`) now gives test, corner, supply and window per row; the committed study.md
+  shows that after the next `make study` (its study.json is not kept, and the file is not edited
+  by hand).
 - Dynamic-cell leakage in the Liberty: the DOR4 "keep" state (DC and RESET_B high, inputs low) is
   measured in its own transient (20000 S long, Gear integration) and must be settled (last two
   tenths within 1 %), since the weak keeper makes it a bistable op.
