@@ -8,7 +8,7 @@ hide in an xfail).  Two are caught; keeper_gate_cut is not (listed misses):
                         built on the copy's extracted netlist fails the dynamic bench;
   keeper_gate_cut       the gate of keeper T8 moved off Z (onto VPWR) in a copy of the extracted
                         netlist.  NOT caught by a test at the circuit's own windows (listed
-                        misses, strict xfail, UNMET.md U2 and U2b):
+                        misses, strict xfail, UNMET.md U2 and U20):
                         - the keeper hold (leakage) test at ff 125 C, which the issue names: T1's
                           off-current holds N up without the keeper;
                         - the low-input noise test (A at 30 % VDD, tt 25 C) with the window each
@@ -262,7 +262,7 @@ def test_noise_test_uses_each_supplys_window_and_clean_passes(windows, noise_rea
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "listed miss, measured (UNMET.md U2b): at its own windows (comparator b's bench, tt: 1.78 ns "
+    "listed miss, measured (UNMET.md U20): at its own windows (comparator b's bench, tt: 1.78 ns "
     "at 1.8 V, 123 ns at 0.5 V) the keeper-cut copy's N does not fall to Z's trip point with A "
     "at 30 % VDD: 1.8 V min V(N) 2.02 V, max V(Z) 0.035 V; 0.5 V margin +218 mV. At 1.8 V N "
     "leaks below the trip only in a window of 17 ns or more (14 ns: held)"))

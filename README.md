@@ -153,7 +153,7 @@ hand-typed tt 1.8 V, 27 C values (T_RESET 1.47 / 1.82 ns) at every corner.
 - DOR4 keeper-cut planted fault (keeper T8's gate moved from Z to VPWR in a copy of
   racmp__dor4fb_1's C-extracted netlist, `comparator.disconnect_keeper_gate`): NO test at the
   windows the circuit has catches it, so the acceptance item "the keeper's gate disconnected from
-  Z, so hold fails in the leakage test" is not met (UNMET.md U2, U2b). Measured 2026-12-18 with
+  Z, so hold fails in the leakage test" is not met (UNMET.md U2, U20). Measured 2026-12-18 with
   ngspice on the extracted netlists of 921fd56: RESET_B low 0.1 W, DC high 0.2-1.2 W, Z 5 fF, W =
   comparator b's window (its bench, 'short' vectors: tt 1.78 ns at 1.8 V, 123 ns at 0.5 V;
   longest, ss 0.5 V: 435 ns); caught = N below Z's trip point or Z above VDD/2 while DC is high:
