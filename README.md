@@ -76,6 +76,15 @@ topology still flags an error, a short glitch included, at a 0.5 V supply.
 - `src/racmp/verify/` DRC, LVS, extraction, fixtures (row, array, kit rows, library rows); `src/racmp/char/functional.py` the extracted
   truth-table bench; `src/racmp/report.py` the cells report.
 - Tests in `tests/cases/` (the project's own), files from elsewhere in `tests/fixtures/`.
+- No test is skipped. A gate that cannot run fails: `@pytest.mark.needs("sta", ..., pdk=True)`
+  fails a test at set-up naming the missing executable or PDK_ROOT, and any other skip
+  (pytest.skip, skipif, importorskip, a fixture that skips) is reported as a failure with its
+  reason (tests/cases/gate_plugin.py, loaded by conftest.py). Strict xfails are the listed misses
+  of UNMET.md. tests/cases/test_gates.py shows every kind of skip failing on probe tests and runs
+  ../shared/cases/c-no-tool for each tool a gate needs (sta, openroad, magic, netgen, klayout,
+  ngspice, iverilog; 12 gates). Until issue 34/36 the study's six simulation tests decided at
+  import time, before `make signoff` had built build/ext, and skipped on every clean-clone CI run
+  (the "6 skipped" of the CI times below); they now depend on the fixture that builds it.
 
 ## CI time
 `make test` prints the 30 slowest tests (per-stage times) and, after them, the summary line of
