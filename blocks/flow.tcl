@@ -1,8 +1,11 @@
 # racmp block flow (issue 7): one OpenROAD run per block, driven by racmp.blocks.
 # Inputs (environment): RACMP_BLOCK (a..d), RACMP_BLOCK_DIR (blocks/<t>), RACMP_OUT (build/blocks/<t>),
 #   RACMP_TECH_LEF (kit tech LEF), RACMP_LEF (our LEF), RACMP_LIB (one Liberty for linking),
-#   RACMP_PLATFORM ($FLOW_HOME/platforms/sky130hd: tracks and RCX rules are read from it, not copied),
-#   RACMP_THREADS.
+#   RACMP_PLATFORM ($FLOW_HOME/platforms/sky130hd: tracks are read from it, not copied),
+#   RACMP_SDC (the block's SDC at the linking Liberty's corner), RACMP_THREADS,
+#   RACMP_RCX (a Tcl list: RC corner, OpenRCX rule file, ...: the RC corners spec/limits.toml
+#   [blocks.timing] pairs with the Liberty files; racmp.blocks sets it). One SPEF per RC corner:
+#   $RACMP_OUT/<design>.<RC corner>.spef.
 # Block parameters (die size, utilisation, pdn pitch) come from $RACMP_BLOCK_DIR/config.tcl.
 set blk $::env(RACMP_BLOCK_DIR)
 set out $::env(RACMP_OUT)
@@ -23,7 +26,7 @@ read_lef $::env(RACMP_LEF)
 read_liberty $::env(RACMP_LIB)
 read_verilog $blk/$design.v
 link_design $design
-read_sdc $blk/$design.sdc
+read_sdc $::env(RACMP_SDC)
 
 stage floorplan
 initialize_floorplan -site unithd -die_area $die_area -core_area $core_area
@@ -74,9 +77,14 @@ global_connect
 check_placement
 
 stage extract
+# each rule file holds one extraction model (DensityModel 0); extracting again replaces the
+# parasitics of the one before (a max extraction after nom gives the same SPEF as on its own)
 define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $platform/rcx_patterns.rules
-write_spef $out/$design.spef
+foreach {rc rules} $::env(RACMP_RCX) {
+    extract_parasitics -ext_model_file $rules
+    write_spef $out/$design.$rc.spef
+    puts "RACMP_RCX $rc $rules $out/$design.$rc.spef"
+}
 
 stage write
 write_def $out/$design.def

@@ -1,12 +1,14 @@
 # racmp block timing (issue 7): OpenSTA on the routed netlist with the OpenRCX parasitics, one
 # Liberty file per run. Environment: RACMP_LIB, RACMP_NETLIST (routed, no tap/fill), RACMP_DESIGN,
-# RACMP_SDC, RACMP_SPEF, RACMP_PERIOD (ns, read by the SDC as racmp_period).
-set racmp_period $::env(RACMP_PERIOD)
+# RACMP_SDC (the block's SDC for this Liberty file), RACMP_SPEF (the SPEF of the RC corner
+# spec/limits.toml [blocks.timing] pairs with it), RACMP_APPLIED (where write_sdc puts the set-up
+# as applied; racmp.block_timing checks it against the spec). Nothing here sets a constraint.
 read_liberty $::env(RACMP_LIB)
 read_verilog $::env(RACMP_NETLIST)
 link_design $::env(RACMP_DESIGN)
 read_sdc $::env(RACMP_SDC)
 read_spef $::env(RACMP_SPEF)
+write_sdc -no_timestamp -digits 9 $::env(RACMP_APPLIED)
 puts "RACMP_MAX_BEGIN"
 report_checks -path_delay max -digits 3 -fields {slew cap input_pins}
 puts "RACMP_MAX_END"

@@ -4,6 +4,8 @@ KLayout deck, netgen LVS against the routed netlist), timed with OpenSTA at each
 
 usage:
   python -m racmp.blocks netlists                 write blocks/<t>/racmp_cmp16_<t>.v from BLOCKS
+  python -m racmp.blocks sdc                      write blocks/<t>/racmp_cmp16_<t>.<corner>.sdc from
+                                                  spec/limits.toml [blocks.timing] (racmp.block_timing)
   python -m racmp.blocks run [--blocks a,b,c,d] [--lef lef/racmp.lef] [--lib-dir lib]
                              [--gds-dir build/gds] [--schem-dir schematics] [--out build/blocks]
                              [--report reports/blocks.md] [-j 4]
@@ -12,8 +14,10 @@ usage:
 
 Per block (all products in <out>/<t>/, nothing committed): OpenROAD (blocks/flow.tcl with
 blocks/<t>/config.tcl: floorplan, tapcell racmp__tap_1 (+ racmp__tap_2 end caps), pdn, placement,
-global + detailed route, fillers racmp__fill_*, global_connect again, OpenRCX) -> DEF, ODB, SPEF,
-Verilog with power pins; OpenSTA per Liberty file (blocks/sta.tcl); KLayout DEF -> GDS with our
+global + detailed route, fillers racmp__fill_*, global_connect again, OpenRCX once per RC corner
+the spec pairs with a Liberty file) -> DEF, ODB, one SPEF per RC corner, Verilog with power pins;
+OpenSTA per Liberty file (blocks/sta.tcl: that corner's SDC, the SPEF of its paired RC corner;
+what it applied is written back and checked against spec/limits.toml [blocks.timing]); KLayout DEF -> GDS with our
 cells' GDS in place of the LEF abstracts and the top-level pins also on drawing layers; Magic
 drc(full) and the kit deck on the merged GDS; Magic extraction + netgen LVS against the routed
 netlist (tap and fill cells removed) read over schematics/<cell>.spice.
@@ -32,16 +36,16 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from . import block_timing as bt
+from .block_timing import LIB_CORNERS
 from .cells import CELLS
 
 ROOT = Path(__file__).resolve().parents[2]
 BLOCKS_DIR = ROOT / "blocks"
 BITS = 16
 SLICE = 4
-# Liberty corners, in the kit's naming; the period each is constrained at comes from the SDC
-# (racmp_period, ns) and is set per supply here.
-LIB_CORNERS = ("tt_025C_1v80", "ss_025C_1v80", "tt_025C_0v50", "ss_025C_0v50")
-PERIOD_NS = {"1v80": 10.0, "0v50": 1000.0}
+# Liberty corners (LIB_CORNERS, in the kit's naming) and the timing set-up of each (period, input
+# transition, load, derate, RC corner): spec/limits.toml [blocks.timing], read by racmp.block_timing.
 
 
 def design_name(topo):
@@ -191,6 +195,25 @@ PHYSICAL = ("racmp__tap_1", "racmp__tap_2", "racmp__fill_1", "racmp__fill_2")
 
 def netlist_path(topo):
     return BLOCKS_DIR / topo / f"{design_name(topo)}.v"
+
+
+def sdc_path(topo, corner, blocks_dir=BLOCKS_DIR):
+    return Path(blocks_dir) / topo / bt.sdc_name(design_name(topo), corner)
+
+
+def clocked(topos=None):
+    """{block: True if it has a CLK port}."""
+    return {t: BLOCKS[t]().clocked for t in (topos or BLOCKS)}
+
+
+def write_sdcs(topos, spec=None):
+    """blocks/<t>/racmp_cmp16_<t>.<corner>.sdc for every Liberty corner, from the spec."""
+    spec = spec or bt.load_spec()
+    for t in topos:
+        for c, corner in spec.items():
+            p = sdc_path(t, c)
+            p.write_text(bt.sdc_text(design_name(t), corner, BLOCKS[t]().clocked))
+            print(f"wrote {p.relative_to(ROOT)}")
 
 
 def write_netlists(topos):
@@ -421,18 +444,33 @@ def platform():
     return Path(os.environ["FLOW_HOME"]) / "platforms/sky130hd"
 
 
-def run_openroad(topo, block_dir, out, lef, lib, threads=2, design=None, timeout=1800):
-    """blocks/flow.tcl for one block; returns (rc, log text, {stage: seconds})."""
+def run_openroad(topo, block_dir, out, lef, lib, threads=2, design=None, timeout=1800, sdc=None, rcx=None,
+                 flow_tcl=None):
+    """blocks/flow.tcl (or `flow_tcl`) for one block; returns (rc, log text, {stage: seconds}).
+    sdc: the SDC read for linking (default: the block's SDC at the corner of `lib`, else at
+    tt_025C_1v80); rcx: {RC corner: OpenRCX rule file} to extract (default: every RC corner
+    spec/limits.toml [blocks.timing] pairs with a Liberty corner), one SPEF each:
+    <out>/<design>.<RC corner>.spef."""
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
+    if sdc is None:
+        m = re.search(r"racmp__(\w+)\.lib$", Path(lib).name)
+        corner = m.group(1) if m and m.group(1) in LIB_CORNERS else "tt_025C_1v80"
+        sdc = Path(block_dir) / bt.sdc_name(design or design_name(topo), corner)
+    if rcx is None:
+        rcx = {k: str(bt.rules_path(v)) for k, v in bt.rc_corners(bt.load_spec()).items()}
+    for k, f in rcx.items():
+        if not re.fullmatch(r"\w+", k) or not Path(f).exists():
+            raise bt.SetupError(f"RC corner {k!r}: rule file {f} missing (or the name is not a word)")
     env = dict(os.environ, RACMP_BLOCK=topo, RACMP_BLOCK_DIR=str(Path(block_dir).resolve()),
                RACMP_OUT=str(out), RACMP_TECH_LEF=str(tech_lef()), RACMP_LEF=str(Path(lef).resolve()),
                RACMP_LIB=str(Path(lib).resolve()), RACMP_PLATFORM=str(platform()),
-               RACMP_THREADS=str(threads))
+               RACMP_THREADS=str(threads), RACMP_SDC=str(Path(sdc).resolve()),
+               RACMP_RCX=" ".join(f"{k} {{{Path(f).resolve()}}}" for k, f in rcx.items()))
     if design:
         env["RACMP_DESIGN"] = design
     t0 = time.time()
-    p = subprocess.run(["openroad", "-exit", "-no_init", str(BLOCKS_DIR / "flow.tcl")], cwd=out, env=env,
+    p = subprocess.run(["openroad", "-exit", "-no_init", str(flow_tcl or BLOCKS_DIR / "flow.tcl")], cwd=out, env=env,
                        capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL)
     log = p.stdout + p.stderr
     (out / "openroad.log").write_text(log)
@@ -440,6 +478,16 @@ def run_openroad(topo, block_dir, out, lef, lib, threads=2, design=None, timeout
     stages = {a: (tb - ta) / 1000 for (a, ta), (_, tb) in zip(marks, marks[1:])}
     stages["total"] = round(time.time() - t0, 2)
     return p.returncode, log, stages
+
+
+def rcx_extracted(log, out):
+    """{RC corner: {'rules': file, 'spef': file}} from flow.tcl's 'RACMP_RCX <corner> <rules> <spef>'
+    lines (the SPEF must exist)."""
+    got = {}
+    for m in re.finditer(r"^RACMP_RCX (\S+) (\S+) (\S+)$", log, re.M):
+        if (Path(out) / Path(m.group(3)).name).exists():
+            got[m.group(1)] = {"rules": m.group(2), "spef": m.group(3)}
+    return got
 
 
 def no_access(log):
@@ -478,6 +526,7 @@ def probe(lef, lib, gds_dir, out, copies=4, threads=4, pad=0, layers="met1-met4"
     bd.mkdir(parents=True, exist_ok=True)
     (bd / "racmp_probe.v").write_text(probe_netlist(cells, copies))
     (bd / "racmp_probe.sdc").write_text("")
+    sdc = bd / "racmp_probe.sdc"
     area = sum(macros[c]["size"][0] * 2.72 for c in cells) * copies
     n_pins = sum(len(CELLS[c].inputs) + len(CELLS[c].outputs) for c in cells) * copies   # ~4 per 0.5 um of edge
     side = max(40.0, round((area / 0.35) ** 0.5 / 2.72) * 2.72, round(n_pins * 0.5 / 2.72) * 2.72)
@@ -485,7 +534,7 @@ def probe(lef, lib, gds_dir, out, copies=4, threads=4, pad=0, layers="met1-met4"
         f"set die_area {{0 0 {side + 5.52:.2f} {side + 5.44:.2f}}}\n"
         f"set core_area {{2.76 2.72 {side + 2.76:.2f} {side + 2.72:.2f}}}\n"
         f"set density 0.4\nset pdn_pitch 13.8\nset pdn_offset 5.0\nset pad_sites {pad}\nset signal_layers {layers}\n")
-    rc, log, _ = run_openroad("probe", bd, out / "probe", lef, lib, threads, design="racmp_probe")
+    rc, log, _ = run_openroad("probe", bd, out / "probe", lef, lib, threads, design="racmp_probe", sdc=sdc)
     odb = out / "probe" / "racmp_probe.grt.odb"
     if not odb.exists():
         raise RuntimeError(f"probe did not reach routing; see {out / 'probe/openroad.log'}")
@@ -564,18 +613,32 @@ def parse_sta(log):
             "unconstrained": path(section("UNCONSTRAINED"))}
 
 
-def run_sta(topo, out, lib, period):
+def run_sta(topo, out, lib, sdc, spef, rc, sta_tcl=None, netlist=None):
+    """blocks/sta.tcl (or `sta_tcl`) with one Liberty file, its SDC and the SPEF of its paired RC
+    corner `rc`; what STA applied (write_sdc) is read back into res['applied']."""
     design = design_name(topo)
     out = Path(out).resolve()
-    env = dict(os.environ, RACMP_LIB=str(Path(lib).resolve()), RACMP_NETLIST=str(out / f"{design}.sta.v"),
-               RACMP_DESIGN=design, RACMP_SDC=str(Path(os.environ.get("RACMP_BLOCKS_DIR", BLOCKS_DIR)) / topo / f"{design}.sdc"),
-               RACMP_SPEF=str(out / f"{design}.spef"), RACMP_PERIOD=str(period))
-    p = subprocess.run(["sta", "-no_init", "-exit", str(BLOCKS_DIR / "sta.tcl")], cwd=out, env=env,
+    applied = out / f"sta_{Path(lib).stem}.applied.sdc"
+    applied.unlink(missing_ok=True)
+    env = dict(os.environ, RACMP_LIB=str(Path(lib).resolve()),
+               RACMP_NETLIST=str(Path(netlist or out / f"{design}.sta.v").resolve()),
+               RACMP_DESIGN=design, RACMP_SDC=str(Path(sdc).resolve()), RACMP_SPEF=str(Path(spef).resolve()),
+               RACMP_APPLIED=str(applied))
+    p = subprocess.run(["sta", "-no_init", "-exit", str(sta_tcl or BLOCKS_DIR / "sta.tcl")], cwd=out, env=env,
                        capture_output=True, text=True, timeout=600, stdin=subprocess.DEVNULL)
     log = p.stdout + p.stderr
     (out / f"sta_{Path(lib).stem}.log").write_text(log)
     res = parse_sta(log)
-    res.update({"lib": str(lib), "period_ns": period, "ok": p.returncode == 0 and "RACMP_MAX_END" in log})
+    res.update({"lib": str(lib), "sdc": str(sdc), "spef": str(spef), "rc": rc,
+                "ok": p.returncode == 0 and "RACMP_MAX_END" in log,
+                "inputs": [f"{x}[{i}]" for x in "AB" for i in range(BITS)] + (["CLK"] if BLOCKS[topo]().clocked else [])})
+    try:
+        res["applied"] = bt.read_applied(applied)
+        periods = res["applied"]["period_ns"]
+        res["period_ns"] = periods[0] if len(periods) == 1 else None
+    except bt.SetupError as e:
+        res["applied_error"] = str(e)
+        res["period_ns"] = None
     errors = [l for l in log.splitlines() if l.startswith(("Error", "Warning"))]
     res["messages"] = errors[:10]
     return res
@@ -624,6 +687,15 @@ def run_block(topo, lef, libs, gds_dir, schem_dir, out, threads=2, link_lib=None
            "schem_dir": str(schem_dir), "libs": {k: str(v) for k, v in libs.items()}, "times": {}}
     netlist = BLOCKS[topo]()
     bdir = Path(os.environ.get("RACMP_BLOCKS_DIR", BLOCKS_DIR))
+    try:
+        spec = bt.load_spec()
+        probs = bt.check_blocks(spec, bdir, {topo: netlist.clocked})
+    except bt.SetupError as e:
+        spec, probs = None, [str(e)]
+    if probs:
+        res["error"] = ("timing set-up departs from spec/limits.toml [blocks.timing] (run `python -m "
+                        "racmp.blocks sdc`): " + "; ".join(probs[:8]))
+        return _save(wd, res, t0)
     res["blocks_dir"] = str(bdir)
     res["cells"] = netlist_cells(bdir / topo / f"{design}.v")
     if bdir == BLOCKS_DIR and netlist.text() != netlist_path(topo).read_text():
@@ -642,8 +714,16 @@ def run_block(topo, lef, libs, gds_dir, schem_dir, out, threads=2, link_lib=None
     if link is None:
         res["error"] = "no Liberty file"
         return _save(wd, res, t0)
-    rc, log, stages = run_openroad(topo, bdir / topo, wd, lef, link, threads)
+    lib_rc = {c: spec[c].rc for c in libs if c in spec}
+    try:
+        rcx = {k: str(bt.rules_path(v)) for k, v in bt.rc_corners(spec, list(lib_rc) or None).items()}
+        rc, log, stages = run_openroad(topo, bdir / topo, wd, lef, link, threads,
+                                       sdc=sdc_path(topo, next(iter(lib_rc), "tt_025C_1v80"), bdir), rcx=rcx)
+    except bt.SetupError as e:
+        res["error"] = str(e)
+        return _save(wd, res, t0)
     res["times"]["openroad"] = stages
+    res["rcx"] = rcx_extracted(log, wd)
     res["pin_access_failures"] = [f"{i}/{p} ({c})" for i, p, c in no_access(log)]
     m = re.search(r"RACMP_DRT_VIOLATIONS (\d+)", log)
     res["route_violations"] = int(m.group(1)) if m else None
@@ -667,11 +747,17 @@ def run_block(topo, lef, libs, gds_dir, schem_dir, out, threads=2, link_lib=None
     res["physical"] = {c: len(re.findall(rf"^\s*- \S+ {c} ", dt, re.M)) for c in PHYSICAL}
     # timing at every Liberty corner
     t1 = time.time()
+    missing = [c for c in libs if c not in lib_rc or lib_rc[c] not in res["rcx"]]
+    if missing:
+        res["error"] = (f"no SPEF for {', '.join(missing)}: flow.tcl extracted "
+                        f"{', '.join(sorted(res['rcx'])) or 'nothing'}")
+        return _save(wd, res, t0)
     with ThreadPoolExecutor(len(libs) or 1) as ex:
-        futs = {c: ex.submit(run_sta, topo, wd, lib, PERIOD_NS.get(c.rsplit("_", 1)[-1], 10.0))
-                for c, lib in libs.items()}
+        futs = {c: ex.submit(run_sta, topo, wd, lib, sdc_path(topo, c, bdir), res["rcx"][lib_rc[c]]["spef"],
+                             lib_rc[c]) for c, lib in libs.items()}
         res["timing"] = {c: f.result() for c, f in futs.items()}
     res["times"]["sta"] = round(time.time() - t1, 2)
+    res["setup_problems"] = bt.check_run(res, spec)
     # merged GDS
     t1 = time.time()
     gds = wd / f"{design}.gds"
@@ -721,6 +807,7 @@ def passed(r):
                 and (r.get("magic_drc") or {}).get("count") == 0
                 and (r.get("klayout_drc") or {}).get("count") == 0 and (r.get("lvs") or {}).get("ok")
                 and r.get("timing") and all(t.get("ok") for t in r["timing"].values())
+                and r.get("setup_problems") == []
                 and ("sim" not in r or ("error" not in r["sim"] and all(v["ok"] for v in r["sim"].values()))))
 
 
@@ -774,20 +861,45 @@ def report_text(results, total_time=None, pin_rows=None, probe_res=None):
             problems.append((t, f"LVS: {r['lvs'].get('reason')}"))
         if r.get("merge_problems"):
             problems.append((t, f"merge: {r['merge_problems']}"))
+        for p in r.get("setup_problems") or []:
+            problems.append((t, f"timing set-up: {p}"))
     if problems:
         out += ["", "Problems:", ""] + [f"- ({t}) {p}" for t, p in problems]
     out += ["", "## Timing (OpenSTA, routed netlist + OpenRCX SPEF)", "",
-            "Each Liberty file is used at its own supply with the SDC of the block; the clock period",
-            f"(racmp_period) is {PERIOD_NS['1v80']:g} ns at 1.8 V and {PERIOD_NS['0v50']:g} ns at 0.5 V. Worst setup path:", "",
-            "| block | Liberty | period (ns) | worst path (start -> end) | arrival (ns) | slack (ns) | hold slack (ns) |",
-            "|---|---|---|---|---|---|---|"]
+            "Each Liberty file is used at its own supply with the SDC of the block for that Liberty file",
+            "(blocks/<x>/racmp_cmp16_<x>.<corner>.sdc, written from spec/limits.toml [blocks.timing]) and the",
+            "SPEF of the RC corner the spec pairs with it (OpenRCX, one extraction per RC corner). The",
+            "set-up as OpenSTA applied it (its write_sdc after reading SDC and SPEF, every block alike;",
+            "checked against the spec in this run, a departure is listed under Problems):", "",
+            "| Liberty | period (ns) | input transition (ns) | load on COMP (pF) | derate | RC corner (OpenRCX rules) |",
+            "|---|---|---|---|---|---|"]
+    setup = {}
+    for t in sorted(results):
+        for c, s in sorted((results[t].get("timing") or {}).items()):
+            a = s.get("applied") or {}
+            tr = sorted({v for vs in (a.get("transition") or {}).values() for v in vs})
+            ld = sorted(set((a.get("load") or {}).get("COMP") or []))
+            rules = Path(((results[t].get("rcx") or {}).get(s.get("rc")) or {}).get("rules") or "?").name
+            der = "; ".join(f"{' '.join(f)} {v:g}" for f, v in a.get("derate") or []) or "none"
+            row = (f"| {Path(s['lib']).name} | {_fmt(s.get('period_ns'), '{:g}')} | {', '.join(f'{v:g}' for v in tr) or '—'} "
+                   f"| {', '.join(f'{v:g}' for v in ld) or '—'} | {der} | {s.get('rc')} ({rules}) |")
+            setup.setdefault(row, []).append(t)
+    for row, ts in sorted(setup.items()):
+        out.append(row if len(ts) == len([t for t in results if results[t].get("timing")])
+                   else row + f" (blocks {', '.join(ts)} only)")
+    if not setup:
+        out.append("| — | no block reached timing | | | | |")
+    out += ["", "Worst setup path:", "",
+            "| block | Liberty | RC corner | period (ns) | worst path (start -> end) | arrival (ns) | slack (ns) | hold slack (ns) |",
+            "|---|---|---|---|---|---|---|---|"]
     for t in sorted(results):
         for c, s in sorted((results[t].get("timing") or {}).items()):
             mx, mn = s.get("max") or s.get("unconstrained") or {}, s.get("min") or {}
-            out.append(f"| {t} | {Path(s['lib']).name} | {s['period_ns']:g} | {mx.get('start')} -> {mx.get('end')} "
+            out.append(f"| {t} | {Path(s['lib']).name} | {s.get('rc')} | {_fmt(s.get('period_ns'), '{:g}')} "
+                       f"| {mx.get('start')} -> {mx.get('end')} "
                        f"| {_fmt(mx.get('arrival_ns'))} | {_fmt(mx.get('slack_ns'))} | {_fmt(mn.get('slack_ns'))} |")
     if not any(results[t].get("timing") for t in results):
-        out.append("| — | no block reached timing | | | | | |")
+        out.append("| — | no block reached timing | | | | | | |")
     out += ["", "## Post-route simulation", "",
             "ngspice on the flat Magic extraction of the merged GDS with every capacitance (cthresh 0), tt",
             "models, 5 fF on COMP. Vectors: each of the 16 one-bit differences, each after an equal pair",
@@ -857,7 +969,7 @@ def load_results(out):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="racmp.blocks")
-    ap.add_argument("action", choices=["netlists", "run", "report", "probe"])
+    ap.add_argument("action", choices=["netlists", "sdc", "run", "report", "probe"])
     ap.add_argument("--blocks", default="a,b,c,d")
     ap.add_argument("--lef", default="lef/racmp.lef")
     ap.add_argument("--lib-dir", default="lib")
@@ -873,6 +985,13 @@ def main(argv=None):
     topos = [t for t in a.blocks.split(",") if t]
     if a.action == "netlists":
         write_netlists(topos)
+        return 0
+    if a.action == "sdc":
+        try:
+            write_sdcs(topos)
+        except bt.SetupError as e:
+            print(f"racmp.blocks: {e}", file=sys.stderr)
+            return 1
         return 0
     if a.action == "probe":
         fails = probe(a.lef, a.link_lib or next(iter(lib_files(a.lib_dir).values())), a.gds_dir, a.out)
