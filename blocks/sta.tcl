@@ -7,7 +7,9 @@ read_liberty $::env(RACMP_LIB)
 read_verilog $::env(RACMP_NETLIST)
 link_design $::env(RACMP_DESIGN)
 read_sdc $::env(RACMP_SDC)
-read_spef $::env(RACMP_SPEF)
+set spef $::env(RACMP_SPEF)
+read_spef $spef
+puts "RACMP_SPEF $spef"
 write_sdc -no_timestamp -digits 9 $::env(RACMP_APPLIED)
 puts "RACMP_MAX_BEGIN"
 report_checks -path_delay max -digits 3 -fields {slew cap input_pins}

@@ -629,7 +629,8 @@ def run_sta(topo, out, lib, sdc, spef, rc, sta_tcl=None, netlist=None):
     log = p.stdout + p.stderr
     (out / f"sta_{Path(lib).stem}.log").write_text(log)
     res = parse_sta(log)
-    res.update({"lib": str(lib), "sdc": str(sdc), "spef": str(spef), "rc": rc,
+    read = re.findall(r"^RACMP_SPEF (\S+)$", log, re.M)     # the SPEF sta.tcl read, as it says
+    res.update({"lib": str(lib), "sdc": str(sdc), "spef": read[-1] if read else None, "rc": rc,
                 "ok": p.returncode == 0 and "RACMP_MAX_END" in log,
                 "inputs": [f"{x}[{i}]" for x in "AB" for i in range(BITS)] + (["CLK"] if BLOCKS[topo]().clocked else [])})
     try:

@@ -30,8 +30,10 @@ def test_committed_netlist_is_regenerated(topo):
 @pytest.mark.parametrize("topo", TOPOS)
 def test_block_files_exist(topo):
     d = blocks.BLOCKS_DIR / topo
-    for f in ("config.tcl", f"{blocks.design_name(topo)}.sdc", f"{blocks.design_name(topo)}.v"):
+    for f in ("config.tcl", f"{blocks.design_name(topo)}.v"):
         assert (d / f).exists(), f"missing {d / f}"
+    for c in blocks.LIB_CORNERS:       # one SDC per Liberty file (test_block_timing.py: its values)
+        assert blocks.sdc_path(topo, c).exists(), f"missing {blocks.sdc_path(topo, c)}"
 
 
 @pytest.mark.parametrize("topo", TOPOS)
@@ -95,6 +97,8 @@ def test_block_signed_off(block_results, topo):
     assert r["magic_drc"]["count"] == 0, r["magic_drc"]
     assert r["klayout_drc"]["count"] == 0, r["klayout_drc"]
     assert r["lvs"]["ok"], r["lvs"]
+    # the run's STA set-up (what STA applied, the SPEF it read) is spec/limits.toml [blocks.timing]
+    assert r["setup_problems"] == [], r["setup_problems"]
     for corner in blocks.LIB_CORNERS:
         assert corner in r["timing"], f"no timing with racmp__{corner}.lib"
         t = r["timing"][corner]

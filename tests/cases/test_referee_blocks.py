@@ -50,8 +50,11 @@ EXPECTED = ({A18, A05}
 
 
 def _spef_dir():
-    """Where block a's SPEF is: build/blocks (the block flow's), else a route made here."""
-    if fig_blocks.spef_path("a", fig_blocks.SPEF_DIR).exists():
+    """Where block a's SPEF (of the tt rows' RC corner) is: build/blocks (the block flow's), else
+    a route made here."""
+    tt = tomllib.loads((ROOT / "spec/limits.toml").read_text())["blocks"]["timing"]
+    rcs = {tt[c]["rc"] for c in ("tt_025C_1v80", "tt_025C_0v50")}    # the reduced rows' corners
+    if all(fig_blocks.spef_path("a", fig_blocks.SPEF_DIR, rc).exists() for rc in rcs):
         return fig_blocks.SPEF_DIR
     if not shutil.which("openroad"):
         pytest.skip("no SPEF under build/blocks/a and no openroad to route block a")
@@ -60,7 +63,7 @@ def _spef_dir():
     rc, log, _ = blocks.run_openroad("a", blocks.BLOCKS_DIR / "a", out / "a",
                                      ROOT / "lef/racmp.lef", ROOT / "lib/racmp__tt_025C_1v80.lib",
                                      threads=1)
-    assert rc == 0 and fig_blocks.spef_path("a", out).exists(), log[-3000:]
+    assert rc == 0 and all(fig_blocks.spef_path("a", out, x).exists() for x in rcs), log[-3000:]
     return out
 
 
@@ -271,9 +274,10 @@ def test_clocked_start_launch_is_read_from_sdc_and_liberty():
     clock edges launch a DC rise and a setup check's latest launch is T/2."""
     lf = fig_blocks.lib_facts(ROOT / "lib/racmp__tt_025C_1v80.lib")
     net = fig_blocks.read_verilog(ROOT / "blocks/b/racmp_cmp16_b.v")
-    sdc = fig_blocks.read_sdc(ROOT / "blocks/b/racmp_cmp16_b.sdc")
+    sdc = fig_blocks.read_sdc(ROOT / "blocks/b/racmp_cmp16_b.tt_025C_1v80.sdc")
+    want = tomllib.loads((ROOT / "spec/limits.toml").read_text())["blocks"]["timing"]["tt_025C_1v80"]
     assert (sdc.clock_port, sdc.input_transition, sdc.load, sdc.propagated) == \
-        ("CLK", 0.1, {"COMP": 0.005}, False)
+        ("CLK", want["input_transition_ns"], {"COMP": want["load_pf"]}, False)
     fig = fig_blocks.parse_blocks(REPORTS / "blocks.md")[0]
     drivers, _ = fig_blocks._netmaps(net, lf, fig)
     t, chain = fig_blocks._clock_launch("dc", "RISE", "CLK", net, lf, drivers, 10e-9, "b")

@@ -2,7 +2,8 @@
 figures of reports/cells.md.
 
 What is known of each report comes from its own text (its table rows and stated method, parsed
-here), from the committed block inputs (blocks/<x>/racmp_cmp16_<x>.v and .sdc), from the Liberty
+here), from the committed block inputs (blocks/<x>/racmp_cmp16_<x>.v and the row's Liberty
+corner's SDC, racmp_cmp16_<x>.<corner>.sdc), from the Liberty
 file each row names (read with the referee's libread: units, slew thresholds, pin directions,
 clock pins, arc types and senses, functions; never a delay table), from the Magic-extracted cells
 (build/ext/<cell>.c.spice) and from the routed block's SPEF, if the block flow left one.
@@ -23,13 +24,16 @@ reports/blocks.md, 'Timing' table: worst setup arrival (ns) per block and Libert
         the data nets of the compared paths have <= 50 ohm (Elmore delay < 0.5 ps, < 0.1 % of
         the fastest path); the clock nets of b and c (up to 165 ohm) are driven by the ideal
         clock at the net, as STA's ideal clock has no wire delay either.
-        The SPEF is build/blocks/<x>/racmp_cmp16_<x>.spef, where `make blocks` leaves it.
+        The SPEF is build/blocks/<x>/racmp_cmp16_<x>.<RC corner>.spef, where `make blocks`
+        leaves it, the RC corner being the row's 'RC corner' column (the one STA read with
+        the row's Liberty file).
         WITHOUT IT the bench runs with no wire capacitance and the row FAILS, its note saying
         so (not compared): the missing load lowers block a's path by 2 % at tt 1.8 V and 9 %
         at tt 0.5 V (measured with and without a SPEF of the committed flow re-run in the
         referee's folder, which reproduced the report's STA figures to the digit), which the
         tolerance must not be made to hold.
-      * SDC: set_input_transition (0.1 ns) is a slew in the Liberty's convention (10-90 %,
+      * SDC (the row's corner's: blocks/<x>/racmp_cmp16_<x>.<corner>.sdc): set_input_transition
+        (0.1 ns at 1.8 V) is a slew in the Liberty's convention (10-90 %,
         slew_derate_from_library 1), i.e. a linear 0-100 % ramp of 0.125 ns (read as 0-100 %
         it would move block a's path by 0.14 %); set_input_delay (0) is added to the arrival;
         set_load (5 fF) on COMP; the clock is ideal (no set_propagated_clock) with the default
@@ -139,6 +143,7 @@ _LIB_RE = re.compile(r"racmp__(tt|ss|ff|sf|fs)_(\d+)C_(\d+)v(\d+)\.lib")
 class TimingFigure:
     block: str
     lib: str               # 'racmp__tt_025C_1v80.lib'
+    rc: str                # the RC corner whose SPEF STA read: 'nom'
     corner: str
     temp: float
     vdd: float
@@ -166,8 +171,8 @@ def parse_blocks(path: Path) -> list[TimingFigure]:
         if phrase not in meth:
             raise ReportError(f"{path} line {start}: the Timing section no longer says "
                               f"'{phrase}'; the referee's path bench implements that statement")
-    cols = ("block", "Liberty", "period (ns)", "worst path (start -> end)", "arrival (ns)",
-            "slack (ns)")
+    cols = ("block", "Liberty", "RC corner", "period (ns)", "worst path (start -> end)",
+            "arrival (ns)", "slack (ns)")
     figs = []
     for r in sec.table(must=cols).rows:
         ln = r.line
@@ -183,9 +188,12 @@ def parse_blocks(path: Path) -> list[TimingFigure]:
                               f"is not 'start -> end'")
         if not re.fullmatch(r"[a-z]", r["block"]):
             raise ReportError(f"{path} line {ln}: block '{r['block']}' is not one letter")
+        if not re.fullmatch(r"\w+", r["RC corner"]):
+            raise ReportError(f"{path} line {ln}: RC corner '{r['RC corner']}' is not a name")
         vals = {k: mdread.number(r[k], f"{path} line {ln}", k)
                 for k in ("period (ns)", "arrival (ns)", "slack (ns)")}
-        figs.append(TimingFigure(r["block"], r["Liberty"], corner, temp, vdd, vals["period (ns)"],
+        figs.append(TimingFigure(r["block"], r["Liberty"], r["RC corner"], corner, temp, vdd,
+                                 vals["period (ns)"],
                                  pm.group(1), pm.group(2), vals["arrival (ns)"],
                                  vals["slack (ns)"], ln))
     if not figs:
@@ -410,8 +418,14 @@ def read_spef(path: Path) -> dict:
     return {k: tuple(v) for k, v in out.items()}
 
 
-def spef_path(block: str, spef_dir: Path) -> Path:
-    return Path(spef_dir) / block / f"racmp_cmp16_{block}.spef"
+def spef_path(block: str, spef_dir: Path, rc: str) -> Path:
+    """The block flow's SPEF of RC corner `rc` (blocks/flow.tcl: one per RC corner)."""
+    return Path(spef_dir) / block / f"racmp_cmp16_{block}.{rc}.spef"
+
+
+def sdc_path(fig: "TimingFigure") -> Path:
+    """The committed SDC of the row's block at the row's Liberty file (racmp__<corner>.lib)."""
+    return BLOCK_DIR / fig.block / f"racmp_cmp16_{fig.block}.{fig.lib[len('racmp__'):-len('.lib')]}.sdc"
 
 
 # ===================================================================== Liberty facts
@@ -803,8 +817,8 @@ def block_session(fig: TimingFigure, variant: str, work: Path, spef_dir: Path) -
     lf = lib_facts(LIB_DIR / fig.lib)
     bdir = BLOCK_DIR / fig.block
     netlist = read_verilog(bdir / f"racmp_cmp16_{fig.block}.v")
-    sdc = read_sdc(bdir / f"racmp_cmp16_{fig.block}.sdc")
-    sp = spef_path(fig.block, spef_dir)
+    sdc = read_sdc(sdc_path(fig))
+    sp = spef_path(fig.block, spef_dir, fig.rc)
     spef = read_spef(sp) if sp.exists() else None
     d = Deck(fig.corner, fig.temp, f"referee block path bench {fig.block} {fig.lib} {variant}",
              options=OPTIONS)
@@ -1009,7 +1023,7 @@ def compare(measured: Measured, reports_dir: Path = ROOT / "reports") -> list[Ro
                 meas = math.nan
         ok = None
         if got["spef"] is None:
-            notes.append(f"NO SPEF at {spef_path(f.block, Path(measured.spef_dir))}: no wire "
+            notes.append(f"NO SPEF at {spef_path(f.block, Path(measured.spef_dir), f.rc)}: no wire "
                          f"capacitance added (bare-cell figure, lower than the routed path); "
                          f"not compared: run the block flow (make blocks)")
             ok = False
