@@ -260,7 +260,7 @@ def test_reports_parse_whole():
     figs = fig_blocks.parse_blocks(REPORTS / "blocks.md")
     assert len(figs) == 16 and {f.block for f in figs} == set("abcd")
     f = {(g.block, g.corner, g.vdd): g for g in figs}[("b", "tt", 1.8)]
-    assert (f.start, f.end, f.arrival_ns, f.period_ns) == ("n2", "COMP", 5.788, 10.0)
+    assert (f.start, f.end, f.arrival_ns, f.period_ns, f.rc) == ("n2", "COMP", 5.789, 10.0, "nom")
     method, ties = fig_blocks.parse_ties(REPORTS / "cells.md")
     assert method == {"load_a": pytest.approx(1e-6), "limit_pct": 1.0}
     assert len(ties) == 16

@@ -125,6 +125,21 @@ keeper-hold table (src/racmp/referee/fig_hold.py). Still open: UNMET.md.
   devices MN5/MP7 went from L 2.0 to 2.8 (cell 17.48 -> 18.86 um). Block (c) uses
   pgen_1, block (b) pgen_2: every cell of the library is placed in a routed block, and all four
   blocks (a)-(d) route and sign off (reports/blocks.md).
+- Block timing set-up (issue 41), stated once in spec/limits.toml [blocks.timing]: the clock
+  period per supply (10 ns at 1.8 V, 1000 ns at 0.5 V), and per Liberty file the input transition
+  (0.1 ns at 1.8 V; at 0.5 V the first value of that file's slew index, 0.75 ns tt and 2 ns ss:
+  the 0.1 ns used before lay below both tables and STA extrapolated every input arc), the load on
+  COMP (5 fF), the derate (none: one global corner per Liberty file and no on-chip-variation data
+  for our cells) and the RC corner. RC corners: the kit ships three OpenRCX rule files
+  (libs.tech/openlane/rules.openrcx.sky130A.{min,nom,max}.calibre); the sky130hd platform of
+  $FLOW_HOME has one (rcx_patterns.rules), which every Liberty file used before. Now tt is paired
+  with nom and ss with max; blocks/flow.tcl extracts one SPEF per RC corner, and min is not used
+  (no ff Liberty). `python -m racmp.blocks sdc` writes the SDC of each block and Liberty file
+  (blocks/<x>/racmp_cmp16_<x>.<corner>.sdc) from the table. A block run refuses SDCs that depart
+  from it, and checks the set-up OpenSTA applied (its write_sdc) and the SPEF it read against it
+  (reports/blocks.md lists the applied set-up). tests/cases/test_block_timing.py checks the spec
+  against the Liberty indices, the committed SDCs, and the flow on block a, and plants departures
+  of one block or one corner.
 - reports/study.md (the full `make study`) was measured on the layouts of 4dbe513 (the threshold-
   implant edge profile; same cells through 5cfb8ea): 157.6 min wall on this 8-core machine
   (2026-12-17, at most 4 ngspice processes, beside `make lib`, `make cmp` and a CI run). Against

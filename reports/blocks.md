@@ -13,36 +13,48 @@ fill removed) read over schematics/<cell>.spice.
 
 | block | result | die (um) | cell area (um2) | util. | cells (logic) | tap / fill | wire (um) | vias | route viol. | Magic DRC | KLayout DRC | LVS | run time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| a | pass | 36.8 x 35.36 | 388.0 | 41% | 24 | 35 / 231 | 461.1 | 120 | 0 | 0 | 0 | match | 14.24 |
-| b | pass | 41.4 x 40.8 | 522.0 | 41% | 27 | 41 / 308 | 640.2 | 166 | 0 | 0 | 0 | match | 392.26 |
-| c | pass | 41.4 x 40.8 | 538.0 | 42% | 26 | 41 / 303 | 669.9 | 161 | 0 | 0 | 0 | match | 24.14 |
-| d | pass | 50.6 x 48.96 | 915.0 | 47% | 25 | 59 / 435 | 709.7 | 131 | 0 | 0 | 0 | match | 27.15 |
+| a | pass | 36.8 x 35.36 | 388.0 | 41% | 24 | 35 / 231 | 461.1 | 120 | 0 | 0 | 0 | match | 14.85 |
+| b | pass | 41.4 x 40.8 | 522.0 | 41% | 27 | 41 / 308 | 640.2 | 166 | 0 | 0 | 0 | match | 378.13 |
+| c | pass | 41.4 x 40.8 | 538.0 | 42% | 26 | 41 / 303 | 669.9 | 161 | 0 | 0 | 0 | match | 26.7 |
+| d | pass | 50.6 x 48.96 | 915.0 | 47% | 25 | 59 / 435 | 709.7 | 131 | 0 | 0 | 0 | match | 78.66 |
 
-Wall time of the whole run (blocks in parallel): 460.7 s.
+Wall time of the whole run (blocks in parallel): 417.6 s.
 
 ## Timing (OpenSTA, routed netlist + OpenRCX SPEF)
 
-Each Liberty file is used at its own supply with the SDC of the block; the clock period
-(racmp_period) is 10 ns at 1.8 V and 1000 ns at 0.5 V. Worst setup path:
+Each Liberty file is used at its own supply with the SDC of the block for that Liberty file
+(blocks/<x>/racmp_cmp16_<x>.<corner>.sdc, written from spec/limits.toml [blocks.timing]) and the
+SPEF of the RC corner the spec pairs with it (OpenRCX, one extraction per RC corner). The
+set-up as OpenSTA applied it (its write_sdc after reading SDC and SPEF, every block alike;
+checked against the spec in this run, a departure is listed under Problems):
 
-| block | Liberty | period (ns) | worst path (start -> end) | arrival (ns) | slack (ns) | hold slack (ns) |
-|---|---|---|---|---|---|---|
-| a | racmp__ss_025C_0v50.lib | 1000 | B[15] -> COMP | 202.848 | 797.152 | 112.183 |
-| a | racmp__ss_025C_1v80.lib | 10 | B[15] -> COMP | 1.888 | 8.112 | 0.881 |
-| a | racmp__tt_025C_0v50.lib | 1000 | B[15] -> COMP | 76.268 | 923.733 | 39.677 |
-| a | racmp__tt_025C_1v80.lib | 10 | B[15] -> COMP | 1.553 | 8.447 | 0.719 |
-| b | racmp__ss_025C_0v50.lib | 1000 | n2 -> COMP | 723.983 | 276.017 | 112.458 |
-| b | racmp__ss_025C_1v80.lib | 10 | n2 -> COMP | 5.993 | 4.007 | 0.445 |
-| b | racmp__tt_025C_0v50.lib | 1000 | n2 -> COMP | 578.379 | 421.621 | 40.989 |
-| b | racmp__tt_025C_1v80.lib | 10 | n2 -> COMP | 5.788 | 4.212 | 0.356 |
-| c | racmp__ss_025C_0v50.lib | 1000 | n2 -> COMP | 778.425 | 221.575 | 138.813 |
-| c | racmp__ss_025C_1v80.lib | 10 | n2 -> COMP | 5.975 | 4.025 | 0.441 |
-| c | racmp__tt_025C_0v50.lib | 1000 | n2 -> COMP | 599.502 | 400.499 | 50.392 |
-| c | racmp__tt_025C_1v80.lib | 10 | n2 -> COMP | 5.783 | 4.217 | 0.356 |
-| d | racmp__ss_025C_0v50.lib | 1000 | B[12] -> COMP | 961.868 | 38.132 | 505.176 |
-| d | racmp__ss_025C_1v80.lib | 10 | B[0] -> COMP | 5.37 | 4.63 | 3.329 |
-| d | racmp__tt_025C_0v50.lib | 1000 | B[12] -> COMP | 368.313 | 631.687 | 190.258 |
-| d | racmp__tt_025C_1v80.lib | 10 | B[0] -> COMP | 4.51 | 5.49 | 2.735 |
+| Liberty | period (ns) | input transition (ns) | load on COMP (pF) | derate | RC corner (OpenRCX rules) |
+|---|---|---|---|---|---|
+| racmp__ss_025C_0v50.lib | 1000 | 2 | 0.005 | none | max (rules.openrcx.sky130A.max.calibre) |
+| racmp__ss_025C_1v80.lib | 10 | 0.1 | 0.005 | none | max (rules.openrcx.sky130A.max.calibre) |
+| racmp__tt_025C_0v50.lib | 1000 | 0.75 | 0.005 | none | nom (rules.openrcx.sky130A.nom.calibre) |
+| racmp__tt_025C_1v80.lib | 10 | 0.1 | 0.005 | none | nom (rules.openrcx.sky130A.nom.calibre) |
+
+Worst setup path:
+
+| block | Liberty | RC corner | period (ns) | worst path (start -> end) | arrival (ns) | slack (ns) | hold slack (ns) |
+|---|---|---|---|---|---|---|---|
+| a | racmp__ss_025C_0v50.lib | max | 1000 | B[15] -> COMP | 205.318 | 794.682 | 113.3 |
+| a | racmp__ss_025C_1v80.lib | max | 10 | B[15] -> COMP | 1.893 | 8.107 | 0.885 |
+| a | racmp__tt_025C_0v50.lib | nom | 1000 | B[15] -> COMP | 76.242 | 923.758 | 39.853 |
+| a | racmp__tt_025C_1v80.lib | nom | 10 | B[15] -> COMP | 1.552 | 8.448 | 0.717 |
+| b | racmp__ss_025C_0v50.lib | max | 1000 | n2 -> COMP | 725.441 | 274.559 | 112.651 |
+| b | racmp__ss_025C_1v80.lib | max | 10 | n2 -> COMP | 6.004 | 3.996 | 0.447 |
+| b | racmp__tt_025C_0v50.lib | nom | 1000 | n2 -> COMP | 578.445 | 421.555 | 41.018 |
+| b | racmp__tt_025C_1v80.lib | nom | 10 | n2 -> COMP | 5.789 | 4.211 | 0.357 |
+| c | racmp__ss_025C_0v50.lib | max | 1000 | n2 -> COMP | 779.549 | 220.451 | 138.96 |
+| c | racmp__ss_025C_1v80.lib | max | 10 | n2 -> COMP | 5.984 | 4.016 | 0.442 |
+| c | racmp__tt_025C_0v50.lib | nom | 1000 | n2 -> COMP | 599.433 | 400.567 | 50.407 |
+| c | racmp__tt_025C_1v80.lib | nom | 10 | n2 -> COMP | 5.781 | 4.219 | 0.356 |
+| d | racmp__ss_025C_0v50.lib | max | 1000 | B[12] -> COMP | 969.568 | 30.432 | 507.814 |
+| d | racmp__ss_025C_1v80.lib | max | 10 | B[0] -> COMP | 5.406 | 4.594 | 3.343 |
+| d | racmp__tt_025C_0v50.lib | nom | 1000 | B[12] -> COMP | 367.186 | 632.814 | 190.358 |
+| d | racmp__tt_025C_1v80.lib | nom | 10 | B[0] -> COMP | 4.512 | 5.488 | 2.73 |
 
 ## Post-route simulation
 
@@ -53,17 +65,17 @@ CLK high from T/4 to 3T/4; COMP is sampled at 0.95 T and must be below 20 % or a
 
 | block | supply (V) | cycle T (ns) | vectors | wrong | result | ngspice (s) |
 |---|---|---|---|---|---|---|
-| b | 1.8 | 10 | 33 | 0 | pass | 365.3 |
-| b | 0.5 | 500 | 33 | 0 | pass | 344.1 |
+| b | 1.8 | 10 | 33 | 0 | pass | 343.9 |
+| b | 0.5 | 500 | 33 | 0 | pass | 330.0 |
 
 ## Run time per stage (s)
 
 | block | OpenROAD (place+route+RCX) | STA | merge | DRC | LVS | simulation | total |
 |---|---|---|---|---|---|---|---|
-| a | 4.74 | 0.25 | 0.33 | 7.42 | 1.46 | — | 14.24 |
-| b | 8.04 | 0.23 | 0.08 | 13.25 | 2.6 | 368.0 | 392.26 |
-| c | 7.8 | 0.21 | 0.05 | 13.86 | 2.17 | — | 24.14 |
-| d | 10.33 | 0.21 | 0.04 | 14.72 | 1.8 | — | 27.15 |
+| a | 4.17 | 0.4 | 0.34 | 8.65 | 1.19 | — | 14.85 |
+| b | 15.73 | 0.25 | 0.05 | 15.48 | 0.99 | 345.51 | 378.13 |
+| c | 8.72 | 0.19 | 0.03 | 16.32 | 1.35 | — | 26.7 |
+| d | 40.2 | 0.63 | 0.09 | 34.89 | 2.74 | — | 78.66 |
 
 ## Cell coverage
 
