@@ -974,6 +974,7 @@ def sim_deck(design, netlist, ports, vdd, corner, period_ns, clocked, vectors):
 
 def extract_c(gds, design, workdir):
     """Flat Magic extraction with every parasitic capacitance (cthresh 0), top as a subcircuit."""
+    from .verify import extract
     from .verify.drc import ToolError, run_magic
     workdir = Path(workdir).resolve()
     out = workdir / f"{design}.c.spice"
@@ -989,7 +990,8 @@ def extract_c(gds, design, workdir):
     # ext2spice marks capacitors on nodes with no DC path as "**FLOATING", which ngspice reads as
     # an unknown parameter: drop the marker (the capacitor stays)
     out.write_text(re.sub(r"\s*\*\*FLOATING", "", out.read_text(), flags=re.I))
-    return out
+    # Magic's element order varies from run to run: one canonical order (verify.extract)
+    return extract.canonicalize(out)
 
 
 def simulate_block(topo, wd, vdds=(1.8, 0.5), corner="tt", netlist=None):

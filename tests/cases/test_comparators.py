@@ -2,12 +2,12 @@
 (build/ext/<cell>.c.spice, made by the session fixture `flow`): each matches its hand-written
 Verilog model (verilog/racmp_cmp4_{a,b,c,d}.v) at tt and ss, 1.8 V and 0.5 V.
 
-CI runs the "quick" vector set (272 cycles): all 16 equal pairs and all 64 single-bit differences,
-each entered from both of its equal neighbours and left back to them.  This covers the hard
-cases: a single-bit difference turns on one XOR and one OR/DOR4 input only (the weakest pull-down
-and the slowest detection), and every equal pair is checked right after a difference (COMP must
-come back to 0 / be reset).  A multi-bit difference turns on more parallel inputs of the same OR,
-so it is detected at least as fast.  `make cmp` (the main job) runs all 256 pairs ("full")."""
+CI runs the bench exactly as `make cmp` does: the "full" vector set (448 cycles, all 256 (A,B)
+pairs: every single-bit difference entered from both of its equal neighbours and left back to
+them, then the multi-bit differences), and the keeper hold test on the windows it measured; the
+report the code writes from those results must be the committed reports/comparators.md byte for
+byte (issue 37: the report did not regenerate, and nothing compared it).  The extracted netlists
+are in one canonical order (racmp.verify.extract), so the same layout gives the same numbers."""
 import json
 
 import pytest
@@ -22,10 +22,22 @@ VDDS = (1.8, 0.5)
 
 @pytest.fixture(scope="module")
 def bench(flow):
-    """One run of the bench (both corners in parallel), written to build/cmp like the CLI."""
+    """One run of the bench (both corners in parallel), written to build/cmp like `make cmp`
+    (its `check` step: full vector set, default comparators, periods, load and temperature)."""
     return cmp.run_comparators(list(CORNERS), list(VDDS), netlist_dir=ROOT / "build/ext",
                                kind="c", verilog_dir=ROOT / "verilog",
-                               out_dir=ROOT / "build/cmp", vectors="quick")
+                               out_dir=ROOT / "build/cmp", vectors="full")
+
+
+@pytest.fixture(scope="module")
+def hold_run(bench):
+    """`make cmp`'s `hold` step (the CLI itself, its defaults) on the windows the bench measured,
+    into build/cmp/hold; returns its exit status."""
+    hold_dir = ROOT / "build/cmp/hold"
+    for f in hold_dir.glob("*.json"):
+        f.unlink()
+    return cmp.main(["hold", "--netlist-dir", str(ROOT / "build/ext"), "--results-dir",
+                     str(ROOT / "build/cmp"), "--out-dir", str(hold_dir)])
 
 
 def test_vector_set_covers():
@@ -75,6 +87,7 @@ def test_results_written(bench):
         j = json.loads((ROOT / f"build/cmp/{corner}.json").read_text())
         assert j["corner"] == corner and set(j["comparators"]) == set(cmp.DEFAULT_LABELS)
         assert j["vector_stats"]["single_bit_entries_from_equal"] == 128
+        assert j["vectors"] == "full" and j["vector_stats"]["distinct_pairs"] == 256
         for topo in ("b", "c", "b_2", "c_2"):
             for v in ("1.8", "0.5"):
                 x = j["comparators"][topo]["vdd"][v]
@@ -87,6 +100,21 @@ def test_report_writer(bench, tmp_path):
     for corner in CORNERS:
         for v in ("1.8", "0.5"):
             assert f"| racmp_cmp4_a | {corner} | {v} |" in text
+
+
+def test_committed_report_is_what_the_bench_writes(bench, hold_run, tmp_path):
+    """reports/comparators.md is, byte for byte, what `write_report` makes of this run's bench
+    and hold results (the same steps as `make cmp`): every figure and every named worst cycle."""
+    assert hold_run == 0, "the keeper hold step (make cmp's `hold`) failed"
+    text = cmp.write_report(ROOT / "build/cmp", tmp_path / "comparators.md")
+    committed = (ROOT / "reports/comparators.md").read_text()
+    if text != committed:
+        import difflib
+        diff = list(difflib.unified_diff(committed.splitlines(), text.splitlines(),
+                                         "reports/comparators.md", "this run", lineterm="", n=0))
+        pytest.fail(f"reports/comparators.md is not what this run's bench writes "
+                    f"({sum(1 for d in diff if d.startswith('-') and not d.startswith('---'))} "
+                    f"lines differ; regenerate with `make cmp`):\n" + "\n".join(diff[:40]))
 
 
 def test_crossing_is_interpolated():

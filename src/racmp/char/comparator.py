@@ -460,13 +460,25 @@ def input_edge_mid(k: int, T: float) -> float:
     return (k + EDGE_FRAC / 2) * T
 
 
-def _worst_cycle(values: list[tuple[float, int]], seq) -> dict | None:
-    """The cycle of the largest value: {"cycle", "from": (A, B) before, "to": (A, B)}."""
+# Tie rule of the named worst cycle: many cycles come within the integration's noise of the
+# worst (a single-bit difference through one XOR position is entered from two equal pairs and
+# ends alike), so the cycle named is the EARLIEST whose value is within this fraction of the
+# worst (largest) value; the report states the rule and how many cycles lie that close.
+WORST_TIE_REL = 0.01
+
+
+def _worst_cycle(values: list[tuple[float, int]], seq, tie_rel: float = WORST_TIE_REL
+                 ) -> dict | None:
+    """The cycle named for the largest value: the earliest cycle whose value is within tie_rel
+    (relative) of the largest.  {"cycle", "from": (A, B) before, "to": (A, B), "near": number of
+    cycles within tie_rel of the largest, "of": number of cycles}."""
     if not values:
         return None
-    k = max(values)[1]
-    return {"cycle": k, "from": list(seq[k - 1]), "to": list(seq[k])} if k else \
-        {"cycle": k, "from": None, "to": list(seq[k])}
+    worst = max(v for v, _ in values)
+    near = [k for v, k in values if v >= worst - tie_rel * abs(worst)]
+    k = min(near)
+    return {"cycle": k, "from": list(seq[k - 1]) if k else None, "to": list(seq[k]),
+            "near": len(near), "of": len(values)}
 
 
 def evaluate_static(label, corner, vdd, T, t, y, seq, exp) -> dict:
@@ -994,23 +1006,13 @@ def keeper_hold(cells: dict[str, tuple[Path | str, str]], *, corner: str = "ff",
         tc = {h.lower(): i for i, h in enumerate(tt_)}
         t = hd[:, 0]
         w = window[v]
-        m = (t >= w_on * w) & (t <= (w_on + 1) * w)
         for lab in cells:
             l = lab.lower()
-            vn = td[:, 0]
-            zt = td[:, tc[f"v(zt_{l})"]]
-            below = np.flatnonzero(zt < v / 2)        # Z falls as N rises
-            vtrip = float(np.interp(v / 2, zt[::-1], vn[::-1])) if below.size else float("nan")
-            n = hd[:, hc[f"v(n_{l})"]]
-            z = hd[:, hc[f"v(z_{l})"]]
-            pre = float(n[t <= w_on * w][-1])
-            vmin = float(n[m].min())
-            zmax = float(z[m].max())
-            margin = vmin - vtrip
-            ok = bool(margin > 0 and zmax < v / 2)
-            r = {"vtrip": vtrip, "vn_at_window_start": pre, "vmin_n": vmin,
-                 "t_vmin_s": float(t[m][np.argmin(n[m])] - w_on * w), "zmax": zmax,
-                 "margin_v": margin, "margin_frac_vdd": margin / v, "window_s": w, "pass": ok}
+            r = hold_verdict(t, hd[:, hc[f"v(n_{l})"]], hd[:, hc[f"v(z_{l})"]], td[:, 0],
+                             td[:, tc[f"v(zt_{l})"]], v, w_on * w, (w_on + 1) * w)
+            r["window_s"] = w
+            vmin, vtrip, margin, zmax, ok = (r["vmin_n"], r["vtrip"], r["margin_v"], r["zmax"],
+                                             r["pass"])
             if not ok:
                 r["failure"] = (f"{lab} {res['test']} corner={corner} temp={temp:g} vdd={v:g}: "
                                 f"N fell to {vmin:.4f} V (Z trip point {vtrip:.4f} V, margin "
@@ -1023,6 +1025,29 @@ def keeper_hold(cells: dict[str, tuple[Path | str, str]], *, corner: str = "ff",
     if write_json:
         (out_dir / f"{tag}.json").write_text(json.dumps(res, indent=1))
     return res
+
+
+def hold_verdict(t, n, z, vn_sweep, zt_sweep, vdd: float, t_on: float, t_off: float) -> dict:
+    """One cell and supply of the keeper hold test, from its waveforms: V(N) `n` and Z `z` over
+    time `t` (DC high from t_on to t_off: the window), and the DC sweep of N (`vn_sweep`, ascending) with
+    the copy's Z (`zt_sweep`).  vmin_n = the lowest V(N) while DC is high, zmax = the highest Z
+    there, vtrip = V(N) where the swept Z crosses VDD/2; pass iff vmin_n > vtrip and zmax <
+    VDD/2."""
+    t, n, z = np.asarray(t), np.asarray(n), np.asarray(z)
+    vn_sweep, zt_sweep = np.asarray(vn_sweep), np.asarray(zt_sweep)
+    m = (t >= t_on) & (t <= t_off)
+    below = np.flatnonzero(zt_sweep < vdd / 2)        # Z falls as N rises
+    vtrip = float(np.interp(vdd / 2, zt_sweep[::-1], vn_sweep[::-1])) if below.size else \
+        float("nan")
+    pre = float(n[t <= t_on][-1])
+    vmin = float(n[m].min())
+    zmax = float(z[m].max())
+    margin = vmin - vtrip
+    ok = bool(margin > 0 and zmax < vdd / 2)
+    return {"vtrip": vtrip, "vn_at_window_start": pre, "vmin_n": vmin,
+            "t_vmin_s": float(t[m][np.argmin(n[m])] - t_on), "zmax": zmax,
+            "margin_v": margin, "margin_frac_vdd": margin / vdd, "window_s": t_off - t_on,
+            "pass": ok}
 
 
 def noise_immunity(cells: dict[str, tuple[Path | str, str]], *, corner: str = "tt",
@@ -1045,6 +1070,12 @@ def _fmt_transition(wc: dict | None) -> str:
     if not wc or not wc.get("from"):
         return "-"
     return f"({wc['from'][0]},{wc['from'][1]}) -> ({wc['to'][0]},{wc['to'][1]})"
+
+
+def _fmt_near(wc: dict | None) -> str:
+    if not wc or "near" not in wc:
+        return "-"
+    return f"{wc['near']}/{wc['of']}"
 
 
 def _ns(x):
@@ -1093,7 +1124,13 @@ def write_report(results_dir: Path | str = "build/cmp", out: Path | str = "repor
           "pair, or an equal pair entered from a difference).",
           "- worst cycle: the cycle of the detect or static delay figure, as its transition "
           "(A,B) -> (A,B) (decimal, bit i of A and B goes to XOR i, whose output drives the "
-          "i-th input A, B, C, D of the OR4 / DOR4).", ""]
+          "i-th input A, B, C, D of the OR4 / DOR4). Tie rule: the earliest cycle (in the order "
+          f"of the vectors below) whose value is within {WORST_TIE_REL:.0%} of the worst; "
+          f"'near worst' = how many of the figure's cycles are within {WORST_TIE_REL:.0%} of it.",
+          "- The cells' extracted netlists are in one canonical element order "
+          "(racmp.verify.extract.canonical_netlist), so that this report regenerates byte for "
+          "byte from the same layout (Magic lists the same capacitors in an order that varies "
+          "between runs, and the simulations follow that order in their last digits).", ""]
     if any_r:
         kind = any_r.get("vectors", "full")
         s = vector_stats(vector_sequence(kind))
@@ -1109,8 +1146,8 @@ def write_report(results_dir: Path | str = "build/cmp", out: Path | str = "repor
                  "OR4 / DOR4 than a single-bit one)."), ""]
     L += ["## Results", "",
           "| comparator | corner | VDD (V) | period (ns) | reset (ns) | window (ns) | "
-          "detect (ns) | static delay (ns) | worst cycle | result |",
-          "|---|---|---|---|---|---|---|---|---|---|"]
+          "detect (ns) | static delay (ns) | worst cycle | near worst | result |",
+          "|---|---|---|---|---|---|---|---|---|---|---|"]
     for label in DEFAULT_LABELS:
         t = TOPOLOGIES[parse_variant(label).topo]
         name = t["name"] + (" (_2 cells)" if label.endswith("_2") else "")
@@ -1118,7 +1155,7 @@ def write_report(results_dir: Path | str = "build/cmp", out: Path | str = "repor
             for v in vdds:
                 r = res[c] and res[c]["comparators"].get(label, {}).get("vdd", {}).get(v)
                 if not r:
-                    L.append(f"| {name} | {c} | {v} | - | - | - | - | - | - | not run |")
+                    L.append(f"| {name} | {c} | {v} | - | - | - | - | - | - | - | not run |")
                     continue
                 rw, ew = r.get("reset_width_s"), r.get("window_s")
                 dt = (r.get("worst") or {}).get("detect_time_s")
@@ -1128,7 +1165,7 @@ def write_report(results_dir: Path | str = "build/cmp", out: Path | str = "repor
                          f"{_ns(rw[0]) + '-' + _ns(rw[1]) if rw else '-'} | "
                          f"{_ns(ew[0]) + '-' + _ns(ew[1]) if ew else '-'} | "
                          f"{_ns(dt[1]) if dt else '-'} | {_ns(r.get('max_delay_s'))} | "
-                         f"{_fmt_transition(wc)} | "
+                         f"{_fmt_transition(wc)} | {_fmt_near(wc)} | "
                          f"{'pass' if r['pass'] else f'FAIL ({nf}{_kinds(r)})'} |")
     hold_files = [Path(hold)] if hold else sorted(rd.glob("hold/*.json"))
     for hf in hold_files:
