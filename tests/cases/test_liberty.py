@@ -23,7 +23,8 @@ ROOT = Path(__file__).resolve().parents[2]
 LIB_DIR = ROOT / "lib"
 CORNERS = list(G.DEFAULT_CORNERS)
 LIMITS = tomllib.loads((ROOT / "spec/limits.toml").read_text())["char"]
-TOL = 0.10
+# the re-simulation limit is the specification's (the users' 10 %), never the checker's default
+TOL = tomllib.loads((ROOT / "spec/limits.toml").read_text())["referee"]["liberty"]["timing_offgrid_rel"]
 
 
 def lib_path(corner, d=LIB_DIR):
@@ -123,6 +124,88 @@ def test_halved_delay_table_is_caught(resim, corner, tmp_path):
     assert caught, f"halving {ch.cell} {table} was not caught"
     others = [r for r in rows if r["cell"] != ch.cell and not r["ok"]]
     assert not others, f"undamaged cells flagged: {others}"
+
+
+def scale_first_table(text: str, cell: str, table: str, factor: float) -> str:
+    """The same Liberty text with the first `table` group of `cell` multiplied by `factor`."""
+    start = text.index(f'cell ("{cell}")')
+    k = text.index(f"{table} (", start)
+    v0 = text.index("values (", k)
+    v1 = text.index(");", v0)
+    block = re.sub(r"-?\d+(\.\d*)?(e[-+]?\d+)?",
+                   lambda m: repr(float(m.group(0)) * factor), text[v0 + len("values ("):v1])
+    return text[:v0 + len("values (")] + block + text[v1:]
+
+
+def _agreeing_checks(corner):
+    """The accuracy check's arcs and off-grid points, each 'simulated' value made equal to the
+    committed table's interpolation there (made up: no simulation), so that the error of a
+    scaled copy is the scale alone."""
+    lib = read_liberty(lib_path(corner))
+    checks = accuracy.plan(G.CORNERS[corner], lib, L.all_cells())
+    for ch in checks:
+        tabs = timing_tables(lib, ch.cell, ch.arc.out, ch.arc.pin, ch.arc.when)
+        ch.measured = {n: tabs[n].at(ch.slew, ch.load) for n in tabs
+                       if n.startswith("cell_") or n.endswith("_transition")}
+    return checks
+
+
+# just past the limit on either side, and just inside it (the error is |lib - sim| / |sim|)
+PAST = (1 + TOL + 0.002, 1 - TOL - 0.002)
+INSIDE = (1 + TOL - 0.002, 1 - TOL + 0.002)
+
+
+@pytest.mark.parametrize("kind", ("delay", "transition"))
+@pytest.mark.parametrize("factor", PAST + INSIDE)
+def test_resimulation_gate_at_its_limit(factor, kind, tmp_path):
+    """One table of one cell scaled just past the re-simulation limit (above and below the
+    simulation) is flagged, alone; scaled just inside it, nothing is."""
+    corner = CORNERS[0]
+    checks = _agreeing_checks(corner)
+    assert checks and all(r["ok"] for r in accuracy.compare(read_liberty(lib_path(corner)),
+                                                            checks, TOL))
+    for pick in (0, -1):      # the first and the last checked cell
+        ch = [c for c in checks if CELLS[c.cell].kind == "logic"][pick]
+        e = ch.arc.edges[0]
+        table = f"cell_{e}" if kind == "delay" else f"{e}_transition"
+        damaged = tmp_path / f"{pick}_{lib_path(corner).name}"
+        damaged.write_text(scale_first_table(lib_path(corner).read_text(), ch.cell, table, factor))
+        rows = accuracy.compare(read_liberty(damaged), checks, TOL)
+        row = next(r for r in rows if r["cell"] == ch.cell and r["table"] == table)
+        assert row["err"] == pytest.approx(abs(factor - 1), rel=1e-6)
+        bad = [(r["cell"], r["table"]) for r in rows if not r["ok"]]
+        if factor in PAST:
+            assert bad == [(ch.cell, table)], (factor, bad)
+        else:
+            assert bad == [], (factor, bad)
+
+
+def test_resimulation_gate_default_is_the_spec(tmp_path):
+    """Without a tolerance the checker uses the specification's limit: the same cases."""
+    corner = CORNERS[0]
+    checks = _agreeing_checks(corner)
+    ch = next(c for c in checks if CELLS[c.cell].kind == "logic")
+    table = f"cell_{ch.arc.edges[0]}"
+    for factor in PAST + INSIDE:
+        damaged = tmp_path / lib_path(corner).name
+        damaged.write_text(scale_first_table(lib_path(corner).read_text(), ch.cell, table, factor))
+        rows = accuracy.compare(read_liberty(damaged), checks)
+        assert any(not r["ok"] for r in rows) == (factor in PAST), factor
+
+
+def test_resimulation_gate_garbled_input_fails(tmp_path):
+    """A check whose simulation gave no number (nan) or reported an error is never a pass."""
+    corner = CORNERS[0]
+    checks = _agreeing_checks(corner)
+    ch = next(c for c in checks if CELLS[c.cell].kind == "logic")
+    name = sorted(ch.measured)[0]
+    ch.measured[name] = float("nan")
+    rows = accuracy.compare(read_liberty(lib_path(corner)), checks, TOL)
+    assert [(r["cell"], r["table"]) for r in rows if not r["ok"]] == [(ch.cell, name)]
+    checks = _agreeing_checks(corner)
+    checks[0].error = "no crossing"
+    rows = accuracy.compare(read_liberty(lib_path(corner)), checks, TOL)
+    assert {r["cell"] for r in rows if not r["ok"]} == {checks[0].cell}
 
 
 def comb_cells():

@@ -373,3 +373,112 @@ def test_longest_window_both_orders(order, tmp_path):
     assert best["window_s"] == pytest.approx(436e-9)
     assert best["corner"] == ("aa" if order == "extreme_first" else "dd")
     assert best["comparator"] == "b"
+
+
+# --------------------------------------------------------------------------- Liberty writer
+
+from racmp.cells import CELLS                       # noqa: E402
+from racmp.char import dynamic as D                 # noqa: E402
+from racmp.char import grid as G                    # noqa: E402
+from racmp.char import liberty as L                 # noqa: E402
+from racmp.char import measure as M                 # noqa: E402
+from racmp.char.arcs import Arc                     # noqa: E402
+from racmp.char.job import CellResult               # noqa: E402
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_dor4_dc_tables_take_the_worse_history_point_by_point(order):
+    """The DC -> Z tables are, at every point, the larger of the two A histories (each table on
+    its own), whichever history holds the larger value at a point and in whichever order the two
+    are given."""
+    h1 = {"delay": [[1.0, 5.0], [3.0, 2.0]], "tran": [[0.4, 0.1], [0.9, 0.2]],
+          "energy": [[7.0, 1.0], [2.0, 8.0]]}
+    h2 = {"delay": [[2.0, 4.0], [1.0, 6.0]], "tran": [[0.3, 0.6], [0.5, 0.7]],
+          "energy": [[3.0, 9.0], [4.0, 1.0]]}
+    first, late = (h1, h2) if order == "extreme_first" else (h2, h1)
+    tab = {"cell_rise": first["delay"], "rise_transition": first["tran"],
+           "rise_power": first["energy"]}
+
+    def get(d, e, q):
+        assert d == "late" and e == "rise"
+        return late[q]
+    r = CellResult("racmp__dor4fb_1", None)
+    out = D.Dor4Family._worse_history(None, r, tab, "dc", "late", "rise", get)
+    for name, q in (("cell_rise", "delay"), ("rise_transition", "tran"), ("rise_power", "energy")):
+        want = [[max(a, b) for a, b in zip(ra, rb)] for ra, rb in zip(h1[q], h2[q])]
+        assert out[name] == want, name
+    # the comment counts the points where history (1) (the first given) is the larger delay
+    n1 = sum(a >= b for ra, rb in zip(first["delay"], late["delay"]) for a, b in zip(ra, rb))
+    assert f"(1) the larger at {n1} of 4 points" in r.notes[-1]
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_output_settle_time_is_the_latest_of_the_outputs(order):
+    """The edge's time constant runs to the last instant ANY output is off its final level by
+    more than the band: the later output decides, given first or last."""
+    vdd = 1.8
+    t = np.linspace(0, 10e-9, 10001)
+    early = np.clip((t - 1e-9) / 1e-9, 0, 1) * vdd          # settles at 2 ns
+    late = np.clip((t - 1e-9) / 5e-9, 0, 1) * vdd           # settles at 6 ns
+    ys = [late, early] if order == "extreme_first" else [early, late]
+    tau = M.output_settle_time(t, ys, vdd, 1e-9, 0.0, 10e-9)
+    # the late output is within 10 % of VDD from 1 + 0.9 x 5 = 5.5 ns on
+    assert tau == pytest.approx(4.5e-9, abs=2e-12)
+
+
+def _logic_result(cell, grids, trans_last_rows):
+    """A made-up characterization result of a logic cell: one arc per grid in `grids` (slew
+    indices, load indices), its transition tables' largest-slew row given."""
+    spec = CELLS[cell]
+    c = G.CORNERS[G.DEFAULT_CORNERS[0]]
+    ns, nl = len(c.slews), len(G.loads(cell))
+    r = CellResult(cell, spec, c.name)
+    r.function = {spec.outputs[0]: "!A"}
+    for k, ((gs, gl), last) in enumerate(zip(grids, trans_last_rows)):
+        pin = spec.inputs[k % len(spec.inputs)]
+        a = Arc(cell, pin, spec.outputs[0], (), "non_unate", f"w{k}", "combinational",
+                ("rise", "fall"))
+        n1, n2 = len(gs), len(gl)
+        tab = {"_grid": (tuple(gs), tuple(gl))}
+        for e in ("rise", "fall"):
+            tab[f"cell_{e}"] = [[0.1] * n2 for _ in range(n1)]
+            tab[f"{e}_power"] = [[0.01] * n2 for _ in range(n1)]
+            rows = [[0.01] * n2 for _ in range(n1 - 1)] + [list(last[:n2])]
+            tab[f"{e}_transition"] = rows
+        r.arcs.append(a)
+        r.tables[a] = tab
+    assert ns >= 7 and nl >= 7
+    return r, c
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_liberty_pin_limits_take_the_worst_arc(order):
+    """Written max_transition of an input pin: the least of its arcs' largest valid slews;
+    max_capacitance of the output: the least load at which any arc's transition (largest slew)
+    reaches max_transition, and the least load grid of its arcs; in either order of the arcs."""
+    cell = "racmp__xor2_1"
+    c = G.CORNERS[G.DEFAULT_CORNERS[0]]
+    mt = c.slews[-1]
+    full = tuple(range(7))
+    slow = [mt * x for x in (0.05, 0.1, 0.2, 0.3, 0.5, 0.9, 1.3)]    # reaches mt between 5 and 6
+    fast = [mt * x for x in (0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.8)]   # never
+    # arcs 0 and 2 are from A (slews to index 6 and to index 3), arc 1 from B
+    grids = [(full, full), (full, full), ((0, 1, 2, 3), full)]
+    rows = [slow, fast, fast]
+    if order == "extreme_last":
+        grids, rows = grids[::-1], rows[::-1]
+    r, corner = _logic_result(cell, grids, rows)
+    text = "\n".join(L.cell_lines(r, corner))
+    pin_a = text[text.index('pin ("A")'):text.index("}", text.index('pin ("A")'))]
+    assert f"max_transition : {L.num(c.slews[3])};" in pin_a, pin_a
+    ld = G.loads(cell)
+    want = ld[5] + (mt - slow[5]) / (slow[6] - slow[5]) * (ld[6] - ld[5])
+    mc = float(text.split("max_capacitance : ")[1].split(";")[0])
+    assert mc == pytest.approx(want, rel=1e-5) and mc <= want
+    assert f"max_transition : {L.num(mt)};" in text.split('pin ("X")')[1]
+    # one arc with a shorter load grid (0..4): every arc's rows are read up to it
+    grids = [(full, full), (full, tuple(range(5))), (full, full)]
+    rows = [slow, fast, fast] if order == "extreme_first" else [fast, fast, slow]
+    r, corner = _logic_result(cell, grids, rows)
+    text = "\n".join(L.cell_lines(r, corner))
+    assert float(text.split("max_capacitance : ")[1].split(";")[0]) == pytest.approx(ld[4])

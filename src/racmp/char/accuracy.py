@@ -3,14 +3,16 @@ on the table grid, simulated by a characterization job of its own (racmp.char.jo
 windows and measures as the Liberty run), against the table value interpolated bilinearly (as
 STA does).
 
-usage: python -m racmp.char.accuracy [--corners ...] [--lib-dir lib] [--tol 0.10]
+usage: python -m racmp.char.accuracy [--corners ...] [--lib-dir lib] [--tol REL]
 
 For the k-th cell (registry order, cells with timing arcs), the arc is its first one (static
 cells: the first input, first sensitizing state; DOR4: A -> Z; pulse generator: CLK -> DC) and
 the point is the geometric mean of two neighbouring grid values: slews between indices
 1+(k mod 3) and the next, loads between 1+(2k mod 4) and the next (inside a pulse generator's
 valid sub-grid).  Every table of the arc's timing group (cell_rise/fall, rise/fall_transition)
-is compared: |Liberty - simulation| / |simulation| <= tol.
+is compared: |Liberty - simulation| / |simulation| <= tol, by default the specification's
+limit for a point between grid lines (spec/limits.toml [referee.liberty] timing_offgrid_rel, 10 %:
+the users' requirement that an arc re-simulates within 10 % of the table's interpolation).
 """
 from __future__ import annotations
 
@@ -18,6 +20,7 @@ import argparse
 import math
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -27,6 +30,17 @@ from .arcs import Arc, static_arcs, truth_rows
 from .grid import C_UNIT, CORNERS, DEFAULT_CORNERS, Corner, drive
 from .job import measure_points
 from .libparse import read_liberty, timing_tables
+from .measure import SPEC
+
+
+def spec_tol(path: Path = SPEC) -> float:
+    """The re-simulation limit of spec/limits.toml ([referee.liberty] timing_offgrid_rel)."""
+    try:
+        with open(path, "rb") as f:
+            return float(tomllib.load(f)["referee"]["liberty"]["timing_offgrid_rel"])
+    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as e:
+        raise RuntimeError(f"{path}: no usable [referee.liberty] timing_offgrid_rel "
+                           f"({type(e).__name__}: {e})") from None
 
 
 @dataclass
@@ -104,8 +118,10 @@ def resimulate(corner: Corner, checks: list[Check], *, netlist_dir="build/ext", 
     return checks
 
 
-def compare(lib, checks: list[Check], tol: float = 0.10) -> list[dict]:
-    """Rows: cell, table, Liberty value, simulated value, relative error, ok."""
+def compare(lib, checks: list[Check], tol: float | None = None) -> list[dict]:
+    """Rows: cell, table, Liberty value, simulated value, relative error, ok (err <= tol;
+    default: spec_tol())."""
+    tol = spec_tol() if tol is None else tol
     rows = []
     for ch in checks:
         tabs = timing_tables(lib, ch.cell, ch.arc.out, ch.arc.pin, ch.arc.when)
@@ -122,7 +138,7 @@ def compare(lib, checks: list[Check], tol: float = 0.10) -> list[dict]:
 
 
 def check_corner(name: str, lib_path, cells=None, *, netlist_dir="build/ext",
-                 work="build/accuracy", tol=0.10):
+                 work="build/accuracy", tol=None):
     from ..cells import CELLS
     lib = read_liberty(lib_path)
     cells = cells or sorted(CELLS)
@@ -137,7 +153,9 @@ def main(argv=None) -> int:
     ap.add_argument("--lib-dir", default="lib")
     ap.add_argument("--netlist-dir", default="build/ext")
     ap.add_argument("--work", default="build/accuracy")
-    ap.add_argument("--tol", type=float, default=0.10)
+    ap.add_argument("--tol", type=float, default=None,
+                    help="relative limit; default spec/limits.toml [referee.liberty] "
+                         "timing_offgrid_rel")
     a = ap.parse_args(argv)
     corners = [c for c in a.corners.split(",") if c]
     t0 = time.time()
