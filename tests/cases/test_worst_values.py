@@ -482,3 +482,66 @@ def test_liberty_pin_limits_take_the_worst_arc(order):
     r, corner = _logic_result(cell, grids, rows)
     text = "\n".join(L.cell_lines(r, corner))
     assert float(text.split("max_capacitance : ")[1].split(";")[0]) == pytest.approx(ld[4])
+
+
+# --------------------------------------------------------------------------- the study
+
+from racmp.study import report as SR                 # noqa: E402
+from racmp.study.supply import CornerStudy           # noqa: E402
+
+
+def _found(w):
+    return {"status": "found", "min_width_src_s": w, "min_width_pin_s": w * 1.1}
+
+
+def _study_res(glitch, vkeys):
+    """A made-up study result: glitch[label] = (pos, neg) minimum flagged widths at every supply
+    of `vkeys` (in that order); every label works everywhere."""
+    labs = list(glitch)
+    pts = {SR.vk(v): {"labels": {l: {"works": True, "truth_table": {}} for l in labs},
+                      "calib": {"T": 4e-6}} for v in vkeys}
+    mg = {SR.vk(v): {p: {"labels": {l: _found(glitch[l][i]) for l in labs}, "window_s": 1e-7}
+                     for i, p in enumerate(("pos", "neg"))} for v in vkeys}
+    cr = {"points": pts, "min_glitch": mg,
+          "min_supply": {l: {"vmin": 0.4, "first_fail": 0.35} for l in labs}}
+    return {"corners": {"ss": cr}, "cost": {l: {"area_um2": 10.0, "transistors": 20}
+                                              for l in labs}}, labs
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_study_ranks_by_the_worse_polarity(order):
+    """The ranking, the answer and the plain words judge each comparator by its WORSE (longer)
+    glitch polarity: b's worse is 30 ns (pos or neg, by order), c's 25 ns; c ranks first, 1.20x
+    shorter.  Taking the better polarity (10 / 12 ns) would put b first."""
+    b = (30e-9, 10e-9) if order == "extreme_first" else (10e-9, 30e-9)
+    c = (12e-9, 25e-9) if order == "extreme_first" else (25e-9, 12e-9)
+    vkeys = (0.5, 1.8) if order == "extreme_first" else (1.8, 0.5)
+    res, labs = _study_res({"b": b, "c": c}, vkeys)
+    rank = SR.ranking(res, "ss", labs)
+    rows = [ln for ln in rank if ln.startswith("| 1 |") or ln.startswith("| 2 |")]
+    assert SR.NAMES["c"] in rows[0] and SR.NAMES["b"] in rows[1], rows
+    assert "| 25 ns / 27.5 ns |" in rows[0] and "| 30 ns / 33 ns |" in rows[1], rows
+    # the table's two supplies: the highest and the lowest of the bisection
+    head = next(ln for ln in rank if ln.startswith("| rank |"))
+    assert "glitch @1.8 V | glitch @0.5 V" in head
+    ans = "\n".join(SR.answer(res, ["ss"], labs))
+    assert (f"(worse polarity): {SR.NAMES['c']} 25 ns, {SR.NAMES['b']} 30 ns") in ans, ans
+    pw = SR.plain_words(res, ["ss"], labs, 0.5)
+    assert f"is {SR.NAMES['c']} (1.20x shorter than the next, {SR.NAMES['b']})" in pw, pw
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_study_minimum_supply(order):
+    """Minimum working supply: the lowest supply from which up EVERY tested supply works (an
+    isolated pass below a failure does not count), whatever order the points were run in."""
+    pts = [(1.8, True), (1.0, True), (0.6, True), (0.5, False), (0.45, True), (0.4, False)]
+    if order == "extreme_last":
+        pts = pts[::-1]
+    s = object.__new__(CornerStudy)
+    s.points = {SR.vk(v): {"vdd": v, "labels": {"b": {"works": ok}}} for v, ok in pts}
+    m = s.min_supply("b", [1.8, 1.0, 0.6, 0.5, 0.45, 0.4])
+    assert (m["vmin"], m["first_fail"]) == (0.6, 0.5)
+    assert m["isolated_passes_below"] == [0.45] and m["lowest_tested"] == 0.4
+    # fails at the top: no minimum supply at all
+    s.points[SR.vk(1.8)]["labels"]["b"]["works"] = False
+    assert s.min_supply("b", [1.8, 1.0, 0.6, 0.5, 0.45, 0.4])["vmin"] is None
