@@ -545,3 +545,54 @@ def test_study_minimum_supply(order):
     # fails at the top: no minimum supply at all
     s.points[SR.vk(1.8)]["labels"]["b"]["works"] = False
     assert s.min_supply("b", [1.8, 1.0, 0.6, 0.5, 0.45, 0.4])["vmin"] is None
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_study_glitch_and_noise_verdicts(order):
+    """The glitch runs' judgements: a dynamic comparator counts as reset when COMP's LOWEST value
+    before the window is <= 10 % VDD and flags when its HIGHEST after is >= 90 %; a static one
+    needs its HIGHEST before the glitch <= 10 %; a noise run flips on Z's HIGHEST value.  The
+    extreme sits first or last in each interval."""
+    from racmp.study import glitch as SG
+    from racmp.study import margins as SM
+    vdd = 0.5
+    t = np.linspace(0, 10, 101)
+
+    def wave(base, spikes):
+        y = np.full_like(t, base * vdd)
+        for tc, lv in spikes:
+            y[np.argmin(np.abs(t - tc))] = lv * vdd
+        return y
+    early, late = (2.0, 4.0) if order == "extreme_first" else (4.0, 2.0)
+    # reset interval [1, 5]: high (0.5) except one point low (0.05) early or late
+    y = wave(0.5, [(early, 0.05), (7.0 if order == "extreme_first" else 9.0, 0.95)])
+    ok, mx = SG.dynamic_verdict(t, y, vdd, 1.0, 5.0)
+    assert ok and mx == pytest.approx(0.95 * vdd)
+    y = wave(0.5, [(early, 0.15), (7.0, 0.85)])
+    ok, mx = SG.dynamic_verdict(t, y, vdd, 1.0, 5.0)
+    assert not ok and mx == pytest.approx(0.85 * vdd)
+    # static: low (0.02) before the glitch at 5 except one point at 12 % early or late
+    y = wave(0.02, [(early, 0.12), (8.0, 0.6)])
+    ok, mx = SG.static_verdict(t, y, vdd, 1.0, 5.0)
+    assert not ok and mx == pytest.approx(0.6 * vdd)
+    y = wave(0.02, [(early, 0.08), (8.0 if order == "extreme_first" else 9.5, 0.6)])
+    assert SG.static_verdict(t, y, vdd, 1.0, 5.0) == (True, pytest.approx(0.6 * vdd))
+    # noise: Z low with one point at 55 % (flips) or 45 % (does not), early or late in [0, 6]
+    for lv, want in ((0.55, True), (0.45, False)):
+        z = wave(0.01, [(early, lv), (late, 0.2), (8.0, 0.9)])    # 8 > t_end: not counted
+        assert SM.flipped(t, z, vdd, 6.0) is want
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_study_hold_window_is_the_longest(order):
+    """The study's keeper hold runs use, per supply, the longest window of every margin corner
+    and the longest compare period."""
+    from racmp.study.__main__ import hold_windows
+    m = {"tt": (436e-9, 4e-6), "ss": (429e-9, 3e-6), "ff": (120e-9, 2e-6)}
+    items = list(m.items()) if order == "extreme_first" else list(m.items())[::-1]
+    margins = {c: {"vdds": {"0.5": {"window": {"window_s": w, "period_s": T_}},
+                            "1.8": {"window": {"window_s": w / 100, "period_s": T_ / 100}}}}
+               for c, (w, T_) in items}
+    win, per = hold_windows(margins)
+    assert win[0.5] == (436e-9, "tt") and win[1.8] == (pytest.approx(4.36e-9), "tt")
+    assert per[0.5] == 4e-6 and per[1.8] == pytest.approx(4e-8)

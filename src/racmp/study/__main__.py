@@ -44,6 +44,21 @@ def plan(quick: bool) -> dict:
                         "ff": (125.0, list(MARGIN_VDDS))}}
 
 
+def hold_windows(margins: dict) -> tuple[dict, dict]:
+    """For the keeper hold runs, per supply: the longest window the pulse generator makes in any
+    corner of the margin benches, (window_s, corner), and the longest compare period there."""
+    win, per = {}, {}
+    for c, m in margins.items():
+        for v, x in m["vdds"].items():
+            w = x["window"]
+            if w.get("window_s"):
+                v = float(v)
+                if w["window_s"] > win.get(v, (0,))[0]:
+                    win[v] = (w["window_s"], c)
+                per[v] = max(per.get(v, 0.0), w["period_s"])
+    return win, per
+
+
 def run_study(p: dict, out_dir: Path, jobs: int = 4, labels=LABELS,
               comps: dict | None = None) -> dict:
     """The study as planned by `plan`; `comps` (label -> netlists.Comparator) replaces the
@@ -75,15 +90,7 @@ def run_study(p: dict, out_dir: Path, jobs: int = 4, labels=LABELS,
             res["margins"]["ff"] = ex.submit(run_margins, "ff", temp, out_dir, vd, log).result()
         # keeper hold at ff 125 C: the longest window the pulse generator makes at each supply
         # (any corner of the margin benches), and the whole CLK-high phase of the compare cycle
-        win, per = {}, {}
-        for c, m in res["margins"].items():
-            for v, x in m["vdds"].items():
-                w = x["window"]
-                if w.get("window_s"):
-                    v = float(v)
-                    if w["window_s"] > win.get(v, (0,))[0]:
-                        win[v] = (w["window_s"], c)
-                    per[v] = max(per.get(v, 0.0), w["period_s"])
+        win, per = hold_windows(res["margins"])
         hold_vdds = sorted({float(v) for _, vd in p["margins"].values() for v in vd}, reverse=True)
         wm = {v: win[v][0] for v in hold_vdds if v in win}
         from ..char.comparator import CLK_FALL, CLK_RISE

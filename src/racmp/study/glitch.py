@@ -125,6 +125,24 @@ def first_cross(t, y, level, rising, after, before=None):
     return float(tt[i] + (level - y0) * (tt[i + 1] - tt[i]) / (y1 - y0)) if y1 != y0 else float(tt[i])
 
 
+def dynamic_verdict(t, y, vdd: float, t_reset: float, t_window: float) -> tuple[bool, float]:
+    """A dynamic comparator's glitch run, from COMP `y`: (reset_ok: COMP's LOWEST value from the
+    reset start to the window start is <= LOW_FRAC VDD, the highest COMP from the window start
+    on); the glitch is flagged iff reset_ok and that highest value >= HIGH_FRAC VDD."""
+    pre = y[(t >= t_reset) & (t <= t_window)]
+    reset_ok = bool(pre.size and pre.min() <= LOW_FRAC * vdd)
+    return reset_ok, float(y[t >= t_window].max())
+
+
+def static_verdict(t, y, vdd: float, t_from: float, t_glitch: float) -> tuple[bool, float]:
+    """A static comparator's glitch run: (base_ok: COMP's HIGHEST value from t_from to the glitch
+    is <= LOW_FRAC VDD, the highest COMP from the glitch on); flagged iff base_ok and that
+    highest value >= VDD / 2."""
+    pre = y[(t >= t_from) & (t <= t_glitch)]
+    base_ok = bool(pre.size and pre.max() <= LOW_FRAC * vdd)
+    return base_ok, float(y[t >= t_glitch].max())
+
+
 @dataclass
 class Calib:
     vdd: float
@@ -354,10 +372,7 @@ class CornerBench:
                 else:
                     c0 = CLK_RISE * T
                     ws, we = c0 + wd["window_start_s"], c0 + wd["dc_fall_s"]
-                    pre = y[(t >= c0 + wd["reset_start_s"]) & (t <= ws)]
-                    reset_ok = bool(pre.size and pre.min() <= LOW_FRAC * vdd)
-                    post = y[t >= ws]
-                    mx = float(post.max())
+                    reset_ok, mx = dynamic_verdict(t, y, vdd, c0 + wd["reset_start_s"], ws)
                     r.update(comp_max_frac=mx / vdd, valid=reset_ok,
                              flagged=bool(reset_ok and mx >= HIGH_FRAC * vdd),
                              pin_in_window=bool(r["pin_start_s"] is not None and
@@ -367,10 +382,7 @@ class CornerBench:
                     if not reset_ok:
                         r["why"] = "COMP not reset below 10 % VDD before the window"
             else:
-                pre = y[(t >= CLK_RISE * T / 2) & (t <= t_l - e)]
-                base_ok = bool(pre.size and pre.max() <= LOW_FRAC * vdd)
-                post = y[t >= t_l - e]
-                mx = float(post.max())
+                base_ok, mx = static_verdict(t, y, vdd, CLK_RISE * T / 2, t_l - e)
                 iv = _intervals(t, y, 0.5 * vdd, high=True)
                 r.update(comp_max_frac=mx / vdd, valid=base_ok,
                          flagged=bool(base_ok and mx >= 0.5 * vdd),

@@ -59,6 +59,12 @@ RST_END, DC_ON = 0.1, 0.2          # units of W
 EDGE = 0.002                       # units of W (keeper_hold uses the same)
 
 
+
+def flipped(t, z, vdd: float, t_end: float) -> bool:
+    """A noise run flipped the DOR4 iff Z's HIGHEST value up to t_end reaches VDD / 2."""
+    return bool(np.asarray(z)[np.asarray(t) <= t_end].max() >= vdd / 2)
+
+
 class MarginBench:
     def __init__(self, corner: str, temp: float, work: Path, cells: dict | None = None):
         self.corner, self.temp = corner, temp
@@ -179,9 +185,8 @@ class MarginBench:
             runs += 1
             raw = self._run(f"nz_{shape}_{v:g}_{runs}", v, W,
                             {l: self._noise_pts(shape, v, W, xs[l]) for l in xs})
-            t = raw["time"]
-            m = t <= (DC_ON + 1.5) * W
-            return {l: bool(raw[f"v(z_{l})"][m].max() >= v / 2) for l in xs}, raw
+            return {l: flipped(raw["time"], raw[f"v(z_{l})"], v, (DC_ON + 1.5) * W)
+                    for l in xs}, raw
 
         out = {}
         f0, _ = flips({l: 0.0 for l in labs})
