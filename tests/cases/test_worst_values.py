@@ -596,3 +596,21 @@ def test_study_hold_window_is_the_longest(order):
     win, per = hold_windows(margins)
     assert win[0.5] == (436e-9, "tt") and win[1.8] == (pytest.approx(4.36e-9), "tt")
     assert per[0.5] == 4e-6 and per[1.8] == pytest.approx(4e-8)
+
+
+@pytest.mark.parametrize("gap", (-0.08e-9, 0.05e-9))
+def test_study_window_starts_at_the_later_of_reset_and_dc(gap):
+    """The study's calibration window: from the LATER of RESET_B's rise and DC's rise (DC rising
+    first in one case, last in the other) to DC's fall."""
+    from racmp.study.glitch import CornerBench
+    seq = [(0, 0), (1, 0)]
+    p = dyn_params("extreme_first", gap=[gap, gap])
+    t, rst, dc, y = dynamic_waves(seq, p)
+    b = object.__new__(CornerBench)
+    b.dyn = ["b"]
+    raw = {"time": t, "v(xcmp_b.reset_b)": rst, "v(xcmp_b.dc)": dc}
+    w = b._windows(raw, VDD, T, k=1)["b"]
+    assert w["window_s"] == pytest.approx(p["dch"][1] - max(0.0, -gap), rel=1e-6)
+    assert w["reset_s"] == pytest.approx(p["rw"][1], rel=1e-6)
+    assert w["window_start_s"] == pytest.approx(
+        p["ro"][1] + p["rw"][1] + max(0.0, gap), rel=1e-6)
