@@ -48,7 +48,7 @@ def test_committed_datasheets_regenerate(flow, tmp_path):
 
     def stable(text):
         # the extracted-simulation line reports build/func and build/cmp of the run at hand (CI
-        # runs the comparator bench on its "quick" vector set): everything else must be equal
+        # runs them itself, and they may be absent or fail): everything else must be equal
         return [ln for ln in text.splitlines() if not ln.startswith("- Extracted simulation:")]
     for c in CELLS:
         assert stable((out / f"{c}.md").read_text()) == stable((OUT / f"{c}.md").read_text()), \

@@ -109,6 +109,20 @@ the referee runs too; its crossings are interpolated and its runs use reltol 1e-
 101.1-101.4 ns); the referee covers every row of it (a-d, the _2 cells, tt and ss) and its
 keeper-hold table (src/racmp/referee/fig_hold.py). Still open: UNMET.md.
 
+Reproducible comparator report (issue 37): three runs of the same code gave three different
+comparators.md tables (a figure's last digit in 5-8 rows, the named worst cycle in 13-16),
+because Magic wrote the same capacitors of an extracted cell in an order that changed from run to
+run and folder to folder, and ngspice's last digits follow the element order.
+`racmp.verify.extract` now rewrites every extracted netlist (and the blocks' C extraction) in a
+canonical order (elements sorted by terminals, model and values, R/C terminals sorted,
+renumbered), so two extractions of one GDS are identical files
+(tests/cases/test_extract_canonical.py extracts one twice, in folders of different path). The
+named worst cycle has a stated tie rule: the earliest cycle within 1 % of the worst; the report's
+'near worst' column says how many cycles are that close (the worst is rarely one cycle alone).
+CI's comparator bench now runs `make cmp`'s full vector set and keeper hold, and
+tests/cases/test_comparators.py requires reports/comparators.md to be, byte for byte, what the
+code writes from them (the bench takes about 448/272 of its former CI time).
+
 ## Known limits (measured, see reports/cells.md and UNMET.md)
 - Tie cells meet "within 1% of the rail with a 1 uA load" at 1.8 V (tt, ss) but not at 0.5 V: an lvt
   device at |Vgs| = 0.5 V carries ~0.29 uA/um (nfet, tt, L = 0.35) in saturation. The test runs and
