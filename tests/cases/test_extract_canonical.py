@@ -70,9 +70,16 @@ def test_canonical_order_does_not_depend_on_magic_order():
 
 
 def test_canonical_order_rejects_what_it_cannot_order(tmp_path):
-    bad = NETLIST.replace("C3 VPB Y 0.02f", "L1 VPB Y 1n")
-    with pytest.raises(ValueError, match=r"line \d+: element 'L1'"):
+    bad = NETLIST.replace("C3 VPB Y 0.02f", ".option x=1")
+    with pytest.raises(ValueError, match=r"line \d+: not an element line .*'\.option x=1'"):
         extract.canonical_netlist(bad)
+    with pytest.raises(ValueError, match=r"line \d+: not an element line .*'C3 VPB 0.02f'"):
+        extract.canonical_netlist(NETLIST.replace("C3 VPB Y 0.02f", "C3 VPB 0.02f"))
+    # other element letters (a diode) are ordered too, after X, M, R, C
+    d = NETLIST.replace("C3 VPB Y 0.02f", "C3 VPB Y 0.02f\nD5 VGND A diode area=1\nD2 VGND Y diode area=1")
+    out = extract.canonical_netlist(d)
+    assert out.splitlines()[-3:-1] == ["D0 VGND A diode area=1", "D1 VGND Y diode area=1"]
+    assert extract.canonical_netlist(d.replace("D5 ", "D9 ").replace("D2 ", "D5 ")) == out
     with pytest.raises(ValueError, match="without .ends"):
         extract.canonical_netlist(NETLIST.replace(".ends", ""))
     p = tmp_path / "t.c.spice"

@@ -59,19 +59,23 @@ def _natural(s: str) -> tuple:
     return tuple((1, int(x), "") if x.isdigit() else (0, 0, x) for x in re.split(r"(\d+)", s) if x)
 
 
-# element letter -> (terminal count, terminals interchangeable); groups are written in this order
-_ELEMENTS = {"X": (None, False), "M": (4, False), "R": (2, True), "C": (2, True)}
+# written first, in this order; any other element letter follows in alphabetical order
+_ORDER = ("X", "M", "R", "C")
+# two-terminal elements whose terminals are interchangeable: written in sorted order
+_SYMMETRIC = ("R", "C")
 
 
 def canonical_netlist(text: str, where: str = "netlist") -> str:
     """The same flat netlist with its elements in one canonical order.
 
     Lines outside `.subckt ... .ends` stay as they are.  Inside, continuation lines are joined,
-    elements are grouped by kind (X, M, R, C, in that order) and sorted within a group by their
-    terminals, model and values (numbers inside names compared as numbers); a resistor's or
-    capacitor's two terminals are written in sorted order; the elements are renumbered in that
-    order (X0, X1, ..., R0, ..., C0, ...), as Magic numbers them.  Any other line inside the
-    subcircuit is an error naming it (never passed through in an order that may vary).
+    comment and blank lines dropped, elements grouped by their letter (X, M, R, C, then any other
+    in alphabetical order) and sorted within a group by their terminals, model and values
+    (numbers inside names compared as numbers); a resistor's or capacitor's two terminals are
+    written in sorted order; the elements are renumbered in that order (X0, X1, ..., R0, ...,
+    C0, ...), as Magic numbers them.  A line inside the subcircuit that is no element (a dot
+    card, or an element without terminals) is an error naming it, never passed through in an
+    order that may vary.
     """
     lines = re.sub(r"\n\+", " ", text).split("\n")
     out, groups, inside = [], None, False
@@ -81,19 +85,19 @@ def canonical_netlist(text: str, where: str = "netlist") -> str:
         if low == ".subckt":
             if inside:
                 raise ValueError(f"{where} line {n}: .subckt inside .subckt")
-            inside, groups = True, {k: [] for k in _ELEMENTS}
+            inside, groups = True, {}
             out.append(ln)
             continue
         if not inside:
             out.append(ln)
             continue
         if low == ".ends":
-            for kind, (nterm, symmetric) in _ELEMENTS.items():
+            for kind in list(_ORDER) + sorted(set(groups) - set(_ORDER)):
                 rows = []
-                for g in groups[kind]:
+                for g in groups.get(kind, []):
                     rest = g[1:]
-                    if symmetric:
-                        rest = sorted(rest[:nterm], key=_natural) + rest[nterm:]
+                    if kind in _SYMMETRIC:
+                        rest = sorted(rest[:2], key=_natural) + rest[2:]
                     rows.append(rest)
                 rows.sort(key=lambda r: [_natural(x) for x in r])
                 out += [f"{kind}{i} {' '.join(r)}" for i, r in enumerate(rows)]
@@ -103,13 +107,10 @@ def canonical_netlist(text: str, where: str = "netlist") -> str:
         if not f or f[0].startswith("*"):
             continue                       # blank or comment lines inside carry nothing
         kind = f[0][0].upper()
-        if kind not in _ELEMENTS:
-            raise ValueError(f"{where} line {n}: element {f[0]!r} of a kind the canonical order "
-                             f"does not know ({', '.join(_ELEMENTS)}): {ln.strip()!r}")
-        nterm = _ELEMENTS[kind][0]
-        if len(f) < 1 + (nterm or 1) + 1:
-            raise ValueError(f"{where} line {n}: element {f[0]!r} has too few fields: {ln.strip()!r}")
-        groups[kind].append(f)
+        if not kind.isalpha() or len(f) < 3 or (kind in _SYMMETRIC and len(f) < 4):
+            raise ValueError(f"{where} line {n}: not an element line the canonical order can "
+                             f"place: {ln.strip()!r}")
+        groups.setdefault(kind, []).append(f)
     if inside:
         raise ValueError(f"{where}: .subckt without .ends")
     return "\n".join(out)
