@@ -102,19 +102,54 @@ def test_report_writer(bench, tmp_path):
             assert f"| racmp_cmp4_a | {corner} | {v} |" in text
 
 
+def report_mismatch(committed_path, written: str) -> list[str]:
+    """Lines by which the committed report differs from the written one (a unified diff); a
+    missing or unreadable committed report is a mismatch, never a pass."""
+    import difflib
+    try:
+        committed = committed_path.read_text()
+    except (OSError, UnicodeDecodeError) as e:
+        return [f"{committed_path}: unreadable ({type(e).__name__}: {e})"]
+    if committed == written:
+        return []
+    return list(difflib.unified_diff(committed.splitlines(), written.splitlines(),
+                                     str(committed_path), "this run", lineterm="", n=0)) or \
+        ["the files differ in line endings or a final newline"]
+
+
 def test_committed_report_is_what_the_bench_writes(bench, hold_run, tmp_path):
     """reports/comparators.md is, byte for byte, what `write_report` makes of this run's bench
     and hold results (the same steps as `make cmp`): every figure and every named worst cycle."""
     assert hold_run == 0, "the keeper hold step (make cmp's `hold`) failed"
     text = cmp.write_report(ROOT / "build/cmp", tmp_path / "comparators.md")
-    committed = (ROOT / "reports/comparators.md").read_text()
-    if text != committed:
-        import difflib
-        diff = list(difflib.unified_diff(committed.splitlines(), text.splitlines(),
-                                         "reports/comparators.md", "this run", lineterm="", n=0))
-        pytest.fail(f"reports/comparators.md is not what this run's bench writes "
-                    f"({sum(1 for d in diff if d.startswith('-') and not d.startswith('---'))} "
-                    f"lines differ; regenerate with `make cmp`):\n" + "\n".join(diff[:40]))
+    diff = report_mismatch(ROOT / "reports/comparators.md", text)
+    assert not diff, ("reports/comparators.md is not what this run's bench writes (regenerate "
+                      "with `make cmp`):\n" + "\n".join(diff[:40]))
+
+
+def test_report_comparison_catches_damage(tmp_path):
+    """The comparison above on copies of the committed report: one digit changed, a worst cycle
+    changed, a row dropped, a final newline dropped, the file missing: each is a mismatch."""
+    good = (ROOT / "reports/comparators.md").read_text()
+    p = tmp_path / "comparators.md"
+    p.write_text(good)
+    assert report_mismatch(p, good) == []
+    row = next(ln for ln in good.splitlines() if ln.startswith("| racmp_cmp4_b | tt | 1.8 |"))
+    cells = row.split("|")
+    digit = cells[7].strip()
+    damaged = {
+        "digit": row.replace(f"| {digit} |", f"| {digit[:-1]}{(int(digit[-1]) + 1) % 10} |"),
+        "cycle": row.replace(cells[9], " (15,15) -> (15,14) " if "(15,15)" not in cells[9]
+                             else " (0,0) -> (1,0) "),
+        "dropped": ""}
+    for what, new in damaged.items():
+        assert new != row, what
+        p.write_text(good.replace(row + "\n", new + ("\n" if new else "")))
+        assert report_mismatch(p, good), what
+    p.write_text(good.rstrip("\n"))
+    assert report_mismatch(p, good)
+    p.unlink()
+    assert report_mismatch(p, good)
 
 
 def test_crossing_is_interpolated():
@@ -153,4 +188,4 @@ def test_static_delay_from_the_inputs_50_percent_point():
     assert r["pass"]
     half_edge = cmp.EDGE_FRAC * T / 2
     assert r["max_delay_s"] == pytest.approx(0.9e-9 - half_edge, rel=1e-6)
-    assert r["max_delay_cycle"] == {"cycle": 3, "from": [1, 1], "to": [1, 3]}
+    assert r["max_delay_cycle"] == {"cycle": 3, "from": [1, 1], "to": [1, 3], "near": 1, "of": 3}
