@@ -35,7 +35,8 @@ Pass criteria (per cycle, HIGH 90 % / LOW 10 % of VDD):
                  RESET_B has risen) and stays >= 90 % until the next reset.
 Reported: detect = window start -> COMP 90 % (worst over the difference cycles); static delay
 (a, d) = the inputs' 50 % point -> COMP 50 % (worst over the cycles where COMP changes); each
-with the cycle it came from.  Crossings are interpolated between the time points.
+with a cycle it came from: the earliest within WORST_TIE_REL of the worst (tie rule), and how
+many cycles are that close.  Crossings are interpolated between the time points.
 
 Vectors (default "full", 448 cycles): every one of the 256 (A,B) pairs.  First, for each
 a in 0..15: (a,a), then for each of its 8 single-bit neighbours d ((a^bit, a) and
