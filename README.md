@@ -121,7 +121,9 @@ named worst cycle has a stated tie rule: the earliest cycle within 1 % of the wo
 'near worst' column says how many cycles are that close (the worst is rarely one cycle alone).
 CI's comparator bench now runs `make cmp`'s full vector set and keeper hold, and
 tests/cases/test_comparators.py requires reports/comparators.md to be, byte for byte, what the
-code writes from them (the bench takes about 448/272 of its former CI time).
+code writes from them (448 cycles per supply against the 272 of the former 'quick' set; the
+CI time with it is not measured yet). The Liberty regenerated on the canonical netlists is
+byte-identical to lib/ (`make lib JOBS=4`, 951 s on 4 cores beside other runs).
 
 ## Known limits (measured, see reports/cells.md and UNMET.md)
 - Tie cells meet "within 1% of the rail with a 1 uA load" at 1.8 V (tt, ss) but not at 0.5 V: an lvt
