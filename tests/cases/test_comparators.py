@@ -2,12 +2,12 @@
 (build/ext/<cell>.c.spice, made by the session fixture `flow`): each matches its hand-written
 Verilog model (verilog/racmp_cmp4_{a,b,c,d}.v) at tt and ss, 1.8 V and 0.5 V.
 
-CI runs the "quick" vector set (272 cycles): all 16 equal pairs and all 64 single-bit differences,
-each entered from both of its equal neighbours and left back to them.  This covers the hard
-cases: a single-bit difference turns on one XOR and one OR/DOR4 input only (the weakest pull-down
-and the slowest detection), and every equal pair is checked right after a difference (COMP must
-come back to 0 / be reset).  A multi-bit difference turns on more parallel inputs of the same OR,
-so it is detected at least as fast.  `make cmp` (the main job) runs all 256 pairs ("full")."""
+CI runs the bench exactly as `make cmp` does: the "full" vector set (448 cycles, all 256 (A,B)
+pairs: every single-bit difference entered from both of its equal neighbours and left back to
+them, then the multi-bit differences), and the keeper hold test on the windows it measured; the
+report the code writes from those results must be the committed reports/comparators.md byte for
+byte (issue 37: the report did not regenerate, and nothing compared it).  The extracted netlists
+are in one canonical order (racmp.verify.extract), so the same layout gives the same numbers."""
 import json
 
 import pytest
@@ -22,10 +22,22 @@ VDDS = (1.8, 0.5)
 
 @pytest.fixture(scope="module")
 def bench(flow):
-    """One run of the bench (both corners in parallel), written to build/cmp like the CLI."""
+    """One run of the bench (both corners in parallel), written to build/cmp like `make cmp`
+    (its `check` step: full vector set, default comparators, periods, load and temperature)."""
     return cmp.run_comparators(list(CORNERS), list(VDDS), netlist_dir=ROOT / "build/ext",
                                kind="c", verilog_dir=ROOT / "verilog",
-                               out_dir=ROOT / "build/cmp", vectors="quick")
+                               out_dir=ROOT / "build/cmp", vectors="full")
+
+
+@pytest.fixture(scope="module")
+def hold_run(bench):
+    """`make cmp`'s `hold` step (the CLI itself, its defaults) on the windows the bench measured,
+    into build/cmp/hold; returns its exit status."""
+    hold_dir = ROOT / "build/cmp/hold"
+    for f in hold_dir.glob("*.json"):
+        f.unlink()
+    return cmp.main(["hold", "--netlist-dir", str(ROOT / "build/ext"), "--results-dir",
+                     str(ROOT / "build/cmp"), "--out-dir", str(hold_dir)])
 
 
 def test_vector_set_covers():
@@ -75,6 +87,7 @@ def test_results_written(bench):
         j = json.loads((ROOT / f"build/cmp/{corner}.json").read_text())
         assert j["corner"] == corner and set(j["comparators"]) == set(cmp.DEFAULT_LABELS)
         assert j["vector_stats"]["single_bit_entries_from_equal"] == 128
+        assert j["vectors"] == "full" and j["vector_stats"]["distinct_pairs"] == 256
         for topo in ("b", "c", "b_2", "c_2"):
             for v in ("1.8", "0.5"):
                 x = j["comparators"][topo]["vdd"][v]
@@ -87,6 +100,56 @@ def test_report_writer(bench, tmp_path):
     for corner in CORNERS:
         for v in ("1.8", "0.5"):
             assert f"| racmp_cmp4_a | {corner} | {v} |" in text
+
+
+def report_mismatch(committed_path, written: str) -> list[str]:
+    """Lines by which the committed report differs from the written one (a unified diff); a
+    missing or unreadable committed report is a mismatch, never a pass."""
+    import difflib
+    try:
+        committed = committed_path.read_text()
+    except (OSError, UnicodeDecodeError) as e:
+        return [f"{committed_path}: unreadable ({type(e).__name__}: {e})"]
+    if committed == written:
+        return []
+    return list(difflib.unified_diff(committed.splitlines(), written.splitlines(),
+                                     str(committed_path), "this run", lineterm="", n=0)) or \
+        ["the files differ in line endings or a final newline"]
+
+
+def test_committed_report_is_what_the_bench_writes(bench, hold_run, tmp_path):
+    """reports/comparators.md is, byte for byte, what `write_report` makes of this run's bench
+    and hold results (the same steps as `make cmp`): every figure and every named worst cycle."""
+    assert hold_run == 0, "the keeper hold step (make cmp's `hold`) failed"
+    text = cmp.write_report(ROOT / "build/cmp", tmp_path / "comparators.md")
+    diff = report_mismatch(ROOT / "reports/comparators.md", text)
+    assert not diff, ("reports/comparators.md is not what this run's bench writes (regenerate "
+                      "with `make cmp`):\n" + "\n".join(diff[:40]))
+
+
+def test_report_comparison_catches_damage(tmp_path):
+    """The comparison above on copies of the committed report: one digit changed, a worst cycle
+    changed, a row dropped, a final newline dropped, the file missing: each is a mismatch."""
+    good = (ROOT / "reports/comparators.md").read_text()
+    p = tmp_path / "comparators.md"
+    p.write_text(good)
+    assert report_mismatch(p, good) == []
+    row = next(ln for ln in good.splitlines() if ln.startswith("| racmp_cmp4_b | tt | 1.8 |"))
+    cells = row.split("|")
+    digit = cells[7].strip()
+    damaged = {
+        "digit": row.replace(f"| {digit} |", f"| {digit[:-1]}{(int(digit[-1]) + 1) % 10} |"),
+        "cycle": row.replace(cells[9], " (15,15) -> (15,14) " if "(15,15)" not in cells[9]
+                             else " (0,0) -> (1,0) "),
+        "dropped": ""}
+    for what, new in damaged.items():
+        assert new != row, what
+        p.write_text(good.replace(row + "\n", new + ("\n" if new else "")))
+        assert report_mismatch(p, good), what
+    p.write_text(good.rstrip("\n"))
+    assert report_mismatch(p, good)
+    p.unlink()
+    assert report_mismatch(p, good)
 
 
 def test_crossing_is_interpolated():
@@ -125,4 +188,4 @@ def test_static_delay_from_the_inputs_50_percent_point():
     assert r["pass"]
     half_edge = cmp.EDGE_FRAC * T / 2
     assert r["max_delay_s"] == pytest.approx(0.9e-9 - half_edge, rel=1e-6)
-    assert r["max_delay_cycle"] == {"cycle": 3, "from": [1, 1], "to": [1, 3]}
+    assert r["max_delay_cycle"] == {"cycle": 3, "from": [1, 1], "to": [1, 3], "near": 1, "of": 3}

@@ -132,6 +132,22 @@ no delay of their own. tests/cases/test_verilog_delays.py simulates the models a
 against the Liberty arcs (tolerance in spec/limits.toml [verilog]). Before, the models carried
 hand-typed tt 1.8 V, 27 C values (T_RESET 1.47 / 1.82 ns) at every corner.
 
+Reproducible comparator report (issue 37): three runs of the same code gave three different
+comparators.md tables (a figure's last digit in 5-8 rows, the named worst cycle in 13-16),
+because Magic wrote the same capacitors of an extracted cell in an order that changed from run to
+run and folder to folder, and ngspice's last digits follow the element order.
+`racmp.verify.extract` now rewrites every extracted netlist (and the blocks' C extraction) in a
+canonical order (elements sorted by terminals, model and values, R/C terminals sorted,
+renumbered), so two extractions of one GDS are identical files
+(tests/cases/test_extract_canonical.py extracts one twice, in folders of different path). The
+named worst cycle has a stated tie rule: the earliest cycle within 1 % of the worst; the report's
+'near worst' column says how many cycles are that close (the worst is rarely one cycle alone).
+CI's comparator bench now runs `make cmp`'s full vector set and keeper hold, and
+tests/cases/test_comparators.py requires reports/comparators.md to be, byte for byte, what the
+code writes from them (448 cycles per supply against the 272 of the former 'quick' set; the
+CI time with it is not measured yet). The Liberty regenerated on the canonical netlists is
+byte-identical to lib/ (`make lib JOBS=4`, 951 s on 4 cores beside other runs).
+
 ## Known limits (measured, see reports/cells.md and UNMET.md)
 - Tie cells meet "within 1% of the rail with a 1 uA load" at 1.8 V (tt, ss) but not at 0.5 V: an lvt
   device at |Vgs| = 0.5 V carries ~0.29 uA/um (nfet, tt, L = 0.35) in saturation. The test runs and
