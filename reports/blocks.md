@@ -13,12 +13,12 @@ fill removed) read over schematics/<cell>.spice.
 
 | block | result | die (um) | cell area (um2) | util. | cells (logic) | tap / fill | wire (um) | vias | route viol. | Magic DRC | KLayout DRC | LVS | run time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| a | pass | 36.8 x 35.36 | 388.0 | 41% | 24 | 35 / 231 | 461.1 | 120 | 0 | 0 | 0 | match | 14.85 |
-| b | pass | 41.4 x 40.8 | 522.0 | 41% | 27 | 41 / 308 | 640.2 | 166 | 0 | 0 | 0 | match | 378.13 |
-| c | pass | 41.4 x 40.8 | 538.0 | 42% | 26 | 41 / 303 | 669.9 | 161 | 0 | 0 | 0 | match | 26.7 |
-| d | pass | 50.6 x 48.96 | 915.0 | 47% | 25 | 59 / 435 | 709.7 | 131 | 0 | 0 | 0 | match | 78.66 |
+| a | pass | 36.8 x 35.36 | 388.0 | 41% | 24 | 35 / 231 | 461.1 | 120 | 0 | 0 | 0 | match | 9.86 |
+| b | pass | 41.4 x 40.8 | 522.0 | 41% | 27 | 41 / 308 | 640.2 | 166 | 0 | 0 | 0 | match | 78.19 |
+| c | pass | 41.4 x 40.8 | 538.0 | 42% | 26 | 41 / 303 | 669.9 | 161 | 0 | 0 | 0 | match | 11.03 |
+| d | pass | 50.6 x 48.96 | 915.0 | 47% | 25 | 59 / 435 | 709.7 | 131 | 0 | 0 | 0 | match | 14.04 |
 
-Wall time of the whole run (blocks in parallel): 417.6 s.
+Wall time of the whole run (blocks in parallel): 103.5 s.
 
 ## Timing (OpenSTA, routed netlist + OpenRCX SPEF)
 
@@ -65,17 +65,17 @@ CLK high from T/4 to 3T/4; COMP is sampled at 0.95 T and must be below 20 % or a
 
 | block | supply (V) | cycle T (ns) | vectors | wrong | result | ngspice (s) |
 |---|---|---|---|---|---|---|
-| b | 1.8 | 10 | 33 | 0 | pass | 343.9 |
-| b | 0.5 | 500 | 33 | 0 | pass | 330.0 |
+| b | 1.8 | 10 | 33 | 0 | pass | 63.3 |
+| b | 0.5 | 500 | 33 | 0 | pass | 65.3 |
 
 ## Run time per stage (s)
 
 | block | OpenROAD (place+route+RCX) | STA | merge | DRC | LVS | simulation | total |
 |---|---|---|---|---|---|---|---|
-| a | 4.17 | 0.4 | 0.34 | 8.65 | 1.19 | — | 14.85 |
-| b | 15.73 | 0.25 | 0.05 | 15.48 | 0.99 | 345.51 | 378.13 |
-| c | 8.72 | 0.19 | 0.03 | 16.32 | 1.35 | — | 26.7 |
-| d | 40.2 | 0.63 | 0.09 | 34.89 | 2.74 | — | 78.66 |
+| a | 3.08 | 0.17 | 0.17 | 5.75 | 0.63 | — | 9.86 |
+| b | 5.77 | 0.15 | 0.04 | 5.37 | 0.65 | 66.14 | 78.19 |
+| c | 4.62 | 0.18 | 0.04 | 5.51 | 0.63 | — | 11.03 |
+| d | 7.6 | 0.11 | 0.03 | 5.56 | 0.68 | — | 14.04 |
 
 ## Cell coverage
 
