@@ -291,6 +291,9 @@ def test_missing_spec_table_is_a_clear_error(tmp_path):
 
 # ------------------------------------------------------------------ the flow: block a routed here
 
+NEEDS_FLOW = pytest.mark.needs("openroad", "sta", pdk=True)   # the routed block a and its STA
+
+
 @pytest.fixture(scope="module")
 def routed(tmp_path_factory):
     """Block a through blocks/flow.tcl (the committed flow, rule files from the spec)."""
@@ -315,6 +318,7 @@ def _run(out, log, sta_tcl=None, flow_log=None):
     return {"block": "a", "rcx": rcx, "timing": timing}
 
 
+@NEEDS_FLOW
 def test_flow_extracts_each_rc_corner_with_its_rule_file(routed):
     out, log = routed
     rcx = blocks.rcx_extracted(log, out)
@@ -329,6 +333,7 @@ def test_flow_extracts_each_rc_corner_with_its_rule_file(routed):
     assert tot["max"] > 1.03 * tot["nom"], tot
 
 
+@NEEDS_FLOW
 def test_flow_follows_the_spec(routed):
     out, log = routed
     r = _run(out, log)
@@ -356,6 +361,7 @@ ONE_CORNER = "ss_025C_0v50"
 IF_ONE = f"if {{[string match *{ONE_CORNER}* $::env(RACMP_LIB)]}}"
 
 
+@NEEDS_FLOW
 @pytest.mark.parametrize("lines, says", [
     (f"{IF_ONE} {{ create_clock -name vclk -period 900 }}", "STA period 900 ns, spec 1000 ns"),
     (f"{IF_ONE} {{ set_input_transition 0.75 [get_ports {{A[*] B[*]}}] }}",
@@ -378,6 +384,7 @@ def test_sta_departing_at_one_corner_is_caught_alone(routed, tmp_path, lines, sa
     assert any(says in p for p in probs), probs
 
 
+@NEEDS_FLOW
 def test_flow_extracting_one_rc_corner_with_the_wrong_rules_is_caught(routed, tmp_path):
     """flow.tcl (copy) extracts the max corner with the nom rule file: both ss Liberty files
     (paired with max) depart, the tt ones do not."""
@@ -397,6 +404,7 @@ def test_flow_extracting_one_rc_corner_with_the_wrong_rules_is_caught(routed, tm
     assert all("extracted with rules.openrcx.sky130A.nom.calibre (RC corner max)" in p for p in probs), probs
 
 
+@NEEDS_FLOW
 def test_run_record_without_extraction_or_applied_set_up_fails(routed):
     out, log = routed
     r = _run(out, log)

@@ -115,6 +115,11 @@ NO_TOOL = [
     ("ngspice", ["tests/cases/test_referee_cells.py"]),
     ("ngspice", ["tests/cases/test_referee_blocks.py"]),
     ("iverilog", ["tests/cases/test_functional.py"]),
+    ("vvp", ["tests/cases/test_functional.py"]),
+    ("iverilog", ["tests/cases/test_verilog_delays.py", "-k", "committed_models"]),
+    ("openroad", ["tests/cases/test_block_timing.py", "-k", "flow or sta_departing"]),
+    ("sta", ["tests/cases/test_block_timing.py", "-k", "flow or sta_departing"]),
+    ("netgen", ["tests/cases/test_lvs_ports.py", "-k", "shared"]),
 ]
 
 

@@ -39,6 +39,8 @@ from conftest import ROOT
 CASES = ROOT.parent / "shared/cases/c-lvs-ports"
 TOL = tomllib.loads((ROOT / "spec/limits.toml").read_text())["lvs"]["w_l_rel"]
 JOBS = 3
+pytestmark = pytest.mark.needs("magic", "netgen", pdk=True)
+
 ENV = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
 
 
