@@ -192,7 +192,11 @@ def test_own_damaged_copies(gds, tmp_path):
     got = run_lvs(jobs)
     wrong = []
     for (name, cell, _, exp, text), (v, lines) in zip(OWN, got):
-        if v != exp or (exp == "fail" and not any(text in ln and cell in ln for ln in lines)):
+        # netgen words a property error "Property errors were found" or, when the damaged
+        # device is one of a permutable set (the DOR4's inputs) and pin matching fails with it,
+        # "The following cells had property errors": either names the cause
+        if v != exp or (exp == "fail" and not any(text.lower() in ln.lower() and cell in ln
+                                                  for ln in lines)):
             wrong.append(f"{name}: expected {exp} ({text!r}), got {v}: {lines}")
     assert not wrong, "\n".join(wrong)
 
