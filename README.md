@@ -89,17 +89,24 @@ topology still flags an error, a short glitch included, at a 0.5 V supply.
 ## CI time
 `make test` prints the 30 slowest tests (per-stage times) and, after them, the summary line of
 the Liberty regeneration that conftest starts in the background (it is no pytest test). Measured
-on a clean clone of 3729136 on this 8-core machine, empty HOME, nothing else running: 33 min 52 s
-(501 passed, 6 skipped, 9 strict xfails; 2026-12-17). The regeneration took 299 s beside the
-tests (108 jobs on 8 workers, 200 steps per window); the longest stages are the blocks (513 s,
-the setup of test_block_signed_off), the comparator bench (391 s) and Schmitt hysteresis
-(385 s). On c406c84 (before the edge profile and the finer characterizer step) the same run took
-24 min 14 s; before the job characterizer (0a0920f) 63 min 13 s.
+on a clean clone of 655724a (the tree of 99fdc40) with shared/ beside it, empty HOME, CI=true,
+under `taskset -c 2-7` (6 cores) while a second clean-clone run had cores 0-1 (2026-12-18):
+54 min 25 s, 883 passed, 1 failed (test_lvs_ports::test_own_damaged_copies: the verdict was
+right, the test looked for one wording of netgen's property error; mended in 37ce604), 14 strict
+xfails, nothing skipped. The longest stages: the comparator bench, now `make cmp`'s full vector
+set so that CI can compare reports/comparators.md byte for byte (888 s), the blocks (574 s),
+Schmitt hysteresis (352 s) and the reduced study, which had never run in CI before (342 s); the
+Liberty regeneration took 473 s on 6 workers beside the tests. The run beside it under
+`taskset -c 0,1` (2 cores, same commit) had passed about a quarter of the tests (236 of 898) when the 6-core run ended:
+on a 2-core machine this suite does not end within the 120 min CI allows there (not mended: the
+suite has no 2-core reduction).
+Before (3729136, 8 cores, idle): 33 min 52 s (501 passed, 6 skipped, 9 strict xfails); on
+c406c84 24 min 14 s; before the job characterizer (0a0920f) 63 min 13 s.
 
 ## The referee and the unmet figures
 `src/racmp/referee/` re-measures what the library and the reports state, with code that shares
-nothing with the code that made them (a test inspects its imports). `make referee` (1052 s on 8
-cores, on 3729136's files, 2026-12-17: 4548 rows, 0 failing outside UNMET.md) covers every cell and
+nothing with the code that made them (a test inspects its imports). `make referee` (1464 s on 8
+cores, on d5b3e56's files, 2026-12-18: 4548 rows, 0 failing outside UNMET.md) covers every cell and
 corner of lib/ (with one simulated output transition at (largest slew, max_capacitance) per
 output pin) and the headline figures of study.md,
 comparators.md, schmitt.md, vs_kit.md, blocks.md and cells.md, and writes reports/referee.md
