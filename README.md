@@ -97,7 +97,7 @@ xfails, nothing skipped. The longest stages: the comparator bench, now `make cmp
 set so that CI can compare reports/comparators.md byte for byte (888 s), the blocks (574 s),
 Schmitt hysteresis (352 s) and the reduced study, which had never run in CI before (342 s); the
 Liberty regeneration took 473 s on 6 workers beside the tests. The run beside it under
-`taskset -c 0,1` (2 cores, same commit) had passed about a quarter of the tests (236 of 898) when the 6-core run ended:
+`taskset -c 0,1` (2 cores, same commit) had passed about a quarter of the tests (230 of 898) when the 6-core run ended:
 on a 2-core machine this suite does not end within the 120 min CI allows there (not mended: the
 suite has no 2-core reduction).
 Before (3729136, 8 cores, idle): 33 min 52 s (501 passed, 6 skipped, 9 strict xfails); on
