@@ -89,7 +89,10 @@ topology still flags an error, a short glitch included, at a 0.5 V supply.
 ## CI time
 `make test` prints the 30 slowest tests (per-stage times) and, after them, the summary line of
 the Liberty regeneration that conftest starts in the background (it is no pytest test). Measured
-on a clean clone of 655724a (the tree of 99fdc40) with shared/ beside it, empty HOME, CI=true,
+on a clean clone of 6f073c1 with shared/ beside it, empty HOME, CI=true, on this 8-core machine
+with nothing else running (2026-12-18): 44 min 44 s, 884 passed, 14 strict xfails, nothing
+skipped; comparator bench 683 s, blocks 592 s, study 267 s, Schmitt 258 s, Liberty
+regeneration 437 s on 8 workers beside the tests. Earlier, on a clean clone of 655724a (the tree of 99fdc40) with shared/ beside it, empty HOME, CI=true,
 under `taskset -c 2-7` (6 cores) while a second clean-clone run had cores 0-1 (2026-12-18):
 54 min 25 s, 883 passed, 1 failed (test_lvs_ports::test_own_damaged_copies: the verdict was
 right, the test looked for one wording of netgen's property error; mended in 37ce604), 14 strict
@@ -97,9 +100,10 @@ xfails, nothing skipped. The longest stages: the comparator bench, now `make cmp
 set so that CI can compare reports/comparators.md byte for byte (888 s), the blocks (574 s),
 Schmitt hysteresis (352 s) and the reduced study, which had never run in CI before (342 s); the
 Liberty regeneration took 473 s on 6 workers beside the tests. The run beside it under
-`taskset -c 0,1` (2 cores, same commit) had passed about a quarter of the tests (230 of 898) when the 6-core run ended:
-on a 2-core machine this suite does not end within the 120 min CI allows there (not mended: the
-suite has no 2-core reduction).
+`taskset -c 0,1` (2 cores, same commit) had passed 230 of the 898 tests when the 6-core run
+ended and was stopped there, so its end was not measured; at that pace the suite is not expected
+to end within the 120 min CI allows on a 2-core machine (not mended: the suite has no 2-core
+reduction).
 Before (3729136, 8 cores, idle): 33 min 52 s (501 passed, 6 skipped, 9 strict xfails); on
 c406c84 24 min 14 s; before the job characterizer (0a0920f) 63 min 13 s.
 
