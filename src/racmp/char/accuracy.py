@@ -20,7 +20,6 @@ import argparse
 import math
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -30,17 +29,12 @@ from .arcs import Arc, static_arcs, truth_rows
 from .grid import C_UNIT, CORNERS, DEFAULT_CORNERS, Corner, drive
 from .job import measure_points
 from .libparse import read_liberty, timing_tables
-from .measure import SPEC
+from .measure import SPEC, spec_values
 
 
 def spec_tol(path: Path = SPEC) -> float:
     """The re-simulation limit of spec/limits.toml ([referee.liberty] timing_offgrid_rel)."""
-    try:
-        with open(path, "rb") as f:
-            return float(tomllib.load(f)["referee"]["liberty"]["timing_offgrid_rel"])
-    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as e:
-        raise RuntimeError(f"{path}: no usable [referee.liberty] timing_offgrid_rel "
-                           f"({type(e).__name__}: {e})") from None
+    return spec_values("referee.liberty", ("timing_offgrid_rel",), path)["timing_offgrid_rel"]
 
 
 @dataclass

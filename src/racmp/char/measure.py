@@ -25,15 +25,25 @@ import numpy as np
 SPEC = Path(__file__).resolve().parents[3] / "spec" / "limits.toml"
 
 
-def char_limits(path: Path = SPEC) -> dict:
-    """The characterizer's pass/fail limits ([char] of spec/limits.toml)."""
+def spec_values(table: str, keys, path: Path = SPEC) -> dict:
+    """{key: float} of the table `table` (dotted: 'referee.liberty') of spec/limits.toml.  A
+    missing or garbled file, a missing table or key, or a value that is no number is a
+    RuntimeError naming the file, the table and the keys."""
     try:
         with open(path, "rb") as f:
-            lim = tomllib.load(f)["char"]
-        return {k: float(lim[k]) for k in ("output_settle_frac", "energy_residual_frac",
-                                           "window_min_taus")}
-    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as e:
-        raise RuntimeError(f"{path}: no usable [char] limits ({type(e).__name__}: {e})") from None
+            d = tomllib.load(f)
+        for part in table.split("."):
+            d = d[part]
+        return {k: float(d[k]) for k in keys}
+    except (OSError, KeyError, ValueError, TypeError, tomllib.TOMLDecodeError) as e:
+        raise RuntimeError(f"{path}: no usable [{table}] {', '.join(keys)} "
+                           f"({type(e).__name__}: {e})") from None
+
+
+def char_limits(path: Path = SPEC) -> dict:
+    """The characterizer's pass/fail limits ([char] of spec/limits.toml)."""
+    return spec_values("char", ("output_settle_frac", "energy_residual_frac", "window_min_taus"),
+                       path)
 
 
 _LIMITS = char_limits()

@@ -37,7 +37,6 @@ Flagged:
 from __future__ import annotations
 
 import math
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -46,6 +45,7 @@ import numpy as np
 from ..char.comparator import (CLK_FALL, CLK_RISE, EDGE_FRAC, _intervals, evaluate_dynamic,
                                evaluate_static, verilog_expectations)
 from ..char.functional import HIGH_FRAC, LOW_FRAC
+from ..char.measure import SPEC, spec_values
 from .netlists import SHARED_SIGS
 from ..char.bench import Session, pwl_alter
 
@@ -61,14 +61,9 @@ GLITCH_STEPS = 400          # max time step of the glitch runs: T / 400
 T_MAX = 1e-3                # no period beyond 1 ms
 
 
-def study_limits(path: Path = Path(__file__).resolve().parents[3] / "spec" / "limits.toml") -> dict:
+def study_limits(path: Path = SPEC) -> dict:
     """The study's verdict thresholds ([study] of spec/limits.toml)."""
-    try:
-        with open(path, "rb") as f:
-            lim = tomllib.load(f)["study"]
-        v = float(lim["static_flag_frac"])
-    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as e:
-        raise RuntimeError(f"{path}: no usable [study] static_flag_frac ({type(e).__name__}: {e})") from None
+    v = spec_values("study", ("static_flag_frac",), path)["static_flag_frac"]
     if not 0 < v < 1:
         raise RuntimeError(f"{path}: [study] static_flag_frac = {v} is not a fraction of VDD in (0, 1)")
     return {"static_flag_frac": v}
