@@ -213,6 +213,24 @@ def _float(tok: str, at: str) -> float:
     return v
 
 
+def _commands(path: Path, missing_hint: str):
+    """(where, line, words) of every command line of a Tcl/SDC file (blank and # comment lines
+    left out); a missing file or an unbalanced {} / [] is a SetupError naming file and line."""
+    path = Path(path)
+    if not path.exists():
+        raise SetupError(f"{path}: missing ({missing_hint})")
+    for n, raw in enumerate(path.read_text().splitlines(), 1):
+        s = raw.strip()
+        if not s or s.startswith("#"):
+            continue
+        at = f"{path} line {n}"
+        try:
+            w = _tokens(s)
+        except ValueError as e:
+            raise SetupError(f"{at}: {e}") from None
+        yield at, s, w
+
+
 @dataclass
 class Sdc:
     clocks: list            # [(name, period, [ports] or None)]
@@ -224,19 +242,8 @@ class Sdc:
 def read_sdc(path: Path) -> Sdc:
     """A committed block SDC, read literally: every command must be one of the six below with
     literal numbers, else a SetupError naming the file and line."""
-    path = Path(path)
-    if not path.exists():
-        raise SetupError(f"{path}: missing (write it with `python -m racmp.blocks sdc`)")
     sdc = Sdc([], [], [], [])
-    for n, raw in enumerate(path.read_text().splitlines(), 1):
-        s = raw.split("#", 1)[0].strip() if raw.lstrip().startswith("#") else raw.strip()
-        if not s:
-            continue
-        at = f"{path} line {n}"
-        try:
-            w = _tokens(s)
-        except ValueError as e:
-            raise SetupError(f"{at}: {e}") from None
+    for at, _, w in _commands(path, "write it with `python -m racmp.blocks sdc`"):
         cmd, args = w[0], w[1:]
         if cmd == "create_clock":
             opts = _options(args, {"-name": 1, "-period": 1}, at)
@@ -356,19 +363,8 @@ def check_blocks(spec: dict[str, Corner], blocks_dir: Path, designs: dict[str, b
 def read_applied(path: Path) -> dict:
     """OpenSTA's write_sdc output -> {'period_ns': [..], 'transition': {port: [values]},
     'load': {port: [values]}, 'derate': [(flags, value)]}."""
-    path = Path(path)
-    if not path.exists():
-        raise SetupError(f"{path}: missing (blocks/sta.tcl writes it with write_sdc)")
     out = {"period_ns": [], "transition": {}, "load": {}, "derate": []}
-    for n, raw in enumerate(path.read_text().splitlines(), 1):
-        s = raw.strip()
-        if not s or s.startswith("#"):
-            continue
-        at = f"{path} line {n}"
-        try:
-            w = _tokens(s)
-        except ValueError as e:
-            raise SetupError(f"{at}: {e}") from None
+    for at, s, w in _commands(path, "blocks/sta.tcl writes it with write_sdc"):
         vals = [x for x in w[1:] if not x.startswith(("-", "[", "{"))]
         if w[0] == "create_clock":
             i = w.index("-period") if "-period" in w else -1
