@@ -1,4 +1,4 @@
-// racmp_cmp4_c: pseudo-dynamic 4-bit difference comparator, hand-written reference model.
+// racmp_cmp4_c: pseudo-dynamic 4-bit difference comparator, reference model kept in this file (written apart from the cell netlists and layout, not generated from them).
 // Structure: four racmp__xor2 feeding one racmp__dor4wk (two-inverter weak keeper),
 // whose DC and RESET_B come from one racmp__pgen_<DRIVE> driven by CLK.  The model instances
 // the pulse generator's model (verilog/racmp__pgen_<DRIVE>.v, compiled with this file), so its

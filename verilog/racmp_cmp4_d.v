@@ -1,4 +1,4 @@
-// racmp_cmp4_d: Schmitt-trigger 4-bit difference comparator (d_comparator), hand-written reference model.
+// racmp_cmp4_d: Schmitt-trigger 4-bit difference comparator (d_comparator), reference model kept in this file (written apart from the cell netlists and layout, not generated from them).
 // Structure: four racmp__stxor2 (local comparison, Schmitt output stage) feeding one racmp__stor4 (accumulation).
 // COMP = 1 iff A != B, combinationally.
 `timescale 1ns/1ps

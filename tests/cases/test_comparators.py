@@ -1,6 +1,6 @@
 """The four 4-bit comparators of issues 3 and 5 (racmp.char.comparator) on the extracted cell netlists
-(build/ext/<cell>.c.spice, made by the session fixture `flow`): each matches its hand-written
-Verilog model (verilog/racmp_cmp4_{a,b,c,d}.v) at tt and ss, 1.8 V and 0.5 V.
+(build/ext/<cell>.c.spice, made by the session fixture `flow`): each matches its Verilog
+model (verilog/racmp_cmp4_{a,b,c,d}.v) at tt and ss, 1.8 V and 0.5 V.
 
 CI runs the bench exactly as `make cmp` does: the "full" vector set (448 cycles, all 256 (A,B)
 pairs: every single-bit difference entered from both of its equal neighbours and left back to

@@ -2,7 +2,7 @@
 
 Kit netlists are read from $PDK_ROOT and written to a tmp dir (devices as they are); the
 Verilog models are written here.  Kit cells use hvt pfets + standard nfets and do not work
-at 0.5 V, so they are judged at 1.8 V; a hand-written lvt L=0.35 nand2 covers 0.5 V.
+at 0.5 V, so they are judged at 1.8 V; an lvt L=0.35 nand2 netlist written by this test covers 0.5 V.
 """
 import json
 import os

@@ -328,7 +328,7 @@ def test_make_verilog_is_current(tmp_path):
 
 
 def test_no_typed_delay_table():
-    """No delay of the pulse generators is typed into the registry or the comparator models."""
+    """No delay of the pulse generators is a constant in the registry or the comparator models."""
     src = (ROOT / "src/racmp/cells/compare.py").read_text()
     assert "PGEN_TIMES" not in src
     assert not re.search(r"T_(RB|DC)_(RISE|FALL)\s*=\s*\d", src)

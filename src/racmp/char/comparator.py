@@ -1,5 +1,5 @@
 """The three 4-bit difference comparators of issue 3, built from extracted cell netlists, and
-their electrical check against hand-written Verilog models (verilog/racmp_cmp4_{a,b,c,d}.v).
+their electrical check against the committed Verilog models (verilog/racmp_cmp4_{a,b,c,d}.v).
 
 Topologies (port order of every cell: inputs, VGND VNB VPB VPWR, outputs; instanced by name):
   a  static          4 x racmp__xor2_<d> -> racmp__or4_<d>                    -> COMP

@@ -23,7 +23,7 @@ after it (data arcs).
   energy windows end in states that are DC operating points (evaluation with the input high: N
   low, Z high; precharge with A high); their op currents are the leakage removed from the
   energies.  DC is `clock : true`; the cell has no `function` and is `dont_use : true`, so
-  synthesis never maps logic onto it (it is instantiated by hand).  No setup/hold constraint of
+  synthesis never maps logic onto it (a structural netlist instantiates it by name).  No setup/hold constraint of
   A..D against DC is written.
 
 Pulse generator (input CLK, outputs DC and RESET_B), one DUT on the same 7 x 7 grid as every cell:

@@ -943,7 +943,7 @@ def _op_rows(row, cell, sim, tol, vdd):
         for o in cell.outputs:
             f = cell.functions.get(o)
             dont = cell.node.get("dont_use") == "true"
-            row(f"{cname} pin {o}: no function, dont_use (a dynamic cell is instantiated by hand)",
+            row(f"{cname} pin {o}: no function, dont_use (a dynamic cell is instantiated by name)",
                 math.nan, math.nan, "", 0, note=f"function {f!r}, dont_use {dont}",
                 ok=f is None and dont)
 

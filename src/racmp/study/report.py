@@ -1,6 +1,6 @@
 """reports/study.md (and small SVG plots under reports/study/) from build/study/study.json.
 
-Everything in the report is read from the JSON the study wrote; nothing is typed in except the
+Everything in the report is read from the JSON the study wrote; no figure is a constant of the code except the
 source paper's 45 nm figures, which are quoted as context (read from shared/references at
 report time when present, their numbers never used as pass marks).
 """
@@ -814,7 +814,7 @@ def paper_compare(res, labs):
 
 
 def paper_figures() -> dict | None:
-    """The paper's 45 nm figures, parsed from its text in shared/references (never typed in)."""
+    """The paper's 45 nm figures, parsed from its text in shared/references (never a constant of the code)."""
     files = sorted(PAPER.glob("000_*.txt")) if PAPER.exists() else []
     if not files:
         return None

@@ -141,7 +141,7 @@ the Liberty in STA); a CLK high phase shorter than CLK -> DC fall is not charact
 comparator models racmp_cmp4_b/c instance the pulse generator model (parameter DRIVE) and carry
 no delay of their own. tests/cases/test_verilog_delays.py simulates the models at every corner
 against the Liberty arcs (tolerance in spec/limits.toml [verilog]). Before, the models carried
-hand-typed tt 1.8 V, 27 C values (T_RESET 1.47 / 1.82 ns) at every corner.
+constant tt 1.8 V, 27 C values (T_RESET 1.47 / 1.82 ns) at every corner.
 
 Reproducible comparator report (issue 37): three runs of the same code gave three different
 comparators.md tables (a figure's last digit in 5-8 rows, the named worst cycle in 13-16),
@@ -232,7 +232,7 @@ byte-identical to lib/ (`make lib JOBS=4`, 951 s on 4 cores beside other runs).
   there name neither the window nor the temperature of each row. The writer (`study/report.py`
   `fault_summary`) now gives test, corner, supply and window per row; the committed study.md
   shows that after the next `make study` (its study.json is not kept, and the file is not edited
-  by hand).
+  outside its writer).
 - Dynamic-cell leakage in the Liberty: the DOR4 "keep" state (DC and RESET_B high, inputs low) is
   measured in its own transient (20000 S long, Gear integration) and must be settled (last two
   tenths within 1 %), since the weak keeper makes it a bistable op.
