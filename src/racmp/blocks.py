@@ -169,23 +169,46 @@ def block_c():
 
 
 def block_d():
-    """Schmitt-trigger comparator (issue 5): stxor2 -> stor4 per slice -> NOR2/NAND2 OR tree."""
+    """Schmitt-trigger comparator (issue 5): stxor2 -> stor4 per slice -> stor4 (OR of the slices).
+    Every net stays inside the Liberty limits of its driver at every corner (issue 44: the
+    stnor2_1 -> stnand2_1 -> stinv_1 tree used before put 10 fF on a stnor2_1 Y whose
+    max_capacitance is 8.3 fF at tt 1.8 V, and 7 fF on a stnand2_1 Y of 3.6 fF at tt 0.5 V)."""
     n = Netlist("d", ["(d) Schmitt trigger: 16 racmp__stxor2_1 -> four racmp__stor4_1 (one per 4-bit",
-                      "slice) -> two racmp__stnor2_1 -> racmp__stnand2_1 (= OR of the slices) ->",
-                      "racmp__stinv_1 -> racmp__stinv_1 drives COMP."], clocked=False)
+                      "slice) -> racmp__stor4_1 (OR of the slices) drives COMP.",
+                      "Spare cells: one of every other cell of the library (this block holds all of",
+                      "them), inputs held by the four tie cells, outputs left open."], clocked=False)
     _xor_stage(n, "racmp__stxor2_1")
     n.wire("s", BITS // SLICE)
     for i in range(BITS // SLICE):
         n.add(f"o{i}", "racmp__stor4_1", X=f"s[{i}]", **_slices(i))
-    n.wire("nr", 2)
-    n.add("r0", "racmp__stnor2_1", A="s[0]", B="s[1]", Y="nr[0]")
-    n.add("r1", "racmp__stnor2_1", A="s[2]", B="s[3]", Y="nr[1]")
-    n.wire("c")
-    n.wire("cb")
-    n.add("na", "racmp__stnand2_1", A="nr[0]", B="nr[1]", Y="c")
-    n.add("i0", "racmp__stinv_1", A="c", Y="cb")
-    n.add("i1", "racmp__stinv_1", A="cb", Y="COMP")
+    n.add("of", "racmp__stor4_1", A="s[0]", B="s[1]", C="s[2]", D="s[3]", X="COMP")
+    _every_cell_as_spare(n)
     return n
+
+
+TIES = ("racmp__tielo_1", "racmp__tiehi_1", "racmp__tielo_2", "racmp__tiehi_2")
+
+
+def _every_cell_as_spare(n):
+    """One spare of every registered cell the block's logic does not use (issue 46: one routed
+    block holds all of the library, tap and fill cells added by the flow), so that the block is
+    placed, routed, abutted, signed off and timed with every cell of the library in it.  The four
+    tie cells hold every spare input: a dynamic cell and a pulse generator on a tielo (CLK, DC
+    and RESET_B low: precharged and reset, the quiet state), the others in turn on the four
+    tie nets; every spare output is a net of its own."""
+    logic = set(n.cells())
+    ties = {}
+    for k, tie in enumerate(TIES):
+        ties[tie] = n.wire(f"tie{k}")
+        n.add(f"t{k}", tie, **{CELLS[tie].outputs[0]: ties[tie]})
+    lows = [ties[c] for c in TIES if "tielo" in c]
+    spares = [c for c, s in CELLS.items()
+              if c not in logic and c not in TIES and c not in PHYSICAL and s.inputs]
+    for k, cell in enumerate(spares):
+        spec = CELLS[cell]
+        net = lows[k % len(lows)] if spec.kind == "dynamic" else ties[TIES[k % len(TIES)]]
+        outs = {o: n.wire(f"spare{k}_{o.lower()}") for o in spec.outputs}
+        n.add(f"sp{k}", cell, **{p: net for p in spec.inputs}, **outs)
 
 
 BLOCKS = {"a": block_a, "b": block_b, "c": block_c, "d": block_d}
@@ -613,6 +636,77 @@ def parse_sta(log):
             "unconstrained": path(section("UNCONSTRAINED"))}
 
 
+LIMIT_KINDS = {"max slew": "max_transition", "max capacitance": "max_capacitance",
+               "max fanout": "max_fanout"}
+_NUM = r"(-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+
+
+class LimitsError(ValueError):
+    """blocks/sta.tcl's Liberty-limit section is missing or holds a line this reader does not know."""
+
+
+def parse_limits(log, section="LIMITS", violators=True):
+    """The pins over a Liberty limit, from blocks/sta.tcl's RACMP_LIMITS section (OpenSTA
+    `report_check_types -max_slew -max_capacitance -max_fanout -violators`): [{'kind': the Liberty
+    attribute (max_transition, max_capacitance, max_fanout), 'pin', 'limit', 'value', 'slack'}]
+    in OpenSTA's order; [] when no pin is over.  A missing section, a row outside a kind, a row
+    whose slack says MET or disagrees with limit - value, or any other line is a LimitsError
+    (a check that cannot be read is never a pass)."""
+    m = re.search(rf"^RACMP_{section}_BEGIN\n(.*?)^RACMP_{section}_END$", log, re.S | re.M)
+    if not m:
+        raise LimitsError(f"no RACMP_{section} section in the STA log (report_check_types did not run)")
+    rows, kind = [], None
+    for n, line in enumerate(m.group(1).splitlines(), 1):
+        s = line.strip()
+        if not s or re.fullmatch(r"-+", s):
+            continue
+        if s in LIMIT_KINDS:
+            kind = LIMIT_KINDS[s]
+            continue
+        if re.fullmatch(r"Pin\s+Limit\s+(Slew|Cap|Fanout)\s+Slack", s):
+            if kind is None:
+                raise LimitsError(f"limits line {n}: table header before its kind: {s!r}")
+            continue
+        r = re.fullmatch(rf"(\S+)\s+{_NUM}\s+{_NUM}\s+{_NUM}\s+\((VIOLATED|MET)\)", s)
+        if not r:
+            raise LimitsError(f"limits line {n}: not a line of report_check_types: {s!r}")
+        if kind is None:
+            raise LimitsError(f"limits line {n}: a pin row before its kind: {s!r}")
+        lim, val, slack = (float(r.group(i)) for i in (2, 3, 4))
+        if (r.group(5) == "VIOLATED") != (slack < 0):
+            raise LimitsError(f"limits line {n}: the verdict disagrees with the slack: {s!r}")
+        if violators and not slack < 0:
+            raise LimitsError(f"limits line {n}: a pin listed among violators is not over its limit: {s!r}")
+        if abs((lim - val) - slack) > 2e-6 + 1e-6 * abs(lim):
+            raise LimitsError(f"limits line {n}: slack {slack} is not limit {lim} - value {val}: {s!r}")
+        rows.append({"kind": kind, "pin": r.group(1), "limit": lim, "value": val, "slack": slack})
+    return rows
+
+
+def stated_limits(lib_text):
+    """The Liberty limit attributes a Liberty file states anywhere (pin, library default)."""
+    return {k for k in LIMIT_KINDS.values() if re.search(rf"\b(default_)?{k}\s*:", lib_text)}
+
+
+def judge_limits(log, lib_text):
+    """Every pin over a Liberty limit in blocks/sta.tcl's log: the -violators list (RACMP_LIMITS)
+    and, from the least-slack pin of each kind (RACMP_WORST), any violation that list left out
+    (OpenSTA's -violators treats a slack within 1e-15 SI units of 0 as 0: a max_capacitance
+    violation under 1 fF).  Each kind the Liberty file states must appear in RACMP_WORST
+    (a kind it states that OpenSTA did not check is a LimitsError)."""
+    rows = parse_limits(log)
+    worst = parse_limits(log, "WORST", violators=False)
+    seen = {w["kind"] for w in worst}
+    missing = sorted(stated_limits(lib_text) - seen)
+    if missing:
+        raise LimitsError(f"the Liberty file states {', '.join(missing)} but OpenSTA reported no such check")
+    have = {(v["kind"], v["pin"]) for v in rows}
+    for w in worst:
+        if w["slack"] < 0 and (w["kind"], w["pin"]) not in have:
+            rows.append(dict(w, note="the least slack of its kind; not in OpenSTA's -violators list"))
+    return rows
+
+
 def run_sta(topo, out, lib, sdc, spef, rc, sta_tcl=None, netlist=None):
     """blocks/sta.tcl (or `sta_tcl`) with one Liberty file, its SDC and the SPEF of its paired RC
     corner `rc`; what STA applied (write_sdc) is read back into res['applied']."""
@@ -640,9 +734,28 @@ def run_sta(topo, out, lib, sdc, spef, rc, sta_tcl=None, netlist=None):
     except bt.SetupError as e:
         res["applied_error"] = str(e)
         res["period_ns"] = None
+    try:
+        res["limits"] = judge_limits(log, Path(lib).read_text())
+    except (LimitsError, OSError) as e:
+        res["limits"] = None
+        res["limits_error"] = f"{Path(lib).name}: {e}"
     errors = [l for l in log.splitlines() if l.startswith(("Error", "Warning"))]
     res["messages"] = errors[:10]
     return res
+
+
+def limit_problems(r):
+    """Every (Liberty file, pin, limit) a block's run left over its Liberty's limits, and every
+    Liberty file whose limit check did not run or could not be read: [str]."""
+    out = []
+    for c, s in sorted((r.get("timing") or {}).items()):
+        lib = Path(s.get("lib") or f"racmp__{c}.lib").name
+        if s.get("limits_error") or s.get("limits") is None:
+            out.append(s.get("limits_error") or f"{lib}: the limit check did not run")
+            continue
+        for v in s["limits"]:
+            out.append(f"{lib}: {v['pin']} {v['kind']} {v['limit']:g}, has {v['value']:g} (slack {v['slack']:g})")
+    return out
 
 
 def netlist_cells(path):
@@ -808,6 +921,7 @@ def passed(r):
                 and (r.get("magic_drc") or {}).get("count") == 0
                 and (r.get("klayout_drc") or {}).get("count") == 0 and (r.get("lvs") or {}).get("ok")
                 and r.get("timing") and all(t.get("ok") for t in r["timing"].values())
+                and not limit_problems(r)
                 and r.get("setup_problems") == []
                 and ("sim" not in r or ("error" not in r["sim"] and all(v["ok"] for v in r["sim"].values()))))
 
@@ -864,6 +978,8 @@ def report_text(results, total_time=None, pin_rows=None, probe_res=None):
             problems.append((t, f"merge: {r['merge_problems']}"))
         for p in r.get("setup_problems") or []:
             problems.append((t, f"timing set-up: {p}"))
+        for p in limit_problems(r) if r.get("timing") else []:
+            problems.append((t, f"Liberty limit: {p}"))
     if problems:
         out += ["", "Problems:", ""] + [f"- ({t}) {p}" for t, p in problems]
     out += ["", "## Timing (OpenSTA, routed netlist + OpenRCX SPEF)", "",
@@ -901,6 +1017,28 @@ def report_text(results, total_time=None, pin_rows=None, probe_res=None):
                        f"| {_fmt(mx.get('arrival_ns'))} | {_fmt(mx.get('slack_ns'))} | {_fmt(mn.get('slack_ns'))} |")
     if not any(results[t].get("timing") for t in results):
         out.append("| — | no block reached timing | | | | | | |")
+    out += ["", "## Liberty limits on the routed nets (OpenSTA)", "",
+            "blocks/sta.tcl, in the same run as each row above: `report_check_types -max_slew",
+            "-max_capacitance -max_fanout -violators` with the row's Liberty file, SDC and SPEF, i.e. every",
+            "pin against its Liberty max_transition (an input pin's own, else the library's",
+            "default_max_transition), every driver against its max_capacitance and max_fanout (a Liberty",
+            "file that states none sets no such limit). A pin over a limit fails the block (listed under",
+            "Problems); a limit section that is missing or holds an unknown line fails it too. The flow",
+            "does not repair nets (see README, block limits): a block is built within the limits.", "",
+            "| block | Liberty | RC corner | over max_transition | over max_capacitance | over max_fanout | result |",
+            "|---|---|---|---|---|---|---|"]
+    for t in sorted(results):
+        for c, s in sorted((results[t].get("timing") or {}).items()):
+            lim = s.get("limits")
+            if lim is None:
+                cnt, verdict = ["—"] * 3, "NOT CHECKED: " + (s.get("limits_error") or "no limit section")
+            else:
+                cnt = [str(sum(v["kind"] == k for v in lim)) for k in ("max_transition", "max_capacitance", "max_fanout")]
+                verdict = "pass" if not lim else "FAIL: " + ", ".join(
+                    f"{v['pin']} {v['value']:g} > {v['limit']:g}" for v in lim[:4])
+            out.append(f"| {t} | {Path(s['lib']).name} | {s.get('rc')} | {' | '.join(cnt)} | {verdict} |")
+    if not any(results[t].get("timing") for t in results):
+        out.append("| — | no block reached timing | | | | | |")
     out += ["", "## Post-route simulation", "",
             "ngspice on the flat Magic extraction of the merged GDS with every capacitance (cthresh 0), tt",
             "models, 5 fF on COMP. Vectors: each of the 16 one-bit differences, each after an equal pair",

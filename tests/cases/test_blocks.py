@@ -2,6 +2,7 @@
 routes and its merged GDS passes both DRCs and LVS with timing at every Liberty file; damage planted
 in a merged block is caught by the same checks."""
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -155,3 +156,290 @@ def test_removed_via_is_caught_by_lvs(clean_block, tmp_path):
     ok, reason, _, _ = blocks.block_lvs(gds, design, OUT / topo / f"{design}.pwr.v", ROOT / "schematics",
                                         tmp_path / "lvs")
     assert not ok, reason
+
+
+# ---------------------------------------------------------------------------------------------
+# issue 44: every routed block within its Liberty files' own limits (max_transition,
+# max_capacitance, max_fanout), judged by blocks.parse_limits / limit_problems on blocks/sta.tcl's
+# report_check_types section
+# ---------------------------------------------------------------------------------------------
+LIMITS_LOG = """RACMP_LIMITS_BEGIN
+max slew
+
+Pin                                        Limit        Slew       Slack
+------------------------------------------------------------------------
+i0/A                                   75.000000  105.114800  -30.114800 (VIOLATED)
+na/Y                                   75.000000  105.114800  -30.114800 (VIOLATED)
+
+max capacitance
+
+Pin                                        Limit         Cap       Slack
+------------------------------------------------------------------------
+na/Y                                    0.003580    0.007000   -0.003420 (VIOLATED)
+
+RACMP_LIMITS_END
+"""
+
+
+WORST_MET = """RACMP_WORST_BEGIN
+max slew
+
+Pin                                        Limit        Slew       Slack
+------------------------------------------------------------------------
+o3/A                                    1.250000    0.334998    0.915002 (MET)
+
+max capacitance
+
+Pin                                        Limit         Cap       Slack
+------------------------------------------------------------------------
+x12/X                                   0.025425    0.005019    0.020405 (MET)
+
+RACMP_WORST_END
+"""
+LIB_STATES = "library (x) { default_max_transition : 1.25; pin (Y) { max_capacitance : 0.01; } }"
+
+
+def test_judge_limits_adds_a_violation_left_out_of_violators():
+    """OpenSTA's -violators omits a max_capacitance violation under 1 fF (its compare with 0 has a
+    1e-15 SI tolerance); the least-slack row, 0.92 fF over, is judged a violation all the same."""
+    empty = "RACMP_LIMITS_BEGIN\nRACMP_LIMITS_END\n"
+    under = WORST_MET.replace("x12/X                                   0.025425    0.005019    0.020405 (MET)",
+                              "na/Y                                    0.002800    0.003721   -0.000921 (VIOLATED)")
+    rows = blocks.judge_limits(empty + under, LIB_STATES)
+    assert [(r["kind"], r["pin"], r["slack"]) for r in rows] == [("max_capacitance", "na/Y", -0.000921)]
+    assert blocks.judge_limits(empty + WORST_MET, LIB_STATES) == []
+    # listed in both: counted once
+    both = LIMITS_LOG + WORST_MET.replace(
+        "x12/X                                   0.025425    0.005019    0.020405 (MET)",
+        "na/Y                                    0.003580    0.007000   -0.003420 (VIOLATED)")
+    assert len(blocks.judge_limits(both, LIB_STATES)) == 3
+
+
+@pytest.mark.parametrize("log, lib, why", [
+    (LIMITS_LOG, LIB_STATES, "no RACMP_WORST section"),
+    (LIMITS_LOG + WORST_MET.replace("max capacitance\n", ""), LIB_STATES, "garbled: rows before their kind"),
+    (LIMITS_LOG + WORST_MET.split("max capacitance")[0] + "RACMP_WORST_END\n", LIB_STATES,
+     "the Liberty states max_capacitance, OpenSTA checked none"),
+    (LIMITS_LOG + WORST_MET, LIB_STATES + " max_fanout : 4;", "the Liberty states max_fanout, OpenSTA checked none"),
+    (LIMITS_LOG + WORST_MET.replace("0.915002 (MET)", "-0.915002 (MET)"), LIB_STATES, "verdict against slack"),
+])
+def test_judge_limits_refuses(log, lib, why):
+    with pytest.raises(blocks.LimitsError):
+        blocks.judge_limits(log, lib)
+
+
+def test_parse_limits_reads_every_violator():
+    rows = blocks.parse_limits(LIMITS_LOG)
+    assert [(r["kind"], r["pin"]) for r in rows] == [
+        ("max_transition", "i0/A"), ("max_transition", "na/Y"), ("max_capacitance", "na/Y")]
+    assert rows[2]["limit"] == 0.00358 and rows[2]["value"] == 0.007
+
+
+def test_parse_limits_empty_section_is_no_violator():
+    assert blocks.parse_limits("x\nRACMP_LIMITS_BEGIN\nRACMP_LIMITS_END\n") == []
+
+
+@pytest.mark.parametrize("log, why", [
+    ("RACMP_MAX_END\n", "missing section"),
+    (LIMITS_LOG.replace("RACMP_LIMITS_END\n", ""), "section not closed"),
+    (LIMITS_LOG.replace("max capacitance\n", "max capacitance\nWarning: something\n"), "unknown line"),
+    (LIMITS_LOG.replace("-0.003420 (VIOLATED)", "-0.003420 (MET)"), "MET row among violators"),
+    (LIMITS_LOG.replace("-0.003420 (VIOLATED)", "0.003420 (VIOLATED)"), "positive slack"),
+    (LIMITS_LOG.replace("-0.003420 (VIOLATED)", "-0.001000 (VIOLATED)"), "slack != limit - value"),
+    (LIMITS_LOG.replace("max slew\n", ""), "row before its kind"),
+    (LIMITS_LOG.replace("0.007000", "0.00x000"), "garbled number"),
+])
+def test_parse_limits_refuses_what_it_cannot_read(log, why):
+    with pytest.raises(blocks.LimitsError):
+        blocks.parse_limits(log)
+
+
+def _timing(corners_rows):
+    return {"timing": {c: {"lib": f"lib/racmp__{c}.lib", "ok": True, "limits": rows}
+                       for c, rows in corners_rows.items()}}
+
+
+def test_one_corner_of_one_block_over_a_limit_fails_only_that_block():
+    """Four blocks x four Liberty files; one pin of block c at ss 0.5 V over its max_capacitance
+    (one side: over; the other side, just under, passes); a block whose check did not run fails."""
+    over = {"kind": "max_capacitance", "pin": "n3/Z", "limit": 0.0042, "value": 0.00421, "slack": -0.00001}
+    res = {t: _timing({c: [] for c in blocks.LIB_CORNERS}) for t in "abcd"}
+    res["c"]["timing"]["ss_025C_0v50"]["limits"] = [over]
+    probs = {t: blocks.limit_problems(r) for t, r in res.items()}
+    assert probs["a"] == probs["b"] == probs["d"] == []
+    assert len(probs["c"]) == 1 and "racmp__ss_025C_0v50.lib" in probs["c"][0] and "n3/Z" in probs["c"][0]
+    res["b"]["timing"]["tt_025C_1v80"]["limits"] = None          # the check did not run
+    res["b"]["timing"]["tt_025C_1v80"]["limits_error"] = "racmp__tt_025C_1v80.lib: no RACMP_LIMITS section"
+    assert blocks.limit_problems(res["b"]) == ["racmp__tt_025C_1v80.lib: no RACMP_LIMITS section"]
+    del res["a"]["timing"]["tt_025C_0v50"]["limits"]               # no key at all
+    assert blocks.limit_problems(res["a"]) == ["racmp__tt_025C_0v50.lib: the limit check did not run"]
+
+
+def test_passed_needs_the_limit_check():
+    base = {"route_violations": 0, "merge_problems": [], "magic_drc": {"count": 0},
+            "klayout_drc": {"count": 0}, "lvs": {"ok": True}, "setup_problems": []}
+    ok = dict(base, **_timing({c: [] for c in blocks.LIB_CORNERS}))
+    assert blocks.passed(ok)
+    bad = dict(base, **_timing({c: [] for c in blocks.LIB_CORNERS}))
+    bad["timing"]["tt_025C_1v80"]["limits"] = [
+        {"kind": "max_transition", "pin": "na/A", "limit": 1.25, "value": 1.3939, "slack": -0.1439}]
+    assert not blocks.passed(bad)
+    text = blocks.report_text({"d": dict(bad, block="d", cells={}, times={}, passed=False)})
+    assert "Liberty limit: racmp__tt_025C_1v80.lib: na/A max_transition 1.25, has 1.3939" in text
+    assert "| d | racmp__tt_025C_1v80.lib | None | 1 | 0 | 0 | FAIL: na/A 1.3939 > 1.25 |" in text
+    unread = dict(base, **_timing({c: [] for c in blocks.LIB_CORNERS}))
+    unread["timing"]["ss_025C_1v80"]["limits"] = None
+    assert not blocks.passed(unread)
+
+
+@needs_tools
+@pytest.mark.parametrize("topo", SIGNOFF_CASES)
+def test_block_within_liberty_limits(block_results, topo):
+    r = block_results.get(topo)
+    assert r is not None and r.get("timing"), f"block {topo} has no timing"
+    for c in blocks.LIB_CORNERS:
+        assert c in r["timing"], f"block {topo}: no run with racmp__{c}.lib"
+    assert blocks.limit_problems(r) == [], blocks.limit_problems(r)
+
+
+@needs_tools
+def test_case_c_block_limits(block_results):
+    """../shared/cases/c-block-limits: an OpenSTA run apart from the flow's, on every routed block
+    and Liberty file; its output must be what its expected.txt states."""
+    case = ROOT.parent / "shared/cases/c-block-limits"
+    want = re.search(r'prints "([^"]+)"', (case / "expected.txt").read_text())
+    assert want, f"{case / 'expected.txt'}: no printed line stated"
+    p = subprocess.run(["bash", str(case / "run.sh"), str(ROOT)], capture_output=True, text=True)
+    print(p.stdout[-3000:], p.stderr[-2000:])
+    lines = p.stdout.strip().splitlines()
+    assert p.returncode == 0 and lines and lines[-1] == want.group(1), p.stdout[-3000:]
+
+
+# planted: a Liberty copy with one limit of one cell pin set just past / just inside the value
+# the routed block has there (block a: of is its one racmp__or4_2, ob its one racmp__buf_2)
+PLANT_BLOCK, PLANT_CORNER = "a", "tt_025C_0v50"
+PLANTS = {"max_capacitance": ("racmp__or4_2", "X", "of/X"),
+          "max_transition": ("racmp__buf_2", "A", "ob/A")}
+
+
+def _lib_with(text, cell, pin, attr, value):
+    """Liberty text with `attr` of `pin` of `cell` set to `value` (added if the pin has none)."""
+    i = text.index(f'cell ("{cell}")')
+    j = text.index(f'pin ("{pin}")', i)
+    k = text.index("{", j) + 1
+    end = text.index("}", k)            # first closing brace: the pin's attributes come first
+    m = re.compile(rf"\b{attr} : [^;]+;").search(text, k, end)
+    if m:
+        return text[:m.start()] + f"{attr} : {value};" + text[m.end():]
+    return text[:k] + f"\n      {attr} : {value};" + text[k:]
+
+
+def _sta_limits(tmp_path, lib_text, tag, topos=(PLANT_BLOCK,), corner=PLANT_CORNER):
+    lib = tmp_path / f"{tag}.lib"
+    lib.write_text(lib_text)
+    spec = blocks.bt.load_spec()
+    out = {}
+    for t in topos:
+        d = OUT / t
+        rc = spec[corner].rc
+        wd = tmp_path / f"{tag}_{t}"
+        wd.mkdir()
+        r = blocks.run_sta(t, wd, lib, blocks.sdc_path(t, corner), d / f"{blocks.design_name(t)}.{rc}.spef",
+                           rc, netlist=d / f"{blocks.design_name(t)}.sta.v")
+        assert r["ok"], r.get("messages")
+        out[t] = r
+    return out
+
+
+@pytest.fixture(scope="session")
+def planted_values(block_results, tmp_path_factory):
+    """The routed value at each planted pin: OpenSTA's own figure with the limit set to 1e-9."""
+    r = block_results.get(PLANT_BLOCK)
+    assert r and r.get("passed"), f"block {PLANT_BLOCK} did not pass: nothing to plant into"
+    tmp = tmp_path_factory.mktemp("limits")
+    text = (ROOT / f"lib/racmp__{PLANT_CORNER}.lib").read_text()
+    for kind, (cell, pin, _) in PLANTS.items():
+        text = _lib_with(text, cell, pin, kind, "1e-09")
+    rows = _sta_limits(tmp, text, "probe")[PLANT_BLOCK]["limits"]
+    vals = {}
+    for kind, (_, _, ipin) in PLANTS.items():
+        got = [v["value"] for v in rows if v["kind"] == kind and v["pin"] == ipin]
+        assert len(got) == 1 and got[0] > 0, (kind, ipin, rows)
+        vals[kind] = got[0]
+    return vals
+
+
+@needs_tools
+@pytest.mark.parametrize("kind", list(PLANTS))
+@pytest.mark.parametrize("side, factor", [("just past", 0.99), ("just inside", 1.01)])
+def test_planted_limit_on_one_pin(planted_values, tmp_path, kind, side, factor):
+    """One pin of block a at tt 0.5 V: its limit 1 % under the routed value is caught, naming that
+    pin alone; 1 % over passes."""
+    cell, pin, ipin = PLANTS[kind]
+    text = _lib_with((ROOT / f"lib/racmp__{PLANT_CORNER}.lib").read_text(), cell, pin, kind,
+                     f"{planted_values[kind] * factor:.6g}")
+    r = _sta_limits(tmp_path, text, "plant")[PLANT_BLOCK]
+    probs = blocks.limit_problems({"timing": {PLANT_CORNER: r}})
+    if side == "just past":
+        assert [(v["kind"], v["pin"]) for v in r["limits"]] == [(kind, ipin)], r["limits"]
+        assert len(probs) == 1 and ipin in probs[0]
+    else:
+        assert r["limits"] == [] and probs == []
+
+
+@needs_tools
+def test_planted_limit_fails_one_block_at_one_corner(planted_values, tmp_path):
+    """The just-past max_capacitance copy stands for racmp__tt_025C_0v50.lib in a run of all four
+    blocks: block a fails at that file, and b, c, d (whose racmp__or4_2, if any, is a spare) pass."""
+    cell, pin, ipin = PLANTS["max_capacitance"]
+    text = _lib_with((ROOT / f"lib/racmp__{PLANT_CORNER}.lib").read_text(), cell, pin, "max_capacitance",
+                     f"{planted_values['max_capacitance'] * 0.99:.6g}")
+    runs = _sta_limits(tmp_path, text, "all", topos=tuple(TOPOS))
+    failing = {t: blocks.limit_problems({"timing": {PLANT_CORNER: r}}) for t, r in runs.items()}
+    assert [t for t, p in failing.items() if p] == [PLANT_BLOCK], failing
+
+
+@needs_tools
+def test_limit_check_removed_from_sta_fails(block_results, tmp_path):
+    """blocks/sta.tcl without its report_check_types sections: the Liberty file's check is
+    unread and the block cannot pass."""
+    tcl = tmp_path / "sta.tcl"
+    tcl.write_text("\n".join(l for l in (blocks.BLOCKS_DIR / "sta.tcl").read_text().splitlines()
+                             if "RACMP_LIMITS" not in l and "RACMP_WORST" not in l
+                             and "report_check_types" not in l) + "\n")
+    d = OUT / PLANT_BLOCK
+    rc = blocks.bt.load_spec()[PLANT_CORNER].rc
+    r = blocks.run_sta(PLANT_BLOCK, tmp_path, ROOT / f"lib/racmp__{PLANT_CORNER}.lib",
+                       blocks.sdc_path(PLANT_BLOCK, PLANT_CORNER), d / f"{blocks.design_name(PLANT_BLOCK)}.{rc}.spef",
+                       rc, sta_tcl=tcl, netlist=d / f"{blocks.design_name(PLANT_BLOCK)}.sta.v")
+    assert r["limits"] is None and "no RACMP_LIMITS section" in r["limits_error"]
+    assert blocks.limit_problems({"timing": {PLANT_CORNER: r}})
+
+
+@needs_tools
+def test_planted_nor_nand_tree_fails_block_d(block_results, tmp_path):
+    """tests/cases/planted/block_d_nor_nand_tree.patch (a deliberate test bug, applied to a copy
+    of blocks/) gives block d back the tree issue 44 found over its limits: the flow must fail
+    it on the limit check, at every Liberty file, and on nothing else."""
+    patch = ROOT / "tests/cases/planted/block_d_nor_nand_tree.patch"
+    assert patch.read_text().startswith("DELIBERATE TEST BUG"), patch
+    bdir = tmp_path / "blocks"
+    shutil.copytree(blocks.BLOCKS_DIR, bdir)
+    p = subprocess.run(["patch", "-p1", "--batch", "--forward", "-d", str(tmp_path), "-i", str(patch)],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, f"planted patch did not apply:\n{p.stdout}{p.stderr}"
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"), RACMP_BLOCKS_DIR=str(bdir))
+    p = subprocess.run([sys.executable, "-m", "racmp.blocks", "run", "--blocks", "d", "--sim", "",
+                        "--out", str(tmp_path / "out"), "--report", str(tmp_path / "blocks.md")],
+                       cwd=ROOT, capture_output=True, text=True, env=env)
+    r = blocks.load_results(tmp_path / "out").get("d")
+    assert r is not None, p.stdout[-2000:] + p.stderr[-2000:]
+    assert not r["passed"]
+    probs = blocks.limit_problems(r)
+    for c in blocks.LIB_CORNERS:
+        assert any(f"racmp__{c}.lib" in x for x in probs), (c, probs)
+    assert any("r0/Y max_capacitance" in x for x in probs) and any("na/Y max_capacitance" in x for x in probs)
+    # everything else of the block signed off: the limit check alone fails it
+    assert "error" not in r and r["route_violations"] == 0 and r["lvs"]["ok"], r.get("error")
+    assert r["magic_drc"]["count"] == 0 and r["klayout_drc"]["count"] == 0
+    assert "FAIL" in (tmp_path / "blocks.md").read_text().split("## Liberty limits", 1)[1]
