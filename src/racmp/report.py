@@ -11,6 +11,7 @@ import sys
 
 from . import sizing
 from .cells import CELLS
+from .char.functional import HIGH_FRAC, LOW_FRAC, TIE_TOL_FRAC   # spec/limits.toml [cells.truth_table]
 from .tech import CELL_HEIGHT
 
 CORNERS = ("tt", "ss")
@@ -178,8 +179,9 @@ def build_report(signoff_dir="build/signoff", func_dir="build/func", cmp_dir="bu
              "Magic extraction that does not read the schematic); tap and fill cells: no device extracted "
              "and the port order.",
              "- tt/ss x 1.8/0.5 V: ngspice on the Magic-extracted netlist with C parasitics, every input "
-             "vector against the Verilog model, outputs >= 90% / <= 10% of VDD (5 fF load). Tie cells: DC, "
-             "1 uA load away from the rail, output within 1% of it (the deviation is shown). Dynamic cells "
+             f"vector against the Verilog model, outputs >= {HIGH_FRAC:.0%} / <= {LOW_FRAC:.0%} of VDD "
+             f"(5 fF load). Tie cells: DC, 1 uA load away from the rail, output within {TIE_TOL_FRAC:.0%} "
+             "of it (the deviation is shown). Dynamic cells "
              "(DOR4s, pulse generators) have no truth table of their own: their result is that of the "
              "4-bit comparators built with them (`make cmp`, reports/comparators.md).",
              "",

@@ -9,11 +9,17 @@ import os
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
 from racmp.char import functional as fn
+
+from conftest import ROOT
+
+# the bench's levels, from the spec (never from the module under test)
+LIMITS = tomllib.loads((ROOT / "spec/limits.toml").read_text())["cells"]["truth_table"]
 
 pytestmark = pytest.mark.needs("ngspice", "iverilog", "vvp", pdk=True)
 
@@ -121,15 +127,15 @@ def test_kit_cells_pass_at_1v8(tt_result, cell):
 def test_tie_levels(tt_result):
     for v in ("1.8", "0.5"):
         w = tt_result["cells"][f"{KIT}__conb_1"]["vdd"][v]["worst"]
-        assert w["HI"]["expected"] == 1 and abs(w["HI"]["err_frac"]) <= 0.01
-        assert w["LO"]["expected"] == 0 and abs(w["LO"]["err_frac"]) <= 0.01
+        assert w["HI"]["expected"] == 1 and abs(w["HI"]["err_frac"]) <= LIMITS["tie_tol_frac"]
+        assert w["LO"]["expected"] == 0 and abs(w["LO"]["err_frac"]) <= LIMITS["tie_tol_frac"]
 
 
 def test_lvt_cell_passes_at_both_supplies(tt_result):
     r = tt_result["cells"]["lvt_nand2"]
     assert r["pass"], r
     w = r["vdd"]["0.5"]["worst"]["Y"]
-    assert w["min_high_frac"] >= 0.9 and w["max_low_frac"] <= 0.1
+    assert w["min_high_frac"] >= LIMITS["high_frac"] and w["max_low_frac"] <= LIMITS["low_frac"]
 
 
 def test_wrong_function_fails(tt_result):

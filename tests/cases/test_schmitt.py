@@ -5,6 +5,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -13,6 +14,10 @@ from racmp.cells import schmitt
 from racmp.char import hysteresis as H
 
 from conftest import ROOT
+
+# the bench's limits, from the spec (never from the module under test)
+LIMITS = tomllib.loads((ROOT / "spec/limits.toml").read_text())["schmitt"]
+QS_SHIFT_MAX = LIMITS["qs_shift_abs_mv"] * 1e-3     # V
 
 pytestmark = pytest.mark.needs("ngspice", pdk=True)
 
@@ -65,15 +70,15 @@ def test_every_input_has_a_window(hyst, name):
         for pin in spec.inputs:
             per = hyst["results"][corner]["tran"][f"{name}:{pin}"]
             for vk, a in per.items():
-                assert a["window"] >= H.MIN_WINDOW_FRAC * float(vk), (corner, pin, vk, a)
+                assert a["window"] >= LIMITS["min_window_frac"] * float(vk), (corner, pin, vk, a)
                 assert a["vt_plus"] > a["vt_minus"]
-                assert a["rail_err_frac"] <= H.RAIL_FRAC
+                assert a["rail_err_frac"] <= LIMITS["rail_frac"]
 
 
 def test_reference_inverter_shows_no_window(hyst):
     for corner in ("tt", "ss"):
         for vk, a in hyst["results"][corner]["tran"]["racmp__inv_1:A"].items():
-            assert abs(a["window"]) < H.REF_MAX_FRAC * float(vk), (corner, vk, a)
+            assert abs(a["window"]) < LIMITS["ref_max_frac"] * float(vk), (corner, vk, a)
 
 
 def test_noise_margins_at_half_volt(hyst):
@@ -96,7 +101,7 @@ def test_every_vt_is_quasi_static(hyst):
     for corner in ("tt", "ss"):
         for key, per in hyst["results"][corner]["tran"].items():
             for vk, a in per.items():
-                assert a["qs_shift"] is not None and a["qs_shift"] <= H.QS_SHIFT_MAX, (corner, key, vk, a)
+                assert a["qs_shift"] is not None and a["qs_shift"] <= QS_SHIFT_MAX, (corner, key, vk, a)
 
 
 def test_fast_ramp_is_not_quasi_static(tmp_path):

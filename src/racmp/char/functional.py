@@ -16,13 +16,17 @@ table again (extra coverage with different preceding vectors).  Each combination
 loaded with `load_cap` (default 5 fF, roughly 2-3 inverter inputs).
 
 Each output is sampled at the end of each vector (at (k + 0.98) * T, just before the next
-input edge) and must be >= 90 % VDD for 1 and <= 10 % VDD for 0.  As a diagnostic the same
-check is repeated at mid-vector ((k + 0.5) * T); failing only there is reported as
-`late_settling` (the period has less than 2x margin) but is not a failure.
+input edge) and must be >= HIGH_FRAC (90 %) of VDD for 1 and <= LOW_FRAC (10 %) of VDD for 0
+(judge_levels, judge_vectors).  As a diagnostic the same check is repeated at mid-vector
+((k + 0.5) * T); failing only there is reported as `late_settling` (the period has less than 2x
+margin) but is not a failure.
 
 Cells with no inputs (tie cells) get a DC operating-point test: each output carries a 1 uA
-load pulling away from its rail (sinking for a 1, sourcing for a 0) and must be within 1 % of
-VDD of its rail.
+load pulling away from its rail (sinking for a 1, sourcing for a 0) and must be within
+TIE_TOL_FRAC (1 %) of VDD of its rail, on either side (tie_error, tie_ok).
+
+The three limits are spec/limits.toml [cells.truth_table] (high_frac, low_frac, tie_tol_frac),
+read once at import; a missing or garbled value is an error naming the file and the table.
 
 Results: `run_functional(...)` returns {corner: result}; `build/func/<corner>.json` is written.
 """
@@ -43,15 +47,30 @@ from pathlib import Path
 
 import numpy as np
 
+from .measure import SPEC, spec_values
+
 POWER_PINS = ("VGND", "VNB", "VPB", "VPWR")
 GROUND_PINS = ("VGND", "VNB")
 SUPPLY_PINS = ("VPB", "VPWR")
 
 DEFAULT_LOAD_CAP = 5e-15          # F, per combinational output
 TIE_LOAD_CURRENT = 1e-6           # A, DC load on tie-cell outputs
-HIGH_FRAC = 0.90
-LOW_FRAC = 0.10
-TIE_TOL_FRAC = 0.01
+
+
+def truth_table_limits(path: Path = SPEC) -> dict:
+    """The truth-table bench's levels ([cells.truth_table] of spec/limits.toml): high_frac and
+    low_frac (fractions of VDD, 0 < low < high < 1) and tie_tol_frac (0 < tol < 1)."""
+    v = spec_values("cells.truth_table", ("high_frac", "low_frac", "tie_tol_frac"), path)
+    if not (0 < v["low_frac"] < v["high_frac"] < 1 and 0 < v["tie_tol_frac"] < 1):
+        raise RuntimeError(f"{path}: [cells.truth_table] {v} does not hold 0 < low_frac < "
+                           f"high_frac < 1 and 0 < tie_tol_frac < 1")
+    return v
+
+
+_LIMITS = truth_table_limits()
+HIGH_FRAC = _LIMITS["high_frac"]          # a 1: output >= HIGH_FRAC x VDD
+LOW_FRAC = _LIMITS["low_frac"]            # a 0: output <= LOW_FRAC x VDD
+TIE_TOL_FRAC = _LIMITS["tie_tol_frac"]    # tie output: |output - rail| <= TIE_TOL_FRAC x VDD
 EDGE_FRAC = 0.02                  # input ramp duration, fraction of the period
 SAMPLE_FRAC = 0.98                # end-of-vector sample point
 MID_FRAC = 0.50                   # diagnostic sample point
@@ -391,6 +410,53 @@ def run_corner(cells: list[str], corner: str, vdds: list[float], *, netlist_dir:
     return result
 
 
+# --------------------------------------------------------------------------- judging
+
+def judge_levels(end: float, mid: float, expected: int, vdd: float) -> tuple[bool, bool]:
+    """(ok_end, ok_mid) of one vector of one output: its end-of-vector sample `end` and its
+    mid-vector sample `mid` (V) against the expected logic value: a 1 is >= HIGH_FRAC x VDD,
+    a 0 <= LOW_FRAC x VDD."""
+    ok_end = bool(end >= HIGH_FRAC * vdd) if expected else bool(end <= LOW_FRAC * vdd)
+    ok_mid = bool(mid >= HIGH_FRAC * vdd) if expected else bool(mid <= LOW_FRAC * vdd)
+    return ok_end, ok_mid
+
+
+def judge_vectors(end, mid, expected, vdd: float) -> tuple[list[int], list[int]]:
+    """(failing, late): the vectors k whose end sample end[k] is not expected[k] (the output is
+    wrong), and those right at the end but not at mid-vector (late settling, no failure)."""
+    failing, late = [], []
+    for k in range(len(expected)):
+        ok_end, ok_mid = judge_levels(end[k], mid[k], expected[k], vdd)
+        if not ok_end:
+            failing.append(k)
+        elif not ok_mid:
+            late.append(k)
+    return failing, late
+
+
+def worst_levels(end, expected, vdd: float) -> dict:
+    """The lowest end sample of the vectors expecting 1 and the highest of those expecting 0
+    (V and fraction of VDD; None when no vector expects that value)."""
+    end = np.asarray(end, dtype=float)
+    exp = np.asarray(expected)
+    hi, lo = end[exp == 1], end[exp == 0]
+    return {"min_high": float(hi.min()) if hi.size else None,
+            "max_low": float(lo.max()) if lo.size else None,
+            "min_high_frac": float(hi.min() / vdd) if hi.size else None,
+            "max_low_frac": float(lo.max() / vdd) if lo.size else None}
+
+
+def tie_error(meas: float, expected: int, vdd: float) -> float:
+    """Deviation (V) of a tie output from its rail: VDD - V for a 1, V for a 0 (negative when
+    the output is beyond its rail)."""
+    return (vdd - meas) if expected else meas
+
+
+def tie_ok(meas: float, expected: int, vdd: float) -> bool:
+    """A tie output is within TIE_TOL_FRAC x VDD of its rail, on either side."""
+    return bool(abs(tie_error(meas, expected, vdd)) <= TIE_TOL_FRAC * vdd)
+
+
 def _evaluate(j: CellJob, work: Path, vdds: list[float], periods: dict[float, float],
               nvec: int, proc: subprocess.CompletedProcess, corner: str) -> dict:
     tt = j.tt
@@ -414,10 +480,10 @@ def _evaluate(j: CellJob, work: Path, vdds: list[float], periods: dict[float, fl
             for o in tt.outputs:
                 exp = tt.rows[0][o]
                 meas = float(data[0, col[f"v({_node(j.cell, o)})"]])
-                err = (v - meas) if exp else meas
+                err = tie_error(meas, exp, v)
                 vr["worst"][o] = {"expected": exp, "v": meas, "frac_of_vdd": meas / v,
                                   "err_frac": err / v}
-                if abs(err) > TIE_TOL_FRAC * v:
+                if not tie_ok(meas, exp, v):
                     vr["pass"] = False
                     vr["failures"].append(
                         f"{ctx}: tie output {o} expected {exp} (within {TIE_TOL_FRAC:.0%} of "
@@ -433,28 +499,20 @@ def _evaluate(j: CellJob, work: Path, vdds: list[float], periods: dict[float, fl
                 end = np.interp((ks + SAMPLE_FRAC) * T, t, y)
                 mid = np.interp((ks + MID_FRAC) * T, t, y)
                 exp = np.array([tt.rows[k % m][o] for k in ks])
-                hi = end[exp == 1]
-                lo = end[exp == 0]
-                vr["worst"][o] = {
-                    "min_high": float(hi.min()) if hi.size else None,
-                    "max_low": float(lo.max()) if lo.size else None,
-                    "min_high_frac": float(hi.min() / v) if hi.size else None,
-                    "max_low_frac": float(lo.max() / v) if lo.size else None,
-                }
-                for k in ks:
-                    ok_end = (end[k] >= HIGH_FRAC * v) if exp[k] else (end[k] <= LOW_FRAC * v)
-                    ok_mid = (mid[k] >= HIGH_FRAC * v) if exp[k] else (mid[k] <= LOW_FRAC * v)
+                vr["worst"][o] = worst_levels(end, exp, v)
+                failing, late = judge_vectors(end, mid, exp, v)
+                for k in failing:
                     vec = _fmt_vec(tt.inputs, int(k % m))
-                    if not ok_end:
-                        vr["pass"] = False
-                        vr["failures"].append(
-                            f"{ctx}: vector {k} ({vec}) output {o} expected {exp[k]}, "
-                            f"measured {end[k]:.4f} V ({end[k] / v:.1%} VDD) at "
-                            f"{(k + SAMPLE_FRAC) * T:.4g} s")
-                    elif not ok_mid:
-                        vr["late_settling"].append(
-                            f"{ctx}: vector {k} ({vec}) output {o} not settled at mid-vector "
-                            f"({mid[k] / v:.1%} VDD); period {T:g} s has < 2x margin")
+                    vr["pass"] = False
+                    vr["failures"].append(
+                        f"{ctx}: vector {k} ({vec}) output {o} expected {exp[k]}, "
+                        f"measured {end[k]:.4f} V ({end[k] / v:.1%} VDD) at "
+                        f"{(k + SAMPLE_FRAC) * T:.4g} s")
+                for k in late:
+                    vec = _fmt_vec(tt.inputs, int(k % m))
+                    vr["late_settling"].append(
+                        f"{ctx}: vector {k} ({vec}) output {o} not settled at mid-vector "
+                        f"({mid[k] / v:.1%} VDD); period {T:g} s has < 2x margin")
         res["vdd"][f"{v:g}"] = vr
         res["pass"] = res["pass"] and vr["pass"]
     return res

@@ -77,6 +77,9 @@ Pass criterion (Schmitt cells, every swept input, every corner and supply):
   swing around VDD/2).
 The reference cell racmp__inv_1 (no Schmitt) must show |window| < REF_MAX_FRAC (1 %) of VDD:
 otherwise the bench itself makes hysteresis (ramp too fast) and the run fails.
+The four limits (MIN_WINDOW_FRAC, RAIL_FRAC, REF_MAX_FRAC, QS_SHIFT_MAX) are spec/limits.toml
+[schmitt], read once at import (a missing or garbled value is an error naming file and table);
+judge() applies them, rail_err_frac() and qs_shift() compute the larger-of-two values it judges.
 
 The kit's sky130_fd_sc_hd inv_1, xor2_1 and or4_1 are read from
 $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice at run time (written only
@@ -97,15 +100,30 @@ from pathlib import Path
 import numpy as np
 
 from .functional import GROUND_PINS, SUPPLY_PINS, read_subckt, truth_table
+from .measure import SPEC, spec_values
 
-MIN_WINDOW_FRAC = 0.05
-REF_MAX_FRAC = 0.01
-RAIL_FRAC = 0.01
+
+def schmitt_limits(path: Path = SPEC) -> dict:
+    """The bench's pass/fail limits ([schmitt] of spec/limits.toml); fractions of VDD in (0, 1)
+    and a positive qs_shift_abs_mv."""
+    v = spec_values("schmitt", ("min_window_frac", "rail_frac", "ref_max_frac", "qs_shift_abs_mv"),
+                    path)
+    if not (all(0 < v[k] < 1 for k in ("min_window_frac", "rail_frac", "ref_max_frac"))
+            and v["qs_shift_abs_mv"] > 0):
+        raise RuntimeError(f"{path}: [schmitt] {v}: the fractions must lie in (0, 1) and "
+                           f"qs_shift_abs_mv must be > 0")
+    return v
+
+
+_LIMITS = schmitt_limits()
+MIN_WINDOW_FRAC = _LIMITS["min_window_frac"]      # Schmitt window >= this x VDD
+REF_MAX_FRAC = _LIMITS["ref_max_frac"]            # |window| of racmp__inv_1 < this x VDD
+RAIL_FRAC = _LIMITS["rail_frac"]                  # sweep-end output within this x VDD of each rail
 RAMP_TIME = {1.8: 10e-3, 0.5: 1.0}        # s, 0 -> VDD (and as long back); see QUASI-STATIC
 POINTS_PER_RAMP = {1.8: 8000, 0.5: 8000}  # max time step = ramp time / this: 0.225 / 0.0625 mV of
 #                                           input per step, 1.25 / 125 us (see QUASI-STATIC)
 QS_FACTOR = 2.0                           # the check: the same ramps this many times slower
-QS_SHIFT_MAX = 0.5e-3                     # V: largest VT move allowed between the two
+QS_SHIFT_MAX = _LIMITS["qs_shift_abs_mv"] * 1e-3  # V: largest VT move allowed between the two
 OPTIONS = "chgtol=1e-17 trtol=1"          # the error control sees fF nodes (see QUASI-STATIC)
 DC_POINTS = 250                           # .dc step = VDD / 250 (2 mV at 0.5 V)
 TEMP = 25.0
@@ -336,8 +354,23 @@ def analyse(t, x, y, vdd, inverting) -> dict:
          "out_at_0": float(y[0]), "out_at_vdd": float(y[top]), "inverting": inverting}
     r["window_frac"] = None if r["window"] is None else r["window"] / vdd
     hi, lo = (r["out_at_0"], r["out_at_vdd"]) if inverting else (r["out_at_vdd"], r["out_at_0"])
-    r["rail_err_frac"] = max(vdd - hi, lo) / vdd
+    r["rail_err_frac"] = rail_err_frac(hi, lo, vdd)
     return r
+
+
+def rail_err_frac(hi: float, lo: float, vdd: float) -> float:
+    """The output's deviation from its rails at the sweep ends, the larger of the two, as a
+    fraction of VDD: `hi` is the output where it should be at VDD, `lo` where it should be at 0
+    (either side of a rail counts)."""
+    return max(abs(vdd - hi), abs(lo)) / vdd
+
+
+def qs_shift(base: dict, slow: dict) -> float | None:
+    """The larger of the VT+ and VT- moves between a run (`base`) and its slower-ramp rerun
+    (`slow`); None when a VT is missing from either."""
+    moves = [None if base[q] is None or slow[q] is None else abs(slow[q] - base[q])
+             for q in ("vt_plus", "vt_minus")]
+    return None if None in moves else max(moves)
 
 
 def analyse_dc(x, y, vdd, inverting) -> dict:
@@ -416,9 +449,7 @@ def run_corner(cells: list[Cell], corner: str, vdds: list[float], out_dir: Path,
                     if base is None:
                         continue
                     base["qs_vt_plus"], base["qs_vt_minus"] = a["vt_plus"], a["vt_minus"]
-                    moves = [None if base[q] is None or a[q] is None else abs(a[q] - base[q])
-                             for q in ("vt_plus", "vt_minus")]
-                    base["qs_shift"] = None if None in moves else max(moves)
+                    base["qs_shift"] = qs_shift(base, a)
                     continue
                 a.update(cell=i.cell.name, pin=i.pin, others=i.others, role=i.cell.role, mode=mode)
                 res[mode].setdefault(i.key, {})[f"{v:g}"] = a

@@ -22,7 +22,9 @@ topology still flags an error, a short glitch included, at a 0.5 V supply.
                          library rows: all cells, 4 fixed-seed shuffled rows), netgen LVS, Magic
                          extraction -> build/signoff, build/ext
       -> make func       ngspice on the extracted netlists (C parasitics), tt and ss, 1.8 V and 0.5 V,
-                         every input vector against the Verilog model (one session per corner)
+                         every input vector against the Verilog model (one session per corner);
+                         levels (90 % / 10 % of VDD, tie cells 1 %) in spec/limits.toml
+                         [cells.truth_table]
       -> make cmp        the 4-bit comparators (a) static, (b) DOR4 + feedback keeper, (c) DOR4 +
                          two-inverter keeper, (d) Schmitt, built from the extracted cells, all 256
                          (A,B) pairs vs verilog/racmp_cmp4_*.v -> reports/comparators.md
@@ -44,7 +46,8 @@ topology still flags an error, a short glitch included, at a 0.5 V supply.
                          with a layout picture (img/<cell>.png, KLayout with the kit's colours)
       -> make schmitt    Schmitt cells (issue 5): VT+/VT- (quasi-static ramp up and down of the
                          extracted netlists), window >= 5 % VDD, noise margins beside our inv/xor2/or4
-                         and the kit's at 0.5 V -> reports/schmitt.md
+                         and the kit's at 0.5 V -> reports/schmitt.md; limits in spec/limits.toml
+                         [schmitt]
       -> make report     reports/cells.md
     make check GDS_DIR=<dir> CELLS=<a,b>   the per-cell sign-off on any folder of GDS files
 
