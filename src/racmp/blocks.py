@@ -758,6 +758,20 @@ def limit_problems(r):
     return out
 
 
+def def_macros(def_text):
+    """The distinct macros of a DEF's COMPONENTS (routed block: logic, spares, tap and fill)."""
+    m = re.search(r"^COMPONENTS \d+ ;\n(.*?)^END COMPONENTS", def_text, re.S | re.M)
+    if not m:
+        raise ValueError("no COMPONENTS section in the DEF")
+    return sorted(set(re.findall(r"^\s*- \S+ (\S+)", m.group(1), re.M)))
+
+
+def every_cell_blocks(results, macros):
+    """The blocks that passed and whose routed DEF holds every macro of `macros` (the LEF's)."""
+    return [t for t, r in sorted(results.items())
+            if r.get("passed") and set(macros) <= set(r.get("def_macros") or [])]
+
+
 def netlist_cells(path):
     """{cell: instance count} of a structural netlist of our cells."""
     found = re.findall(r"^\s*(racmp__\w+)\s+\S+\s*\(", Path(path).read_text(), re.M)
@@ -859,6 +873,7 @@ def run_block(topo, lef, libs, gds_dir, schem_dir, out, threads=2, link_lib=None
     res["die_area_um2"] = round(w * h, 1)
     res["wire_length_um"], res["vias"] = def_wire_stats(defp)
     res["physical"] = {c: len(re.findall(rf"^\s*- \S+ {c} ", dt, re.M)) for c in PHYSICAL}
+    res["def_macros"] = def_macros(dt)
     # timing at every Liberty corner
     t1 = time.time()
     missing = [c for c in libs if c not in lib_rc or lib_rc[c] not in res["rcx"]]
@@ -1068,7 +1083,14 @@ def report_text(results, total_time=None, pin_rows=None, probe_res=None):
         out.append(f"| {t} | {_fmt((tm.get('openroad') or {}).get('total'))} | {_fmt(tm.get('sta'))} "
                    f"| {_fmt(tm.get('merge'))} | {_fmt(tm.get('drc'))} | {_fmt(tm.get('lvs'))} | {_fmt(tm.get('sim'))} "
                    f"| {_fmt(tm.get('total'))} |")
-    out += ["", "## Cell coverage", "", "| cell | blocks (netlist; tap/fill: every block) | placed in a routed block |",
+    from .lef import parse_lef
+    lef = ROOT / "lef/racmp.lef"
+    macros = sorted(parse_lef(lef.read_text())) if lef.exists() else []
+    whole = every_cell_blocks(results, macros) if macros else []
+    out += ["", "## Cell coverage", "",
+            f"Blocks that passed and whose routed DEF holds every one of the {len(macros)} macros of "
+            f"lef/racmp.lef: {', '.join(whole) or 'NONE'}.", "",
+            "| cell | blocks (netlist; tap/fill: every block) | placed in a routed block |",
             "|---|---|---|"]
     routed = {c for r in results.values() if r.get("passed") for c in list(r.get("cells", {})) + list(PHYSICAL)}
     for c, ts in sorted(coverage().items()):

@@ -44,6 +44,25 @@ def test_every_cell_is_in_a_block():
     assert not unused, f"cells used by no block: {unused}"
 
 
+def test_block_d_netlist_holds_every_cell():
+    """Issue 46: one block (d) instantiates every registered cell; tap and fill come from the flow."""
+    have = set(blocks.BLOCKS["d"]().cells()) | set(blocks.PHYSICAL)
+    assert have == set(CELLS), sorted(set(CELLS) ^ have)
+
+
+def test_def_macros_and_every_cell_blocks():
+    d = "COMPONENTS 3 ;\n    - x0 racmp__xor2_1 + PLACED ( 0 0 ) N ;\n    - f racmp__fill_1 + PLACED ( 1 0 ) N ;\n" \
+        "    - x1 racmp__xor2_1 + PLACED ( 2 0 ) N ;\nEND COMPONENTS\n"
+    assert blocks.def_macros(d) == ["racmp__fill_1", "racmp__xor2_1"]
+    with pytest.raises(ValueError):
+        blocks.def_macros("NETS 0 ;\nEND NETS\n")
+    res = {"a": {"passed": True, "def_macros": ["m1"]}, "b": {"passed": True, "def_macros": ["m1", "m2"]},
+           "c": {"passed": False, "def_macros": ["m1", "m2"]}, "d": {"passed": True}}
+    assert blocks.every_cell_blocks(res, ["m1", "m2"]) == ["b"]
+    res["b"]["def_macros"] = ["m2"]                       # one macro short: no block
+    assert blocks.every_cell_blocks(res, ["m1", "m2"]) == []
+
+
 def test_netlist_pins_match_the_registry():
     for topo in TOPOS:
         for name, cell, pins in blocks.BLOCKS[topo]().insts:
@@ -293,6 +312,20 @@ def test_passed_needs_the_limit_check():
 
 
 @needs_tools
+def test_a_routed_block_holds_every_lef_macro(block_results):
+    """Issue 46: a block placed and routed by OpenROAD in this run, signed off (DRC, LVS) and timed
+    with every Liberty file, whose DEF holds every macro of lef/racmp.lef."""
+    from racmp.lef import parse_lef
+    macros = sorted(parse_lef((ROOT / "lef/racmp.lef").read_text()))
+    assert len(macros) == len(CELLS), (len(macros), len(CELLS))
+    whole = blocks.every_cell_blocks(block_results, macros)
+    missing = {t: sorted(set(macros) - set(r.get("def_macros") or [])) for t, r in block_results.items()}
+    assert whole, f"no passed block holds every macro; missing per block: {missing}"
+    for t in whole:
+        assert sorted(block_results[t]["timing"]) == sorted(blocks.LIB_CORNERS), t
+
+
+@needs_tools
 @pytest.mark.parametrize("topo", SIGNOFF_CASES)
 def test_block_within_liberty_limits(block_results, topo):
     r = block_results.get(topo)
@@ -443,3 +476,26 @@ def test_planted_nor_nand_tree_fails_block_d(block_results, tmp_path):
     assert "error" not in r and r["route_violations"] == 0 and r["lvs"]["ok"], r.get("error")
     assert r["magic_drc"]["count"] == 0 and r["klayout_drc"]["count"] == 0
     assert "FAIL" in (tmp_path / "blocks.md").read_text().split("## Liberty limits", 1)[1]
+
+
+@needs_tools
+@pytest.mark.xfail(strict=True, reason="UNMET.md U21: c-block-limits/run.sh counts OpenSTA's -violators rows "
+                   "only, which leave out a max_capacitance violation under 1 fF")
+def test_case_c_block_limits_sees_a_sub_femtofarad_violation(planted_values, tmp_path):
+    """The case's own script on a project root whose racmp__tt_025C_0v50.lib has block a's
+    racmp__or4_2 X limit 1 % (0.04 fF) under its routed load (the flow's check fails it:
+    test_planted_limit_on_one_pin): the script should report it."""
+    root = tmp_path / "root"
+    (root / "lib").mkdir(parents=True)
+    for name in ("build", "blocks"):
+        (root / name).symlink_to(ROOT / name)
+    for lib in (ROOT / "lib").glob("racmp__*.lib"):
+        (root / "lib" / lib.name).write_text(lib.read_text())
+    cell, pin, _ = PLANTS["max_capacitance"]
+    p = root / f"lib/racmp__{PLANT_CORNER}.lib"
+    p.write_text(_lib_with(p.read_text(), cell, pin, "max_capacitance",
+                           f"{planted_values['max_capacitance'] * 0.99:.6g}"))
+    r = subprocess.run(["bash", str(ROOT.parent / "shared/cases/c-block-limits/run.sh"), str(root)],
+                       capture_output=True, text=True)
+    print(r.stdout[-2000:])
+    assert r.returncode != 0 and "CASE MISS" in r.stdout, "the case passed a block over its limit"

@@ -176,8 +176,29 @@ byte-identical to lib/ (`make lib JOBS=4`, 951 s on 4 cores beside other runs).
   shorter and with it the DC window (tt 0.5 V: 77-95 ns -> 68-84 ns), which then closed up to
   2.8 ns before a dor4wk_1 detection (comparator (c) failed 7 cycles at tt 0.5 V): the window
   devices MN5/MP7 went from L 2.0 to 2.8 (cell 17.48 -> 18.86 um). Block (c) uses
-  pgen_1, block (b) pgen_2: every cell of the library is placed in a routed block, and all four
-  blocks (a)-(d) route and sign off (reports/blocks.md).
+  pgen_1, block (b) pgen_2, and block (d) holds all 27 cells (issue 46: its Schmitt logic and one
+  spare of every other cell, inputs on the four tie cells, tap and fill from the flow): OpenROAD
+  places and routes it, its merged GDS passes Magic drc(full), the kit's KLayout deck and netgen
+  LVS, and it is timed with every Liberty file. tests/cases/test_blocks.py checks its routed DEF
+  against every macro of lef/racmp.lef. All four blocks (a)-(d) route and sign off
+  (reports/blocks.md). Block (d)'s cell area and utilisation include the spares (1259 um2, 64 %).
+- Block limits (issue 44): every block run checks each Liberty file's own max_transition,
+  max_capacitance and max_fanout on the routed netlist with its SPEF (blocks/sta.tcl:
+  `report_check_types -violators`, and the least-slack pin of each kind, because -violators
+  compares a slack with 0 within 1e-15 in SI units and so leaves out a max_capacitance violation
+  under 1 fF). A pin over a limit, or a check that did not run or could not be read, fails the
+  block; reports/blocks.md lists the result per block and Liberty file. The flow does not repair
+  nets: OpenROAD's repair_design stops with RSZ-0090 when the 1.8 V and 0.5 V Liberty files are
+  read as corners of one run (the resizer compares the tightest max_transition, 1.25 ns, with
+  the best buffer transition of any corner, 22.9 ns at 0.5 V; measured on the earlier block d), and a
+  repair with one Liberty file leaves the other supply unchecked. Block (d)'s OR tree was
+  stnor2_1 -> stnand2_1 -> stinv_1 -> stinv_1, which put 10.2 fF on a stnor2_1 Y whose
+  max_capacitance is 8.3 fF (tt 1.8 V) and 7.0 fF on a stnand2_1 Y of 3.6 fF (tt 0.5 V): 14
+  violations over the four Liberty files. It is now four stor4_1 into one stor4_1 driving COMP,
+  within every limit (tests/cases/planted/block_d_nor_nand_tree.patch puts the old tree back in
+  a copy, and the flow fails it). CI runs ../shared/cases/c-block-limits against its
+  expected.txt; that script counts -violators rows only and misses a violation under 1 fF
+  (UNMET.md U21).
 - Block timing set-up (issue 41), stated once in spec/limits.toml [blocks.timing]: the clock
   period per supply (10 ns at 1.8 V, 1000 ns at 0.5 V), and per Liberty file the input transition
   (0.1 ns at 1.8 V; at 0.5 V the first value of that file's slew index, 0.75 ns tt and 2 ns ss:

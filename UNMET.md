@@ -17,3 +17,4 @@ the referee's numbers are in reports/referee.md.
 | U18 | `reports/blocks.md :: block c racmp__tt_025C_0v50.lib n2 -> COMP setup met as the circuit clocks it` | setup met with the SDC clock | COMP does not rise within the period (same cause, now at tt too: the resized cells (p fingers 0.94 -> 0.675 um) slowed the pulse generator and the DOR4; STA reports +401 ns) | tests/cases/test_referee_blocks.py (full) | 2026-12-17 |
 | U19 | KLayout XOR of diffusion, poly and first metal (diff 65/20, poly 66/20, met1 68/20) against every sky130_fd_sc_hd cell of the same boundary size | no cell equal to a kit cell | 4 of 27 equal (reports/kitlike.md): racmp__fill_1 and racmp__tap_1 (= sky130_fd_sc_hd__fill_1, tap_1, tapvpwrvgnd_1), racmp__fill_2 and racmp__tap_2 (= fill_2, tap_2). They have no device (no diff, no poly) and their met1 is the two rails, fixed by abutment: on these layers they cannot differ from the kit's fill and tap cells without breaking abutment. They differ on li1 and tap 65/44 (the report's wider check: 0 equal) | tests/cases/test_kitlike.py (strict xfail) | 2026-12-18 |
 | U20 | the same planted fault caught by the low-input noise test (tt 25 C, A at 0.3 VDD) at the window each supply has (comparator b's bench: 1.78 ns at 1.8 V, 123 ns at 0.5 V) | caught | not caught: 1.8 V min V(N) 2.02 V (Z trip 0.777 V), max V(Z) 0.035 V; 0.5 V margin +218 mV. at 1.8 V N falls below the trip only in a window of 17 ns or more (14 ns: held), e.g. the bench's longest (ss 0.5 V's, 435 ns); the study's margin rows (reports/study.md) pass it too | tests/cases/test_planted_faults.py::test_keeper_gate_cut_caught_by_noise_test (strict xfail) | 2026-12-18 |
+| U21 | ../shared/cases/c-block-limits/run.sh (the issue's case; not ours to change) on a block over a max_capacitance limit by under 1 fF | the case reports the violation | not reported: the script counts OpenSTA's `report_check_types -violators` rows, and -violators compares a slack with 0 within 1e-15 in SI units (measured: block a's racmp__or4_2 X at tt 0.5 V, load 3.721 fF, limit 2.8 fF (0.92 fF over) not listed, 2.7 fF (1.02 fF over) listed). The block flow's own check (blocks/sta.tcl) also judges the least-slack pin of each kind and fails such a block | tests/cases/test_blocks.py::test_case_c_block_limits_sees_a_sub_femtofarad_violation (strict xfail) | 2026-12-18 |

@@ -13,12 +13,12 @@ fill removed) read over schematics/<cell>.spice.
 
 | block | result | die (um) | cell area (um2) | util. | cells (logic) | tap / fill | wire (um) | vias | route viol. | Magic DRC | KLayout DRC | LVS | run time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| a | pass | 36.8 x 35.36 | 388.0 | 41% | 24 | 35 / 231 | 461.1 | 120 | 0 | 0 | 0 | match | 9.86 |
-| b | pass | 41.4 x 40.8 | 522.0 | 41% | 27 | 41 / 308 | 640.2 | 166 | 0 | 0 | 0 | match | 78.19 |
-| c | pass | 41.4 x 40.8 | 538.0 | 42% | 26 | 41 / 303 | 669.9 | 161 | 0 | 0 | 0 | match | 11.03 |
-| d | pass | 50.6 x 48.96 | 915.0 | 47% | 25 | 59 / 435 | 709.7 | 131 | 0 | 0 | 0 | match | 14.04 |
+| a | pass | 36.8 x 35.36 | 388.0 | 41% | 24 | 35 / 231 | 461.1 | 120 | 0 | 0 | 0 | match | 7.81 |
+| b | pass | 41.4 x 40.8 | 522.0 | 41% | 27 | 41 / 308 | 640.2 | 166 | 0 | 0 | 0 | match | 55.45 |
+| c | pass | 41.4 x 40.8 | 538.0 | 42% | 26 | 41 / 303 | 669.9 | 161 | 0 | 0 | 0 | match | 9.14 |
+| d | pass | 50.6 x 48.96 | 1259.0 | 64% | 42 | 59 / 292 | 1239.2 | 213 | 0 | 0 | 0 | match | 18.46 |
 
-Wall time of the whole run (blocks in parallel): 103.5 s.
+Wall time of the whole run (blocks in parallel): 78.6 s.
 
 ## Timing (OpenSTA, routed netlist + OpenRCX SPEF)
 
@@ -51,10 +51,39 @@ Worst setup path:
 | c | racmp__ss_025C_1v80.lib | max | 10 | n2 -> COMP | 5.984 | 4.016 | 0.442 |
 | c | racmp__tt_025C_0v50.lib | nom | 1000 | n2 -> COMP | 599.433 | 400.567 | 50.407 |
 | c | racmp__tt_025C_1v80.lib | nom | 10 | n2 -> COMP | 5.781 | 4.219 | 0.356 |
-| d | racmp__ss_025C_0v50.lib | max | 1000 | B[12] -> COMP | 969.568 | 30.432 | 507.814 |
-| d | racmp__ss_025C_1v80.lib | max | 10 | B[0] -> COMP | 5.406 | 4.594 | 3.343 |
-| d | racmp__tt_025C_0v50.lib | nom | 1000 | B[12] -> COMP | 367.186 | 632.814 | 190.358 |
-| d | racmp__tt_025C_1v80.lib | nom | 10 | B[0] -> COMP | 4.512 | 5.488 | 2.73 |
+| d | racmp__ss_025C_0v50.lib | max | 1000 | B[2] -> COMP | 517.728 | 482.272 | 249.162 |
+| d | racmp__ss_025C_1v80.lib | max | 10 | B[2] -> COMP | 2.961 | 7.039 | 1.76 |
+| d | racmp__tt_025C_0v50.lib | nom | 1000 | B[2] -> COMP | 194.555 | 805.445 | 88.152 |
+| d | racmp__tt_025C_1v80.lib | nom | 10 | B[2] -> COMP | 2.463 | 7.537 | 1.431 |
+
+## Liberty limits on the routed nets (OpenSTA)
+
+blocks/sta.tcl, in the same run as each row above: `report_check_types -max_slew
+-max_capacitance -max_fanout -violators` with the row's Liberty file, SDC and SPEF, i.e. every
+pin against its Liberty max_transition (an input pin's own, else the library's
+default_max_transition), every driver against its max_capacitance and max_fanout (a Liberty
+file that states none sets no such limit). A pin over a limit fails the block (listed under
+Problems); a limit section that is missing or holds an unknown line fails it too. The flow
+does not repair nets (see README, block limits): a block is built within the limits.
+
+| block | Liberty | RC corner | over max_transition | over max_capacitance | over max_fanout | result |
+|---|---|---|---|---|---|---|
+| a | racmp__ss_025C_0v50.lib | max | 0 | 0 | 0 | pass |
+| a | racmp__ss_025C_1v80.lib | max | 0 | 0 | 0 | pass |
+| a | racmp__tt_025C_0v50.lib | nom | 0 | 0 | 0 | pass |
+| a | racmp__tt_025C_1v80.lib | nom | 0 | 0 | 0 | pass |
+| b | racmp__ss_025C_0v50.lib | max | 0 | 0 | 0 | pass |
+| b | racmp__ss_025C_1v80.lib | max | 0 | 0 | 0 | pass |
+| b | racmp__tt_025C_0v50.lib | nom | 0 | 0 | 0 | pass |
+| b | racmp__tt_025C_1v80.lib | nom | 0 | 0 | 0 | pass |
+| c | racmp__ss_025C_0v50.lib | max | 0 | 0 | 0 | pass |
+| c | racmp__ss_025C_1v80.lib | max | 0 | 0 | 0 | pass |
+| c | racmp__tt_025C_0v50.lib | nom | 0 | 0 | 0 | pass |
+| c | racmp__tt_025C_1v80.lib | nom | 0 | 0 | 0 | pass |
+| d | racmp__ss_025C_0v50.lib | max | 0 | 0 | 0 | pass |
+| d | racmp__ss_025C_1v80.lib | max | 0 | 0 | 0 | pass |
+| d | racmp__tt_025C_0v50.lib | nom | 0 | 0 | 0 | pass |
+| d | racmp__tt_025C_1v80.lib | nom | 0 | 0 | 0 | pass |
 
 ## Post-route simulation
 
@@ -65,36 +94,38 @@ CLK high from T/4 to 3T/4; COMP is sampled at 0.95 T and must be below 20 % or a
 
 | block | supply (V) | cycle T (ns) | vectors | wrong | result | ngspice (s) |
 |---|---|---|---|---|---|---|
-| b | 1.8 | 10 | 33 | 0 | pass | 63.3 |
-| b | 0.5 | 500 | 33 | 0 | pass | 65.3 |
+| b | 1.8 | 10 | 33 | 0 | pass | 44.4 |
+| b | 0.5 | 500 | 33 | 0 | pass | 42.1 |
 
 ## Run time per stage (s)
 
 | block | OpenROAD (place+route+RCX) | STA | merge | DRC | LVS | simulation | total |
 |---|---|---|---|---|---|---|---|
-| a | 3.08 | 0.17 | 0.17 | 5.75 | 0.63 | — | 9.86 |
-| b | 5.77 | 0.15 | 0.04 | 5.37 | 0.65 | 66.14 | 78.19 |
-| c | 4.62 | 0.18 | 0.04 | 5.51 | 0.63 | — | 11.03 |
-| d | 7.6 | 0.11 | 0.03 | 5.56 | 0.68 | — | 14.04 |
+| a | 2.17 | 0.15 | 0.16 | 4.74 | 0.55 | — | 7.81 |
+| b | 4.98 | 0.13 | 0.02 | 4.6 | 0.53 | 45.15 | 55.45 |
+| c | 3.62 | 0.16 | 0.02 | 4.7 | 0.59 | — | 9.14 |
+| d | 12.52 | 0.13 | 0.03 | 4.89 | 0.83 | — | 18.46 |
 
 ## Cell coverage
 
+Blocks that passed and whose routed DEF holds every one of the 27 macros of lef/racmp.lef: d.
+
 | cell | blocks (netlist; tap/fill: every block) | placed in a routed block |
 |---|---|---|
-| racmp__buf_1 | b | yes |
-| racmp__buf_2 | a | yes |
-| racmp__dor4fb_1 | b | yes |
-| racmp__dor4fb_2 | b | yes |
-| racmp__dor4wk_1 | c | yes |
-| racmp__dor4wk_2 | c | yes |
+| racmp__buf_1 | b, d | yes |
+| racmp__buf_2 | a, d | yes |
+| racmp__dor4fb_1 | b, d | yes |
+| racmp__dor4fb_2 | b, d | yes |
+| racmp__dor4wk_1 | c, d | yes |
+| racmp__dor4wk_2 | c, d | yes |
 | racmp__fill_1 | a, b, c, d | yes |
 | racmp__fill_2 | a, b, c, d | yes |
-| racmp__inv_1 | b, c | yes |
-| racmp__inv_2 | c | yes |
-| racmp__or4_1 | a, b | yes |
-| racmp__or4_2 | a | yes |
-| racmp__pgen_1 | c | yes |
-| racmp__pgen_2 | b | yes |
+| racmp__inv_1 | b, c, d | yes |
+| racmp__inv_2 | c, d | yes |
+| racmp__or4_1 | a, b, d | yes |
+| racmp__or4_2 | a, d | yes |
+| racmp__pgen_1 | c, d | yes |
+| racmp__pgen_2 | b, d | yes |
 | racmp__stinv_1 | d | yes |
 | racmp__stnand2_1 | d | yes |
 | racmp__stnor2_1 | d | yes |
@@ -102,12 +133,12 @@ CLK high from T/4 to 3T/4; COMP is sampled at 0.95 T and must be below 20 % or a
 | racmp__stxor2_1 | d | yes |
 | racmp__tap_1 | a, b, c, d | yes |
 | racmp__tap_2 | a, b, c, d | yes |
-| racmp__tiehi_1 | c | yes |
-| racmp__tiehi_2 | b | yes |
-| racmp__tielo_1 | a | yes |
-| racmp__tielo_2 | b | yes |
-| racmp__xor2_1 | a, b, c | yes |
-| racmp__xor2_2 | a | yes |
+| racmp__tiehi_1 | c, d | yes |
+| racmp__tiehi_2 | b, d | yes |
+| racmp__tielo_1 | a, d | yes |
+| racmp__tielo_2 | b, d | yes |
+| racmp__xor2_1 | a, b, c, d | yes |
+| racmp__xor2_2 | a, d | yes |
 
 ## Pin access
 
