@@ -2,6 +2,7 @@
 test bug) applied to a COPY of the tree (src/, spec/ and the test modules named), never to the
 product; then test modules of that copy run in an inner pytest against the copy's src/."""
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -49,3 +50,13 @@ def run_inner(root: Path, test_file: str, deselect: str) -> tuple[int, str]:
                         "-k", deselect, str(root / "tests/cases" / test_file)],
                        capture_output=True, text=True, env=env, cwd=root)
     return r.returncode, r.stdout + r.stderr
+
+
+def planted_failures(tmp_path: Path, patch_name: str, test_file: str, deselect: str) -> tuple[set, str]:
+    """The module `test_file` (tests selected by `-k deselect`) on an unpatched copy must pass and
+    on a copy with `patch_name` must fail; (the names of the tests that failed there, output)."""
+    rc, out = run_inner(planted_copy(tmp_path / "clean", None, [test_file]), test_file, deselect)
+    assert rc == 0, out
+    rc, out = run_inner(planted_copy(tmp_path / "bug", patch_name, [test_file]), test_file, deselect)
+    assert rc == 1, out
+    return set(re.findall(r"^FAILED \S+::(\w+)", out, re.M)), out

@@ -26,7 +26,7 @@ import pytest
 from racmp.char import functional as fn
 
 from conftest import ROOT
-from planted_copy import copy_env, planted_copy, run_inner
+from planted_copy import copy_env, planted_copy, planted_failures
 
 LIMITS = tomllib.loads((ROOT / "spec/limits.toml").read_text())["cells"]["truth_table"]
 HIGH, LOW, TIE = LIMITS["high_frac"], LIMITS["low_frac"], LIMITS["tie_tol_frac"]
@@ -245,14 +245,8 @@ GATE_TESTS = ("test_level_gate", "test_vectors_end_fails_mid_is_late", "test_eva
 def test_planted_levels_60_40_fail(tmp_path):
     """The judging lines of the bench accepting a 1 from 60 % and a 0 up to 40 % of VDD (on a
     copy): the level-gate tests of this module fail there; on an unpatched copy they pass."""
-    sel = "not test_planted and not c_func_swing"
-    rc, out = run_inner(planted_copy(tmp_path / "clean", None, ["test_func_levels.py"]),
-                        "test_func_levels.py", sel)
-    assert rc == 0, out
-    rc, out = run_inner(planted_copy(tmp_path / "bug", PATCH, ["test_func_levels.py"]),
-                        "test_func_levels.py", sel)
-    assert rc == 1, out
-    failed = set(re.findall(r"^FAILED \S+::(\w+)", out, re.M))
+    failed, out = planted_failures(tmp_path, PATCH, "test_func_levels.py",
+                                   "not test_planted and not c_func_swing")
     assert set(GATE_TESTS) <= failed, out
     assert "test_tie_gate" not in failed, out      # the bug is in the level lines only
 

@@ -15,7 +15,7 @@ import pytest
 from racmp.char import hysteresis as H
 
 from conftest import ROOT
-from planted_copy import planted_copy, run_inner
+from planted_copy import planted_failures
 
 LIMITS = tomllib.loads((ROOT / "spec/limits.toml").read_text())["schmitt"]
 WINDOW, RAIL, REF = LIMITS["min_window_frac"], LIMITS["rail_frac"], LIMITS["ref_max_frac"]
@@ -181,14 +181,7 @@ def test_planted_rail_err_min_fails(tmp_path):
     """rail_err_frac taking the smaller deviation (on a copy): the tests with unequal deviations
     (and those missing one rail while meeting the other) fail there; on an unpatched copy every
     test of this module passes."""
-    sel = "not test_planted"
-    rc, out = run_inner(planted_copy(tmp_path / "clean", None, ["test_schmitt_judge.py"]),
-                        "test_schmitt_judge.py", sel)
-    assert rc == 0, out
-    rc, out = run_inner(planted_copy(tmp_path / "bug", PATCH, ["test_schmitt_judge.py"]),
-                        "test_schmitt_judge.py", sel)
-    assert rc == 1, out
-    failed = set(re.findall(r"^FAILED \S+::(\w+)", out, re.M))
+    failed, out = planted_failures(tmp_path, PATCH, "test_schmitt_judge.py", "not test_planted")
     assert {"test_rail_error_is_the_larger_both_orders", "test_rail_gate_one_rail"} <= failed, out
     for order in ("high_worse", "low_worse"):
         assert re.search(rf"^FAILED \S+::test_rail_error_is_the_larger_both_orders\[{order}-", out, re.M), out
