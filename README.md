@@ -196,7 +196,9 @@ byte-identical to lib/ (`make lib JOBS=4`, 951 s on 4 cores beside other runs).
   max_capacitance is 8.3 fF (tt 1.8 V) and 7.0 fF on a stnand2_1 Y of 3.6 fF (tt 0.5 V): 14
   violations over the four Liberty files. It is now four stor4_1 into one stor4_1 driving COMP,
   within every limit (tests/cases/planted/block_d_nor_nand_tree.patch puts the old tree back in
-  a copy, and the flow fails it). CI runs ../shared/cases/c-block-limits against its
+  a copy, and the flow fails it). Its path now holds two stor4_1 stages, and at tt 0.5 V the
+  STA arrival (194.6 ns) is 10.8 % above the referee's transistor-level path (175.6 ns), past
+  the 10 % the referee allows (UNMET.md U22; 1.8 V and ss 0.5 V are within it). CI runs ../shared/cases/c-block-limits against its
   expected.txt; that script counts -violators rows only and misses a violation under 1 fF
   (UNMET.md U21).
 - Block timing set-up (issue 41), stated once in spec/limits.toml [blocks.timing]: the clock
