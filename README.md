@@ -92,10 +92,13 @@ topology still flags an error, a short glitch included, at a 0.5 V supply.
 ## CI time
 `make test` prints the 30 slowest tests (per-stage times) and, after them, the summary line of
 the Liberty regeneration that conftest starts in the background (it is no pytest test). Measured
-on a clean clone of 6f073c1 with shared/ beside it, empty HOME, CI=true, on this 8-core machine
-with nothing else running (2026-12-18): 44 min 44 s, 884 passed, 14 strict xfails, nothing
-skipped; comparator bench 683 s, blocks 592 s, study 267 s, Schmitt 258 s, Liberty
-regeneration 437 s on 8 workers beside the tests. Earlier, on a clean clone of 655724a (the tree of 99fdc40) with shared/ beside it, empty HOME, CI=true,
+on a clean clone of aef23f6 with shared/ beside it, empty HOME, CI=true, on this 8-core machine
+with nothing else running (2026-12-18, `CI=true HOME=<empty> bash .ci/run`): 46 min 41 s, 1071
+passed, 15 strict xfails, nothing skipped; comparator bench 642 s, blocks 528 s (the four block
+runs; the planted block-d tree 44 s more), study 322 s, Schmitt 303 s, Liberty regeneration
+339 s on 8 workers beside the tests. Before, on a clean clone of 6f073c1 (same machine): 44 min
+44 s, 884 passed, 14 strict xfails, nothing skipped; comparator bench 683 s, blocks 592 s, study
+267 s, Schmitt 258 s, Liberty regeneration 437 s. Earlier, on a clean clone of 655724a (the tree of 99fdc40) with shared/ beside it, empty HOME, CI=true,
 under `taskset -c 2-7` (6 cores) while a second clean-clone run had cores 0-1 (2026-12-18):
 54 min 25 s, 883 passed, 1 failed (test_lvs_ports::test_own_damaged_copies: the verdict was
 right, the test looked for one wording of netgen's property error; mended in 37ce604), 14 strict
