@@ -993,7 +993,7 @@ def report_text(results, total_time=None, pin_rows=None, probe_res=None):
             problems.append((t, f"merge: {r['merge_problems']}"))
         for p in r.get("setup_problems") or []:
             problems.append((t, f"timing set-up: {p}"))
-        for p in limit_problems(r) if r.get("timing") else []:
+        for p in limit_problems(r):
             problems.append((t, f"Liberty limit: {p}"))
     if problems:
         out += ["", "Problems:", ""] + [f"- ({t}) {p}" for t, p in problems]

@@ -367,7 +367,9 @@ def _lib_with(text, cell, pin, attr, value):
     return text[:k] + f"\n      {attr} : {value};" + text[k:]
 
 
-def _sta_limits(tmp_path, lib_text, tag, topos=(PLANT_BLOCK,), corner=PLANT_CORNER):
+def _sta_limits(tmp_path, lib_text, tag, topos=(PLANT_BLOCK,), corner=PLANT_CORNER, sta_tcl=None):
+    """blocks.run_sta (blocks/sta.tcl, or `sta_tcl`) on each routed block of `topos` with
+    `lib_text` as the Liberty file of `corner`: {block: run_sta's result}."""
     lib = tmp_path / f"{tag}.lib"
     lib.write_text(lib_text)
     spec = blocks.bt.load_spec()
@@ -378,7 +380,7 @@ def _sta_limits(tmp_path, lib_text, tag, topos=(PLANT_BLOCK,), corner=PLANT_CORN
         wd = tmp_path / f"{tag}_{t}"
         wd.mkdir()
         r = blocks.run_sta(t, wd, lib, blocks.sdc_path(t, corner), d / f"{blocks.design_name(t)}.{rc}.spef",
-                           rc, netlist=d / f"{blocks.design_name(t)}.sta.v")
+                           rc, sta_tcl=sta_tcl, netlist=d / f"{blocks.design_name(t)}.sta.v")
         assert r["ok"], r.get("messages")
         out[t] = r
     return out
@@ -440,11 +442,8 @@ def test_limit_check_removed_from_sta_fails(block_results, tmp_path):
     tcl.write_text("\n".join(l for l in (blocks.BLOCKS_DIR / "sta.tcl").read_text().splitlines()
                              if "RACMP_LIMITS" not in l and "RACMP_WORST" not in l
                              and "report_check_types" not in l) + "\n")
-    d = OUT / PLANT_BLOCK
-    rc = blocks.bt.load_spec()[PLANT_CORNER].rc
-    r = blocks.run_sta(PLANT_BLOCK, tmp_path, ROOT / f"lib/racmp__{PLANT_CORNER}.lib",
-                       blocks.sdc_path(PLANT_BLOCK, PLANT_CORNER), d / f"{blocks.design_name(PLANT_BLOCK)}.{rc}.spef",
-                       rc, sta_tcl=tcl, netlist=d / f"{blocks.design_name(PLANT_BLOCK)}.sta.v")
+    r = _sta_limits(tmp_path, (ROOT / f"lib/racmp__{PLANT_CORNER}.lib").read_text(), "cut",
+                    sta_tcl=tcl)[PLANT_BLOCK]
     assert r["limits"] is None and "no RACMP_LIMITS section" in r["limits_error"]
     assert blocks.limit_problems({"timing": {PLANT_CORNER: r}})
 
